@@ -94,21 +94,32 @@ def settling_time(time, pad, reference, end, band):
     return float(exit_time - reference)
 
 
+def overshoot(time, pad, edge):
+    """Largest excursion of the pad past its value at the segment end, in percent of the edge's height."""
+    final = wrdata.sample(time, pad, edge.end)
+    window = (time >= edge.reference) & (time <= edge.end)
+    beyond = (pad[window] - final) * (1 if edge.rising else -1)
+    return max(0.0, float(np.max(beyond))) / edge.height * 100
+
+
 def step_figures(table):
     time, source, pad = table.require("time", "src", "pad")
     worst = {True: None, False: None}
+    peak = 0.0
     details = []
     for edge in edges(time, source, "src"):
         settle = settling_time(time, pad, edge.reference, edge.end, STEP_BAND * edge.height)
+        excursion = overshoot(time, pad, edge)
         direction = "rise" if edge.rising else "fall"
-        details.append(f"# {direction} at {edge.reference * 1e9:.3f} ns: {settle * 1e9:.4g} ns")
+        details.append(f"# {direction} at {edge.reference * 1e9:.3f} ns: {settle * 1e9:.4g} ns, overshoot {excursion:.3g}%")
         if worst[edge.rising] is None or settle > worst[edge.rising]:
             worst[edge.rising] = settle
+        peak = max(peak, excursion)
     if worst[True] is None:
         raise MeasureError("no rising edge found on src")
     if worst[False] is None:
         raise MeasureError("no falling edge found on src")
-    return {"rise_ns": worst[True] * 1e9, "fall_ns": worst[False] * 1e9}, details
+    return {"rise_ns": worst[True] * 1e9, "fall_ns": worst[False] * 1e9, "overshoot_pct": peak}, details
 
 
 def wake_figures(table):

@@ -12,25 +12,38 @@ EDGE = 1e-9
 
 def step_record(path, edges, length=300e-9, start=0.6, step=1e-10, names=("src", "pad"), edge=EDGE):
     """Source with linear edges between segments of the given length and a pad
-    that moves exponentially from the input's mid-crossing.
+    that moves from the input's mid-crossing.
 
-    edges holds (level, tau) per segment after the first, which starts at start.
+    edges holds (level, tau) per segment after the first, which starts at start,
+    for an exponential move, or (level, tau, damping) for a second-order one whose
+    envelope decays with tau.
     """
     count = len(edges) + 1
     time = np.arange(0.0, count * length + step / 2, step)
     source = np.full_like(time, start)
     pad = np.full_like(time, start)
     level = start
-    for index, (after, tau) in enumerate(edges):
+    for index, (after, tau, *damping) in enumerate(edges):
         begin = (index + 1) * length
         ramp = np.clip((time - begin) / edge, 0.0, 1.0)
         source = np.where(time >= begin, level + (after - level) * ramp, source)
         reference = begin + edge / 2
         value_at_reference = np.interp(reference, time, pad)
-        moving = time >= reference
-        pad = np.where(moving, after + (value_at_reference - after) * np.exp(-(time - reference) / tau), pad)
+        elapsed = np.maximum(time - reference, 0.0)
+        if damping:
+            ratio = np.sqrt(1 - damping[0] ** 2) / damping[0]
+            angle = ratio * elapsed / tau
+            remaining = np.exp(-elapsed / tau) * (np.cos(angle) + np.sin(angle) / ratio)
+        else:
+            remaining = np.exp(-elapsed / tau)
+        pad = np.where(time >= reference, after + (value_at_reference - after) * remaining, pad)
         level = after
     write_wrdata(path, "time", time, dict(zip(names, (source, pad))))
+
+
+def peak_overshoot(damping):
+    """Overshoot of a second-order step in percent."""
+    return 100 * np.exp(-np.pi * damping / np.sqrt(1 - damping**2))
 
 
 def wake_record(path, wakes, length=5e-6, step=2e-9, final=1.0):
@@ -60,6 +73,7 @@ def test_unequal_rise_and_fall(folder):
     assert result.returncode == 0, result.stderr
     assert result.figures["rise_ns"] == pytest.approx(5 * LN_1000, rel=0.005)
     assert result.figures["fall_ns"] == pytest.approx(12 * LN_1000, rel=0.005)
+    assert result.figures["overshoot_pct"] == pytest.approx(0, abs=1e-3)
 
 
 def test_worst_edge_in_either_order(folder):
@@ -73,6 +87,43 @@ def test_worst_edge_in_either_order(folder):
     figures, _ = settling.step_figures(wrdata.read(folder / "step.dat"))
     assert figures["rise_ns"] == pytest.approx(15 * LN_1000, rel=0.005)
     assert figures["fall_ns"] == pytest.approx(9 * LN_1000, rel=0.005)
+
+
+def test_overshoot_each_direction(folder):
+    step_record(folder / "step.dat", [(1.1, 10e-9, 0.5), (0.6, 10e-9, 0.7)])
+    table = wrdata.read(folder / "step.dat")
+    time, source, pad = table.require("time", "src", "pad")
+    rise, fall = settling.edges(time, source)
+    assert settling.overshoot(time, pad, rise) == pytest.approx(peak_overshoot(0.5), rel=0.005)
+    assert settling.overshoot(time, pad, fall) == pytest.approx(peak_overshoot(0.7), rel=0.005)
+
+
+@pytest.mark.parametrize("dampings", [(0.5, 0.7), (0.7, 0.5)], ids=["rise_worse", "fall_worse"])
+def test_overshoot_worst_direction(folder, dampings):
+    step_record(folder / "step.dat", [(1.1, 10e-9, dampings[0]), (0.6, 10e-9, dampings[1])])
+    result = run_script("settling.py", "step", folder=folder)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["overshoot_pct"] == pytest.approx(peak_overshoot(0.5), rel=0.005)
+    assert peak_overshoot(0.5) == pytest.approx(16.3, abs=0.01)
+    assert "overshoot 16.3%" in result.details[dampings.index(0.5)]
+
+
+def test_overshoot_worst_edge_in_either_order(folder):
+    segments = [(1.1, 10e-9, 0.5), (0.6, 10e-9, 0.3), (1.1, 10e-9, 0.7), (0.6, 10e-9)]
+    step_record(folder / "step.dat", segments)
+    figures, _ = settling.step_figures(wrdata.read(folder / "step.dat"))
+    assert figures["overshoot_pct"] == pytest.approx(peak_overshoot(0.3), rel=0.005)
+
+    step_record(folder / "step.dat", segments[::-1])
+    figures, _ = settling.step_figures(wrdata.read(folder / "step.dat"))
+    assert figures["overshoot_pct"] == pytest.approx(peak_overshoot(0.3), rel=0.005)
+
+
+def test_overshoot_of_a_short_step(folder):
+    # the share is of the edge's own height, here 0.25 V
+    step_record(folder / "step.dat", [(0.85, 10e-9, 0.5), (0.6, 10e-9)])
+    figures, _ = settling.step_figures(wrdata.read(folder / "step.dat"))
+    assert figures["overshoot_pct"] == pytest.approx(peak_overshoot(0.5), rel=0.005)
 
 
 def test_reference_is_the_mid_crossing(folder):
@@ -95,6 +146,7 @@ def test_ngspice_rc_step(folder):
     expected = (tau * np.log(1000 * tau / ramp * (np.exp(ramp / tau) - 1)) - ramp / 2) * 1e9
     assert result.figures["rise_ns"] == pytest.approx(expected, rel=0.005)
     assert result.figures["fall_ns"] == pytest.approx(expected, rel=0.005)
+    assert result.figures["overshoot_pct"] == pytest.approx(0, abs=1e-3)
 
 
 def test_wake(folder):

@@ -11,7 +11,7 @@ Vfast fast 0 {vdd*mode}
 Vfastb fastb 0 {vdd*(1-mode)}
 
 * INPUT
-Vsrc src0 0 dc {vin} ac 0
+Vsrc src0 0 dc 1.0 ac 0
 
 * CIRCUIT
 Xbias ibias on onb fast fastb vbp x g a fb vdd 0 bias
@@ -23,7 +23,7 @@ Rnc1 src1 0 1k
 Rnc2 src2 0 1k
 Rnc3 src3 0 1k
 
-.param vin=1.0 mode=1
+.param mode=1
 .control
 op
 print v(pad) v(in0) v(fb) v(x) v(g) v(a) v(vbp) v(xcore.cs)
@@ -31,24 +31,18 @@ let idd = -i(vdd)
 print idd
 let vos = v(pad) - v(in0)
 print vos
+
+set wr_singlescale
+set wr_vecnames
 ac dec 40 1k 1g
-let vx1 = v(inn)
-let ix1 = i(vprobe)
-alter vprobe acmag=0
-alter iprobe acmag=1
+let vinn = v(inn)
+let iprobe = i(vprobe)
+wrdata loop_v_1p0.dat vinn iprobe
+alter vprobe acmag = 0
+alter iprobe acmag = 1
 ac dec 40 1k 1g
-let vx2 = v(inn)
-let ix2 = i(vprobe)
-let tv = -(ac1.vx1 + 1)/ac1.vx1
-let ti = -ix2/(1 + ix2)
-let tl = (tv*ti - 1)/(tv + ti + 2)
-let tdb = db(tl)
-let tph = 180/pi*cph(tl)
-meas ac dc_gain_db find tdb at=1k
-meas ac ugf when tdb=0
-meas ac ph find tph when tdb=0
-let ugf_mhz = ugf/1e6
-print ugf_mhz ph dc_gain_db
-wrdata tloop.dat tdb tph
+let vinn = v(inn)
+let iprobe = i(vprobe)
+wrdata loop_i_1p0.dat vinn iprobe
 .endc
 .end
