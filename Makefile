@@ -2,39 +2,102 @@ CORNER ?= tt
 TEMP ?= 27
 MODE ?= fast
 PYTHON ?= python3
+JOBS ?= 2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: sim test measure-tests signoff pending blocks rsil-shorted clean
+.PHONY: sim test measure-tests signoff pending blocks rsil-shorted crossings clean
 
+# DESIGN RUNS
+# A process runs from its locked corner at its own supply, moved to TEMP. Runs go under
+# build/sim/ so that they never empty a sign-off record under build/signoff/.
+CORNER_tt := tt_3v3_27C
+CORNER_ss := ss_3v0_85C
+CORNER_ff := ff_3v6_85C
+MODE_fast := 1
+MODE_slow := 0
+PLACE := $(CORNER)_$(subst -,m,$(TEMP))C
+RUN := $(PLACE)_$(MODE)
+SIM := signoff sim -j $(JOBS)
+AT := --corner $(CORNER_$(CORNER)) --at temp=$(TEMP)
+CROSSINGS := ss_3v0_m40C,ff_3v0_85C,ss_3v0_85C_bcs,ff_3v6_m40C_wcs
+
+define conditions
+@case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner: choose tt, ss or ff" >&2; exit 2;; esac
+@case "$(MODE)" in fast|slow) ;; *) echo "MODE=$(MODE) is not a mode: choose fast or slow" >&2; exit 2;; esac
+@awk -v temp="$(TEMP)" 'BEGIN { exit !(temp ~ /^-?[0-9]+(\.[0-9]+)?$$/ && temp >= -40 && temp <= 85) }' || \
+	{ echo "TEMP=$(TEMP) is not a temperature from -40 to 85 C" >&2; exit 2; }
+endef
+
+# The plot is drawn even when a row is missed, since that is when it is needed.
 sim:
-	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner: choose tt, ss or ff" >&2; exit 2;; esac
-	@case "$(MODE)" in fast|slow) ;; *) echo "MODE=$(MODE) is not a mode: choose fast or slow" >&2; exit 2;; esac
-	@mkdir -p build/sim
-	$(PYTHON) benches/run.py benches/port.sp --corner $(CORNER) --temp $(TEMP) \
-		--param mode=$(if $(filter fast,$(MODE)),1,0) \
-		--out build/sim/port_$(CORNER)_$(TEMP)C_$(MODE) \
-		--post "$(PYTHON) measure/port.py --plot build/sim/port_$(CORNER)_$(TEMP)C_$(MODE).png"
-	@echo "waveform plot: build/sim/port_$(CORNER)_$(TEMP)C_$(MODE).png"
+	$(conditions)
+	@echo "signoff sim signoff/daymux.toml port $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/port/$(RUN)"
+	@$(SIM) signoff/daymux.toml port $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/port/$(RUN); status=$$?; \
+	for folder in build/sim/port/$(RUN)/spec/port/*; do \
+		test -f $$folder/port.dat || continue; \
+		$(PYTHON) measure/port.py --dir $$folder --plot build/sim/port/$(RUN).png || status=1; \
+		echo "waveform plot: build/sim/port/$(RUN).png"; \
+	done; \
+	exit $$status
 
 blocks:
-	$(PYTHON) benches/run.py benches/blocks/amp.sp --corner $(CORNER) --temp $(TEMP) --param mode=$(if $(filter fast,$(MODE)),1,0)
-	$(PYTHON) benches/run.py benches/blocks/decoder.sp --corner $(CORNER) --temp $(TEMP)
-	$(PYTHON) benches/run.py benches/blocks/mux4.sp --corner $(CORNER) --temp $(TEMP)
+	$(conditions)
+	$(SIM) benches/design.toml amp $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/amp/$(RUN)
+	$(SIM) benches/design.toml decoder $(AT) --out build/sim/decoder/$(PLACE)
+	$(SIM) benches/design.toml mux4 $(AT) --out build/sim/mux4/$(PLACE)
 
 # The loop bench once more with rsil shorted (fb tied to the pad), kept outside sign-off.
 rsil-shorted:
-	$(PYTHON) benches/run.py benches/loop.sp --corner $(CORNER) --temp $(TEMP) \
-		--param mode=$(if $(filter fast,$(MODE)),1,0) --add "Rshort fb pad 1m" \
-		--out build/runs/loop_rsil_shorted_$(CORNER)_$(TEMP)C_$(MODE) \
-		--post "$(PYTHON) measure/loopgain.py"
+	$(conditions)
+	$(SIM) benches/design.toml loop_rsil_shorted $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/loop_rsil_shorted/$(RUN)
+
+# Each block's shortest bench, and the whole port, at every crossing corner. Every run is
+# made before the summary, and a failed run or a missed row fails the target.
+crossings:
+	@mkdir -p build/sim/crossings
+	@status=0; \
+	for bench in amp port decoder mux4; do \
+		case $$bench in amp|port) modes="--at mode=0,1";; *) modes="";; esac; \
+		echo "signoff sim benches/design.toml $$bench --corner $(CROSSINGS) $$modes"; \
+		$(SIM) benches/design.toml $$bench --corner $(CROSSINGS) $$modes --out build/sim/crossings/$$bench \
+			> build/sim/crossings/$$bench.log 2>&1 || status=1; \
+	done; \
+	echo; \
+	echo "CROSSINGS"; \
+	grep -h -v '^Not a sign-off' build/sim/crossings/amp.log build/sim/crossings/port.log \
+		build/sim/crossings/decoder.log build/sim/crossings/mux4.log | tee build/sim/crossings/summary.txt; \
+	if test $$status -ne 0; then echo "crossings: a run failed or missed a row" >&2; fi; \
+	exit $$status
+
+# CORE LAYOUT
+# The kit's PCells load only inside klayout, with KLAYOUT_PATH on the kit's klayout folder.
+.PHONY: layout extract
+
+layout:
+	@mkdir -p build/layout doc
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# A coupling capacitor counts on both of its nets, to ground only once in the total.
+extract: layout
+	signoff extract signoff/core.toml core
+	@awk '/^C/ { \
+		if ($$4 !~ /^[0-9.]+([eE][-+]?[0-9]+)?$$/) { print "unread capacitor line: " $$0 > "/dev/stderr"; bad = 1; exit 1 } \
+		value = $$4 * 1e15; total += value; net[$$2] += value; net[$$3] += value; count++ } \
+		END { if (bad) exit 1; \
+			if (!count) { print "no wiring capacitor in build/extracted/core.spice" > "/dev/stderr"; exit 1 } \
+			printf "wiring capacitance, fF:"; \
+			count = split("a x g out inn inp cs d3 vbp vdd vss", names, " "); \
+			for (i = 1; i <= count; i++) if (names[i] in net) { printf " %s %.1f", names[i], net[names[i]]; delete net[names[i]] } \
+			for (name in net) printf " %s %.1f", name, net[name]; \
+			printf "\ncore.wiring_fF = %.1f\n", total }' build/extracted/core.spice
 
 test: measure-tests signoff pending
 
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

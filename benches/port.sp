@@ -21,7 +21,7 @@ Vmode mode 0 pwl(0 {vctl*mode} 32u {vctl*mode} 32.005u {vctl*(1-mode)} 40u {vctl
 Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad vdd 0 daymux
 
 .control
-save v(pad) v(src0) v(src1) v(src2) v(src3) v(sel0) v(sel1) v(en) v(mode) v(vdd)
+save v(pad) v(src0) v(src1) v(src2) v(src3) v(in0) v(in1) v(in2) v(in3) v(sel0) v(sel1) v(en) v(mode) v(vdd)
 + v(xdut.xopen.s0) v(xdut.xopen.s1) v(xdut.xopen.s2) v(xdut.xopen.s3)
 + v(xdut.xopen.s0b) v(xdut.xopen.s1b) v(xdut.xopen.s2b) v(xdut.xopen.s3b) v(xdut.xopen.park)
 tran 2n 56u 0 20n
@@ -30,6 +30,10 @@ let src0 = v(src0)
 let src1 = v(src1)
 let src2 = v(src2)
 let src3 = v(src3)
+let in0 = v(in0)
+let in1 = v(in1)
+let in2 = v(in2)
+let in3 = v(in3)
 let sel0 = v(sel0)
 let sel1 = v(sel1)
 let en = v(en)
@@ -46,6 +50,6 @@ let s3b = v(xdut.xopen.s3b)
 let park = v(xdut.xopen.park)
 set wr_singlescale
 set wr_vecnames
-wrdata port.dat pad src0 src1 src2 src3 sel0 sel1 en mode vdd s0 s1 s2 s3 s0b s1b s2b s3b park
+wrdata port.dat pad src0 src1 src2 src3 in0 in1 in2 in3 sel0 sel1 en mode vdd s0 s1 s2 s3 s0b s1b s2b s3b park
 .endc
 .end

@@ -1,6 +1,7 @@
 import numpy as np
 
 import wrdata
+from wrdata import MeasureError
 
 CHANNELS = 4
 CONTROLS = ("sel0", "sel1", "en", "mode")
@@ -10,9 +11,10 @@ SETTLE = 10e-9  # checkpoint ahead of the next event, seconds
 LIMIT = 20e-3  # volts
 
 SOURCES = tuple(f"src{channel}" for channel in range(CHANNELS))
+INPUTS = tuple(f"in{channel}" for channel in range(CHANNELS))
 GATES = tuple(f"s{channel}" for channel in range(CHANNELS))
 GATES_BAR = tuple(f"s{channel}b" for channel in range(CHANNELS))
-COLUMNS = ("time", "pad") + SOURCES + CONTROLS + ("vdd",) + GATES + GATES_BAR + ("park",)
+COLUMNS = ("time", "pad") + SOURCES + INPUTS + CONTROLS + ("vdd",) + GATES + GATES_BAR + ("park",)
 
 
 def source_steps(time, signal):
@@ -34,14 +36,19 @@ def source_steps(time, signal):
     return events
 
 
-def events(table):
+def named_events(table):
+    """Sorted (time, name) of every control edge and source step."""
     time = table["time"]
     result = []
     for name in CONTROLS:
-        result += [position for position, _ in wrdata.crossings(time, table[name], LOGIC_THRESHOLD)]
+        result += [(position, name) for position, _ in wrdata.crossings(time, table[name], LOGIC_THRESHOLD)]
     for name in SOURCES:
-        result += source_steps(time, table[name])
+        result += [(position, name) for position in source_steps(time, table[name])]
     return sorted(result)
+
+
+def events(table):
+    return [moment for moment, _ in named_events(table)]
 
 
 def checkpoint_times(time, event_times):
@@ -109,23 +116,107 @@ def overlaps(table):
     return result
 
 
+# CHANNEL CHANGES
+
+def channel_changes(table):
+    """Windows from each SEL change made while EN is high to the next event.
+
+    Events closer than SETTLE belong to one change, so that sel0 and sel1
+    moving together count once. Each window carries the times at which the
+    pad is taken as settled before and after the change.
+    """
+    time = table["time"]
+    groups = []
+    for moment, name in named_events(table):
+        if groups and moment - groups[-1][-1][0] < SETTLE:
+            groups[-1].append((moment, name))
+        else:
+            groups.append([(moment, name)])
+
+    result = []
+    for index, group in enumerate(groups):
+        start = group[0][0]
+        if not any(name in ("sel0", "sel1") for _, name in group):
+            continue
+        if wrdata.sample(time, table["en"], start) <= LOGIC_THRESHOLD:
+            continue
+        if index + 1 < len(groups):
+            stop = groups[index + 1][0][0]
+            settled = max(stop - SETTLE, start)
+        else:
+            stop = settled = float(time[-1])
+        result.append((start, stop, start - SETTLE, settled))
+    return result
+
+
+def kicks(table):
+    """Per channel change, the worst input kick and the pad's excursion.
+
+    An input's kick is its largest departure from its own source. The pad's
+    excursion is how far it leaves the span between its settled values before
+    and after the change, so the move to the new channel's level is no kick.
+    """
+    time = table["time"]
+    changes = channel_changes(table)
+    if not changes:
+        raise MeasureError(f"{table.path.name}: no SEL change while EN is high")
+
+    result = []
+    for start, stop, before, after in changes:
+        window = (time >= start) & (time <= stop)
+        if not np.any(window):
+            raise MeasureError(f"{table.path.name}: no point between {start * 1e6:.4f} and {stop * 1e6:.4f} us")
+
+        worst_input = None
+        for channel in range(CHANNELS):
+            departure = table[INPUTS[channel]][window] - table[SOURCES[channel]][window]
+            peak = int(np.argmax(np.abs(departure)))
+            if worst_input is None or abs(departure[peak]) > abs(worst_input[1]):
+                worst_input = (channel, float(departure[peak]), float(time[window][peak]))
+
+        pad = table["pad"][window]
+        settled = (wrdata.sample(time, table["pad"], before), wrdata.sample(time, table["pad"], after))
+        low, high = min(settled), max(settled)
+        below = low - float(np.min(pad))
+        above = float(np.max(pad)) - high
+        if below >= above:
+            pad_kick = (max(below, 0.0), "below", low)
+        else:
+            pad_kick = (max(above, 0.0), "above", high)
+
+        channels = selected_channel(
+            [wrdata.sample(time, table["sel0"], moment) for moment in (before, after)],
+            [wrdata.sample(time, table["sel1"], moment) for moment in (before, after)],
+        )
+        result.append((start, int(channels[0]), int(channels[1]), worst_input, pad_kick))
+    return result
+
+
 def figures(table):
     table.require(*COLUMNS)
     points = evaluate_checkpoints(table, checkpoint_times(table["time"], events(table)))
     missed = [point for point in points if point[2]]
     found = overlaps(table)
+    changes = kicks(table)
 
     details = [f"# missed at {moment * 1e6:.4f} us: {text}" for moment, _, _, text in missed]
     details += [
         f"# overlap from {start * 1e6:.4f} to {stop * 1e6:.4f} us: {', '.join(names)}"
         for start, stop, names in found
     ]
+    for start, old, new, (channel, departure, moment), (excursion, side, level) in changes:
+        details.append(
+            f"# channel {old} to {new} at {start * 1e6:.4f} us: in{channel} {departure * 1e3:+.2f} mV"
+            f" at {moment * 1e6:.4f} us, pad {excursion * 1e3:.2f} mV {side} {level:.4f} V"
+        )
     result = {
         "errors": len(missed) + len(found),
         "checkpoints": len(points),
         "missed": len(missed),
         "overlaps": len(found),
         "worst_error_mv": max(error for _, error, _, _ in points) * 1e3,
+        "kick_in_mv": max(abs(departure) for _, _, _, (_, departure, _), _ in changes) * 1e3,
+        "kick_pad_mv": max(excursion for _, _, _, _, (excursion, _, _) in changes) * 1e3,
     }
     return result, details
 
@@ -155,7 +246,7 @@ def plot(table, path):
 
 
 def main(argv):
-    parser = wrdata.parser("Checkpoints and gate overlaps of the whole port in transient.")
+    parser = wrdata.parser("Checkpoints, gate overlaps and channel-change kicks of the whole port in transient.")
     parser.add_argument("--plot", metavar="PNG", help="write pad, selected source and en against time")
     args = parser.parse_args(argv)
     table = wrdata.read(wrdata.run_folder(args) / "port.dat")

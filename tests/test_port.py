@@ -53,6 +53,9 @@ def port_columns(fault=None):
         columns[f"s{index}b"] = np.where(on, 0.0, VDD)
     columns["park"] = np.where(enabled, 0.0, VDD)
 
+    for index in range(4):
+        columns[f"in{index}"] = columns[f"src{index}"].copy()
+
     sources = np.stack([columns[f"src{index}"] for index in range(4)])
     target = np.where(enabled, sources[channel, np.arange(time.size)] + OFFSET, 0.0)
     if fault:
@@ -66,9 +69,11 @@ def port_columns(fault=None):
     return time, columns
 
 
-def write_port(folder, fault=None, drop=None):
+def write_port(folder, fault=None, drop=None, after=None):
     time, columns = port_columns(fault)
-    order = ["pad", "src0", "src1", "src2", "src3", "sel0", "sel1", "en", "mode", "vdd"]
+    if after:
+        after(time, columns)
+    order = ["pad", "src0", "src1", "src2", "src3", "in0", "in1", "in2", "in3", "sel0", "sel1", "en", "mode", "vdd"]
     order += [f"s{index}" for index in range(4)] + [f"s{index}b" for index in range(4)] + ["park"]
     write_wrdata(folder / "port.dat", "time", time, {name: columns[name] for name in order if name != drop})
 
@@ -89,8 +94,12 @@ def test_clean_port(folder):
         "missed": 0,
         "overlaps": 0,
         "worst_error_mv": pytest.approx(OFFSET * 1e3, abs=0.01),
+        "kick_in_mv": pytest.approx(0.0, abs=1e-6),
+        "kick_pad_mv": pytest.approx(0.0, abs=1e-3),
     }
-    assert list(result.figures) == ["errors", "checkpoints", "missed", "overlaps", "worst_error_mv"]
+    assert list(result.figures) == [
+        "errors", "checkpoints", "missed", "overlaps", "worst_error_mv", "kick_in_mv", "kick_pad_mv",
+    ]
 
 
 def test_checkpoint_times(folder):
@@ -199,6 +208,114 @@ def test_overlap_threshold_follows_vdd(folder):
     assert figures["overlaps"] == 0
 
 
+# CHANNEL CHANGE KICKS
+
+def pulse(time, centre, width, height):
+    """Triangle of the given height and full width, in ns."""
+    return height * np.clip(1 - np.abs(time - centre * NS) / (width * NS / 2), 0.0, None)
+
+
+def test_channel_changes(folder):
+    write_port(folder)
+    changes = port.channel_changes(wrdata.read(folder / "port.dat"))
+    assert len(changes) == 2
+    starts, stops, before, after = (np.array(values) / NS for values in zip(*changes))
+    assert starts == pytest.approx([202.5, 352.5], abs=0.05)
+    assert stops == pytest.approx([282.5, 500.0], abs=0.05)
+    assert before == pytest.approx([192.5, 342.5], abs=0.05)
+    assert after == pytest.approx([272.5, 490.0], abs=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(50e-3, 20e-3), (20e-3, 50e-3)])
+def test_input_kick_is_worst_change(folder, first, second):
+    def kicked(time, columns):
+        columns["in1"] -= pulse(time, 215, 6, first)
+        columns["in0"] += pulse(time, 365, 6, second)
+
+    write_port(folder, after=kicked)
+    result = run_script("port.py", folder=folder)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["kick_in_mv"] == pytest.approx(max(first, second) * 1e3, abs=0.01)
+    assert result.figures["errors"] == 0
+    changes = [line for line in result.details if line.startswith("# channel")]
+    assert len(changes) == 2
+    assert f"channel 0 to 1 at 0.2025 us: in1 {-first * 1e3:+.2f} mV at 0.2150 us" in changes[0]
+    assert f"channel 1 to 3 at 0.3525 us: in0 {second * 1e3:+.2f} mV at 0.3650 us" in changes[1]
+
+
+def test_input_kick_outside_changes_is_ignored(folder):
+    def kicked(time, columns):
+        columns["in2"] += pulse(time, 100, 6, 80e-3)  # after EN rises, no SEL change
+        columns["in0"] -= pulse(time, 196, 4, 60e-3)  # just ahead of a SEL change
+        columns["in3"] -= pulse(time, 520, 6, 90e-3)  # after the src3 step
+        columns["in1"] += pulse(time, 700, 6, 70e-3)  # powered down
+        columns["in1"] -= pulse(time, 230, 6, 10e-3)
+
+    write_port(folder, after=kicked)
+    figures, _ = port.figures(wrdata.read(folder / "port.dat"))
+    assert figures["kick_in_mv"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_input_kick_is_against_own_source(folder):
+    # every input sits 30 mV under its source; reading any other source would give 0.4 V or more
+    def shifted(time, columns):
+        for index in range(4):
+            columns[f"in{index}"] = columns[f"src{index}"] - 30e-3
+
+    write_port(folder, after=shifted)
+    figures, _ = port.figures(wrdata.read(folder / "port.dat"))
+    assert figures["kick_in_mv"] == pytest.approx(30.0, abs=0.01)
+
+
+def overshoot(time, columns, moment, level):
+    columns["pad"] = np.where(window(time, moment, moment + 3), level, columns["pad"])
+
+
+@pytest.mark.parametrize("first, second", [(0.100, 0.040), (0.040, 0.100)])
+def test_pad_kick_is_worst_change(folder, first, second):
+    # a dip under the old level just after the first change, a rise over the new level late in the second
+    def kicked(time, columns):
+        overshoot(time, columns, 203, 0.3 + OFFSET - first)
+        overshoot(time, columns, 450, 1.5 + OFFSET + second)
+
+    write_port(folder, after=kicked)
+    result = run_script("port.py", folder=folder)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["kick_pad_mv"] == pytest.approx(max(first, second) * 1e3, abs=0.01)
+    changes = [line for line in result.details if line.startswith("# channel")]
+    assert f"pad {first * 1e3:.2f} mV below 0.3040 V" in changes[0]
+    assert f"pad {second * 1e3:.2f} mV above 1.5040 V" in changes[1]
+
+
+def test_pad_move_within_span_is_no_kick(folder):
+    # the pad may ring between the old and the new level, and goes on counting past it
+    def kicked(time, columns):
+        overshoot(time, columns, 220, 0.5)
+        overshoot(time, columns, 240, 0.3 + OFFSET)
+        overshoot(time, columns, 260, 0.704 + 5e-3)
+
+    write_port(folder, after=kicked)
+    figures, _ = port.figures(wrdata.read(folder / "port.dat"))
+    assert figures["kick_pad_mv"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_sel_change_while_powered_down_is_no_change(folder):
+    def late(time, columns, target):
+        columns["sel0"] = np.where(time >= 700 * NS, 0.0, columns["sel0"])
+
+    write_port(folder, late)
+    changes = port.channel_changes(wrdata.read(folder / "port.dat"))
+    assert len(changes) == 2
+
+
+def test_no_channel_change(folder):
+    def parked(time, columns, target):
+        columns["en"] = np.where(time < 400 * NS, 0.0, columns["en"])
+
+    write_port(folder, parked)
+    assert_fails(run_script("port.py", folder=folder), "no SEL change while EN is high")
+
+
 # PLOT
 
 def test_plot(folder):
@@ -218,10 +335,11 @@ def test_missing_file(folder):
     assert_fails(run_script("port.py", folder=folder), "port.dat")
 
 
-def test_missing_column(folder):
-    write_port(folder, drop="park")
-    assert_fails(run_script("port.py", folder=folder), "park")
-    with pytest.raises(MeasureError, match="park"):
+@pytest.mark.parametrize("column", ["park", "in2"])
+def test_missing_column(folder, column):
+    write_port(folder, drop=column)
+    assert_fails(run_script("port.py", folder=folder), column)
+    with pytest.raises(MeasureError, match=column):
         port.figures(wrdata.read(folder / "port.dat"))
 
 

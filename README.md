@@ -70,15 +70,23 @@ runs are in doc/design_review.rst, and the design failures met so far in doc/fai
 
 - `make sim CORNER=tt TEMP=27 MODE=fast` runs the whole port on transistors (the port bench) at
   one process corner (tt, ss or ff, with 3.3, 3.0 or 3.6 V), temperature (-40 to 85 C) and
-  starting mode (fast or slow). It prints the figures and writes a plot of the pad and input
-  waveforms under build/sim/. The defaults need no arguments.
+  starting mode (fast or slow). It calls `signoff sim` at the process's corner of the sign-off
+  (tt_3v3_27C, ss_3v0_85C or ff_3v6_85C) moved to TEMP, prints the figures with the input and
+  pad kicks at each channel change, and writes a plot of the pad and input waveforms to
+  build/sim/port/. The defaults need no arguments.
 - `make test` runs the measurement scripts' tests, then `signoff run` on each configuration in
   signoff/, then prints the pending list. CI (`.ci/run`) installs the Python packages and calls
   it.
-- `make blocks` runs the block benches (amplifier with its loop gain, decoder, mux4) at the
-  same CORNER, TEMP and MODE.
-- `make rsil-shorted` runs the loop bench with rsil shorted, at the same CORNER, TEMP and MODE.
-  It is kept outside sign-off and recorded in the design review.
+- `make blocks` runs the block benches (amplifier with its loop gain, decoder, mux4) of
+  benches/design.toml at the same CORNER, TEMP and MODE.
+- `make rsil-shorted` runs the loop bench with rsil shorted (benches/loop_rsil_shorted.sp), at
+  the same CORNER, TEMP and MODE. It is kept outside sign-off and recorded in the design review.
+- `make crossings` runs the amplifier, decoder, mux4 and port benches at the crossing corners
+  (ss_3v0_m40C, ff_3v0_85C, ss_3v0_85C_bcs and ff_3v6_m40C_wcs), in both modes where a bench
+  has them, and prints every figure in one summary. It fails when a run fails or misses a row.
+
+These targets keep their runs under build/sim/, so they never empty a sign-off record under
+build/signoff/. JOBS (2 by default) sets how many simulations run at once.
 
 ## Tools
 
