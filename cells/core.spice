@@ -7,10 +7,11 @@
 XMT cs vbp vdd vdd sg13_hv_pmos w=28u l=1u ng=4      $ 4 units of 7u/1u, 40 uA fast, 2:1 to the vbp diode
 
 * INPUT PAIR
-* Own n-well tied to cs. Moderate inversion (gm/Id near 9) keeps Vsg near 1 V, so the
-* tail keeps 0.5 V at 1.5 V input and 3.0 V supply.
-XM1 x inp cs cs sg13_hv_pmos w=50u l=1.5u ng=8       $ W L 75 um2 for offset, gm1 near 180 uS at 20 uA
-XM2 g inn cs cs sg13_hv_pmos w=50u l=1.5u ng=8       $ matched to XM1, takes the feedback
+* Own n-well tied to cs. W/L 12 keeps the pair out of weak inversion in slow mode, so the
+* mirror's gm stays above gm1 there. With gm4A equal to gm1 the split-node zero sits on the
+* unity-gain frequency and the pole pair near 30 MHz is left with too little damping.
+XM1 x inp cs cs sg13_hv_pmos w=24u l=2u ng=4         $ W L 48 um2 for offset, W/L 12
+XM2 g inn cs cs sg13_hv_pmos w=24u l=2u ng=4         $ matched to XM1, takes the feedback
 
 * SPLIT-LENGTH MIRROR
 * Each side is a 2u device split into two 1u halves. The wide mirror (gm/Id near 15) puts
@@ -22,10 +23,10 @@ XM4A x g a vss sg13_hv_nmos w=64u l=1u ng=8          $ output side, saturated ha
 XM4B a g vss vss sg13_hv_nmos w=64u l=1u ng=8        $ output side, triode half below a, sets a near 30 mV
 
 * OUTPUT STAGE
-XM6 out x vss vss sg13_hv_nmos w=64u l=0.5u ng=8     $ 310 uA at gm/Id near 8, gm2 near 2.5 mS with 0.15 pF on x
+XM6 out x vss vss sg13_hv_nmos w=40u l=0.45u ng=4    $ 310 uA, saturated at 0.3 V out; a small gate, so x recovers quickly after a slew
 XM7 out vbp vdd vdd sg13_hv_pmos w=224u l=1u ng=32   $ 32 units, 320 uA fast, 10 uA of it into the tester
 
 * COMPENSATION
-XCC a out cap_cmim w=40u l=40u                        $ 2.4 pF, top plate on a; f_u = gm1 / (pi Cc) near 24 MHz
+XCC a out cap_cmim w=34u l=34u                        $ 1.73 pF, top plate on a; f_u = gm1 / (pi Cc) near 20 MHz fast
 
 .ends core

@@ -1,0 +1,28 @@
+Stretch rows
+============
+
+Both stretch rows were missed by the first core: the fast closed-loop bandwidth read 14.9 MHz
+at ss_3v0_85C against 15, and the DC loop gain at 0.3 V input read 53.2 dB fast at ss_3v0_85C
+against 70, where the output NMOS nears triode. The rows gate nothing. Each attempt is below.
+
+Fast bandwidth
+--------------
+
+- First core (pair 50u by 1.5u, Cc 2.4 pF, M6 64u): 14.9 MHz at ss_3v0_85C.
+- Second attempt: the pair at 24u by 2u with Cc at 30 um a side reached 19.1 MHz at
+  ss_3v0_85C on the schematic (``signoff sim signoff/daymux.toml closed_loop``), and 15.7 MHz
+  with Cc at 32 um and M6 at 32 um. Both left the slow-mode shelf margin at 47 and 57 degrees
+  and a slow step overshoot near 8%, so the damped core keeps Cc at 34 um (see the notes on the
+  slow-mode pole pair and on the slow step overshoot). The bandwidth it gives stands in the
+  pending list.
+
+DC loop gain at 0.3 V
+---------------------
+
+- First core (M6 64u by 0.5u): 53.2 dB.
+- Second attempt, on the damped core in the loop bench at ss_3v0_85C fast: M6 at 96u by 1u
+  read 54.4 dB, and 48u by 0.45u read 54.5 dB. At 1.0 and 1.5 V the same runs read 73 to 74 dB.
+  The 0.3 V figure is set by M6 leaving saturation at 0.3 V out with 310 uA, and a wider M6
+  loads x, which raises the slow step's overshoot (5.2% at 48 um). M6 is kept at 40u by 0.45u,
+  which reads 51.2 dB on the schematic. Reaching 70 dB at 0.3 V would need a third gain stage
+  or a cascode that does not fit between 0.3 V and vss, so the row stands in the pending list.
