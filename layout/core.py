@@ -1,0 +1,451 @@
+import os
+
+import pya
+
+# DEVICE SIZES
+# As in cells/core.spice: total width over all fingers and length, in um.
+PAIR = dict(w=24, l=2, ng=4)  # M1, M2
+MIRROR = dict(w=64, l=1, ng=8)  # M3A, M3B, M4A, M4B
+OUTPUT = dict(w=40, l=0.45, ng=4)  # M6
+TAIL = dict(w=28, l=1, ng=4)  # MT
+SOURCE = dict(w=224, l=1, ng=32)  # M7
+CC_SIDE = 34  # Cc, square
+
+# klayout -rd gds=PATH -rd png=PATH moves the outputs, and an empty png draws no picture.
+GDS = globals().get("gds", "build/layout/core.gds")
+PNG = globals().get("png", "doc/core_layout.png")
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
+    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "metal5": (67, 0),
+    "topmetal1": (126, 0), "nwell": (31, 0), "tgo": (44, 0),
+}
+LABEL_PURPOSE = 25
+
+GRID = 0.005
+CUT = 0.19  # Via1 to Via4
+CUT_PITCH = 0.48  # space 0.29, so long rows of vias also pass V1.b1
+GAP = 0.8  # between diffusions of one row
+CONTACT_ROOM = 0.38  # one finger pitch is L plus this
+
+# GATE SIDE
+# Offsets outward from the diffusion edge.
+POLY_BAR = (0.18, 0.68)
+GATE_CONT = (0.35, 0.51)
+GATE_METAL1 = (0.28, 0.58)
+GATE_TRACK = (0.28, 0.70)
+NEAR_TRACK = (1.0, 1.5)
+FAR_TRACK = (1.9, 2.4)
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("core")
+layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
+pcells = {}
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(name, x1, y1, x2, y2):
+    x1, x2 = sorted((snap(x1), snap(x2)))
+    y1, y2 = sorted((snap(y1), snap(y2)))
+    top.shapes(layer[name]).insert(pya.DBox(x1, y1, x2, y2))
+    return (x1, y1, x2, y2)
+
+
+def label(name, text, box):
+    index = layout.layer(LAYERS[name][0], LABEL_PURPOSE)
+    x, y = snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
+    top.shapes(index).insert(pya.DText(text, pya.DTrans(x, y)))
+
+
+def pcell(device, **params):
+    key = (device, tuple(sorted(params.items())))
+    if key not in pcells:
+        values = {}
+        for name, value in params.items():
+            values[name] = f"{value:g}u" if name in ("w", "l") else (str(value) if name == "ng" else value)
+        cell = layout.create_cell(device, "SG13_dev", values)
+        if cell is None:
+            raise SystemExit(f"the kit's PCell {device} did not load (KLAYOUT_PATH must name the kit's klayout folder)")
+        pcells[key] = cell
+    return pcells[key]
+
+
+def place(cell, x, y, flip=False):
+    rotation = pya.DTrans.M0 if flip else pya.DTrans.R0
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(snap(x), snap(y)))))
+
+
+def boxes(cell, name):
+    region = pya.Region(cell.begin_shapes_rec(layer[name])).merged()
+    found = [polygon.bbox() for polygon in region.each()]
+    return sorted((box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
+                  for box in found)
+
+
+def cuts(name, x1, y1, x2, y2, margin=0.05):
+    """A centred array of square cuts inside a rectangle."""
+    starts = []
+    for low, high in ((x1, x2), (y1, y2)):
+        room = high - low - 2 * margin
+        if room < CUT - 1e-6:
+            raise SystemExit(f"{name} at ({x1:.3f}, {y1:.3f}): {high - low:.3f} um holds no cut")
+        count = int((room - CUT) / CUT_PITCH + 1e-6) + 1
+        first = snap((low + high) / 2 - ((count - 1) * CUT_PITCH + CUT) / 2)
+        starts.append([first + index * CUT_PITCH for index in range(count)])
+    for x in starts[0]:
+        for y in starts[1]:
+            rect(name, x, y, x + CUT, y + CUT)
+
+
+def finger_width(size):
+    width = size["w"] / size["ng"]
+    if abs(width * 100 - round(width * 100)) > 1e-6 or width < 0.3:
+        raise SystemExit(f"a finger of {width:g} um is under 0.3 um or no multiple of 10 nm")
+    return round(width, 2)
+
+
+def strip_width(size):
+    return size["ng"] * (size["l"] + CONTACT_ROOM) + 0.3
+
+
+def alternate(first, second, fingers):
+    return [first if index % 2 == 0 else second for index in range(fingers + 1)]
+
+
+class Row:
+    """Strips on one diffusion edge, the gate side down or, flipped, up."""
+
+    def __init__(self, y, flip=False):
+        self.y = y
+        self.flip = flip
+        self.contacts = []  # (x, net)
+        self.groups = []  # [x1, x2, net, finger centres]
+        self.left = self.right = None
+
+    def at(self, offset):
+        return self.y - offset if self.flip else self.y + offset
+
+    def span(self, low, high):
+        return tuple(sorted((self.at(low), self.at(high))))
+
+    def strip(self, x, device, size, contacts, gates):
+        cell = pcell(device, w=finger_width(size) * len(gates), l=size["l"], ng=len(gates))
+        place(cell, x, self.y, self.flip)
+        metal = boxes(cell, "metal1")
+        poly = boxes(cell, "poly")
+        if len(metal) != len(contacts) or len(poly) != len(gates):
+            raise SystemExit(f"{device}: {len(metal)} contacts and {len(poly)} gates drawn, "
+                             f"{len(contacts)} and {len(gates)} wanted")
+        right = x + boxes(cell, "activ")[-1][2]
+        if abs(right - x - strip_width(size)) > 1e-3:
+            raise SystemExit(f"{device}: the strip is {right - x:.3f} um wide, {strip_width(size):.3f} um expected")
+        for box, net in zip(metal, contacts):
+            self.contacts.append((x + (box[0] + box[2]) / 2, net))
+        fingers = [(x + box[0], x + box[2]) for box in poly]
+        start = 0
+        for index in range(1, len(gates) + 1):
+            if index == len(gates) or gates[index] != gates[start]:
+                group = fingers[start:index]
+                self.groups.append([group[0][0], group[-1][1], gates[start], [(a + b) / 2 for a, b in group]])
+                start = index
+        self.left = x if self.left is None else self.left
+        self.right = right
+        self.height = finger_width(size)
+        return right + GAP
+
+    def gates(self, tracks):
+        """Poly bars with their contacts, each strip of the gate's own net tied to its bar."""
+        for group in self.groups:
+            x1, x2, net, centres = group
+            for x, contact_net in self.contacts:
+                if contact_net == net and x1 - 0.5 < x < x2 + 0.5:
+                    rect("metal1", x - 0.08, self.at(0), x + 0.08, self.at(-GATE_METAL1[0]))
+                    group[0], group[1] = min(group[0], x - 0.08), max(group[1], x + 0.08)
+            rect("poly", x1, self.at(-POLY_BAR[0]), x2, self.at(-POLY_BAR[1]))
+            for x in centres:
+                rect("cont", x - 0.08, self.at(-GATE_CONT[0]), x + 0.08, self.at(-GATE_CONT[1]))
+            rect("metal1", group[0], self.at(-GATE_METAL1[0]), group[1], self.at(-GATE_METAL1[1]))
+            if net not in tracks:
+                continue
+            reach = tracks[net]
+            if reach == GATE_TRACK:
+                low, high = self.span(-GATE_METAL1[0], -GATE_METAL1[1])
+                for x in centres:
+                    cuts("via1", x - 0.15, low, x + 0.15, high, margin=0.01)
+            else:
+                middle = (x1 + x2) / 2
+                rect("metal1", middle - 0.3, self.at(-GATE_METAL1[0]), middle + 0.3, self.at(-reach[1]))
+                low, high = self.span(-reach[0], -reach[1])
+                cuts("via1", middle - 0.3, low, middle + 0.3, high)
+
+    def gate_track(self, net, reach, left=None, right=None):
+        groups = [group for group in self.groups if group[2] == net]
+        x1 = min([group[0] for group in groups] + ([left] if left is not None else []))
+        x2 = max([group[1] for group in groups] + ([right] if right is not None else []))
+        low, high = self.span(-reach[0], -reach[1])
+        return rect("metal2", x1, low, x2, high)
+
+    def track(self, net, low, high, left=None, right=None, widen=None):
+        """A Metal2 strap over the diffusion, with vias down to every contact of its net."""
+        xs = [x for x, contact_net in self.contacts if contact_net == net]
+        y1, y2 = self.span(low, high)
+        for x in xs:
+            if widen:
+                rect("metal1", x - widen / 2, self.at(0), x + widen / 2, self.at(self.height))
+            rect("metal1", x - 0.145, y1, x + 0.145, y2)
+            cuts("via1", x - 0.145, y1, x + 0.145, y2)
+        x1 = min(xs + ([left] if left is not None else [])) - 0.3
+        x2 = max(xs + ([right] if right is not None else [])) + 0.3
+        return rect("metal2", x1, y1, x2, y2)
+
+
+def tie(device, x1, x2, y, right=None):
+    """A tie strip 1 um wide (NBL.a for ntap1), with its Metal2 strap."""
+    place(pcell(device, w=round(x2 - x1, 2), l=1), x1, y)
+    x = x1 + 0.6
+    while x + 0.6 < x2:
+        cuts("via1", x, y + 0.2, x + 0.4, y + 0.8, margin=0.0)
+        x += 2.0
+    return rect("metal2", x1, y + 0.1, x2 if right is None else right, y + 0.9)
+
+
+def column(x, width, spans):
+    """A vertical Metal3 strap with vias onto the Metal2 straps of its net."""
+    x1, x2 = x - width / 2, x + width / 2
+    y1 = min(span[1] for span in spans)
+    y2 = max(span[3] for span in spans)
+    box = rect("metal3", x1, y1, x2, y2)
+    for span in spans:
+        cuts("via2", max(x1, span[0]), span[1], min(x2, span[2]), span[3])
+    return box
+
+
+def stack(bottom, upper, x, y, columns=3, rows=3):
+    names = ("vt1_columns", "vt1_rows") if upper == "TopMetal1" else ("vn_columns", "vn_rows")
+    place(pcell("via_stack", b_layer=bottom, t_layer=upper, **{names[0]: columns, names[1]: rows}), x, y)
+
+
+# STRIPS
+# Mirror units of four fingers: vss d3 g d3 vss on the diode side and vss a x a vss on the output
+# side, two stacked finger pairs a unit, the two sides in ABBA.
+if MIRROR["ng"] % 4:
+    raise SystemExit("the mirror's ng must be a multiple of 4")
+mirror_units = "DOOD" * (MIRROR["ng"] // 4)
+mirror_contacts = ["vss"]
+for unit in mirror_units:
+    mirror_contacts += ["d3", "g", "d3", "vss"] if unit == "D" else ["a", "x", "a", "vss"]
+mirror_strip = dict(w=MIRROR["w"] * 4, l=MIRROR["l"], ng=MIRROR["ng"] * 4)
+mirror_dummy = dict(w=2 * finger_width(MIRROR), l=MIRROR["l"], ng=2)
+
+# M7 in two halves around MT, on one diffusion when their fingers agree
+if SOURCE["ng"] % 4 or TAIL["ng"] % 2:
+    raise SystemExit("M7's ng must be a multiple of 4 and MT's even")
+half = dict(w=SOURCE["w"] / 2, l=SOURCE["l"], ng=SOURCE["ng"] // 2)
+half_contacts = alternate("vdd", "out", half["ng"])
+tail_contacts = alternate("vdd", "cs", TAIL["ng"])
+if finger_width(TAIL) == finger_width(SOURCE) and TAIL["l"] == SOURCE["l"]:
+    fingers = SOURCE["ng"] + TAIL["ng"]
+    row3_strips = [(dict(w=finger_width(SOURCE) * fingers, l=SOURCE["l"], ng=fingers),
+                    half_contacts + tail_contacts[1:] + half_contacts[1:])]
+else:
+    row3_strips = [(half, half_contacts), (TAIL, tail_contacts), (half, half_contacts)]
+source_dummy = dict(w=2 * finger_width(SOURCE), l=SOURCE["l"], ng=2)
+
+# pair fingers in ABBA, x cs g cs x; A is M1 (x, inp), B is M2 (g, inn)
+if PAIR["ng"] % 4:
+    raise SystemExit("the pair's ng must be a multiple of 4")
+pair_strip = dict(w=PAIR["w"], l=PAIR["l"], ng=PAIR["ng"])
+pair_dummy = dict(w=2 * finger_width(PAIR), l=PAIR["l"], ng=2)
+
+
+def pair_nets(order):
+    drains = {"A": "x", "B": "g"}
+    contacts, gates = [drains[order[0]]], []
+    for unit in order * (PAIR["ng"] // 4):
+        near = contacts[-1]
+        if near not in ("cs", drains[unit]):
+            raise SystemExit(f"the pair order {order} puts a drain of {near} on the other device")
+        contacts.append("cs" if near != "cs" else drains[unit])
+        gates.append("inp" if unit == "A" else "inn")
+    return contacts, gates
+
+
+# FLOORPLAN
+# Widths first, so that every row centres on the tail and the pair.
+row1_width = strip_width(mirror_strip) + 2 * (strip_width(mirror_dummy) + GAP)
+row3_width = (sum(strip_width(size) for size, _ in row3_strips) + GAP * (len(row3_strips) - 1)
+              + 2 * (strip_width(source_dummy) + GAP))
+pair_width = strip_width(pair_strip) + 2 * (strip_width(pair_dummy) + GAP)
+
+G_COLUMN, X_COLUMN = 1.0, 3.4  # 1.6 um apart, for little x to g coupling
+centre = 5.5 + 0.62 + max(row1_width, row3_width) / 2
+right_edge = centre + max(row1_width, row3_width) / 2 + 0.62
+SUPPLY_COLUMN = right_edge + 1.5
+OUT_COLUMN = right_edge + 4.5
+CC_X = right_edge + 9.0
+pair_right = centre + pair_width / 2
+INN_COLUMN = pair_right + 1.6
+INP_COLUMN = pair_right + 3.2
+
+# rows bottom to top, from the finger widths; ties 1 um, wells 2.2 um apart (NW.b1, NBL.d)
+mirror_height, output_height = finger_width(MIRROR), finger_width(OUTPUT)
+source_height, pair_height = finger_width(SOURCE), finger_width(PAIR)
+for name, height, least in (("mirror", mirror_height, 4.6), ("M6", output_height, 5.2),
+                            ("M7", source_height, 5.4), ("pair", pair_height, 4.2)):
+    if height < least:
+        raise SystemExit(f"{name} fingers of {height:g} um leave no room for the straps over them ({least:g} um)")
+ROW1 = 2.0
+TIE2 = ROW1 + mirror_height + 1.0
+ROW2 = TIE2 + 2.0
+TIE3 = ROW2 + output_height + 1.0
+WELL3 = TIE3 + 1.75
+VDD_TIE = WELL3 + 0.75
+ROW3 = VDD_TIE + 2.5 + source_height  # top edge, gate side up
+WELL3_TOP = ROW3 + 1.3
+WELL4 = WELL3_TOP + 2.2
+LOWER = WELL4 + 3.0
+CS_TIE = LOWER + pair_height + 1.2
+UPPER = CS_TIE + 2.2 + pair_height  # top edge, gate side up
+WELL4_TOP = UPPER + 1.2
+
+# ROW 1: SPLIT MIRROR
+row1 = Row(ROW1)
+x = centre - row1_width / 2
+x = row1.strip(x, "nmosHV", mirror_dummy, ["vss"] * 3, ["vss"] * 2)
+x = row1.strip(x, "nmosHV", mirror_strip, mirror_contacts, ["g"] * mirror_strip["ng"])
+row1.strip(x, "nmosHV", mirror_dummy, ["vss"] * 3, ["vss"] * 2)
+row1.gates({"g": GATE_TRACK})
+g_row1 = row1.gate_track("g", GATE_TRACK, left=G_COLUMN - 0.4)
+a_row1 = row1.track("a", 0.4, 1.0, right=OUT_COLUMN)
+row1.track("d3", 1.5, 2.1)
+x_row1 = row1.track("x", 2.6, 3.2, left=X_COLUMN - 0.7)
+vss_row1 = row1.track("vss", 3.8, mirror_height - 0.4, right=SUPPLY_COLUMN)
+
+# ROW 2: OUTPUT DEVICE
+# Placed at the left end, next to the x strap.
+row2 = Row(ROW2)
+row2.strip(row1.left, "nmosHV", OUTPUT, alternate("vss", "out", OUTPUT["ng"]), ["x"] * OUTPUT["ng"])
+row2.gates({"x": GATE_TRACK})
+x_row2 = row2.gate_track("x", GATE_TRACK, left=X_COLUMN - 0.4)
+# The few contact strips of M6 carry its whole current, so they are widened to 0.36 um.
+vss_row2 = row2.track("vss", 0.4, 2.4, right=SUPPLY_COLUMN, widen=0.36)
+out_row2 = row2.track("out", output_height - 2.4, output_height - 0.4, right=OUT_COLUMN, widen=0.36)
+
+# SUBSTRATE TIES
+tie_left, tie_right = row1.left - 0.5, row1.right + 0.5
+vss_ties = [tie("ptap1", tie_left, tie_right, y, right=SUPPLY_COLUMN) for y in (0.0, TIE2, TIE3)]
+
+# ROW 3: TAIL AND OUTPUT SOURCE
+# n-well at vdd; gate side up, towards the pair.
+row3 = Row(ROW3, flip=True)
+x = centre - row3_width / 2
+x = row3.strip(x, "pmosHV", source_dummy, ["vdd"] * 3, ["vdd"] * 2)
+for size, contacts in row3_strips:
+    x = row3.strip(x, "pmosHV", size, contacts, ["vbp"] * size["ng"])
+row3.strip(x, "pmosHV", source_dummy, ["vdd"] * 3, ["vdd"] * 2)
+row3.gates({"vbp": GATE_TRACK})
+vbp_row3 = row3.gate_track("vbp", GATE_TRACK)
+cs_row3 = row3.track("cs", 0.4, 1.2, left=centre - 0.5, right=centre + 0.5)
+out_row3 = row3.track("out", 1.8, 3.8, right=OUT_COLUMN)
+vdd_row3 = row3.track("vdd", 4.4, source_height - 0.4, right=SUPPLY_COLUMN)
+vdd_tie = tie("ntap1", row3.left, row3.right, VDD_TIE, right=SUPPLY_COLUMN)
+rect("nwell", row3.left - 0.75, WELL3, row3.right + 0.75, WELL3_TOP)
+
+# ROW 4: INPUT PAIR
+# Own n-well at cs, ABBA over BAAB. x and g swap between near and far tracks from one
+# half to the other, and so do inp and inn, so both sides see the same wiring. The cs strap
+# runs between x and g.
+pair = {}
+for name, y, flip, order, near, far, first, second in (
+        ("lower", LOWER, False, "BAAB", "inn", "inp", "x", "g"),
+        ("upper", UPPER, True, "ABBA", "inp", "inn", "g", "x")):
+    half_row = Row(y, flip)
+    contacts, gates = pair_nets(order)
+    x = centre - pair_width / 2
+    x = half_row.strip(x, "pmosHV", pair_dummy, ["cs"] * 3, ["cs"] * 2)
+    x = half_row.strip(x, "pmosHV", pair_strip, contacts, gates)
+    half_row.strip(x, "pmosHV", pair_dummy, ["cs"] * 3, ["cs"] * 2)
+    half_row.gates({near: NEAR_TRACK, far: FAR_TRACK})
+    columns = {"inn": INN_COLUMN + 0.4, "inp": INP_COLUMN + 0.4}
+    columns_x = {"x": X_COLUMN - 0.4, "g": G_COLUMN - 0.4}
+    pair[name] = {
+        near: half_row.gate_track(near, NEAR_TRACK, right=columns[near]),
+        far: half_row.gate_track(far, FAR_TRACK, right=columns[far]),
+        first: half_row.track(first, 0.4, 1.0, left=columns_x[first]),
+        "cs": half_row.track("cs", 1.5, 2.7),
+        second: half_row.track(second, 3.2, 3.8, left=columns_x[second]),
+    }
+cs_tie = tie("ntap1", centre - pair_width / 2, centre + pair_width / 2, CS_TIE)
+rect("nwell", centre - pair_width / 2 - 0.75, WELL4, centre + pair_width / 2 + 0.75, WELL4_TOP)
+
+# THICK GATE OXIDE
+# One region over every row, so no edge of it falls between devices.
+rect("tgo", min(row1.left, row3.left) - 1.5, -0.7, max(row1.right, row3.right) + 1.5, UPPER + 3.1)
+
+# STRAPS BETWEEN ROWS
+g_net = column(G_COLUMN, 0.8, [g_row1, pair["lower"]["g"], pair["upper"]["g"]])
+x_net = column(X_COLUMN, 0.8, [x_row1, x_row2, pair["lower"]["x"], pair["upper"]["x"]])
+cs_net = column(centre, 1.0, [cs_row3, pair["lower"]["cs"], cs_tie, pair["upper"]["cs"]])
+inn_net = column(INN_COLUMN, 0.8, [pair["lower"]["inn"], pair["upper"]["inn"]])
+inp_net = column(INP_COLUMN, 0.8, [pair["lower"]["inp"], pair["upper"]["inp"]])
+vss_net = column(SUPPLY_COLUMN, 2.0, vss_ties + [vss_row1, vss_row2])
+vdd_net = column(SUPPLY_COLUMN, 2.0, [vdd_tie, vdd_row3])
+out_net = column(OUT_COLUMN, 2.0, [out_row2, out_row3])
+
+# CC
+# Bottom plate (Metal5) on out, top plate (TopMetal1) on a through its own Metal5 island.
+place(pcell("cmim", w=CC_SIDE, l=CC_SIDE), CC_X, 0.6)
+out_y = (out_row2[3] + out_row3[1]) / 2
+stack("Metal3", "Metal5", OUT_COLUMN, out_y)
+rect("metal5", OUT_COLUMN - 1.0, out_y - 1.5, CC_X, out_y + 1.5)
+
+a_y = (a_row1[1] + a_row1[3]) / 2
+rect("metal2", OUT_COLUMN - 0.6, a_y - 0.6, OUT_COLUMN + 0.6, a_y + 0.6)
+stack("Metal2", "Metal5", OUT_COLUMN, a_y)
+rect("metal5", OUT_COLUMN - 1.5, a_y - 1.0, OUT_COLUMN + 1.5, a_y + 4.0)
+stack("Metal5", "TopMetal1", OUT_COLUMN, a_y + 2.3, columns=2, rows=2)
+rect("topmetal1", OUT_COLUMN - 1.05, a_y + 1.25, CC_X + 3.0, a_y + 3.35)
+
+# PORTS
+label("metal3", "inp", inp_net)
+label("metal3", "inn", inn_net)
+label("metal3", "out", out_net)
+label("metal2", "vbp", vbp_row3)
+label("metal3", "x", x_net)
+label("metal3", "g", g_net)
+label("metal2", "a", a_row1)
+label("metal3", "vdd", vdd_net)
+label("metal3", "vss", vss_net)
+
+os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
+options = pya.SaveLayoutOptions()
+options.write_context_info = False
+layout.write(GDS, options)
+area = top.dbbox()
+print(f"core: {area.width():.2f} um by {area.height():.2f} um, {area.width() * area.height():.0f} um2, written to {GDS}")
+
+# PICTURE
+if PNG:
+    view = pya.LayoutView()
+    view.load_layout(GDS, False)
+    technology = os.path.join(os.environ.get("KLAYOUT_PATH", "").split(":")[0], "tech", "sg13g2.lyp")
+    if os.path.exists(technology):
+        view.load_layer_props(technology)
+    shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (67, 0), (126, 0), (31, 0), (36, 0), (10, 25), (30, 25)}
+    entry = view.begin_layers()
+    while not entry.at_end():
+        properties = entry.current()
+        source = (properties.source_layer, properties.source_datatype)
+        properties.visible = source in shown
+        view.set_layer_properties(entry, properties)
+        entry.next()
+    view.set_config("text-font", "1")
+    view.set_config("default-text-size", "1.5")
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(PNG, 600, int(600 * area.height() / area.width()))
+    print(f"picture written to {PNG}")
