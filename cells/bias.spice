@@ -26,8 +26,9 @@ XPO out onb vss vss sg13_hv_nmos w=8u l=0.5u ng=2        $ out low, about 300 oh
 
 * X CLAMP
 * In a rising slew the output source charges the pad while x falls to vss and M6 is off. The
-* clamp holds x near 0.25 V below the ibias diode level, so M6 comes back sooner and the pad
-* overshoots less. Its drain is on, which is at vss powered down, so it draws nothing parked.
+* clamp holds x one clamp threshold below the ibias diode level (0.17 V at ss_3v0_m40C), so M6
+* comes back sooner and the pad overshoots less. Its drain is on, which is at vss powered down,
+* so it draws nothing parked.
 XCL on ibias x vss sg13_hv_nmos w=4u l=0.45u            $ small, so its gate adds little to x; off at rest, where x sits near the M6 Vgs
 
 * fastb is kept for the interface; no leg needs the complement.

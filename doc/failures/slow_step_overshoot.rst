@@ -41,10 +41,10 @@ not kept. A wider clamp (40 um) was worse than 16 um, because its own gate capac
 M6 at 24 um was not kept, because it leaves triode at 0.3 V output: the DC loop gain at 0.3 V
 fell to 31.4 dB at ss_3v0_85C fast (41.8 dB at 32 um, 51.2 dB at 40 um by 0.45 um, 54.5 dB at
 48 um with 5.2% of overshoot). The fix is the clamp in bias together with M6 at 40 um by
-0.45 um. The clamp holds x about 0.25 V below
-the ibias diode level, so M6 restarts from there, and its drain is on, which is at vss while
-powered down, so it adds nothing to the powered-down current (7 nA at ff_3v6_85C). A row of our
-own configuration holds the slow step's overshoot to 5% at every corner with the extracted core.
+0.45 um. The clamp holds x one clamp threshold below the ibias diode level, so M6 restarts
+from there rather than from vss. Its drain is on, which is at vss while powered down, so it
+adds nothing to the powered-down current (6.0 nA at ff_3v6_85C in the sign-off run). A row of our
+own configuration bounds the slow step's overshoot at 5% at every corner with the extracted core.
 
 With the core extracted, x carries 33 fF more and the same step read 6.39% at ss_3v0_m40C,
 so the row is missed. Three more attempts, on the extracted core at ss_3v0_m40C in slow mode,

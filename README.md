@@ -37,8 +37,10 @@ row has them, both modes, the three input levels and 30 mismatch samples. Every 
 core from its extraction (Magic, capacitance only) and the decoder, mux4, bias and padnet from
 their schematics with estimated wire loads, so the from column reads "extracted core". The
 sign-off's own table labels these rows "on the schematic", since four of the five blocks stay
-schematic; its notes name the blocks simulated from SPICE, and the core is not among them. No
-model is built yet.
+schematic; its notes name the blocks simulated from SPICE, and the core is not among them. The
+core's schematic carried no wire loads of its own, so none were dropped: the estimates in
+cells/daymux.spice are for the routes between blocks, outside the drawn core. No model is built
+yet.
 
 | row | limit | figure | worst at | from |
 |---|---|---|---|---|
