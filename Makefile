@@ -70,6 +70,27 @@ crossings:
 	if test $$status -ne 0; then echo "crossings: a run failed or missed a row" >&2; fi; \
 	exit $$status
 
+# MODEL
+# The fit is the model bench of signoff/daymux.toml at one corner, run under build/sim/ so that
+# no sign-off record is overwritten. The sweeps run the compiled model alone, from the
+# parameters fitted at the typical corner.
+.PHONY: model sweeps
+
+build/model/daymux.osdi: model/daymux.va
+	@mkdir -p build/model
+	openvaf model/daymux.va -o $@
+
+model: build/model/daymux.osdi
+	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner: choose tt, ss or ff" >&2; exit 2;; esac
+	@echo "signoff sim signoff/daymux.toml model --corner $(CORNER_$(CORNER)) --out build/sim/model/$(CORNER_$(CORNER))"
+	@signoff sim signoff/daymux.toml model --corner $(CORNER_$(CORNER)) --out build/sim/model/$(CORNER_$(CORNER)); status=$$?; \
+	params=build/sim/model/$(CORNER_$(CORNER))/spec/model/$(CORNER_$(CORNER))/$(CORNER_$(CORNER)).params; \
+	if test -f $$params; then echo; echo "fitted parameters ($$params, also in build/model/):"; cat $$params; fi; \
+	exit $$status
+
+sweeps: build/model/daymux.osdi
+	$(PYTHON) model/sweeps.py --params build/model/tt_3v3_27C.params --osdi build/model/daymux.osdi --out build/sweeps
+
 # CORE LAYOUT
 # The kit's PCells load only inside klayout, with KLAYOUT_PATH on the kit's klayout folder.
 .PHONY: layout extract
@@ -92,12 +113,19 @@ extract: layout
 			for (name in net) printf " %s %.1f", name, net[name]; \
 			printf "\ncore.wiring_fF = %.1f\n", total }' build/extracted/core.spice
 
-test: measure-tests signoff pending
+# DATASHEET
+# Reads only the sign-off records under build/signoff/ (from make test) and doc/core_layout.png.
+.PHONY: datasheet
+
+datasheet:
+	$(PYTHON) doc/datasheet.py
+
+test: measure-tests signoff datasheet pending
 
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout build/model/daymux.osdi
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \

@@ -1,5 +1,6 @@
 import numpy as np
 
+import polezero
 import wrdata
 from wrdata import MeasureError
 
@@ -114,13 +115,15 @@ def figures(folder):
     if not voltage_paths:
         raise MeasureError(f"{folder}: no loop_v_*.dat")
     levels = {}
+    loops = {}
     for voltage_path in voltage_paths:
         level = voltage_path.stem[len("loop_v_"):]
         current_path = folder / f"loop_i_{level}.dat"
         voltage_run = wrdata.read(voltage_path)
         current_run = wrdata.read(current_path)
         try:
-            levels[level] = margins(*loop_gain(voltage_run, current_run))
+            loops[level] = loop_gain(voltage_run, current_run)
+            levels[level] = margins(*loops[level])
         except MeasureError as error:
             raise MeasureError(f"level {level}: {error}") from None
     for current_path in sorted(folder.glob("loop_i_*.dat")):
@@ -135,6 +138,16 @@ def figures(folder):
         "ugf_mhz": min(found.unity for found in levels.values()) / 1e6,
         "dc_gain_db": min(found.dc_gain for found in levels.values()),
     }
+
+    # Poles and zeros at 1.0 V, for the datasheet. They bound nothing, so a fit that fails is
+    # reported and leaves the margins standing; the datasheet then refuses for want of them.
+    if "1p0" in loops:
+        try:
+            roots = polezero.fit(*loops["1p0"])
+            result.update({f"pz_{name}": value for name, value in roots.figures().items()})
+            details.append(f"# level 1p0 roots: {roots.detail()}")
+        except MeasureError as error:
+            details.append(f"# level 1p0: no pole-zero figures, {error}")
     return result, details
 
 

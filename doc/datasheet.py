@@ -1,0 +1,1156 @@
+import argparse
+import csv
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "measure"))
+
+import loopgain  # noqa: E402
+import polezero  # noqa: E402
+import port  # noqa: E402
+import settling  # noqa: E402
+import wrdata  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
+
+CONFIGURATIONS = {"daymux": "signoff/daymux.toml", "core": "signoff/core.toml"}
+TYPICAL = "tt_3v3_27C"
+PLOT_CORNERS = ("tt_3v3_27C", "ss_3v0_85C", "ff_3v6_m40C")
+MODES = (("fast", 1), ("slow", 0))
+LEVEL = "1p0"
+INPUT_RANGE = (0.3, 1.5)  # V
+EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic$")
+FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?)$")
+LIMIT_TEXT = re.compile(r"\((at least (?P<min>[-+0-9.eE]+))?(, )?(at most (?P<max>[-+0-9.eE]+))?\)")
+
+MODE_PARAMETERS = (
+    "a0", "p1", "p2", "z1", "sr_up", "sr_down", "swing_low", "swing_high", "vos", "tau_wake",
+    "gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc",
+)
+SHARED_PARAMETERS = ("tau_off", "rsil")
+POSITIVE = ("a0", "p1", "p2", "z1", "gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc")
+MODEL_FILES = ("command.log", "cells.spice", "dc_fast.dat", "dc_slow.dat")
+MODEL_STEP_FILES = ("step_transistor.dat", "step_model.dat")
+PLOT_DPI = 100
+STEP_SPAN = {"fast": 300e-9, "slow": 1000e-9}  # s after the input edge
+WAKE_SPAN = {"fast": 0.4e-6, "slow": 2e-6}  # s after en rises
+
+
+class Refusal(Exception):
+    pass
+
+
+# RECORDS
+
+class Record:
+    def __init__(self, name, folder, report, values):
+        self.name = name
+        self.folder = folder
+        self.spec = folder / "spec"
+        self.report = report
+        self.values = values
+        self.verdict = report["verdict"]
+        self.configuration = CONFIGURATIONS[name]
+
+    def run(self, where=None, bench=None):
+        """How a figure names its run: configuration, verdict, corner and mode, bench."""
+        parts = [f"{self.configuration} (SIGNOFF {self.verdict})"]
+        if bench:
+            parts.append(f"bench {bench}")
+        if where:
+            parts.append(where)
+        return ", ".join(parts)
+
+
+def parse_where(where):
+    """Corner, ordered row settings and whether samples were drawn, from a values.csv place."""
+    head, _, tail = where.partition(",")
+    tokens = head.split()
+    if not tokens:
+        raise Refusal(f"empty place in values.csv: {where!r}")
+    settings = []
+    for token in tokens[1:]:
+        key, equals, value = token.partition("=")
+        if not equals or not key or not value:
+            raise Refusal(f"unread setting {token!r} in values.csv place {where!r}")
+        settings.append((key, value))
+    return tokens[0], settings, "samples" in tail
+
+
+def read_values(path):
+    rows = []
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        needed = ("row", "where", "value", "unit", "netlist")
+        if reader.fieldnames is None or any(name not in reader.fieldnames for name in needed):
+            raise Refusal(f"{path}: header is not {','.join(needed)}")
+        for number, line in enumerate(reader, start=2):
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise Refusal(f"{path}: line {number} holds no number") from None
+            if not math.isfinite(value):
+                raise Refusal(f"{path}: line {number} holds a non-finite value")
+            corner, settings, sampled = parse_where(line["where"])
+            rows.append({
+                "row": line["row"], "where": line["where"], "value": value, "unit": line["unit"],
+                "netlist": line["netlist"], "corner": corner, "settings": settings, "sampled": sampled,
+            })
+    return rows
+
+
+def load_record(records, name):
+    folder = records / name
+    report_path = folder / "report.json"
+    values_path = folder / "spec" / "values.csv"
+    for path in (report_path, values_path):
+        if not path.is_file():
+            raise Refusal(f"{path}: no sign-off record of {CONFIGURATIONS[name]} (make test writes it)")
+    try:
+        report = json.loads(report_path.read_text())
+    except json.JSONDecodeError as error:
+        raise Refusal(f"{report_path}: unreadable ({error.msg} at line {error.lineno})") from None
+    for key in ("name", "verdict", "not_run", "checks", "figures"):
+        if key not in report:
+            raise Refusal(f"{report_path}: no '{key}'")
+    if report["name"] != name:
+        raise Refusal(f"{report_path}: record of {report['name']!r}, not {name!r}")
+
+    # only a whole run that passed or is open on pending items
+    verdict = report["verdict"]
+    if verdict == "PARTIAL":
+        raise Refusal(f"{report_path}: SIGNOFF PARTIAL, a run with checks left out")
+    if verdict not in ("PASS", "OPEN"):
+        raise Refusal(f"{report_path}: SIGNOFF {verdict}, not a signed-off or open record")
+    if report["not_run"]:
+        raise Refusal(f"{report_path}: partial run, not run: {', '.join(map(str, report['not_run']))}")
+    checks = report["checks"]
+    if not isinstance(checks, dict) or "spec" not in checks:
+        raise Refusal(f"{report_path}: no spec check")
+    for check_name, check in checks.items():
+        items = check.get("items") if isinstance(check, dict) else None
+        if not isinstance(items, list) or not all(
+            isinstance(item, dict) and all(isinstance(item.get(key), str) for key in ("name", "status", "text"))
+            for item in items
+        ):
+            raise Refusal(f"{report_path}: check {check_name} has unread items")
+        for item in items:
+            if item["status"] == "fail" and not item.get("pending"):
+                raise Refusal(f"{report_path}: {check_name}:{item['name']} failed and is not pending")
+
+    return Record(name, folder, report, read_values(values_path))
+
+
+# CONFIGURATION
+
+def load_configuration(path, seen=None):
+    seen = seen or set()
+    path = (ROOT / path).resolve()
+    if path in seen:
+        raise Refusal(f"{path}: included twice")
+    seen.add(path)
+    if not path.is_file():
+        raise Refusal(f"{path}: no configuration")
+    with open(path, "rb") as handle:
+        try:
+            data = tomllib.load(handle)
+        except tomllib.TOMLDecodeError as error:
+            raise Refusal(f"{path}: {error}") from None
+    rows = {}
+    corners = []
+    includes = data.get("include", [])
+    for included in [includes] if isinstance(includes, str) else includes:
+        inner_rows, inner_corners = load_configuration(included, seen)
+        rows.update(inner_rows)
+        corners += inner_corners
+    for row in data.get("spec", []):
+        if row["name"] in rows:
+            raise Refusal(f"{path}: row {row['name']} defined twice")
+        rows[row["name"]] = row
+    corners += data.get("corner", [])
+    return rows, corners
+
+
+def read_pending(path):
+    pending = {}
+    if not path.is_file():
+        return pending
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        pending[key] = reason.strip()
+    return pending
+
+
+# SOURCES
+
+def netlist_source(folder):
+    """extracted, schematic or layout, from the cells that the run simulated."""
+    path = folder / "cells.spice"
+    if not path.is_file():
+        raise Refusal(f"{path}: missing, so the run's netlist is unknown")
+    lines = [line.strip() for line in path.read_text(errors="replace").splitlines()]
+    if any(EXTRACTED.match(line) for line in lines):
+        return "extracted"
+    if any(line.lower().startswith(".subckt") for line in lines):
+        return "schematic"
+    return "layout"
+
+
+def row_folders(record, bench, line):
+    name = line["corner"] + "".join(f"_{key}_{value}" for key, value in line["settings"])
+    base = record.spec / bench
+    if line["sampled"]:
+        folders = sorted(base.glob(name + "_sample_*"))
+    else:
+        folders = [base / name] if (base / name).is_dir() else []
+    if not folders:
+        raise Refusal(f"{base / name}: run folder missing for {line['row']} at {line['where']}")
+    return folders
+
+
+def row_source(record, bench, lines):
+    sources = sorted({netlist_source(folder) for line in lines for folder in row_folders(record, bench, line)})
+    text = " and ".join(sources)
+    return f"model against {text}" if bench == "model" else text
+
+
+# RESULTS
+
+def margin(value, row):
+    result = math.inf
+    if "min" in row:
+        result = min(result, value - row["min"])
+    if "max" in row:
+        result = min(result, row["max"] - value)
+    return result
+
+
+def limit_text(row, unit):
+    suffix = f" {unit}" if unit else ""
+    if "min" in row and "max" in row:
+        return f"{row['min']:g} to {row['max']:g}{suffix}"
+    if "min" in row:
+        return f"at least {row['min']:g}{suffix}"
+    return f"at most {row['max']:g}{suffix}"
+
+
+def check_item_limit(record, item, row):
+    match = LIMIT_TEXT.search(item.get("text", ""))
+    if not match or not (match.group("min") or match.group("max")):
+        return
+    for key in ("min", "max"):
+        recorded = match.group(key)
+        if (recorded is None) != (key not in row) or (recorded is not None and float(recorded) != float(row[key])):
+            raise Refusal(f"{record.name}: the limit of {row['name']} in the record differs from {record.configuration}")
+
+
+def results(record, pending):
+    rows, _ = load_configuration(record.configuration)
+    items = {item["name"]: item for item in record.report["checks"]["spec"]["items"] if item["name"] in rows}
+    lines_by_row = {}
+    for line in record.values:
+        if line["row"] not in rows:
+            raise Refusal(f"{record.name}: row {line['row']} of values.csv is not in {record.configuration}")
+        lines_by_row.setdefault(line["row"], []).append(line)
+
+    table = []
+    for name in [name for name in rows if name in lines_by_row or name in items]:
+        row = rows[name]
+        if "min" not in row and "max" not in row:
+            raise Refusal(f"{record.configuration}: row {name} has no limit")
+        lines = lines_by_row.get(name, [])
+        item = items.get(name)
+        stretch = bool(row.get("stretch"))
+        unit = lines[0]["unit"] if lines else row.get("unit", "")
+        entry = {"name": name, "about": row.get("about", ""), "limit": limit_text(row, unit), "stretch": stretch,
+                 "worst": None, "where": "", "source": "", "reason": ""}
+
+        if lines:
+            worst = min(lines, key=lambda line: margin(line["value"], row))
+            recorded = record.report["figures"].get(f"spec.{name}")
+            if recorded is None or not math.isclose(recorded, worst["value"], rel_tol=1e-9, abs_tol=1e-12):
+                raise Refusal(
+                    f"{record.name}: worst {name} in values.csv ({worst['value']:g}) is not report.json's ({recorded})"
+                )
+            entry["worst"] = f"{worst['value']:.4g}" + (f" {unit}" if unit else "")
+            entry["where"] = worst["where"]
+            entry["source"] = row_source(record, row["figure"].split(".")[0], lines)
+
+        if item is not None:
+            check_item_limit(record, item, row)
+            if item["status"] == "pass":
+                if not lines:
+                    raise Refusal(f"{record.name}: {name} passed with no value in values.csv")
+                entry["status"] = "met"
+            elif item["status"] == "fail":
+                entry["status"] = "unmet, pending" if lines else "not built, pending"
+                entry["reason"] = item["pending"]
+            else:
+                raise Refusal(f"{record.name}: {name} has status {item['status']!r}")
+        elif stretch and not lines:
+            entry["status"] = "not measured, stretch"
+            entry["reason"] = pending.get(name, "not on the pending list")
+        elif stretch:
+            entry["status"] = "met, stretch" if margin(worst["value"], row) >= 0 else "missed, stretch"
+            if entry["status"] == "missed, stretch":
+                entry["reason"] = pending.get(name, "not on the pending list")
+        else:
+            raise Refusal(f"{record.name}: {name} has values but no verdict in report.json")
+        table.append(entry)
+    return table
+
+
+def other_checks(record):
+    result = []
+    for name, check in record.report["checks"].items():
+        if name == "spec" or check.get("status") == "n/a":
+            continue
+        texts = [f"{item['name']}: {item['text']}" for item in check.get("items", [])]
+        result.append((name, check.get("status", ""), "; ".join(texts)))
+    for item in record.report["checks"]["spec"]["items"]:
+        if item["name"] == "corners":
+            result.append(("spec corners", item["status"], item["text"]))
+    return result
+
+
+# WAVEFORMS
+
+def read_table(path, *columns):
+    try:
+        table = wrdata.read(path)
+        table.require(*columns)
+    except MeasureError as error:
+        raise Refusal(f"{path.parent}: {error}") from None
+    return table
+
+
+def bench_folder(record, bench, corner, mode=None):
+    folder = record.spec / bench / (corner if mode is None else f"{corner}_mode_{mode}")
+    if not folder.is_dir():
+        raise Refusal(f"{folder}: run folder missing")
+    return folder
+
+
+def loop_runs(record, corners):
+    result = {}
+    for corner in corners:
+        for mode_name, mode in MODES:
+            folder = bench_folder(record, "loop", corner, mode)
+            voltage = read_table(folder / f"loop_v_{LEVEL}.dat", "vinn", "iprobe")
+            current = read_table(folder / f"loop_i_{LEVEL}.dat", "vinn", "iprobe")
+            try:
+                frequency, gain = loopgain.loop_gain(voltage, current)
+                found = loopgain.margins(frequency, gain)
+                roots = polezero.fit(frequency, gain)
+                figures = roots.figures()
+            except MeasureError as error:
+                raise Refusal(f"{folder}: {error}") from None
+            result[corner, mode_name] = {
+                "frequency": frequency, "gain": gain, "margins": found, "roots": figures,
+                "fitted_to": roots.top, "source": netlist_source(folder),
+            }
+    return result
+
+
+def transient_runs(record, bench, file_name, columns):
+    result = {}
+    for mode_name, mode in MODES:
+        folder = bench_folder(record, bench, TYPICAL, mode)
+        table = read_table(folder / file_name, *columns)
+        try:
+            if bench == "step":
+                figures, _ = settling.step_figures(table)
+                edges = settling.edges(table["time"], table["src"], "src")
+            else:
+                figures, _ = settling.wake_figures(table)
+                edges = [edge for edge in settling.edges(table["time"], table["en"], "en") if edge.rising]
+        except MeasureError as error:
+            raise Refusal(f"{folder}: {error}") from None
+        result[mode_name] = {"table": table, "figures": figures, "edges": edges, "source": netlist_source(folder)}
+    return result
+
+
+def port_runs(record, corners):
+    result = {}
+    for corner in corners:
+        folder = bench_folder(record, "port", corner)
+        table = read_table(folder / "port.dat", *port.COLUMNS)
+        try:
+            changes = port.kicks(table)
+        except MeasureError as error:
+            raise Refusal(f"{folder}: {error}") from None
+        result[corner] = {"table": table, "changes": changes, "source": netlist_source(folder)}
+    return result
+
+
+# MODEL
+
+def read_parameters(path):
+    if not path.is_file():
+        raise Refusal(f"{path}: no fitted parameters")
+    values = {}
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
+        text = line.split("#", 1)[0].strip()
+        if not text:
+            continue
+        match = re.fullmatch(r"([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)", text)
+        try:
+            value = float(match.group(2)) if match else None
+        except ValueError:
+            value = None
+        if value is None or not math.isfinite(value):
+            raise Refusal(f"{path}: line {number} is not 'name = number'")
+        if match.group(1) in values:
+            raise Refusal(f"{path}: {match.group(1)} given twice")
+        values[match.group(1)] = value
+    needed = [f"{name}_{mode}" for mode, _ in MODES for name in MODE_PARAMETERS] + list(SHARED_PARAMETERS)
+    missing = [name for name in needed if name not in values]
+    if missing:
+        raise Refusal(f"{path}: missing {', '.join(missing)}")
+    negative = [f"{name}_{mode}" for mode, _ in MODES for name in POSITIVE if values[f"{name}_{mode}"] <= 0]
+    negative += ["rsil"] if values["rsil"] <= 0 else []
+    if negative:
+        raise Refusal(f"{path}: {', '.join(negative)} must be positive")
+    return values
+
+
+def read_printed(path):
+    figures = {}
+    for line in path.read_text(errors="replace").splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def model_runs(record, corners):
+    result = {}
+    for corner in corners:
+        folder = record.spec / "model" / corner
+        if not folder.is_dir():
+            raise Refusal(f"{folder}: model bench folder missing")
+        for name in MODEL_FILES + (MODEL_STEP_FILES if corner == TYPICAL else ()):
+            if not (folder / name).is_file():
+                raise Refusal(f"{folder / name}: missing")
+        printed = read_printed(folder / "command.log")
+        if "settle_error_pct" not in printed:
+            raise Refusal(f"{folder / 'command.log'}: no settle_error_pct")
+        run = {
+            "parameters": read_parameters(folder / f"{corner}.params"),
+            "settle_error_pct": printed["settle_error_pct"],
+            "source": netlist_source(folder),
+            "dc": {mode: read_table(folder / f"dc_{mode}.dat", "pad") for mode, _ in MODES},
+        }
+        for mode, table in run["dc"].items():
+            sweep = table[table.scale]
+            if table.scale == "pad" or np.min(sweep) > INPUT_RANGE[0] + 1e-6 or np.max(sweep) < INPUT_RANGE[1] - 1e-6:
+                raise Refusal(f"{folder / f'dc_{mode}.dat'}: the sweep does not span 0.3 to 1.5 V")
+        if corner == TYPICAL:
+            run["step"] = {
+                "transistor": read_table(folder / "step_transistor.dat", "src", "pad"),
+                "model": read_table(folder / "step_model.dat", "pad"),
+            }
+            transistor = run["step"]["transistor"]
+            try:
+                run["step_edges"] = settling.edges(transistor["time"], transistor["src"], "src")
+            except MeasureError as error:
+                raise Refusal(f"{folder / 'step_transistor.dat'}: {error}") from None
+        result[corner] = run
+
+    # the row's figure must be the one that the bench printed
+    for line in record.values:
+        if line["row"] == "model_agreement" and line["corner"] in result:
+            printed = result[line["corner"]]["settle_error_pct"]
+            if not math.isclose(printed, line["value"], rel_tol=1e-6, abs_tol=1e-9):
+                raise Refusal(f"model_agreement at {line['corner']}: values.csv {line['value']:g}, command.log {printed:g}")
+    return result
+
+
+def split_length(parameters, mode):
+    """Poles, zero and unity-gain frequency in Hz, from the reference's equations and ours."""
+    value = {name: parameters[f"{name}_{mode}"] for name in MODE_PARAMETERS}
+    gm1, gm2, gmp = value["gm1"], value["gm2"], value["gmp"]
+    r1, r2, c1, ca, cl, cc = value["r1"], value["r2"], value["c1"], value["ca"], value["cl"], value["cc"]
+    rsil = parameters["rsil"]
+    gain = gm1 * r1 * gm2 * r2
+    reference_p2 = gm2 * cc / (2 * math.pi * 2 * c1 * cl)
+    ours_fu = gm1 / (math.pi * cc)
+    return {
+        "a0": gain,
+        "fu_reference": gm1 / (2 * math.pi * 2 * cc),
+        "fu_ours": ours_fu,
+        "fu_model": value["a0"] * value["p1"],
+        "p1_reference": 1 / (2 * math.pi * 2 * gm2 * r2 * r1 * cc),
+        "p1_ours": ours_fu / gain,
+        "z1_reference": 4 * gmp / (2 * math.pi * 3 * (cc + ca)),
+        "p2_reference": reference_p2,
+        "p2_ours": reference_p2 / (1 + gm2 * cc * rsil / (2 * c1)),
+        "rsil_zero": 1 / (2 * math.pi * rsil * cl),
+    }
+
+
+# COLLECTION
+
+def configuration_corners():
+    _, corners = load_configuration(CONFIGURATIONS["daymux"])
+    names = [corner["name"] for corner in corners]
+    if TYPICAL not in names or any(corner not in names for corner in PLOT_CORNERS):
+        raise Refusal(f"{CONFIGURATIONS['daymux']}: corners {', '.join(PLOT_CORNERS)} are needed")
+    return corners
+
+
+def collect(records):
+    design_runs = (ROOT / "build" / "sim").resolve()
+    if records.resolve() == design_runs or design_runs in records.resolve().parents:
+        raise Refusal(f"{records}: a design run under build/sim, not a sign-off record")
+    daymux = load_record(records, "daymux")
+    core = load_record(records, "core")
+    pending = read_pending(ROOT / "signoff" / "pending")
+    corners = configuration_corners()
+    names = [corner["name"] for corner in corners]
+    layout = ROOT / "doc" / "core_layout.png"
+    if not layout.is_file():
+        raise Refusal(f"{layout}: missing, run make layout")
+    return {
+        "daymux": daymux,
+        "core": core,
+        "corners": corners,
+        "results": {"daymux": results(daymux, pending), "core": results(core, pending)},
+        "checks": {"daymux": other_checks(daymux), "core": other_checks(core)},
+        "loop": loop_runs(daymux, names),
+        "step": transient_runs(daymux, "step", "step.dat", ("src", "pad")),
+        "wake": transient_runs(daymux, "wake", "wake.dat", ("en", "pad")),
+        "port": port_runs(daymux, names),
+        "model": model_runs(daymux, names),
+        "layout": layout,
+        "open_items": open_items(pending, daymux, core),
+    }
+
+
+def open_items(pending, *records):
+    """Pending entries that belong to no row of the records."""
+    rows = set()
+    for record in records:
+        configured, _ = load_configuration(record.configuration)
+        rows |= {f"{record.name}:spec:{name}" for name in configured} | set(configured)
+    return [(key, reason) for key, reason in pending.items() if key not in rows]
+
+
+# PLOTS
+
+def pyplot():
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.linewidth": 0.3, "lines.linewidth": 1.0})
+    return plt
+
+
+def save(figure, path):
+    figure.tight_layout()
+    figure.savefig(path, dpi=PLOT_DPI)
+    pyplot().close(figure)
+
+
+def plot_loop(sheet, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5.2), sharex=True)
+    for column, (mode, _) in enumerate(MODES):
+        for corner in PLOT_CORNERS:
+            run = sheet["loop"][corner, mode]
+            frequency = run["frequency"]
+            axes[0, column].semilogx(frequency, 20 * np.log10(np.abs(run["gain"])), label=corner)
+            axes[1, column].semilogx(frequency, np.degrees(np.unwrap(np.angle(run["gain"]))), label=corner)
+        axes[0, column].axhline(0, color="0.4", linewidth=0.6)
+        axes[1, column].axhline(-180, color="0.4", linewidth=0.6)
+        axes[0, column].set_title(f"{mode} mode")
+        axes[0, column].set_ylabel("loop gain (dB)")
+        axes[1, column].set_ylabel("phase (deg)")
+        axes[1, column].set_xlabel("frequency (Hz)")
+        axes[0, column].legend(fontsize="small")
+    save(figure, path)
+
+
+def label_columns(axes, column, mode, labels, band, limit, xlabel):
+    """Titles and labels of one mode's column, with the settling band drawn on the lower plot."""
+    for level in (-band, band):
+        axes[1, column].axhline(level, color="0.4", linewidth=0.6, linestyle=":")
+    axes[0, column].set_title(f"{mode} mode")
+    axes[0, column].set_ylabel(labels[0])
+    axes[0, column].legend(fontsize="small")
+    axes[1, column].set_ylim(-limit, limit)
+    axes[1, column].set_ylabel(labels[1])
+    axes[1, column].set_xlabel(xlabel)
+
+
+def plot_step(runs, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5), sharex="col")
+    for column, (mode, _) in enumerate(MODES):
+        table = runs[mode]["table"]
+        time, pad = table["time"], table["pad"]
+        for edge in runs[mode]["edges"]:
+            inside = (time >= edge.reference - 20e-9) & (time <= edge.reference + STEP_SPAN[mode])
+            offset = (time[inside] - edge.reference) * 1e9
+            final = wrdata.sample(time, pad, edge.end)
+            label = f"{edge.before:.1f} to {edge.after:.1f} V"
+            axes[0, column].plot(offset, (pad[inside] - edge.before) / (edge.after - edge.before), label=label)
+            axes[1, column].plot(offset, (pad[inside] - final) / (edge.after - edge.before) * 100, label=label)
+        label_columns(axes, column, mode, ("pad, share of the step", "pad from final (% of step)"),
+                      0.1, 1, "time from the input edge (ns)")
+    save(figure, path)
+
+
+def plot_wake(runs, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(2, 2, figsize=(8, 5), sharex="col")
+    for column, (mode, _) in enumerate(MODES):
+        table = runs[mode]["table"]
+        time, enable, pad = table["time"], table["en"], table["pad"]
+        start = runs[mode]["edges"][0].reference
+        inside = (time >= start - 0.05e-6) & (time <= start + WAKE_SPAN[mode])
+        offset = (time[inside] - start) * 1e6
+        final = float(pad[-1])
+        axes[0, column].plot(offset, pad[inside], label="pad")
+        axes[0, column].plot(offset, enable[inside] / np.max(enable), color="0.6", linestyle="--", label="en / vctl")
+        axes[1, column].plot(offset, (pad[inside] - final) * 1e3)
+        label_columns(axes, column, mode, ("voltage (V)", "pad from final (mV)"), 1, 5, "time from en rising (us)")
+    save(figure, path)
+
+
+def plot_dc(sheet, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharey=True)
+    for axis, (mode, _) in zip(axes, MODES):
+        for corner in sheet["corners"]:
+            table = sheet["model"][corner["name"]]["dc"][mode]
+            vin = table[table.scale]
+            inside = (vin >= INPUT_RANGE[0] - 1e-9) & (vin <= INPUT_RANGE[1] + 1e-9)
+            axis.plot(vin[inside], (table["pad"] - vin)[inside] * 1e3, label=corner["name"])
+        axis.set_title(f"{mode} mode")
+        axis.set_xlabel("input (V)")
+        axis.set_ylabel("pad minus input (mV)")
+        axis.set_xlim(*INPUT_RANGE)
+        axis.legend(fontsize="small")
+    save(figure, path)
+
+
+def mode_at(table, moment):
+    return "fast" if wrdata.sample(table["time"], table["mode"], moment) > port.LOGIC_THRESHOLD else "slow"
+
+
+def worst_pad_change(run):
+    return max(run["changes"], key=lambda change: change[4][0])
+
+
+def plot_kick(run, path):
+    plt = pyplot()
+    table = run["table"]
+    start, old, new, _, _ = worst_pad_change(run)
+    time = table["time"]
+    inside = (time >= start - 20e-9) & (time <= start + 120e-9)
+    offset = (time[inside] - start) * 1e9
+    figure, axes = plt.subplots(2, 1, figsize=(8, 4.4), sharex=True)
+    for channel in range(port.CHANNELS):
+        departure = table[port.INPUTS[channel]][inside] - table[port.SOURCES[channel]][inside]
+        axes[0].plot(offset, departure * 1e3, label=f"in{channel}")
+    axes[0].set_ylabel("input minus source (mV)")
+    axes[0].legend(fontsize="small", ncol=4)
+    axes[0].set_title(f"channel {old} to {new}")
+    axes[1].plot(offset, table["pad"][inside], label="pad")
+    for channel in (old, new):
+        axes[1].plot(offset, table[port.SOURCES[channel]][inside], linestyle="--", label=f"src{channel}")
+    axes[1].set_ylabel("voltage (V)")
+    axes[1].set_xlabel("time from the SEL change (ns)")
+    axes[1].legend(fontsize="small")
+    save(figure, path)
+
+
+def plot_model_step(run, path):
+    plt = pyplot()
+    transistor, model = run["step"]["transistor"], run["step"]["model"]
+    time, pad = transistor["time"], transistor["pad"]
+    modelled = np.interp(time, model["time"], model["pad"])
+    figure, axes = plt.subplots(2, len(run["step_edges"]), figsize=(8, 5), sharex="col", squeeze=False)
+    for column, edge in enumerate(run["step_edges"]):
+        inside = (time >= edge.reference - 20e-9) & (time <= edge.reference + STEP_SPAN["fast"])
+        offset = (time[inside] - edge.reference) * 1e9
+        axes[0, column].plot(offset, pad[inside], label=f"transistors ({run['source']})")
+        axes[0, column].plot(offset, modelled[inside], linestyle="--", label="model")
+        axes[1, column].plot(offset, (modelled[inside] - pad[inside]) * 1e3)
+        axes[0, column].set_title(f"{edge.before:.1f} to {edge.after:.1f} V")
+        axes[0, column].set_ylabel("pad (V)")
+        axes[0, column].legend(fontsize="small")
+        axes[1, column].set_ylabel("model minus transistors (mV)")
+        axes[1, column].set_xlabel("time from the input edge (ns)")
+    save(figure, path)
+
+
+# TEXT
+
+def table_lines(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell).replace("|", "\\|") for cell in row) + " |" for row in rows]
+    return lines
+
+
+def scaled(value, factor, digits=3):
+    return f"{value * factor:.{digits}g}"
+
+
+def sources_of(runs):
+    return " and ".join(sorted({run["source"] for run in runs}))
+
+
+def description():
+    return [
+        "Daymux is an analog observation port for IHP SG13G2 radio chips. A 4:1 transmission-gate mux "
+        "selects one of four on-chip nodes, and a unity-gain two-stage buffer drives it to a bond pad "
+        "through a series rsil resistor into the tester's 20 pF in parallel with 100 kohm.",
+        "",
+        "The buffer uses split-length indirect compensation. A PMOS input pair drives a split-length NMOS "
+        "current-mirror load, and Cc (cap_cmim) returns from the output to the low-impedance node between "
+        "the split devices on the output side. This gives a left-half-plane zero in place of the Miller "
+        "zero and lifts the output pole. The feedback is sensed at the buffer output, ahead of rsil.",
+        "",
+        "MODE selects the fast or the slow mode, whose currents differ about eight to one in every bias branch. With EN "
+        "low the port is powered down: every mux gate opens, every internal node is parked, and the pad is "
+        "pulled low through rsil. All currents are mirrored from the 10 uA bench current at ibias.",
+    ]
+
+
+def pins():
+    return table_lines(
+        ("pin", "direction", "level", "function"),
+        [
+            ("in0 to in3", "analog input", "0.3 to 1.5 V", "observed nodes, each driven through 1 kohm in the testbenches"),
+            ("sel1, sel0", "logic input", "0 or 3.3 V", "channel number"),
+            ("en", "logic input", "0 or 3.3 V", "high enables the port, low powers it down"),
+            ("mode", "logic input", "0 or 3.3 V", "high selects the fast mode, low the slow mode"),
+            ("ibias", "analog input", "10 uA into the pin", "bias current, sunk to vss by an NMOS diode"),
+            ("pad", "analog output", "0.3 to 1.5 V", "to the bond pad"),
+            ("vdd, vss", "supply", "3.0 to 3.6 V", "port supply and ground"),
+        ],
+    )
+
+
+def conditions(sheet):
+    lines = table_lines(
+        ("quantity", "range"),
+        [
+            ("supply vdd", "3.0 to 3.6 V"),
+            ("temperature", "-40 to 85 C"),
+            ("input and output", "0.3 to 1.5 V"),
+            ("control pins sel1, sel0, en, mode", "0 or 3.3 V at every supply"),
+            ("bias current into ibias", "10 uA, excluded from the supply current"),
+            ("load at the pad", "20 pF in parallel with 100 kohm, with 0.5 pF of bond capacitance and the kit's ESD diodes"),
+            ("source of each input", "1 kohm, 1 ns edges"),
+        ],
+    )
+    lines += ["", "Every row is simulated at these corners of the specification:", ""]
+    rows = []
+    for corner in sheet["corners"]:
+        passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap", "hbt") if key in corner) or "typical"
+        rows.append((corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C", passives))
+    return lines + table_lines(("corner", "process", "vdd", "temperature", "resistors, capacitors, HBT"), rows)
+
+
+def result_rows(entries):
+    rows = []
+    for entry in entries:
+        about = f"`{entry['name']}` {entry['about']}".strip()
+        rows.append((about, entry["limit"], entry["worst"] or "none", entry["where"], entry["source"], entry["status"]))
+    return rows
+
+
+def results_section(sheet):
+    daymux, core = sheet["daymux"], sheet["core"]
+    lines = ["## Results", ""]
+    lines += table_lines(
+        ("configuration", "contents", "verdict"),
+        [
+            (f"`{daymux.configuration}`", "the whole port, every row at every corner", f"SIGNOFF {daymux.verdict}"),
+            (f"`{core.configuration}`", "the drawn core: DRC, LVS, extraction and one row on the core alone",
+             f"SIGNOFF {core.verdict}"),
+        ],
+    )
+    lines += [""]
+    for record in (daymux, core):
+        if record.verdict == "OPEN":
+            lines += [
+                f"The record of {record.configuration} is SIGNOFF OPEN: every item that failed stands on "
+                "the pending list, and each such row is printed below as unmet or not built, with its reason.",
+                "",
+            ]
+    lines += [
+        "Each row gives its worst value over every corner, mode and sample of the run, and where it "
+        "was found. Note that the sign-off writes schematic in the netlist column of values.csv even "
+        "where the core is its extraction, so the source given here is read from each run folder's "
+        "cells.spice, which marks a core extracted by Magic. A source of extracted means that the core "
+        "ran from its extraction and the other blocks from their schematics.",
+        "",
+        f"### Port ({daymux.configuration})",
+        "",
+    ]
+    lines += table_lines(("row", "limit", "worst", "at", "source", "status"), result_rows(sheet["results"]["daymux"]))
+    lines += ["", f"### Drawn core ({core.configuration})", ""]
+    lines += table_lines(("row", "limit", "worst", "at", "source", "status"), result_rows(sheet["results"]["core"]))
+    lines += ["", "The other checks of both records:", ""]
+    checks = [(f"{record.name}: {name}", status, text) for record in (daymux, core)
+              for name, status, text in sheet["checks"][record.name]]
+    lines += table_lines(("check", "status", "items"), checks)
+
+    open_rows = [entry for name in ("daymux", "core") for entry in sheet["results"][name] if entry["reason"]]
+    if open_rows:
+        lines += ["", "Rows not met in this record, with their reasons from the pending list:", ""]
+        lines += [f"- `{entry['name']}` ({entry['status']}): {entry['reason']}" for entry in open_rows]
+    if sheet["open_items"]:
+        lines += ["", "Other open items on the pending list:", ""]
+        lines += [f"- `{key}`: {reason}" for key, reason in sheet["open_items"]]
+    return lines
+
+
+def loop_section(sheet, image):
+    daymux = sheet["daymux"]
+    runs = [sheet["loop"][corner, mode] for corner in PLOT_CORNERS for mode, _ in MODES]
+    lines = [
+        "## Loop gain",
+        "",
+        "The loop gain is formed from the loop bench's two probe runs at the inn cut (Tian's method) "
+        "with a 1.0 V input, rsil and the pad load in place.",
+        "",
+        f"![Loop gain and phase]({image})",
+        "",
+        f"*Source: {sources_of(runs)}. "
+        f"Run: {daymux.run(', '.join(PLOT_CORNERS) + ', modes fast and slow, 1.0 V input', 'loop')}.*",
+        "",
+    ]
+    rows = []
+    for corner in PLOT_CORNERS:
+        for mode, _ in MODES:
+            found = sheet["loop"][corner, mode]["margins"]
+            rows.append((corner, mode, f"{found.dc_gain:.1f} dB", f"{found.unity / 1e6:.3g} MHz", f"{found.phase:.1f} deg",
+                         f"{found.gain:.1f} dB", f"{found.shelf:.1f} deg"))
+    header = ("corner", "mode", "DC gain", "unity-gain frequency", "phase margin", "gain margin", "least margin above -6 dB")
+    lines += table_lines(header, rows)
+    return lines
+
+
+def transient_section(sheet, step_image, wake_image):
+    daymux = sheet["daymux"]
+    rows = []
+    for mode, _ in MODES:
+        step, wake = sheet["step"][mode]["figures"], sheet["wake"][mode]["figures"]
+        rows.append((mode, f"{step['rise_ns']:.1f} ns", f"{step['fall_ns']:.1f} ns", f"{step['overshoot_pct']:.2f} %",
+                     f"{wake['wake_us']:.3f} us"))
+    lines = [
+        "## Step and wake-up",
+        "",
+        "Channel 0 steps from 0.6 to 1.1 V and back with 1 ns edges. The settling time runs from the "
+        "input's mid-level crossing to the pad's last exit from a band of 0.1% of the step around its "
+        "final value. For the wake-up, EN rises after a parked start with 1.0 V on channel 0, and the "
+        "band is 1 mV.",
+        "",
+    ]
+    lines += table_lines(("mode", "rise", "fall", "overshoot", "wake-up"), rows)
+    lines += [
+        "",
+        f"*Source: {sources_of(list(sheet['step'].values()) + list(sheet['wake'].values()))}. "
+        f"Run: {daymux.run(TYPICAL + ', mode=1 and mode=0', 'step and bench wake')}.*",
+        "",
+        f"![Steps in fast and slow mode]({step_image})",
+        "",
+        f"*Source: {sources_of(sheet['step'].values())}. Run: {daymux.run(TYPICAL + ', mode=1 and mode=0', 'step')}.*",
+        "",
+        f"![Wake-up in fast and slow mode]({wake_image})",
+        "",
+        f"*Source: {sources_of(sheet['wake'].values())}. Run: {daymux.run(TYPICAL + ', mode=1 and mode=0', 'wake')}.*",
+    ]
+    return lines
+
+
+def dc_section(sheet, image):
+    daymux = sheet["daymux"]
+    runs = [sheet["model"][corner["name"]] for corner in sheet["corners"]]
+    rows = []
+    for corner in sheet["corners"]:
+        for mode, _ in MODES:
+            table = sheet["model"][corner["name"]]["dc"][mode]
+            vin = table[table.scale]
+            inside = (vin >= INPUT_RANGE[0] - 1e-9) & (vin <= INPUT_RANGE[1] + 1e-9)
+            error = (table["pad"] - vin)[inside]
+            rows.append((corner["name"], mode, f"{np.interp(1.0, vin, table['pad'] - vin) * 1e3:.2f} mV",
+                         f"{error.min() * 1e3:.2f} mV", f"{error.max() * 1e3:.2f} mV"))
+    return [
+        "## DC transfer error",
+        "",
+        "The pad minus the input over the input range, from the transistor sweeps of the model bench. "
+        "These runs draw no mismatch sample, so the error shown is the systematic part of the offset.",
+        "",
+        f"![DC transfer error]({image})",
+        "",
+        f"*Source: {sources_of(runs)}. Run: {daymux.run('every corner, mode=1 and mode=0', 'model (transistor sweeps)')}.*",
+        "",
+    ] + table_lines(("corner", "mode", "at 1.0 V", "least", "greatest"), rows)
+
+
+def kick_section(sheet, image):
+    daymux = sheet["daymux"]
+    typical = sheet["port"][TYPICAL]
+    start, old, new, _, _ = worst_pad_change(typical)
+    where = f"{TYPICAL}, {mode_at(typical['table'], start)} mode, channel {old} to {new} at {start * 1e6:.3f} us"
+    rows = []
+    for corner in sheet["corners"]:
+        run = sheet["port"][corner["name"]]
+        worst_in = max(run["changes"], key=lambda change: abs(change[3][1]))
+        worst_pad = worst_pad_change(run)
+        rows.append((
+            corner["name"],
+            f"{worst_in[3][1] * 1e3:+.0f} mV on in{worst_in[3][0]}, channel {worst_in[1]} to {worst_in[2]}, "
+            f"{mode_at(run['table'], worst_in[0])} mode",
+            f"{worst_pad[4][0] * 1e3:.0f} mV {worst_pad[4][1]} {worst_pad[4][2]:.2f} V, "
+            f"channel {worst_pad[1]} to {worst_pad[2]}, {mode_at(run['table'], worst_pad[0])} mode",
+            run["source"],
+        ))
+    return [
+        "## Channel change",
+        "",
+        "At a SEL change the decoder opens every gate before the next one closes, so muxout floats for a "
+        "moment and then shares its charge with the newly selected input. The kick at an input is its "
+        "largest departure from its own source behind the 1 kohm, and the kick at the pad is how far the "
+        "pad leaves the span between its settled levels before and after the change. No row of the "
+        "specification bounds either.",
+        "",
+        f"![Channel change]({image})",
+        "",
+        f"*Source: {typical['source']}. Run: {daymux.run(where, 'port')}.*",
+        "",
+    ] + table_lines(("corner", "worst input kick", "worst pad kick", "source"), rows) + [
+        "",
+        f"*Run: {daymux.run('every corner', 'port')}.*",
+    ]
+
+
+def layout_section(sheet, image):
+    core = sheet["core"]
+    figures = core.report["figures"]
+    lines = ["## Core layout", "", f"![The drawn core]({image})", ""]
+    facts = []
+    if "core.area_um2" in figures:
+        facts.append(f"an area of {figures['core.area_um2']:.0f} um2")
+    if "core.wiring_fF" in figures:
+        facts.append(f"{figures['core.wiring_fF']:.0f} fF of extracted wiring capacitance")
+    text = "The core is drawn in KLayout from the kit's PCells, with a common-centroid input pair"
+    if facts:
+        text += ", and has " + " and ".join(facts)
+    lines += [f"{text}.", "", "*Source: layout (the picture from make layout), area and wiring extracted. "
+              f"Run: {core.run()}.*"]
+    return lines
+
+
+def engineering(value, unit):
+    scales = {"S": (("mS", 1e3), ("uS", 1e6)), "ohm": (("Mohm", 1e-6), ("kohm", 1e-3), ("ohm", 1)),
+              "F": (("pF", 1e12), ("fF", 1e15))}
+    for name, factor in scales[unit]:
+        if abs(value * factor) >= 1 or name == scales[unit][-1][0]:
+            return f"{value * factor:.3g} {name}"
+
+
+def hertz(value):
+    for name, factor in (("GHz", 1e-9), ("MHz", 1e-6), ("kHz", 1e-3)):
+        if abs(value * factor) >= 1:
+            return f"{value * factor:.3g} {name}"
+    return f"{value:.3g} Hz"
+
+
+def poles_section(sheet):
+    daymux = sheet["daymux"]
+    corners = [TYPICAL] + [corner["name"] for corner in sheet["corners"] if corner["name"] != TYPICAL]
+    model = sheet["model"]
+    lines = [
+        "## Poles and zero",
+        "",
+        "Saxena and Baker (Indirect Compensation Technique for Low-Voltage CMOS Op-amps, section III.A) "
+        "give these equations for the split-length current-mirror load. They are written here as "
+        "magnitudes in Hz, since every pole and the zero lie in the left half-plane:",
+        "",
+        "- (1) f_un = gm1 / (2 pi 2 Cc)",
+        "- (2) p1 = 1 / (2 pi 2 gm2 R2 R1 Cc)",
+        "- (3) z1 = 4 gmp / (2 pi 3 (Cc + CA))",
+        "- (4) p2 = gm2 Cc / (2 pi 2 C1 CL)",
+        "",
+        "Our own unity-gain frequency is f_u = gm1 / (pi Cc), four times (1). The current that Cc returns "
+        "into the node between the split devices divides between the triode device below it and the "
+        "source of the saturated device above it, so only about half of it reaches the first-stage "
+        "output and the Miller capacitance there is Cc / 2. Our p1 is then f_u over the DC gain "
+        "gm1 R1 gm2 R2. Because the feedback is sensed ahead of rsil, the loop drives rsil in series with "
+        "CL, which lowers p2 by 1 + gm2 Cc rsil / (2 C1) and adds a zero at 1 / (2 pi rsil CL).",
+        "",
+        "The symbols are the reference's: R1 and C1 belong to the first-stage output, R2 to the output, "
+        "CA to the node between the split devices, and CL is the load. gm1 is the transconductance of the "
+        "pair's side on the first-stage output, gmp that of the saturated split device above the node "
+        "between the split devices, and gm2 that of the output NMOS. The small-signal values are taken at "
+        "1.0 V input from an operating point of the port, with the capacitance of every device terminal on "
+        "a node and the extracted wiring on it (model/smallsignal.py):",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        parameters = model[corner]["parameters"]
+        for mode, _ in MODES:
+            value = {name: parameters[f"{name}_{mode}"] for name in MODE_PARAMETERS}
+            rows.append((corner, mode, engineering(value["gm1"], "S"), engineering(value["gm2"], "S"),
+                         engineering(value["gmp"], "S"), engineering(value["r1"], "ohm"), engineering(value["r2"], "ohm"),
+                         engineering(value["c1"], "F"), engineering(value["ca"], "F"), engineering(value["cl"], "F"),
+                         engineering(value["cc"], "F"), engineering(parameters["rsil"], "ohm")))
+    lines += table_lines(("corner", "mode", "gm1", "gm2", "gmp", "R1", "R2", "C1", "CA", "CL", "Cc", "rsil"), rows)
+    operating_sources = sources_of([model[corner] for corner in corners])
+    run = daymux.run("every corner, 1.0 V input", "model (operating point)")
+    lines += ["", f"*Source: {operating_sources}. Run: {run}.*", ""]
+
+    lines += [
+        "The extracted poles and zeros come from the loop gain that the loop bench measures at the inn cut "
+        "with the core extracted, at 1.0 V input. A rational function with two zeros and three poles is "
+        "fitted to it from 10 kHz down to -30 dB (measure/polezero.py, which also prints them in the bench's "
+        "record). In fast mode the three poles are real. In slow mode the second and third form a complex "
+        "pair, given here by its natural frequency and Q. The second zero lies near 1 GHz and mostly in the "
+        "right half-plane, beyond the band that sets the margins, and is left out. The model's p2 and z1 "
+        "belong to its own two-pole reduction, fitted to the closed loop, in which the zero, p2 and p3 "
+        "merge into one effective second pole.",
+        "",
+        "The unity-gain frequency and the first pole against the equations:",
+        "",
+    ]
+    first, second = [], []
+    for corner in corners:
+        parameters = model[corner]["parameters"]
+        for mode, _ in MODES:
+            found = split_length(parameters, mode)
+            loop = sheet["loop"][corner, mode]["margins"]
+            roots = sheet["loop"][corner, mode]["roots"]
+            first.append((corner, mode, hertz(found["fu_reference"]), hertz(found["fu_ours"]), hertz(found["fu_model"]),
+                          hertz(loop.unity), hertz(found["p1_reference"]), hertz(found["p1_ours"]),
+                          hertz(roots["p1_khz"] * 1e3), hertz(parameters[f"p1_{mode}"]),
+                          f"{20 * math.log10(found['a0']):.1f} dB",
+                          f"{20 * math.log10(parameters[f'a0_{mode}']):.1f} dB", f"{loop.dc_gain:.1f} dB"))
+            second.append((corner, mode, hertz(found["z1_reference"]), hertz(roots["z1_mhz"] * 1e6),
+                           hertz(found["p2_reference"]), hertz(found["p2_ours"]), hertz(roots["p2_mhz"] * 1e6),
+                           hertz(roots["p3_mhz"] * 1e6), f"{roots['p23_q']:.2f}", hertz(found["rsil_zero"]),
+                           hertz(parameters[f"p2_{mode}"])))
+    lines += table_lines(("corner", "mode", "f_un (1)", "f_u ours", "f_u model (a0 p1)", "f_u loop bench",
+                          "p1 (2)", "p1 ours", "p1 extracted", "p1 model", "gm1 R1 gm2 R2", "a0 model",
+                          "loop DC gain"), first)
+    lines += ["", "The zero and the non-dominant poles against the equations:", ""]
+    header = ("corner", "mode", "z1 (3)", "z1 extracted", "p2 (4)", "p2 ours, with rsil", "p2 extracted",
+              "p3 extracted", "Q of p2 and p3", "rsil zero", "p2 model")
+    lines += table_lines(header, second)
+    loop_sources = sources_of([sheet["loop"][corner, mode] for corner in corners for mode, _ in MODES])
+    lines += [
+        "",
+        f"*Sources: equations from the {operating_sources} operating point, extracted poles and zero fitted "
+        f"to the loop bench ({loop_sources}), p1, a0 and p2 of the model from its fit. "
+        f"Runs: {daymux.run('every corner', 'model')}, and bench loop at 1.0 V input.*",
+    ]
+    return lines
+
+
+def model_section(sheet, image):
+    daymux = sheet["daymux"]
+    corners = [corner["name"] for corner in sheet["corners"]]
+    model = sheet["model"]
+    lines = [
+        "## Model",
+        "",
+        "The Verilog-A model is fitted at each corner from block runs of the port and compared with the "
+        "transistors on the 0.1% settling time of the 0.6 to 1.1 V step in fast mode. The error is the "
+        "larger of the rise and fall errors.",
+        "",
+    ]
+    rows = [(corner, f"{model[corner]['settle_error_pct']:.3g} %", model[corner]["source"]) for corner in corners]
+    lines += table_lines(("corner", "settle_error_pct", "transistor runs"), rows)
+    lines += [
+        "",
+        f"![Model against transistors]({image})",
+        "",
+        f"*Source: model against {model[TYPICAL]['source']}. Run: {daymux.run(TYPICAL + ', fast mode', 'model')}.*",
+        "",
+        "Fitted parameters (source: model):",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        parameters = model[corner]["parameters"]
+        for mode, _ in MODES:
+            value = {name: parameters[f"{name}_{mode}"] for name in MODE_PARAMETERS}
+            rows.append((corner, mode, f"{20 * math.log10(value['a0']):.1f}", scaled(value["p1"], 1e-3),
+                         scaled(value["p2"], 1e-6), scaled(value["z1"], 1e-6), scaled(value["sr_up"], 1e-6),
+                         scaled(value["sr_down"], 1e-6), f"{value['swing_low']:.3f}", f"{value['swing_high']:.3f}",
+                         f"{value['vos'] * 1e3:.2f}", scaled(value["tau_wake"], 1e9), scaled(parameters["tau_off"], 1e9),
+                         f"{parameters['rsil']:.1f}"))
+    lines += table_lines(("corner", "mode", "a0 (dB)", "p1 (kHz)", "p2 (MHz)", "z1 (MHz)", "slew up (V/us)",
+                          "slew down (V/us)", "swing low (V)", "swing high (V)", "vos (mV)", "tau_wake (ns)",
+                          "tau_off (ns)", "rsil (ohm)"), rows)
+    lines += ["", f"*Run: {daymux.run('every corner', 'model')}.*"]
+    return lines
+
+
+def render(sheet, out):
+    out.mkdir(parents=True, exist_ok=True)
+    images = {name: f"datasheet_{name}.png" for name in ("loop", "step", "wake", "dc", "kick", "model")}
+    plot_loop(sheet, out / images["loop"])
+    plot_step(sheet["step"], out / images["step"])
+    plot_wake(sheet["wake"], out / images["wake"])
+    plot_dc(sheet, out / images["dc"])
+    plot_kick(sheet["port"][TYPICAL], out / images["kick"])
+    plot_model_step(sheet["model"][TYPICAL], out / images["model"])
+    layout = Path(os.path.relpath(sheet["layout"], out.resolve())).as_posix()
+
+    lines = [
+        "*Generated by `make datasheet` (doc/datasheet.py) from the last sign-off record of each "
+        "configuration and the fitted model. Do not edit.*",
+        "",
+        "# Daymux analog observation port",
+        "",
+    ]
+    lines += description()
+    lines += ["", "## Pins", ""] + pins()
+    lines += ["", "## Operating conditions", ""] + conditions(sheet)
+    lines += [""] + results_section(sheet)
+    lines += [""] + loop_section(sheet, images["loop"])
+    lines += [""] + transient_section(sheet, images["step"], images["wake"])
+    lines += [""] + dc_section(sheet, images["dc"])
+    lines += [""] + kick_section(sheet, images["kick"])
+    lines += [""] + layout_section(sheet, layout)
+    lines += [""] + poles_section(sheet)
+    lines += [""] + model_section(sheet, images["model"])
+    (out / "datasheet.md").write_text("\n".join(lines) + "\n")
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="Write the datasheet from the sign-off records.")
+    parser.add_argument("--records", default=str(ROOT / "build" / "signoff"), help="folder of the sign-off records")
+    parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.md and its plots")
+    args = parser.parse_args(argv)
+    try:
+        sheet = collect(Path(args.records))
+    except Refusal as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    render(sheet, Path(args.out))
+    print(f"datasheet: wrote {Path(args.out) / 'datasheet.md'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,255 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT, assert_fails, write_wrdata
+
+sys.path.insert(0, str(ROOT / "model"))
+
+import fit  # noqa: E402
+import params  # noqa: E402
+import wrdata  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
+
+FREQUENCY = np.logspace(4, 9, 201)
+
+
+def closed(a0, p1, p2, z1):
+    return fit.closed_response(FREQUENCY, a0, p1, p2, z1)
+
+
+# CLOSED-LOOP FIT
+
+@pytest.mark.parametrize("a0, p1, p2, z1", [
+    (2000, 10e3, 250e6, 1e11),
+    (3000, 5e3, 60e6, 120e6),
+    (800, 20e3, 40e6, 300e6),
+])
+def test_fit_recovers_known_loop(a0, p1, p2, z1):
+    result = fit.fit_closed_loop(FREQUENCY, closed(a0, p1, p2, z1))
+    assert result["a0"] == pytest.approx(a0, rel=1e-3)
+    assert result["a0"] * result["p1"] == pytest.approx(a0 * p1, rel=0.01)
+    assert result["p2"] == pytest.approx(p2, rel=0.01)
+    if z1 < 1e10:
+        assert result["z1"] == pytest.approx(z1, rel=0.02)
+    else:
+        assert result["z1"] > 1e10
+
+
+def test_fit_tells_a_low_second_pole_from_a_high_one():
+    low = fit.fit_closed_loop(FREQUENCY, closed(2000, 10e3, 50e6, 1e11))
+    high = fit.fit_closed_loop(FREQUENCY, closed(2000, 10e3, 100e6, 1e11))
+    assert low["p2"] == pytest.approx(50e6, rel=0.01)
+    assert high["p2"] == pytest.approx(100e6, rel=0.01)
+
+
+def test_low_frequency_fit_gives_gain_and_bandwidth():
+    gain, bandwidth = fit.low_frequency_fit(FREQUENCY, closed(1500, 12e3, 300e6, 1e11))
+    assert gain == pytest.approx(1500, rel=1e-3)
+    assert bandwidth == pytest.approx(18e6, rel=0.01)
+
+
+def test_fit_refuses_too_few_points():
+    with pytest.raises(MeasureError, match="ten or more"):
+        fit.fit_closed_loop(FREQUENCY[:5], closed(2000, 10e3, 250e6, 1e11)[:5])
+
+
+def test_fit_refuses_a_response_without_loop_gain():
+    with pytest.raises(MeasureError, match="loop gain above"):
+        fit.fit_closed_loop(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e6))
+
+
+def test_fit_refuses_an_inverting_response():
+    with pytest.raises(MeasureError):
+        fit.fit_closed_loop(FREQUENCY, -closed(2000, 10e3, 250e6, 1e11))
+
+
+# SLEW AND SWING
+
+def large_step(up, down, start=0.2e-6, length=2e-6, step=0.1e-9):
+    """0.3 to 1.5 V and back with 1 ns edges, the pad ramping at up and down V/s from the mid-crossing."""
+    time = np.arange(0, start + 2 * length, step)
+    source = np.where((time >= start) & (time < start + length), 1.5, 0.3)
+    pad = np.full_like(time, 0.3)
+    rising = time >= start
+    pad = np.where(rising, np.minimum(1.5, 0.3 + up * (time - start)), pad)
+    falling = time >= start + length
+    pad = np.where(falling, np.maximum(0.3, 1.5 - down * (time - start - length)), pad)
+    return time, source, pad
+
+
+@pytest.mark.parametrize("up, down", [(15e6, 40e6), (40e6, 15e6)])
+def test_slew_rates_unequal_in_both_orders(up, down):
+    rising, falling = fit.slew_rates(*large_step(up, down))
+    assert rising == pytest.approx(up, rel=1e-3)
+    assert falling == pytest.approx(down, rel=1e-3)
+
+
+def test_slew_rates_need_both_edges():
+    time, source, pad = large_step(15e6, 40e6)
+    keep = time < 1.5e-6
+    with pytest.raises(MeasureError, match="falling"):
+        fit.slew_rates(time[keep], source[keep], pad[keep])
+
+
+def test_slew_rates_fail_when_the_pad_does_not_follow():
+    time, source, _ = large_step(15e6, 40e6)
+    with pytest.raises(MeasureError, match="never crosses"):
+        fit.slew_rates(time, source, np.full_like(time, 0.3))
+
+
+def test_swing_is_the_lowest_and_highest_pad():
+    source = np.linspace(0, 3.3, 331)
+    pad = np.clip(source, 0.09, 3.2)
+    assert fit.swing(source, pad) == (pytest.approx(0.09), pytest.approx(3.2))
+    with pytest.raises(MeasureError, match="fewer than ten"):
+        fit.swing(source[:5], pad[:5])
+
+
+# WAKE AND POWER-DOWN
+
+def wake_table(path, fall=2e-6, tau=10e-9, rsil=100.0, rpd=300.0, vos=2e-3, gain=2000.0, load=100e3):
+    """EN high at 0.5 us, low at fall, with the settled levels of a follower and an exponential power-down."""
+    time = np.arange(0, fall + 0.3e-6, 0.5e-9)
+    enable = 3.3 * np.clip((time - 0.5e-6) / 5e-9, 0, 1) * (1 - np.clip((time - fall) / 5e-9, 0, 1))
+    fb_settled = (1.0 + vos) * gain / (1 + gain)
+    pad_settled = fb_settled * load / (load + rsil)
+    reference = fall + 2.5e-9
+    decay = np.exp(-np.maximum(time - reference, 0) / tau)
+    pad = np.where(time < 0.6e-6, 0.0, np.where(time < reference, pad_settled, pad_settled * decay))
+    fb = np.where(time < reference, fb_settled, pad * rpd / (rpd + rsil))
+    fb = np.where(time < 0.6e-6, 0.0, fb)
+    write_wrdata(path, "time", time, {"en": enable, "src": np.ones_like(time), "fb": fb, "pad": pad,
+                                      "load": pad / load})
+    return wrdata.read(path), reference, pad_settled
+
+
+def test_offset_and_series_resistance(tmp_path):
+    table, _, _ = wake_table(tmp_path / "wake.dat", rsil=135.0, vos=-3e-3, gain=1500.0)
+    vos, rsil = fit.offset_and_rsil(table, 1500.0)
+    assert vos == pytest.approx(-3e-3, abs=1e-6)
+    assert rsil == pytest.approx(135.0, rel=1e-4)
+
+
+def test_pulldown_resistance(tmp_path):
+    for rpd in (150.0, 300.0):
+        table, _, _ = wake_table(tmp_path / "wake.dat", rpd=rpd)
+        assert fit.pulldown_resistance(table, 100.0) == pytest.approx(rpd, rel=1e-3)
+
+
+def test_powerdown_time_to_20_mv(tmp_path):
+    for tau in (8e-9, 16e-9):
+        table, reference, start = wake_table(tmp_path / "wake.dat", tau=tau)
+        time, enable, pad = table.require("time", "en", "pad")
+        expected = tau * math.log(start / 0.02)
+        assert fit.powerdown_time(time, enable, pad) == pytest.approx(expected, rel=0.01)
+
+
+def test_powerdown_time_fails_when_the_pad_stays_up(tmp_path):
+    table, _, _ = wake_table(tmp_path / "wake.dat", tau=1e-3)
+    with pytest.raises(MeasureError, match="stays above"):
+        fit.powerdown_time(*table.require("time", "en", "pad"))
+
+
+def test_wake_record_needs_a_rise_then_a_fall(tmp_path):
+    time = np.arange(0, 2e-6, 1e-9)
+    enable = 3.3 * np.clip((time - 0.5e-6) / 5e-9, 0, 1)
+    with pytest.raises(MeasureError, match="one EN rise followed by one EN fall"):
+        fit.powerdown_time(time, enable, np.zeros_like(time))
+
+
+# SEARCHES
+
+def test_search_meets_a_rising_time():
+    for slope in (2.0, 5.0):
+        tau = fit.search(lambda value: slope * value + 20e-9, 60e-9, 1e-9)
+        assert slope * tau + 20e-9 == pytest.approx(60e-9, rel=fit.TIME_TOLERANCE)
+
+
+def test_search_fails_when_out_of_reach():
+    with pytest.raises(MeasureError, match="no time constant"):
+        fit.search(lambda value: 50e-9 + value, 10e-9, 1e-9)
+
+
+def test_windup_search_takes_the_rising_side():
+    def settle(bound):
+        return 90e-9 + 1e-6 * abs(bound - 0.065)
+
+    bound, time = fit.windup_search(settle, 100e-9, 0.01)
+    assert bound == pytest.approx(0.075, rel=0.01)
+    assert time == pytest.approx(100e-9, rel=fit.TIME_TOLERANCE)
+
+
+def test_windup_search_takes_the_least_time_when_out_of_reach():
+    bound, time = fit.windup_search(lambda value: 90e-9 + 1e-6 * abs(value - 0.065), 80e-9, 0.01)
+    assert bound == pytest.approx(0.065, rel=0.15)
+    assert time < 92e-9
+
+
+# COMPARISON
+
+@pytest.mark.parametrize("model, expected", [
+    ({"rise_ns": 66.0, "fall_ns": 57.0}, 10.0),
+    ({"rise_ns": 57.0, "fall_ns": 66.0}, 10.0),
+    ({"rise_ns": 61.0, "fall_ns": 54.0}, 10.0),
+])
+def test_settle_error_is_the_larger_of_rise_and_fall(model, expected):
+    transistor = {"rise_ns": 60.0, "fall_ns": 60.0}
+    assert fit.settle_error(transistor, model) == pytest.approx(expected)
+
+
+def test_settle_error_is_relative_to_the_transistors():
+    assert fit.settle_error({"rise_ns": 50.0, "fall_ns": 100.0}, {"rise_ns": 55.0, "fall_ns": 100.0}) == pytest.approx(10.0)
+
+
+# DECKS AND COMMAND LINE
+
+def test_fill_refuses_a_placeholder_left_over():
+    with pytest.raises(MeasureError, match="@fall@"):
+        fit.fill("wake.sp", includes="", tag="fast", mode=1, fb="xdut.fb", stop="2.3u")
+
+
+def test_every_deck_fills():
+    for template in ("ac.sp", "dc.sp", "slew.sp", "step.sp"):
+        text = fit.fill(template, includes="* none", tag="fast", mode=1, fb="xdut.fb", top=3.3)
+        assert "@" not in text.replace("@rtester[i]", "")
+
+
+def test_fit_outside_signoff_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    completed = subprocess.run([sys.executable, str(ROOT / "model" / "fit.py")], cwd=ROOT, env=environment,
+                               capture_output=True, text=True, timeout=60)
+
+    class Result:
+        returncode = completed.returncode
+        stderr = completed.stderr
+        figures = {}
+
+    assert_fails(Result, "not set")
+
+
+def test_unsettled_trial_counts_as_slow():
+    def unsettled():
+        raise MeasureError("pad has not settled before the segment ends after the edge at 502.500 ns")
+
+    def broken():
+        raise MeasureError("wake.dat: no column 'pad'")
+
+    assert fit.unsettled_as_slow(unsettled) == math.inf
+    assert fit.unsettled_as_slow(lambda: 5e-9) == 5e-9
+    with pytest.raises(MeasureError, match="no column"):
+        fit.unsettled_as_slow(broken)
+
+
+@pytest.mark.parametrize("up, down", [(14e6, 42e6), (42e6, 14e6)])
+def test_fast_slew_figure_is_the_lesser(up, down):
+    values = params.read_params(CASES / "model_typical.params")
+    values.update(sr_up_fast=up, sr_down_fast=down, sr_up_slow=1e6, sr_down_slow=1e6)
+    lines = dict(line.split(" = ") for line in fit.figures(values))
+    assert float(lines["slew_fast_vus"]) == pytest.approx(14.0)
+    assert float(lines["slew_up_fast_vus"]) == pytest.approx(up / 1e6)
+    assert float(lines["p2_fast_mhz"]) == pytest.approx(265.0)
