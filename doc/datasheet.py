@@ -36,6 +36,8 @@ MODE_PARAMETERS = (
 )
 SHARED_PARAMETERS = ("tau_off", "rsil")
 POSITIVE = ("a0", "p1", "p2", "z1", "gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc")
+ZERO_CEILING = 0.99e11  # Hz, the model fit's bound on a zero
+COMMAND_SOURCES = {"rtl": "RTL", "flow": "routed layout", "latchup": "drawn layout"}  # benches that simulate no cell
 MODEL_FILES = ("command.log", "cells.spice", "dc_fast.dat", "dc_slow.dat")
 MODEL_STEP_FILES = ("step_transistor.dat", "step_model.dat")
 PLOT_DPI = 100
@@ -193,7 +195,7 @@ def read_pending(path):
 # SOURCES
 
 def netlist_source(folder):
-    """extracted, schematic or layout, from the cells that the run simulated."""
+    """extracted or schematic, from the cells that the run simulated."""
     path = folder / "cells.spice"
     if not path.is_file():
         raise Refusal(f"{path}: missing, so the run's netlist is unknown")
@@ -202,7 +204,7 @@ def netlist_source(folder):
         return "extracted"
     if any(line.lower().startswith(".subckt") for line in lines):
         return "schematic"
-    return "layout"
+    raise Refusal(f"{path}: no subcircuit, so the run's netlist is unknown")
 
 
 def row_folders(record, bench, line):
@@ -218,6 +220,8 @@ def row_folders(record, bench, line):
 
 
 def row_source(record, bench, lines):
+    if bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench]
     sources = sorted({netlist_source(folder) for line in lines for folder in row_folders(record, bench, line)})
     text = " and ".join(sources)
     return f"model against {text}" if bench == "model" else text
@@ -709,6 +713,14 @@ def scaled(value, factor, digits=3):
     return f"{value * factor:.{digits}g}"
 
 
+def millivolts(value):
+    return f"{round(value * 1e3, 2) + 0.0:.2f} mV"  # no -0.00
+
+
+def model_zero(value):
+    return "none" if value >= ZERO_CEILING else scaled(value, 1e-6)
+
+
 def sources_of(runs):
     return " and ".join(sorted({run["source"] for run in runs}))
 
@@ -890,8 +902,8 @@ def dc_section(sheet, image):
             vin = table[table.scale]
             inside = (vin >= INPUT_RANGE[0] - 1e-9) & (vin <= INPUT_RANGE[1] + 1e-9)
             error = (table["pad"] - vin)[inside]
-            rows.append((corner["name"], mode, f"{np.interp(1.0, vin, table['pad'] - vin) * 1e3:.2f} mV",
-                         f"{error.min() * 1e3:.2f} mV", f"{error.max() * 1e3:.2f} mV"))
+            at_one_volt = np.interp(1.0, vin, table["pad"] - vin)
+            rows.append((corner["name"], mode, millivolts(at_one_volt), millivolts(error.min()), millivolts(error.max())))
     return [
         "## DC transfer error",
         "",
@@ -1022,10 +1034,12 @@ def poles_section(sheet):
     lines += [
         "The extracted poles and zeros come from the loop gain that the loop bench measures at the inn cut "
         "with the core extracted, at 1.0 V input. A rational function with two zeros and three poles is "
-        "fitted to it from 10 kHz down to -30 dB (measure/polezero.py, which also prints them in the bench's "
+        "fitted to it from 10 kHz down to -20 dB (measure/polezero.py, which also prints them in the bench's "
         "record). In fast mode the three poles are real. In slow mode the second and third form a complex "
         "pair, given here by its natural frequency and Q. The second zero lies near 1 GHz and mostly in the "
-        "right half-plane, beyond the band that sets the margins, and is left out. The model's p2 and z1 "
+        "right half-plane, beyond the band that sets the margins, and is left out. Where the zero and p2 "
+        "nearly cancel, the fit may drop the pair, and the zero is then given as not resolved. The model's "
+        "p2 and z1 "
         "belong to its own two-pole reduction, fitted to the closed loop, in which the zero, p2 and p3 "
         "merge into one effective second pole.",
         "",
@@ -1044,7 +1058,7 @@ def poles_section(sheet):
                           hertz(roots["p1_khz"] * 1e3), hertz(parameters[f"p1_{mode}"]),
                           f"{20 * math.log10(found['a0']):.1f} dB",
                           f"{20 * math.log10(parameters[f'a0_{mode}']):.1f} dB", f"{loop.dc_gain:.1f} dB"))
-            second.append((corner, mode, hertz(found["z1_reference"]), hertz(roots["z1_mhz"] * 1e6),
+            second.append((corner, mode, hertz(found["z1_reference"]), hertz(roots["z1_mhz"] * 1e6) if "z1_mhz" in roots else "not resolved",
                            hertz(found["p2_reference"]), hertz(found["p2_ours"]), hertz(roots["p2_mhz"] * 1e6),
                            hertz(roots["p3_mhz"] * 1e6), f"{roots['p23_q']:.2f}", hertz(found["rsil_zero"]),
                            hertz(parameters[f"p2_{mode}"])))
@@ -1085,7 +1099,11 @@ def model_section(sheet, image):
         "",
         f"*Source: model against {model[TYPICAL]['source']}. Run: {daymux.run(TYPICAL + ', fast mode', 'model')}.*",
         "",
-        "Fitted parameters (source: model):",
+        "Fitted parameters (source: model). The fit bounds every pole and zero at 100 GHz, and a z1 "
+        "there means that no zero lies in the band around the unity crossing that the fit reads, so it "
+        "is given as none. The model's p2 then stands for the zero and the two poles above f_u together.",
+        "",
+        "Fitted parameters:",
         "",
     ]
     rows = []
@@ -1094,7 +1112,7 @@ def model_section(sheet, image):
         for mode, _ in MODES:
             value = {name: parameters[f"{name}_{mode}"] for name in MODE_PARAMETERS}
             rows.append((corner, mode, f"{20 * math.log10(value['a0']):.1f}", scaled(value["p1"], 1e-3),
-                         scaled(value["p2"], 1e-6), scaled(value["z1"], 1e-6), scaled(value["sr_up"], 1e-6),
+                         scaled(value["p2"], 1e-6), model_zero(value["z1"]), scaled(value["sr_up"], 1e-6),
                          scaled(value["sr_down"], 1e-6), f"{value['swing_low']:.3f}", f"{value['swing_high']:.3f}",
                          f"{value['vos'] * 1e3:.2f}", scaled(value["tau_wake"], 1e9), scaled(parameters["tau_off"], 1e9),
                          f"{parameters['rsil']:.1f}"))

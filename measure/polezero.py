@@ -2,7 +2,7 @@ import numpy as np
 
 from wrdata import MeasureError
 
-FLOOR_DB = -30.0  # the fit reads the loop gain down to this level
+FLOOR_DB = -20.0  # the fit reads the loop gain down to this level
 ZEROS = 2
 POLES = 3
 ITERATIONS = 40
@@ -18,26 +18,28 @@ class Roots:
         self.top = top  # Hz, highest frequency fitted
 
     def figures(self):
-        """p1, the next two poles as a pair (natural frequency and Q), and the two zeros."""
+        """p1, the next two poles as a pair (natural frequency and Q), and the nearest left-half-plane zero.
+
+        A zero beyond the fitted band is not measured, and one that cancels a pole too closely for
+        the fit to keep is lost; either leaves no z1, which is no fault.
+        """
         poles = sorted(self.poles, key=abs)
-        zeros = sorted(self.zeros, key=abs)
         first, second, third = poles
-        left = [zero for zero in zeros if zero.real < 0]
-        if not left:
-            raise MeasureError("the fit has no left-half-plane zero")
+        left = sorted((zero for zero in self.zeros if zero.real < 0 and abs(zero) <= self.top), key=abs)
         # second and third pole as one quadratic s^2 + b s + c
         b = -(second + third).real
         c = (second * third).real
         if b <= 0 or c <= 0:
             raise MeasureError("the fitted second and third poles are not both in the left half plane")
-        return {
+        result = {
             "p1_khz": abs(first) / 1e3,
             "p2_mhz": abs(second) / 1e6,
             "p3_mhz": abs(third) / 1e6,
             "p23_q": float(np.sqrt(c) / b),
-            "z1_mhz": abs(left[0]) / 1e6,
-            "z2_mhz": abs(zeros[1] if zeros[0] is left[0] else zeros[0]) / 1e6,
         }
+        if left:
+            result["z1_mhz"] = abs(left[0]) / 1e6
+        return result
 
     def detail(self):
         def text(root):

@@ -154,8 +154,8 @@ EXPECTED = [
     "| tt_3v3_27C | slow | 0.75 mV | -1.00 mV | 2.00 mV |",
     "| tt_3v3_27C | -50 mV on in1, channel 0 to 1, fast mode | 30 mV below 0.30 V, channel 0 to 1, fast mode | extracted |",
     "| tt_3v3_27C | fast | 7.96 MHz | 31.8 MHz | 20 MHz | 8.99 MHz | 4.24 kHz | 17 kHz | 100 kHz | 10 kHz |",
-    # the stand-in loop has poles at 0.1, 20 and 107 MHz and no zero below 100 GHz
-    "| tt_3v3_27C | fast | 41.1 MHz | 405 GHz | 94.7 MHz | 42.1 MHz | 20 MHz | 107 MHz | 0.36 | 75.8 MHz | 45 MHz |",
+    # the stand-in loop has poles at 0.1, 20 and 107 MHz and no zero
+    "| tt_3v3_27C | fast | 41.1 MHz | not resolved | 94.7 MHz | 42.1 MHz | 20 MHz | 107 MHz | 0.36 | 75.8 MHz | 45 MHz |",
     "| tt_3v3_27C | 4.2 % | extracted |",
     "| ss_3v0_85C | 8.7 % | extracted |",
 ]

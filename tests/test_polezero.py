@@ -25,7 +25,6 @@ def test_real_poles_and_a_zero_in_each_half_plane():
     assert found["p2_mhz"] == pytest.approx(56, rel=1e-3)
     assert found["p3_mhz"] == pytest.approx(240, rel=1e-3)
     assert found["z1_mhz"] == pytest.approx(48, rel=1e-3)
-    assert found["z2_mhz"] == pytest.approx(900, rel=1e-3)
     assert found["p23_q"] == pytest.approx(np.sqrt(56 * 240) / (56 + 240), rel=1e-3)
 
 
@@ -33,7 +32,7 @@ def test_a_complex_pair_gives_its_natural_frequency_and_q():
     natural, q = 20e6, 0.9
     pair = natural * (-1 / (2 * q) + 1j * np.sqrt(1 - 1 / (4 * q * q)))
     gain = response(500, [-17e6, -2e9], [-1.6e3, pair, np.conj(pair)])
-    roots = polezero.fit(FREQUENCY, gain)
+    roots = polezero.fit(FREQUENCY, gain, floor_db=-60)
     found = roots.figures()
     assert found["p2_mhz"] == pytest.approx(20, rel=1e-3)
     assert found["p3_mhz"] == pytest.approx(20, rel=1e-3)
@@ -44,16 +43,31 @@ def test_a_complex_pair_gives_its_natural_frequency_and_q():
 
 def test_the_zero_in_the_left_half_plane_is_z1_in_either_order():
     # the right-half-plane zero is the nearer one here
-    gain = response(1000, [300e6, -600e6], [-5e3, -50e6, -200e6])
-    found = polezero.fit(FREQUENCY, gain).figures()
+    gain = response(10000, [300e6, -600e6], [-5e3, -50e6, -200e6])
+    found = polezero.fit(FREQUENCY, gain, floor_db=-60).figures()
     assert found["z1_mhz"] == pytest.approx(600, rel=1e-3)
-    assert found["z2_mhz"] == pytest.approx(300, rel=1e-3)
+    gain = response(10000, [-80e6, -600e6], [-5e3, -50e6, -200e6])
+    found = polezero.fit(FREQUENCY, gain, floor_db=-60).figures()
+    assert found["z1_mhz"] == pytest.approx(80, rel=1e-3)
+
+
+def test_a_zero_beyond_the_fitted_band_is_no_z1():
+    gain = response(2000, [-48e6, 900e6], [-7e3, -56e6, -240e6])
+    assert "z1_mhz" not in polezero.fit(FREQUENCY, gain, floor_db=-5).figures()
+
+
+def test_no_zero_in_the_left_half_plane_leaves_no_z1():
+    gain = response(1000, [300e6, 700e6], [-5e3, -50e6, -200e6])
+    found = polezero.fit(FREQUENCY, gain, floor_db=-40).figures()
+    assert "z1_mhz" not in found
+    assert found["p2_mhz"] == pytest.approx(50, rel=1e-3)
 
 
 def test_the_fit_stops_at_the_floor():
     gain = response(2000, [-48e6, 900e6], [-7e3, -56e6, -240e6])
     roots = polezero.fit(FREQUENCY, gain, floor_db=-10)
     assert roots.top < 200e6
+    assert polezero.fit(FREQUENCY, gain, floor_db=-30).top > 200e6
     assert roots.error_db < 0.01
 
 
