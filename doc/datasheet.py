@@ -31,10 +31,10 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d
 LIMIT_TEXT = re.compile(r"\((at least (?P<min>[-+0-9.eE]+))?(, )?(at most (?P<max>[-+0-9.eE]+))?\)")
 
 MODE_PARAMETERS = (
-    "a0", "p1", "p2", "z1", "sr_up", "sr_down", "swing_low", "swing_high", "vos", "tau_wake",
+    "a0", "p1", "p2", "z1", "sr_up", "sr_down", "swing_low", "swing_high", "vos", "tau_wake", "tau_off",
     "gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc",
 )
-SHARED_PARAMETERS = ("tau_off", "rsil")
+SHARED_PARAMETERS = ("rsil",)
 POSITIVE = ("a0", "p1", "p2", "z1", "gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc")
 ZERO_CEILING = 0.99e11  # Hz, the model fit's bound on a zero
 COMMAND_SOURCES = {"rtl": "RTL", "flow": "routed layout", "latchup": "drawn layout"}  # benches that simulate no cell
@@ -1114,7 +1114,7 @@ def model_section(sheet, image):
             rows.append((corner, mode, f"{20 * math.log10(value['a0']):.1f}", scaled(value["p1"], 1e-3),
                          scaled(value["p2"], 1e-6), model_zero(value["z1"]), scaled(value["sr_up"], 1e-6),
                          scaled(value["sr_down"], 1e-6), f"{value['swing_low']:.3f}", f"{value['swing_high']:.3f}",
-                         f"{value['vos'] * 1e3:.2f}", scaled(value["tau_wake"], 1e9), scaled(parameters["tau_off"], 1e9),
+                         f"{value['vos'] * 1e3:.2f}", scaled(value["tau_wake"], 1e9), scaled(value["tau_off"], 1e9),
                          f"{parameters['rsil']:.1f}"))
     lines += table_lines(("corner", "mode", "a0 (dB)", "p1 (kHz)", "p2 (MHz)", "z1 (MHz)", "slew up (V/us)",
                           "slew down (V/us)", "swing low (V)", "swing high (V)", "vos (mV)", "tau_wake (ns)",

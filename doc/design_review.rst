@@ -41,8 +41,10 @@ Findings
      - ``loop`` at every corner, both modes, at 0.3, 1.0 and 1.5 V (worst printed), phase
        margin at every 0 dB crossing. Fast: 82.6 to 89.5 degrees, f_u 14.9 to 25.1 MHz
        (19.0 at tt_3v3_27C). Slow: 82.0 to 91.4 degrees, f_u 4.8 to 8.3 MHz. DC loop gain
-       51.2 to 69.1 dB. The pole and zero table of the extracted core waits for the
-       datasheet.
+       51.2 to 69.1 dB. The datasheet sets the extracted poles and zero (a fit of two zeros
+       and three poles to the loop gain at 1.0 V) beside the reference's equations and ours.
+       At tt_3v3_27C in fast mode f_u is 19.4 MHz on the loop bench against 21.1 MHz from
+       gm1 / (pi Cc) and 5.27 MHz from the reference's equation (1).
    * - R3
      - moderate
      - Feedback is sensed ahead of rsil, so rsil and the 21 pF load sit inside the loop and
@@ -134,8 +136,8 @@ Findings
        and ``kick_pad_mv`` at channel changes.
      - ``port`` at every corner: inputs 398 to 594 mV (ff_3v6_m40C), pad 120 to 203 mV
        (ff_3v6_85C). The newly selected input is pulled toward the old muxout level by
-       charge sharing for a few nanoseconds. No limit bounds either figure, and the datasheet
-       will give both.
+       charge sharing for a few nanoseconds. No limit bounds either figure. The datasheet
+       gives both for every corner, with a plot of one channel change.
    * - L4
      - moderate
      - The kit's LU.b flags an N+ area only when no part of it lies within 20 um of a tie, a
@@ -179,6 +181,42 @@ Findings
        signoff/daymux.toml, because the sign-off takes a command bench in a configuration of
        kind analog only when it reads the extracted netlist.
      - ``signoff run signoff/daymux.toml``: 6 um.
+   * - P1
+     - serious
+     - Once the core runs from its extraction, a circuit fault patched into cells/core.spice
+       moves no figure, and the model's fit follows the faulty transistors, so the agreement
+       row cannot catch it either.
+     - The fault that must move a model figure patches bias, which stays schematic: a second
+       named entry of ``fast_leg_on_fastb``, caught by the own row ``model_slew_fast`` on the
+       fitted fast slew rate (at least 5 V/us, from the settling row's 300 ns).
+     - ``signoff run signoff/daymux.toml``, faults: ``fast_leg_on_fastb_model`` reads 1.44 to
+       1.56 V/us at the five corners, so the row is missed everywhere. Without the fault the
+       row reads 14.0 V/us at worst (ss_3v0_85C).
+   * - P3
+     - moderate
+     - A bias state that followed EN through the wake time both ways would power the model
+       down 7 to 200 times slower than the pull-down does.
+     - The lag's time constant moves smoothly with EN from the mode's tau_off to its
+       tau_wake, and the model bench fits both in each mode.
+     - TAU_RUN
+   * - P6
+     - moderate
+     - A design-time target that calls ``signoff sim`` without ``--out`` empties the sign-off
+       record, and the datasheet would then print a one-corner table as the sign-off run.
+     - make sim, blocks, model and the rest write under build/sim/. ``make datasheet`` reads
+       only build/signoff/ and refuses a missing, failed or partial record.
+     - P6_RUN
+   * - P7
+     - moderate
+     - A reset that left fast out leaves it unknown while mode is unknown, so the reset test
+       fails a correct design, or, with the clock running through reset, passes a design that
+       forgets fast.
+     - Reset drives fast low with every gate open, park high and on low. The reset test drives
+       known inputs a setup time before rst_n is released, and half of its copies see no
+       clock edge until then.
+     - ``logic_reset`` reads 0. A copy with fast left out of the reset read 16 unknown
+       outputs, and the first form of the test, clocked through reset, read 0 on that copy
+       (failure note on the reset test clock).
 
 Left open by the reviewers
 --------------------------

@@ -28,11 +28,12 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
     parameter real vos_slow = 0;
     parameter real tau_wake_fast = 30e-9 from (0:inf);          // s
     parameter real tau_wake_slow = 300e-9 from (0:inf);
+    parameter real tau_off_fast = 10e-9 from (0:inf);           // s
+    parameter real tau_off_slow = 10e-9 from (0:inf);
     parameter real vwind_fast = 0.02 from (0:inf);              // V, lead of n1 over n2 while the output slews up
     parameter real vwind_slow = 0.03 from (0:inf);
 
     // FITTED, SHARED
-    parameter real tau_off = 10e-9 from (0:inf);                // s
     parameter real rsil = 100 from (0:inf);                     // ohm, out to pad
     parameter real rpd = 300 from (0:inf);                      // ohm, powered-down pull-down
 
@@ -48,7 +49,7 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
     parameter real vknee = 0.5e-3 from (0:inf);                 // knee of that hold, far below vwind
 
     real s0, s1, m, e, b, vin, verr, tau;
-    real a0, p1, p2, z1, sr_up, sr_down, swing_low, swing_high, vos, tau_wake, vwind;
+    real a0, p1, p2, z1, sr_up, sr_down, swing_low, swing_high, vos, tau_wake, tau_off, vwind;
     real gm1, r1, i1, lead, wound, rate, k, linear, lifted, drive;
 
     analog begin
@@ -69,6 +70,7 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
         swing_high = m * swing_high_fast + (1 - m) * swing_high_slow;
         vos = m * vos_fast + (1 - m) * vos_slow;
         tau_wake = m * tau_wake_fast + (1 - m) * tau_wake_slow;
+        tau_off = m * tau_off_fast + (1 - m) * tau_off_slow;
         vwind = m * vwind_fast + (1 - m) * vwind_slow;
 
         // CHANNEL SELECT

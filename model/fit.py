@@ -378,11 +378,11 @@ def figures(values):
             format_figure(f"swing_high_{mode}_v", value["swing_high"]),
             format_figure(f"vos_{mode}_mv", value["vos"] * 1e3),
             format_figure(f"tau_wake_{mode}_us", value["tau_wake"] * 1e6),
+            format_figure(f"tau_off_{mode}_ns", value["tau_off"] * 1e9),
             format_figure(f"vwind_{mode}_mv", value["vwind"] * 1e3),
         ]
     lines += [
         format_figure("slew_fast_vus", min(values["sr_up_fast"], values["sr_down_fast"]) / 1e6),
-        format_figure("tau_off_ns", values["tau_off"] * 1e9),
         format_figure("rsil_ohm", values["rsil"]),
         format_figure("rpd_ohm", values["rpd"]),
     ]
@@ -430,7 +430,7 @@ def fit(bench, log):
     for mode in MODES:
         values[f"vwind_{mode}"] = 1.5 * values[f"sr_up_{mode}"] / (2 * math.pi * values[f"p2_{mode}"])
         values[f"tau_wake_{mode}"] = targets[f"wake_{mode}"] / 4
-    values["tau_off"] = targets["off_fast"] / 4
+        values[f"tau_off_{mode}"] = targets[f"off_{mode}"] / 4
 
     # windup, on the settling of the large rising step
     for mode, level in MODES.items():
@@ -454,7 +454,8 @@ def fit(bench, log):
     for mode in MODES:
         name = f"tau_wake_{mode}"
         values[name] = search(lambda tau: model_wake(mode, {name: tau})[0], targets[f"wake_{mode}"], values[name])
-    values["tau_off"] = search(lambda tau: model_wake("fast", {"tau_off": tau})[1], targets["off_fast"], values["tau_off"])
+        name = f"tau_off_{mode}"
+        values[name] = search(lambda tau: model_wake(mode, {name: tau})[1], targets[f"off_{mode}"], values[name])
     for mode in MODES:
         wake, off = model_wake(mode, {})
         log.append(f"# {mode}: wake {targets[f'wake_{mode}'] * 1e6:.4g} us on transistors, {wake * 1e6:.4g} us on the model; "

@@ -17,7 +17,7 @@ from wrdata import MeasureError  # noqa: E402
 VDD = 3.3
 VCTL = 3.3
 LEVELS = (0.3, 0.7, 1.1, 1.5)  # channels 0 to 3 in the random sequence
-SEED = 20240611
+SEED = 1
 
 # The specification's figures
 TRACKING = 0.02  # V, pad to the selected input when settled

@@ -30,7 +30,7 @@ def test_write_then_read(tmp_path):
 
 
 def test_garbled_line_fails():
-    with pytest.raises(MeasureError, match="line 25"):
+    with pytest.raises(MeasureError, match="line 26"):
         params.read_params(CASES / "model_garbled.params")
 
 
@@ -49,8 +49,8 @@ def test_bad_lines_fail(tmp_path, line, reason):
 
 def test_missing_parameter_and_file_fail(tmp_path):
     path = tmp_path / "short.params"
-    path.write_text((CASES / "model_typical.params").read_text().replace("tau_off = 3.5e-9\n", ""))
-    with pytest.raises(MeasureError, match="no tau_off"):
+    path.write_text((CASES / "model_typical.params").read_text().replace("tau_off_fast = 3.5e-9\n", ""))
+    with pytest.raises(MeasureError, match="no tau_off_fast"):
         params.read_params(path)
     with pytest.raises(MeasureError, match="file not found"):
         params.read_params(tmp_path / "none.params")
