@@ -479,9 +479,14 @@ def model_runs(record, corners):
     return result
 
 
+def mode_values(parameters, mode):
+    """One mode's parameters under their names without the suffix."""
+    return {name: parameters[f"{name}_{mode}"] for name in MODE_PARAMETERS}
+
+
 def split_length(parameters, mode):
     """Poles, zero and unity-gain frequency in Hz, from the reference's equations and ours."""
-    value = {name: parameters[f"{name}_{mode}"] for name in MODE_PARAMETERS}
+    value = mode_values(parameters, mode)
     gm1, gm2, gmp = value["gm1"], value["gm2"], value["gmp"]
     r1, r2, c1, ca, cl, cc = value["r1"], value["r2"], value["c1"], value["ca"], value["cl"], value["cc"]
     rsil = parameters["rsil"]
@@ -1021,7 +1026,7 @@ def poles_section(sheet):
     for corner in corners:
         parameters = model[corner]["parameters"]
         for mode, _ in MODES:
-            value = {name: parameters[f"{name}_{mode}"] for name in MODE_PARAMETERS}
+            value = mode_values(parameters, mode)
             rows.append((corner, mode, engineering(value["gm1"], "S"), engineering(value["gm2"], "S"),
                          engineering(value["gmp"], "S"), engineering(value["r1"], "ohm"), engineering(value["r2"], "ohm"),
                          engineering(value["c1"], "F"), engineering(value["ca"], "F"), engineering(value["cl"], "F"),
@@ -1110,7 +1115,7 @@ def model_section(sheet, image):
     for corner in corners:
         parameters = model[corner]["parameters"]
         for mode, _ in MODES:
-            value = {name: parameters[f"{name}_{mode}"] for name in MODE_PARAMETERS}
+            value = mode_values(parameters, mode)
             rows.append((corner, mode, f"{20 * math.log10(value['a0']):.1f}", scaled(value["p1"], 1e-3),
                          scaled(value["p2"], 1e-6), model_zero(value["z1"]), scaled(value["sr_up"], 1e-6),
                          scaled(value["sr_down"], 1e-6), f"{value['swing_low']:.3f}", f"{value['swing_high']:.3f}",

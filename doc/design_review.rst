@@ -198,14 +198,24 @@ Findings
        down 7 to 200 times slower than the pull-down does.
      - The lag's time constant moves smoothly with EN from the mode's tau_off to its
        tau_wake, and the model bench fits both in each mode.
-     - TAU_RUN
+     - Model bench at every corner: tau_off 2.8 to 4.4 ns fast and 4.2 to 5.0 ns slow,
+       tau_wake 10.8 to 11.5 ns fast and 26.7 to 40.9 ns slow. The model's power-down time
+       (EN falling to the pad below 20 mV) is within 0.5% of the transistors' (26.7 to
+       53.5 ns) in both modes, and its wake time within 0.6%. With one tau_off fitted in fast
+       mode, the slow power-down had been 10 to 21% fast (failure note on the model's
+       power-down). ``make sweeps`` toggles EN both ways in its 2 ms random record with no
+       checkpoint missed.
    * - P6
      - moderate
      - A design-time target that calls ``signoff sim`` without ``--out`` empties the sign-off
        record, and the datasheet would then print a one-corner table as the sign-off run.
      - make sim, blocks, model and the rest write under build/sim/. ``make datasheet`` reads
        only build/signoff/ and refuses a missing, failed or partial record.
-     - P6_RUN
+     - In a clean clone after ``make test``, ``make model CORNER=ss`` ran the fit under
+       build/sim/model/, and ``make datasheet`` then wrote a datasheet identical to the one
+       that CI's run had written. ``make model CORNER=xx`` stops with exit status 2. The
+       datasheet's tests refuse a missing record, a failed verdict, a partial run and a
+       record under build/sim/.
    * - P7
      - moderate
      - A reset that left fast out leaves it unknown while mode is unknown, so the reset test

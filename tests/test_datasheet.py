@@ -112,7 +112,7 @@ def build_record(root, reverse=False):
         shutil.copy(SHEET / "model.params", model / f"{corner}.params")
         for file_name in ("dc_fast.dat", "dc_slow.dat", "step_model.dat"):
             shutil.copy(SHEET / file_name, model / file_name)
-        log = (SHEET / "command.log").read_text()
+        log = (SHEET / "model_command.txt").read_text()
         (model / "command.log").write_text(log.replace("= 4.2", f"= {SETTLE_ERROR[corner]}"))
         shutil.copy(CASES / "rc_step.dat", model / "step_transistor.dat")
     for mode in (0, 1):

@@ -151,11 +151,15 @@ transistors on the 0.6 to 1.1 V step in fast mode and prints settle_error_pct. I
   the transistors in slow mode, so each mode now has its own, and both meet the transistors'
   power-down time within 1%.
 
-`make sweeps` runs the model alone from the typical corner's parameters (fixed seed 1): the DC
-transfer from 0.3 to 1.5 V in 1 mV steps in each mode (1201 of 1201 points within 20 mV, worst
-1.97 mV), 200 random SEL, EN and MODE events over 2 ms (201 of 201 checkpoints met, each of the 12
-channel changes made in both modes, and EN and MODE toggled both ways), and every step between the levels of a 0.1 V grid
-(156 of 156 in each mode, slowest fast-mode settling 101 ns against 300 ns).
+`make sweeps` runs the model alone from the typical corner's parameters (fixed seed 1). Run in
+the clean clone after `make test`, every record passed:
+
+- the DC transfer from 0.3 to 1.5 V in 1 mV steps in each mode: 1201 of 1201 points within
+  20 mV, worst 1.97 mV
+- 200 random SEL, EN and MODE events over 2 ms: 201 of 201 checkpoints met, each of the 12
+  channel changes made in both modes, and EN and MODE toggled both ways
+- every step between the levels of a 0.1 V grid: 156 of 156 in each mode, slowest fast-mode
+  settling 101 ns against 300 ns
 
 ## Control logic
 
@@ -183,7 +187,7 @@ flow/run.sh puts the RTL through the kit's OpenROAD-flow-scripts (ihp-sg13g2) wi
 and fast, a 5% derate early and late, and a 20 ns clock, and prints the worst setup and hold
 slack and the router's violation count from its reports. The die is 145 by 145 um with a core
 of 105 by 102 um (the power ring needs 100 um), holding 47 cells, 11 of them flip-flops. The run
-takes about 40 s.
+takes about 50 s.
 
 ## Core layout
 
@@ -206,28 +210,26 @@ configuration of kind analog only when it reads the extracted netlist.
 
 ## Commands
 
-- `make sim CORNER=ss TEMP=-40 MODE=fast` runs the whole port on transistors (the port bench) at
-  a process corner (tt, ss or ff, at 3.3, 3.0 or 3.6 V), temperature and starting mode, and plots
-  the pad and inputs to build/sim/port/.
-- `make layout` draws the core into build/layout/core.gds and writes doc/core_layout.png.
-- `make extract` draws and extracts the core (`signoff extract`) and prints its wiring
-  capacitance by net.
-- `make model CORNER=ss` fits the Verilog-A model at one corner through the model bench and
-  prints the parameters and the agreement.
-- `make sweeps` runs the long records on the model alone and logs every result to build/sweeps/.
-- `make datasheet` writes doc/datasheet.md and its plots from the last sign-off records, and
-  refuses a missing, failed or partial record.
-- `make test` runs the scripts' tests, draws the core, compiles the model, runs `signoff run` on
-  each configuration in signoff/, writes the datasheet and prints the pending list. CI
-  (`.ci/run`) checks the tools, installs the Python packages and calls it.
+| command | what it does |
+|---|---|
+| `make sim CORNER=ss TEMP=-40 MODE=fast` | runs the whole port on transistors at one corner and plots the pad and inputs |
+| `make layout` | draws the core into build/layout/core.gds and writes doc/core_layout.png |
+| `make extract` | extracts the drawn core (`signoff extract`) and prints its wiring capacitance by net |
+| `make model CORNER=ss` | fits the Verilog-A model at one corner and prints its parameters and the agreement |
+| `make sweeps` | runs the long records on the model alone and logs every result to build/sweeps/ |
+| `make datasheet` | writes doc/datasheet.md from the last sign-off records, refusing a missing, failed or partial one |
+| `make test` | runs the tests, builds the core and the model, runs `signoff run` on each configuration, writes the datasheet |
+
+CI (`.ci/run`) checks the tools, installs the Python packages and calls `make test`, which ends
+by printing the pending list. CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V), TEMP runs from -40
+to 85 C, and MODE is fast or slow, with tt, 27 and fast as defaults.
 
 Three more targets serve the design work: `make blocks` runs the amplifier, decoder and mux4
 benches of benches/design.toml, `make rsil-shorted` runs the loop bench with rsil shorted, and
 `make crossings` runs the shortest benches at the crossing corners (ss_3v0_m40C, ff_3v0_85C,
-ss_3v0_85C_bcs and ff_3v6_m40C_wcs). Every design target takes CORNER, TEMP and MODE where they
-apply, with tt, 27 and fast as defaults, and keeps its runs under build/sim/, so it never empties
-a sign-off record under build/signoff/. JOBS (2 by default) sets how many simulations run at
-once.
+ss_3v0_85C_bcs and ff_3v6_m40C_wcs). Every design target keeps its runs under build/sim/, so it
+never empties a sign-off record under build/signoff/. JOBS (2 by default) sets how many
+simulations run at once.
 
 ## Tools
 
