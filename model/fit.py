@@ -19,6 +19,7 @@ from params import MODE_PARAMETERS, MODEL_PARAMETERS, model_card, write_params  
 from wrdata import MeasureError, format_figure  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
+STEP_BENCH = ROOT / "benches" / "step.sp"  # the deck of the settling rows, run on both views
 SOURCE = ROOT / "model" / "daymux.va"
 PARAMS = ROOT / "build" / "model"
 MODES = {"fast": 1, "slow": 0}
@@ -463,10 +464,22 @@ def fit(bench, log):
     return values
 
 
+def step_deck(includes, tag):
+    """The step row's own deck, with the model or the transistors in place of its includes."""
+    text = STEP_BENCH.read_text()
+    for old, new in ((".include cells/daymux.spice\n.include benches/fixture.spice\n", includes + "\n"),
+                     ("wrdata step.dat ", f"wrdata step_{tag}.dat ")):
+        if text.count(old) != 1:
+            raise MeasureError(f"{STEP_BENCH.name}: expected one {old.strip()!r}")
+        text = text.replace(old, new)
+    return text
+
+
 def compare(bench, values, log):
     results = {}
     for tag, dut in (("transistor", bench.transistors()), ("model", bench.model(values))):
-        table = bench.run("step.sp", tag, dut)
+        simulate(bench.folder, f"step_{tag}", step_deck(dut["includes"], tag))
+        table = wrdata.read(bench.folder / f"step_{tag}.dat")
         results[tag], details = settling.step_figures(table)
         log += [f"# {tag} {line[2:]}" for line in details]
     error = settle_error(results["transistor"], results["model"])

@@ -214,9 +214,25 @@ def test_fill_refuses_a_placeholder_left_over():
 
 
 def test_every_deck_fills():
-    for template in ("ac.sp", "dc.sp", "slew.sp", "step.sp"):
+    for template in ("ac.sp", "dc.sp", "slew.sp"):
         text = fit.fill(template, includes="* none", tag="fast", mode=1, fb="xdut.fb", top=3.3)
         assert "@" not in text.replace("@rtester[i]", "")
+
+
+def test_the_compared_step_is_the_step_rows_deck():
+    text = fit.step_deck(".include model.spice", "model")
+    assert ".include model.spice" in text and ".include cells/daymux.spice" not in text
+    assert "wrdata step_model.dat src pad" in text
+    assert "pwl(0 0.6 1u 0.6 1.001u 1.1 2.5u 1.1 2.501u 0.6)" in text
+    assert ".param mode=1" in text
+
+
+def test_a_step_deck_without_its_includes_fails(monkeypatch, tmp_path):
+    deck = tmp_path / "step.sp"
+    deck.write_text(fit.STEP_BENCH.read_text().replace(".include benches/fixture.spice\n", ""))
+    monkeypatch.setattr(fit, "STEP_BENCH", deck)
+    with pytest.raises(MeasureError, match="expected one"):
+        fit.step_deck("* none", "model")
 
 
 def test_fit_outside_signoff_fails():
