@@ -9,18 +9,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: sim test measure-tests signoff pending blocks rsil-shorted crossings clean
 
 # DESIGN RUNS
-# A process runs from its locked corner at its own supply, moved to TEMP. Runs go under
+# A process runs at its locked supply and at TEMP. Where that is one of the locked corners it runs
+# by that corner's name, elsewhere from the process's hot corner moved to TEMP. Runs go under
 # build/sim/ so that they never empty a sign-off record under build/signoff/.
-CORNER_tt := tt_3v3_27C
-CORNER_ss := ss_3v0_85C
-CORNER_ff := ff_3v6_85C
+SUPPLY_tt := 3v3
+SUPPLY_ss := 3v0
+SUPPLY_ff := 3v6
+HOT_tt := tt_3v3_27C
+HOT_ss := ss_3v0_85C
+HOT_ff := ff_3v6_85C
+LOCKED := tt_3v3_27C ss_3v0_m40C ss_3v0_85C ff_3v6_m40C ff_3v6_85C
 MODE_fast := 1
 MODE_slow := 0
-PLACE := $(CORNER)_$(subst -,m,$(TEMP))C
+PLACE := $(CORNER)_$(SUPPLY_$(CORNER))_$(subst -,m,$(TEMP))C
 RUN := $(PLACE)_$(MODE)
 SIM := signoff sim -j $(JOBS)
-AT := --corner $(CORNER_$(CORNER)) --at temp=$(TEMP)
+AT := $(if $(filter $(PLACE),$(LOCKED)),--corner $(PLACE),--corner $(HOT_$(CORNER)) --at temp=$(TEMP))
 CROSSINGS := ss_3v0_m40C,ff_3v0_85C,ss_3v0_85C_bcs,ff_3v6_m40C_wcs
+LAYOUT := build/layout/core.gds
 
 define conditions
 @case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner: choose tt, ss or ff" >&2; exit 2;; esac
@@ -30,7 +36,7 @@ define conditions
 endef
 
 # The plot is drawn even when a row is missed, since that is when it is needed.
-sim:
+sim: $(LAYOUT)
 	$(conditions)
 	@echo "signoff sim signoff/daymux.toml port $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/port/$(RUN)"
 	@$(SIM) signoff/daymux.toml port $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/port/$(RUN); status=$$?; \
@@ -41,20 +47,20 @@ sim:
 	done; \
 	exit $$status
 
-blocks:
+blocks: $(LAYOUT)
 	$(conditions)
 	$(SIM) benches/design.toml amp $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/amp/$(RUN)
 	$(SIM) benches/design.toml decoder $(AT) --out build/sim/decoder/$(PLACE)
 	$(SIM) benches/design.toml mux4 $(AT) --out build/sim/mux4/$(PLACE)
 
 # The loop bench once more with rsil shorted (fb tied to the pad), kept outside sign-off.
-rsil-shorted:
+rsil-shorted: $(LAYOUT)
 	$(conditions)
 	$(SIM) benches/design.toml loop_rsil_shorted $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/loop_rsil_shorted/$(RUN)
 
 # Each block's shortest bench, and the whole port, at every crossing corner. Every run is
 # made before the summary, and a failed run or a missed row fails the target.
-crossings:
+crossings: $(LAYOUT)
 	@mkdir -p build/sim/crossings
 	@status=0; \
 	for bench in amp port decoder mux4; do \
@@ -72,30 +78,37 @@ crossings:
 
 # MODEL
 # The fit is the model bench of signoff/daymux.toml at one corner, run under build/sim/ so that
-# no sign-off record is overwritten. The sweeps run the compiled model alone, from the
-# parameters fitted at the typical corner.
+# no sign-off record is overwritten; it leaves build/model/PLACE.params. The sweeps run the
+# compiled model alone from the parameters fitted at CORNER and TEMP.
 .PHONY: model sweeps
 
 build/model/daymux.osdi: model/daymux.va
 	@mkdir -p build/model
 	openvaf model/daymux.va -o $@
 
-model: build/model/daymux.osdi
-	@case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner: choose tt, ss or ff" >&2; exit 2;; esac
-	@echo "signoff sim signoff/daymux.toml model --corner $(CORNER_$(CORNER)) --out build/sim/model/$(CORNER_$(CORNER))"
-	@signoff sim signoff/daymux.toml model --corner $(CORNER_$(CORNER)) --out build/sim/model/$(CORNER_$(CORNER)); status=$$?; \
-	params=build/sim/model/$(CORNER_$(CORNER))/spec/model/$(CORNER_$(CORNER))/$(CORNER_$(CORNER)).params; \
-	if test -f $$params; then echo; echo "fitted parameters ($$params, also in build/model/):"; cat $$params; fi; \
+model: build/model/daymux.osdi $(LAYOUT)
+	$(conditions)
+	@echo "signoff sim signoff/daymux.toml model $(AT) --out build/sim/model/$(PLACE) (about a minute)"
+	@signoff sim signoff/daymux.toml model $(AT) --out build/sim/model/$(PLACE); status=$$?; \
+	if test -f build/model/$(PLACE).params; then \
+		echo; echo "fitted parameters (build/model/$(PLACE).params):"; cat build/model/$(PLACE).params; fi; \
 	exit $$status
 
 sweeps: build/model/daymux.osdi
-	$(PYTHON) model/sweeps.py --params build/model/tt_3v3_27C.params --osdi build/model/daymux.osdi --out build/sweeps
+	$(conditions)
+	@test -f build/model/$(PLACE).params || \
+		{ echo "build/model/$(PLACE).params is missing: run make model CORNER=$(CORNER) TEMP=$(TEMP) first" >&2; exit 2; }
+	$(PYTHON) model/sweeps.py --params build/model/$(PLACE).params --osdi build/model/daymux.osdi --out build/sweeps/$(PLACE)
 
 # CORE LAYOUT
 # The kit's PCells load only inside klayout, with KLAYOUT_PATH on the kit's klayout folder.
 .PHONY: layout extract
 
 layout:
+	@mkdir -p build/layout doc
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+$(LAYOUT): layout/core.py
 	@mkdir -p build/layout doc
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
@@ -128,7 +141,7 @@ measure-tests:
 signoff: layout build/model/daymux.osdi
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
+		echo "signoff run $$config (each group prints its line when it ends; spec takes the longest)"; \
 		signoff run $$config || exit 1; \
 	done
 
