@@ -14,7 +14,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
 
 import loopgain  # noqa: E402
-import polezero  # noqa: E402
 import port  # noqa: E402
 import settling  # noqa: E402
 import wrdata  # noqa: E402
@@ -40,6 +39,9 @@ ZERO_CEILING = 0.99e11  # Hz, the model fit's bound on a zero
 COMMAND_SOURCES = {"rtl": "RTL", "flow": "routed layout", "latchup": "drawn layout"}  # benches that simulate no cell
 MODEL_FILES = ("command.log", "cells.spice", "dc_fast.dat", "dc_slow.dat")
 MODEL_STEP_FILES = ("step_transistor.dat", "step_model.dat")
+NODAL_FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg", "cg_ff", "g_pole_mhz")
+ROOTS_BAND = 1e9  # Hz, the poles and zeros listed
+DOUBLET = 0.05  # a pole and a zero this close, relative, cancel in the loop gain
 PLOT_DPI = 100
 STEP_SPAN = {"fast": 300e-9, "slow": 1000e-9}  # s after the input edge
 WAKE_SPAN = {"fast": 0.4e-6, "slow": 2e-6}  # s after en rises
@@ -354,13 +356,10 @@ def loop_runs(record, corners):
             try:
                 frequency, gain = loopgain.loop_gain(voltage, current)
                 found = loopgain.margins(frequency, gain)
-                roots = polezero.fit(frequency, gain)
-                figures = roots.figures()
             except MeasureError as error:
                 raise Refusal(f"{folder}: {error}") from None
             result[corner, mode_name] = {
-                "frequency": frequency, "gain": gain, "margins": found, "roots": figures,
-                "fitted_to": roots.top, "source": netlist_source(folder),
+                "frequency": frequency, "gain": gain, "margins": found, "source": netlist_source(folder),
             }
     return result
 
@@ -427,6 +426,30 @@ def read_parameters(path):
     return values
 
 
+def read_roots(path):
+    """The nodal model's poles and zeros: kind, frequency in Hz, Q of a pair or none, half-plane."""
+    if not path.is_file():
+        raise Refusal(f"{path}: no poles and zeros of the nodal model")
+    lines = path.read_text(errors="replace").splitlines()
+    if not lines or lines[0] != "kind,frequency_hz,q,half_plane":
+        raise Refusal(f"{path}: not a table of poles and zeros")
+    roots = {"pole": [], "zero": []}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split(",")
+        try:
+            kind, frequency, q, half = fields
+            frequency = float(frequency)
+            q = float(q) if q else None
+        except ValueError:
+            raise Refusal(f"{path}: line {number} is not kind, frequency, Q, half-plane") from None
+        if kind not in roots or half not in ("left", "right") or not frequency > 0 or (q is not None and not q > 0):
+            raise Refusal(f"{path}: line {number} is not kind, frequency, Q, half-plane")
+        roots[kind].append((frequency, q, half == "left"))
+    if not roots["pole"]:
+        raise Refusal(f"{path}: no pole")
+    return roots
+
+
 def read_printed(path):
     figures = {}
     for line in path.read_text(errors="replace").splitlines():
@@ -448,8 +471,17 @@ def model_runs(record, corners):
         printed = read_printed(folder / "command.log")
         if "settle_error_pct" not in printed:
             raise Refusal(f"{folder / 'command.log'}: no settle_error_pct")
+        nodal = {}
+        for mode, _ in MODES:
+            names = [f"nodal_{mode}_{name}" for name in NODAL_FIGURES]
+            missing = [name for name in names if name not in printed]
+            if missing:
+                raise Refusal(f"{folder / 'command.log'}: no {', '.join(missing)}")
+            nodal[mode] = {name: printed[f"nodal_{mode}_{name}"] for name in NODAL_FIGURES}
+            nodal[mode]["roots"] = read_roots(folder / f"nodal_{mode}.csv")
         run = {
             "parameters": read_parameters(folder / f"{corner}.params"),
+            "nodal": nodal,
             "settle_error_pct": printed["settle_error_pct"],
             "source": netlist_source(folder),
             "dc": {mode: read_table(folder / f"dc_{mode}.dat", "pad") for mode, _ in MODES},
@@ -991,16 +1023,49 @@ def hertz(value):
     return f"{value:.3g} Hz"
 
 
+def root_text(frequency, q, left):
+    text = hertz(frequency)
+    if q is not None:
+        text += f" (Q {q:.2f})"
+    if not left:
+        text += " RHP"
+    return text
+
+
+def doublets(roots):
+    """Poles and zeros in the band, each zero marked (d) where a pole lies within DOUBLET of it."""
+    poles = [root for root in roots["pole"] if root[0] <= ROOTS_BAND]
+    zeros = [root for root in roots["zero"] if root[0] <= ROOTS_BAND]
+
+    def paired(root, others):
+        return any(abs(root[0] - other[0]) <= DOUBLET * root[0] and root[1] is None and other[1] is None
+                   for other in others)
+
+    pole_text = [root_text(*root) + (" (d)" if paired(root, zeros) else "") for root in poles]
+    zero_text = [root_text(*root) + (" (d)" if paired(root, poles) else "") for root in zeros]
+    return ", ".join(pole_text) or "none", ", ".join(zero_text) or "none"
+
+
+def nearest(roots, frequency):
+    return min(roots, key=lambda root: abs(math.log(root[0] / frequency)))
+
+
+def uncancelled(roots):
+    """The poles that no real zero within DOUBLET cancels."""
+    return [pole for pole in roots["pole"]
+            if not any(pole[1] is None and zero[1] is None and abs(pole[0] - zero[0]) <= DOUBLET * pole[0]
+                       for zero in roots["zero"])]
+
+
 def poles_section(sheet):
     daymux = sheet["daymux"]
     corners = [TYPICAL] + [corner["name"] for corner in sheet["corners"] if corner["name"] != TYPICAL]
     model = sheet["model"]
     lines = [
-        "## Poles and zero",
+        "## Poles and zeros",
         "",
         "Saxena and Baker (Indirect Compensation Technique for Low-Voltage CMOS Op-amps, section III.A) "
-        "give these equations for the split-length current-mirror load. They are written here as "
-        "magnitudes in Hz, since every pole and the zero lie in the left half-plane:",
+        "give these equations for the split-length current-mirror load, written here as magnitudes in Hz:",
         "",
         "- (1) f_un = gm1 / (2 pi 2 Cc)",
         "- (2) p1 = 1 / (2 pi 2 gm2 R2 R1 Cc)",
@@ -1033,53 +1098,93 @@ def poles_section(sheet):
                          engineering(value["cc"], "F"), engineering(parameters["rsil"], "ohm")))
     lines += table_lines(("corner", "mode", "gm1", "gm2", "gmp", "R1", "R2", "C1", "CA", "CL", "Cc", "rsil"), rows)
     operating_sources = sources_of([model[corner] for corner in corners])
-    run = daymux.run("every corner, 1.0 V input", "model (operating point)")
-    lines += ["", f"*Source: {operating_sources}. Run: {run}.*", ""]
+    model_run = daymux.run("every corner, 1.0 V input", "model")
+    lines += ["", f"*Source: {operating_sources}. Run: {model_run}.*", ""]
 
+    # nodal model against the loop bench
+    agreement, worst_fu, worst_pm = [], 0.0, 0.0
+    for corner in corners:
+        for mode, _ in MODES:
+            nodal = model[corner]["nodal"][mode]
+            loop = sheet["loop"][corner, mode]["margins"]
+            worst_fu = max(worst_fu, abs(nodal["ugf_mhz"] * 1e6 / loop.unity - 1))
+            worst_pm = max(worst_pm, abs(nodal["pm_deg"] - loop.phase))
+            agreement.append((corner, mode, f"{nodal['dc_gain_db']:.1f} dB", f"{loop.dc_gain:.1f} dB",
+                              hertz(nodal["ugf_mhz"] * 1e6), hertz(loop.unity),
+                              f"{nodal['pm_deg']:.1f} deg", f"{loop.phase:.1f} deg"))
+    loop_sources = sources_of([sheet["loop"][corner, mode] for corner in corners for mode, _ in MODES])
     lines += [
-        "The extracted poles and zeros come from the loop gain that the loop bench measures at the inn cut "
-        "with the core extracted, at 1.0 V input. A rational function with two zeros and three poles is "
-        "fitted to it from 10 kHz down to -20 dB (measure/polezero.py, which also prints them in the bench's "
-        "record). In fast mode the three poles are real. In slow mode the second and third form a complex "
-        "pair, given here by its natural frequency and Q. The second zero lies near 1 GHz and mostly in the "
-        "right half-plane, beyond the band that sets the margins, and is left out. Where the zero and p2 "
-        "nearly cancel, the fit may drop the pair, and the zero is then given as not resolved. The model's "
-        "p2 and z1 "
-        "belong to its own two-pole reduction, fitted to the closed loop, in which the zero, p2 and p3 "
-        "merge into one effective second pole.",
-        "",
-        "The unity-gain frequency and the first pole against the equations:",
+        "The poles and zeros come from a nodal model of the loop built from the same operating point "
+        "(model/nodal.py). It holds every device of the core, bias, mux4 and padnet with its "
+        "transconductances and its whole capacitance matrix, overlap and junction capacitances included, "
+        "the extracted wiring of the core, the estimated wire loads between the blocks, Cc, rsil from its "
+        "DC drop and the 20.5 pF || 100 kohm load. The supplies, the decoder's outputs and the ibias pin are "
+        "held at AC ground, and the loop is cut at inn as the loop bench cuts it. Its loop gain against the "
+        "loop bench's at 1.0 V input:",
         "",
     ]
-    first, second = [], []
+    lines += table_lines(("corner", "mode", "DC gain, nodal", "DC gain, loop bench", "f_u, nodal", "f_u, loop bench",
+                          "phase margin, nodal", "phase margin, loop bench"), agreement)
+    lines += [
+        "",
+        f"Over these runs the nodal model's f_u lies within {worst_fu * 100:.1f}% of the loop bench's and its "
+        f"phase margin within {worst_pm:.1f} degrees.",
+        "",
+        f"*Sources: nodal model from the {operating_sources} operating point, loop bench on the "
+        f"{loop_sources} netlist. Runs: {model_run}, and {daymux.run('every corner, 1.0 V input', 'loop')}.*",
+        "",
+        "Poles and zeros of the nodal model up to 1 GHz. A complex pair is given once, by its natural "
+        "frequency and Q, a zero in the right half-plane is marked RHP, and a real pole and a real zero "
+        f"within {DOUBLET * 100:.0f}% of each other, which nearly cancel in the loop gain, are each marked (d):",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        for mode, _ in MODES:
+            rows.append((corner, mode) + doublets(model[corner]["nodal"][mode]["roots"]))
+    lines += table_lines(("corner", "mode", "poles", "zeros"), rows)
+    lines += [
+        "",
+        "The gate line g of the split mirror carries the gates of all four mirror halves and the diode "
+        "side's drain. Its capacitance, and the pole that g would have alone (its own conductance over its "
+        "own capacitance), set the mirror's pole-zero doublet, so both are given with the nodal model's "
+        "pole and zero nearest to that frequency:",
+        "",
+    ]
+    rows = []
+    for corner in corners:
+        for mode, _ in MODES:
+            nodal = model[corner]["nodal"][mode]
+            own = nodal["g_pole_mhz"] * 1e6
+            rows.append((corner, mode, f"{nodal['cg_ff'] / 1e3:.3g} pF", hertz(own),
+                         root_text(*nearest(nodal["roots"]["pole"], own)),
+                         root_text(*nearest(nodal["roots"]["zero"], own))))
+    lines += table_lines(("corner", "mode", "capacitance on g", "pole of g alone", "nearest pole", "nearest zero"),
+                         rows)
+
+    lines += ["", "The equations against the nodal model and the loop bench:", ""]
+    first = []
     for corner in corners:
         parameters = model[corner]["parameters"]
         for mode, _ in MODES:
             found = split_length(parameters, mode)
+            nodal = model[corner]["nodal"][mode]
             loop = sheet["loop"][corner, mode]["margins"]
-            roots = sheet["loop"][corner, mode]["roots"]
-            first.append((corner, mode, hertz(found["fu_reference"]), hertz(found["fu_ours"]), hertz(found["fu_model"]),
-                          hertz(loop.unity), hertz(found["p1_reference"]), hertz(found["p1_ours"]),
-                          hertz(roots["p1_khz"] * 1e3), hertz(parameters[f"p1_{mode}"]),
-                          f"{20 * math.log10(found['a0']):.1f} dB",
-                          f"{20 * math.log10(parameters[f'a0_{mode}']):.1f} dB", f"{loop.dc_gain:.1f} dB"))
-            second.append((corner, mode, hertz(found["z1_reference"]), hertz(roots["z1_mhz"] * 1e6) if "z1_mhz" in roots else "not resolved",
-                           hertz(found["p2_reference"]), hertz(found["p2_ours"]), hertz(roots["p2_mhz"] * 1e6),
-                           hertz(roots["p3_mhz"] * 1e6), f"{roots['p23_q']:.2f}", hertz(found["rsil_zero"]),
-                           hertz(parameters[f"p2_{mode}"])))
-    lines += table_lines(("corner", "mode", "f_un (1)", "f_u ours", "f_u model (a0 p1)", "f_u loop bench",
-                          "p1 (2)", "p1 ours", "p1 extracted", "p1 model", "gm1 R1 gm2 R2", "a0 model",
-                          "loop DC gain"), first)
-    lines += ["", "The zero and the non-dominant poles against the equations:", ""]
-    header = ("corner", "mode", "z1 (3)", "z1 extracted", "p2 (4)", "p2 ours, with rsil", "p2 extracted",
-              "p3 extracted", "Q of p2 and p3", "rsil zero", "p2 model")
-    lines += table_lines(header, second)
-    loop_sources = sources_of([sheet["loop"][corner, mode] for corner in corners for mode, _ in MODES])
+            roots = nodal["roots"]
+            first.append((corner, mode, hertz(found["fu_reference"]), hertz(found["fu_ours"]),
+                          hertz(nodal["ugf_mhz"] * 1e6), hertz(loop.unity),
+                          hertz(found["p1_reference"]), hertz(found["p1_ours"]), root_text(*roots["pole"][0]),
+                          hertz(found["z1_reference"]), root_text(*nearest(roots["zero"], found["z1_reference"])),
+                          hertz(found["p2_reference"]), hertz(found["p2_ours"]),
+                          root_text(*nearest(uncancelled(roots)[1:] or roots["pole"], found["p2_ours"])),
+                          hertz(found["rsil_zero"])))
+    lines += table_lines(("corner", "mode", "f_un (1)", "f_u ours", "f_u nodal", "f_u loop bench", "p1 (2)",
+                          "p1 ours", "p1 nodal", "z1 (3)", "nodal zero nearest (3)", "p2 (4)", "p2 ours, with rsil",
+                          "nodal pole nearest p2 ours, doublets left out", "rsil zero"), first)
     lines += [
         "",
-        f"*Sources: equations from the {operating_sources} operating point, extracted poles and zero fitted "
-        f"to the loop bench ({loop_sources}), p1, a0 and p2 of the model from its fit. "
-        f"Runs: {daymux.run('every corner', 'model')}, and bench loop at 1.0 V input.*",
+        f"*Sources: equations from the {operating_sources} operating point, nodal model from the same. "
+        f"Runs: {model_run}, and {daymux.run('every corner, 1.0 V input', 'loop')}.*",
     ]
     return lines
 

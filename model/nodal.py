@@ -333,6 +333,8 @@ def analyse(port, log):
     result["zeros"] = describe(loop.zeros())
     result["node_capacitance"] = {node: network.capacitance[position, position]
                                   for node, position in network.index.items()}
+    gate = network.index["g"]
+    result["g_pole_hz"] = network.conductance[gate, gate] / (2 * math.pi * network.capacitance[gate, gate])
     return result
 
 
@@ -369,7 +371,9 @@ def figures(analysis, mode):
     lines = [format_figure(f"nodal_{mode}_dc_gain_db", analysis["dc_gain_db"]),
              format_figure(f"nodal_{mode}_ugf_mhz", analysis["ugf_hz"] * 1e-6),
              format_figure(f"nodal_{mode}_pm_deg", analysis["pm_deg"]),
-             format_figure(f"nodal_{mode}_cg_ff", analysis["node_capacitance"]["g"] * 1e15)]
+             format_figure(f"nodal_{mode}_cg_ff", analysis["node_capacitance"]["g"] * 1e15),
+             format_figure(f"nodal_{mode}_g_pole_mhz", analysis["g_pole_hz"] * 1e-6),
+             format_figure(f"nodal_{mode}_rsil_ohm", analysis["rsil_ohm"])]
     return lines
 
 

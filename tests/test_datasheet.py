@@ -110,7 +110,7 @@ def build_record(root, reverse=False):
         port_record(place(spec / "port" / corner, "port") / "port.dat")
         model = place(spec / "model" / corner, "model")
         shutil.copy(SHEET / "model.params", model / f"{corner}.params")
-        for file_name in ("dc_fast.dat", "dc_slow.dat", "step_model.dat"):
+        for file_name in ("dc_fast.dat", "dc_slow.dat", "step_model.dat", "nodal_fast.csv", "nodal_slow.csv"):
             shutil.copy(SHEET / file_name, model / file_name)
         log = (SHEET / "model_command.txt").read_text()
         (model / "command.log").write_text(log.replace("= 4.2", f"= {SETTLE_ERROR[corner]}"))
@@ -153,9 +153,14 @@ EXPECTED = [
     "| tt_3v3_27C | fast | 1.50 mV | 1.50 mV | 1.50 mV |",
     "| tt_3v3_27C | slow | 0.75 mV | -1.00 mV | 2.00 mV |",
     "| tt_3v3_27C | -50 mV on in1, channel 0 to 1, fast mode | 30 mV below 0.30 V, channel 0 to 1, fast mode | extracted |",
-    "| tt_3v3_27C | fast | 7.96 MHz | 31.8 MHz | 20 MHz | 8.99 MHz | 4.24 kHz | 17 kHz | 100 kHz | 10 kHz |",
-    # the stand-in loop has poles at 0.1, 20 and 107 MHz and no zero
-    "| tt_3v3_27C | fast | 41.1 MHz | not resolved | 94.7 MHz | 42.1 MHz | 20 MHz | 107 MHz | 0.36 | 75.8 MHz | 45 MHz |",
+    # nodal model: 24 and 24.5 MHz lie within 5% and are a doublet, 40 and 44 MHz are not, and 5 GHz
+    # lies above the band
+    "| tt_3v3_27C | fast | 40.2 dB | 39.9 dB | 9.1 MHz | 8.99 MHz | 60.5 deg | 61.6 deg |",
+    "| tt_3v3_27C | fast | 10 kHz, 24 MHz (d), 80 MHz (Q 0.50) | 24.5 MHz (d), 66 MHz, 500 MHz RHP |",
+    "| tt_3v3_27C | slow | 2 kHz, 21 MHz (Q 0.93), 40 MHz | 14 MHz, 44 MHz |",
+    "| tt_3v3_27C | fast | 0.8 pF | 70 MHz | 80 MHz (Q 0.50) | 66 MHz |",
+    "| tt_3v3_27C | fast | 7.96 MHz | 31.8 MHz | 9.1 MHz | 8.99 MHz | 4.24 kHz | 17 kHz | 10 kHz | 41.1 MHz | 66 MHz"
+    " | 94.7 MHz | 42.1 MHz | 80 MHz (Q 0.50) | 75.8 MHz |",
     "| tt_3v3_27C | 4.2 % | extracted |",
     "| ss_3v0_85C | 8.7 % | extracted |",
 ]
@@ -251,6 +256,12 @@ REFUSALS = {
     "missing parameter": (replace("rsil = 100\n", "", *params("tt_3v3_27C")), "missing rsil"),
     "garbled parameter": (replace("p2_slow = 15e6", "p2_slow = 15 MHz", *params("ff_3v6_85C")), "is not 'name = number'"),
     "zero parameter": (replace("cc_slow = 1.5e-12", "cc_slow = 0", *params("ss_3v0_m40C")), "cc_slow must be positive"),
+    "missing nodal roots": (remove("daymux", "spec", "model", "ff_3v6_m40C", "nodal_slow.csv"),
+                            "no poles and zeros of the nodal model"),
+    "garbled nodal root": (replace("pole,8e+07,0.5,left", "pole,8e+07,0.5,up", "daymux", "spec", "model",
+                                   "tt_3v3_27C", "nodal_fast.csv"), "line 4 is not kind"),
+    "missing nodal figure": (replace("nodal_slow_pm_deg = 80\n", "", "daymux", "spec", "model", "ss_3v0_m40C",
+                                     "command.log"), "no nodal_slow_pm_deg"),
     "worst differs": (replace("ss_3v0_85C mode=1,14.3407", "ss_3v0_85C mode=1,14.2", "daymux", "spec", "values.csv"),
                       "is not report.json's"),
     "agreement differs": (replace("model_agreement,ss_3v0_m40C,6.1", "model_agreement,ss_3v0_m40C,6.2",
