@@ -194,13 +194,8 @@ class Network:
 
 
 def forward(device, voltages):
-    """The device's terminals with the drain on the side that the model treats as the drain."""
-    drain, source = device["d"], device["s"]
-    vd, vs = voltages[drain], voltages[source]
-    reverse = vd < vs if device["type"] == "nmos" else vd > vs
-    if reverse:
-        drain, source = source, drain
-    return {"d": drain, "g": device["g"], "s": source, "b": device["b"]}
+    oriented = smallsignal.forward(device, voltages)
+    return {name: oriented[name] for name in TERMINALS}
 
 
 def build(port, values, voltages, rsil):

@@ -20,7 +20,12 @@ WIRE = re.compile(r"^(c\S*)\s+(\S+)\s+(\S+)\s+([0-9.]+(?:e[-+]?\d+)?)([a-z]*)\s*
 VALUE = re.compile(r"^(@\S+)\s+=\s+([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", re.I)
 SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
-MOS_VALUES = ("gm", "gmb", "gds", "cgg", "cdd", "css", "cjd", "cjs")
+MOS_VALUES = ("gm", "gmb", "gds", "cgg", "cdd", "css", "cgsol", "cgdol", "cjd", "cjs")
+
+# The core's nodes as the operating-point deck names them (daymux closes fb onto inn).
+PORT_VECTORS = {"inp": "xdut.xopen.muxout", "inn": "xdut.fb", "out": "xdut.fb", "vbp": "xdut.xopen.vbp",
+                "x": "xdut.xopen.x", "g": "xdut.xopen.g", "a": "xdut.xopen.a", "vdd": "xdut.xopen.vdd_core"}
+VOLTAGE = re.compile(r"^v\((\S+)\)\s+=\s+([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", re.I)
 
 
 def core_subcircuit(text):
@@ -93,12 +98,47 @@ def capacitor_path(capacitor):
     return f"c.xdut.xopen.xcore.{capacitor['name']}.c1"
 
 
+def node_vector(node):
+    return PORT_VECTORS.get(node, f"xdut.xopen.xcore.{node}")
+
+
 def control(devices, capacitor):
     lines = [".control", "op"]
     for device in devices:
         lines += [f"print @{device_path(device)}[{value}]" for value in MOS_VALUES]
+    nodes = sorted({device[name] for device in devices for name in ("d", "s")} - {"vss"})
+    lines += [f"print v({node_vector(node)})" for node in nodes]
     lines += [f"print @{capacitor_path(capacitor)}[capacitance]", ".endc"]
     return "\n".join(lines)
+
+
+def read_voltages(log):
+    """Node voltages of the core by node name, vss at 0 V."""
+    printed = {}
+    for line in log.splitlines():
+        if match := VOLTAGE.match(line.strip()):
+            printed[match[1].lower()] = float(match[2])
+    voltages = {"vss": 0.0}
+    for node in set(PORT_VECTORS) | {name.rsplit(".", 1)[1] for name in printed if name.startswith("xdut.xopen.xcore.")}:
+        if node_vector(node) in printed:
+            voltages[node] = printed[node_vector(node)]
+    return voltages
+
+
+def forward(device, voltages):
+    """The device with its drain on the side that the model treats as the drain.
+
+    The model prints every value with the drain at the higher voltage for an NMOS and the lower
+    for a PMOS, whichever way round the netlist (an extraction above all) lists the two ends.
+    """
+    drain, source = device["d"], device["s"]
+    try:
+        vd, vs = voltages[drain], voltages[source]
+    except KeyError as missing:
+        raise MeasureError(f"the operating point printed no voltage of {missing}") from None
+    if (vd < vs) if device["type"] == "nmos" else (vd > vs):
+        return dict(device, d=source, s=drain)
+    return device
 
 
 def read_values(log):
@@ -115,17 +155,23 @@ def node_capacitance(node, devices, values, wires):
     for device in devices:
         path = device_path(device)
         if device["g"] == node:
-            total += values[f"@{path}[cgg]"]
+            total += values[f"@{path}[cgg]"] + values[f"@{path}[cgsol]"] + values[f"@{path}[cgdol]"]
         if device["d"] == node:
-            total += values[f"@{path}[cdd]"] + values[f"@{path}[cjd]"]
+            total += values[f"@{path}[cdd]"] + values[f"@{path}[cgdol]"] + values[f"@{path}[cjd]"]
         if device["s"] == node:
-            total += values[f"@{path}[css]"] + values[f"@{path}[cjs]"]
+            total += values[f"@{path}[css]"] + values[f"@{path}[cgsol]"] + values[f"@{path}[cjs]"]
     total += sum(value for first, second, value in wires if node in (first, second))
     return total
 
 
-def small_signal(devices, capacitor, wires, values):
-    """gm1, gm2, gmp, R1, R2, C1, CA, CL and Cc as the split-length equations use them."""
+def small_signal(devices, capacitor, wires, values, voltages=None):
+    """gm1, gm2, gmp, R1, R2, C1, CA, CL and Cc as the split-length equations use them.
+
+    With the node voltages, each device is first turned the way round that its printed values
+    assume; without them, it is taken as listed.
+    """
+    if voltages is not None:
+        devices = [forward(device, voltages) for device in devices]
     named, _ = groups(devices, [capacitor])
 
     def total(group, value):
@@ -178,7 +224,7 @@ def run(header, netlist, folder, mode):
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error|simulation interrupted|no convergence", log, re.I | re.M):
         raise MeasureError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
-    return small_signal(devices, capacitor, wires, read_values(log))
+    return small_signal(devices, capacitor, wires, read_values(log), read_voltages(log))
 
 
 UNITS = {"gm1": ("us", 1e6), "gm2": ("ms", 1e3), "gmp": ("us", 1e6), "r1": ("mohm", 1e-6),

@@ -36,7 +36,7 @@ def test_parse_skips_dummies_and_joins_continuations():
     assert "x9" not in names
     assert "x8" in names
     assert capacitor["name"] == "x10"
-    assert sorted(value for _, _, value in wires) == pytest.approx([2.5e-15, 3e-15])
+    assert sorted(value for _, _, value in wires) == pytest.approx([2.5e-15, 3e-15], rel=1e-9, abs=0)
 
 
 def test_groups_sum_the_fingers_of_each_side():
@@ -53,7 +53,7 @@ def test_groups_sum_the_fingers_of_each_side():
     assert values_out["gm1"] == pytest.approx(120e-6)
     assert values_out["gm2"] == pytest.approx(2.5e-3)
     assert values_out["gmp"] == pytest.approx(300e-6)
-    assert values_out["cc"] == pytest.approx(1.7e-12)
+    assert values_out["cc"] == pytest.approx(1.7e-12, rel=1e-9, abs=0)
 
 
 def test_output_resistance_of_both_stages():
@@ -72,10 +72,36 @@ def test_node_capacitance_counts_gates_drains_sources_and_wires():
     devices, capacitor, wires = parsed()
     values = operating_point(devices, capacitor)
     values_out = smallsignal.small_signal(devices, capacitor, wires, values)
-    # x: gate of X6, drain or source of X0, X1 and X3 (each 2 fF), 2.5 fF of wire
-    assert values_out["c1"] == pytest.approx(1e-15 + 3 * 2e-15 + 2.5e-15)
+    # x: gate of X6 with both overlaps, drain or source of X0, X1 and X3 with one overlap and the
+    # junction (each 3 fF), 2.5 fF of wire
+    assert values_out["c1"] == pytest.approx(3e-15 + 3 * 3e-15 + 2.5e-15, rel=1e-9, abs=0)
     # out: drains of X6 and X7, 3 fF of wire to a, the tester
-    assert values_out["cl"] == pytest.approx(4e-15 + 3e-15 + 20.5e-12)
+    assert values_out["cl"] == pytest.approx(6e-15 + 3e-15 + 20.5e-12, rel=1e-9, abs=0)
+
+
+VOLTAGES = {"vss": 0.0, "x": 0.85, "cs": 2.0, "g": 0.7, "a": 0.04, "d3": 0.04, "out": 1.0, "vdd": 3.3,
+            "inp": 1.0, "inn": 1.0, "vbp": 2.3}
+
+
+def test_node_capacitance_turns_a_reversed_device_round():
+    devices, capacitor, wires = parsed()
+    # X0 is listed from cs to x; the model prints it with its drain on x, the lower end of a PMOS
+    x0 = "@n.xdut.xopen.xcore.x0.nsg13_hv_pmos"
+    values = operating_point(devices, capacitor, {f"{x0}[cdd]": 5e-15, f"{x0}[css]": 40e-15})
+    as_listed = smallsignal.small_signal(devices, capacitor, wires, values)["c1"]
+    turned = smallsignal.small_signal(devices, capacitor, wires, values, VOLTAGES)["c1"]
+    assert as_listed == pytest.approx(3e-15 + 42e-15 + 2 * 3e-15 + 2.5e-15, rel=1e-9, abs=0)
+    assert turned == pytest.approx(3e-15 + 7e-15 + 2 * 3e-15 + 2.5e-15, rel=1e-9, abs=0)
+
+
+def test_voltages_are_read_by_node():
+    log = "v(xdut.xopen.x) = 8.5e-01\nv(xdut.xopen.xcore.cs) = 2.0\nv(xdut.fb) = 1.0\n"
+    voltages = smallsignal.read_voltages(log)
+    assert voltages["x"] == pytest.approx(0.85) and voltages["cs"] == pytest.approx(2.0)
+    assert voltages["out"] == voltages["inn"] == pytest.approx(1.0) and voltages["vss"] == 0.0
+    devices, _, _ = parsed()
+    with pytest.raises(MeasureError, match="no voltage"):
+        smallsignal.forward(devices[0], {"x": 0.85})
 
 
 def test_a_missing_value_fails():
