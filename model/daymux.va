@@ -5,17 +5,19 @@
 module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
     inout in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss;
     electrical in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss;
-    electrical n1, n2, fb, state;
+    electrical n1, n2, n3, fb, state;
 
     // FITTED, EACH MODE
     parameter real a0_fast = 2000 from (1:inf);                 // DC loop gain
     parameter real a0_slow = 3000 from (1:inf);
     parameter real p1_fast = 10e3 from (0:inf);                 // first pole, Hz
     parameter real p1_slow = 2e3 from (0:inf);
-    parameter real p2_fast = 200e6 from (0:inf);                // second pole, Hz
-    parameter real p2_slow = 30e6 from (0:inf);
-    parameter real z1_fast = 1e12 from (0:inf);                 // left-half-plane zero, Hz
-    parameter real z1_slow = 1e12 from (0:inf);
+    parameter real p2_fast = 200e6 from (0:inf);                // natural frequency of the pole pair above f_u, Hz
+    parameter real p2_slow = 20e6 from (0:inf);
+    parameter real q2_fast = 0.6 from (0:inf);                  // Q of that pair, below 0.5 for two real poles
+    parameter real q2_slow = 0.9 from (0:inf);
+    parameter real z1_fast = 100e6 from (0:inf);                // left-half-plane zero, Hz
+    parameter real z1_slow = 15e6 from (0:inf);
     parameter real sr_up_fast = 15e6 from (0:inf);              // V/s
     parameter real sr_up_slow = 1.5e6 from (0:inf);
     parameter real sr_down_fast = 40e6 from (0:inf);
@@ -30,7 +32,7 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
     parameter real tau_wake_slow = 300e-9 from (0:inf);
     parameter real tau_off_fast = 10e-9 from (0:inf);           // s
     parameter real tau_off_slow = 10e-9 from (0:inf);
-    parameter real vwind_fast = 0.02 from (0:inf);              // V, lead of n1 over n2 while the output slews up
+    parameter real vwind_fast = 0.02 from (0:inf);              // V, lead of n1 over n3 while the output slews up
     parameter real vwind_slow = 0.03 from (0:inf);
 
     // FITTED, SHARED
@@ -49,8 +51,8 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
     parameter real vknee = 0.5e-3 from (0:inf);                 // knee of that hold, far below vwind
 
     real s0, s1, m, e, b, vin, verr, tau;
-    real a0, p1, p2, z1, sr_up, sr_down, swing_low, swing_high, vos, tau_wake, tau_off, vwind;
-    real gm1, r1, i1, lead, wound, rate, k, linear, lifted, drive;
+    real a0, p1, p2, q2, z1, sr_up, sr_down, swing_low, swing_high, vos, tau_wake, tau_off, vwind;
+    real gm1, r1, i1, lead, wound, w2, rate, linear, lifted, drive;
 
     analog begin
         // CONTROL LEVELS
@@ -63,6 +65,7 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
         a0 = m * a0_fast + (1 - m) * a0_slow;
         p1 = m * p1_fast + (1 - m) * p1_slow;
         p2 = m * p2_fast + (1 - m) * p2_slow;
+        q2 = m * q2_fast + (1 - m) * q2_slow;
         z1 = m * z1_fast + (1 - m) * z1_slow;
         sr_up = m * sr_up_fast + (1 - m) * sr_up_slow;
         sr_down = m * sr_down_fast + (1 - m) * sr_down_slow;
@@ -94,17 +97,19 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
 
         // WINDUP
         // While the output slews up, n1 runs ahead of it by at most vwind, as x is held by its rail.
-        lead = (V(n1, vss) - V(n2, vss) - vwind) / vknee;
+        lead = (V(n1, vss) - V(n3, vss) - vwind) / vknee;
         wound = (lead > 0) ? lead + ln(1 + exp(-lead)) : ln(1 + exp(lead));
         I(n1, vss) <+ gwind * vknee * wound;
 
         // SECOND STAGE
-        // The output source's current into the load sets the rising slew rate.
-        rate = `M_TWO_PI * p2 * (V(n1, vss) - V(n2, vss));
+        // n3 follows n1 through the pole pair, and n2 holds its slope over w2. The output source's
+        // current into the load sets the rising slew rate, which the zero then leads by.
+        w2 = `M_TWO_PI * p2;
+        rate = w2 * V(n2, vss);
         rate = (rate > 0) ? sr_up * tanh(rate / sr_up) : rate;
-        I(n2, vss) <+ -c1 * rate + c1 * ddt(V(n2, vss));                        // pole p2
-        k = p2 / z1;
-        linear = k * V(n1, vss) + (1 - k) * V(n2, vss);                          // zero z1
+        I(n2, vss) <+ c1 * w2 * (V(n3, vss) - V(n1, vss) + V(n2, vss) / q2) + c1 * ddt(V(n2, vss));   // pole pair p2, q2
+        I(n3, vss) <+ -c1 * rate + c1 * ddt(V(n3, vss));
+        linear = V(n3, vss) + rate / (`M_TWO_PI * z1);                           // zero z1
 
         // SWING
         lifted = 0.5 * (linear + swing_low + sqrt(pow(linear - swing_low, 2) + vsoft * vsoft));

@@ -29,8 +29,13 @@ TRANSISTOR_FB = "xdut.fb"
 MODEL_FB = "n.xdut.nport#fb"
 
 HIGH_LOOP_GAIN = 20  # DC gain and first pole fitted where the loop gain is above this
-CROSSING_BAND = (0.3, 10)  # loop gain over which p2 and z1 are fitted
-LOG_CEILING = math.log(1e11)  # Hz, a fitted zero or pole here lies outside the band
+CROSSING_BAND = (0.3, 10)  # loop gain over which f_u, p2, q2 and z1 are fitted
+
+# Bounds of the fit: f_u, p2 and z1 as multiples of the gain-bandwidth read at low frequency, q2 as is.
+# A parameter that ends at its bound is no fit, so the bench stops there.
+FIT_BOUNDS = {"fu": (0.5, 2), "p2": (0.5, 100), "q2": (0.1, 10), "z1": (0.3, 100)}
+AT_BOUND = 0.01  # in log, 1%
+FIT_STARTS = {"p2": (2, 5, 10), "q2": (0.4, 0.9), "z1": (1, 3, 10)}
 
 SLEW_BAND = (0.3, 0.7)  # share of the 0.3 to 1.5 V step over which the slope is read
 POWERED_DOWN = 0.02  # V, the specification's powered-down level at the pad
@@ -38,10 +43,18 @@ OFFSET_WINDOW = (100e-9, 20e-9)  # before EN falls
 PULLDOWN_LEVEL = 0.3  # V on the pad while the pull-down discharges it
 WAKE_FALL = {"fast": 2.0e-6, "slow": 3.5e-6}
 WAKE_AFTER = 0.3e-6
+WAKE_LEVEL = 1.0  # V, the input of the fitted wake and power-down
+HIGH_LEVEL = 1.5  # V, the input of the compared wake, which the fit does not use
+HIGH_STOP = {"fast": 1.5e-6, "slow": 3.0e-6}
 TIME_TOLERANCE = 0.005  # of the transistors' time, for tau_wake, tau_off and vwind
 SEARCH_STEPS = 20
-WINDUP_GROWTH = 1.25
-WINDUP_STEPS = 30
+
+# Windup bound: trials from half to sixteen times its first guess, then refined around the best.
+# A settling time 5% off costs as much as an overshoot off by the 0.1% settling band.
+WINDUP_SPAN = (0.5, 16)
+WINDUP_GROWTH = 1.2
+SETTLE_WEIGHT = 0.05
+OVERSHOOT_WEIGHT = 0.1  # % of the step
 
 ERROR = re.compile(r"^\s*error|simulation interrupted|no convergence|timestep too small|aborted", re.I | re.M)
 
@@ -100,18 +113,25 @@ class Bench:
 
     def wake(self, mode, dut, tag):
         fall = WAKE_FALL[mode]
-        return self.run("wake.sp", tag, dut, mode=MODES[mode], fall=f"{fall:g}", stop=f"{fall + WAKE_AFTER:g}")
+        return self.run("wake.sp", tag, dut, mode=MODES[mode], level=WAKE_LEVEL, fall=f"{fall:g}",
+                        stop=f"{fall + WAKE_AFTER:g}")
+
+    def wake_high(self, mode, dut, tag):
+        """The wake alone at the top of the input range, EN falling after the record ends."""
+        stop = HIGH_STOP[mode]
+        return self.run("wake.sp", tag, dut, mode=MODES[mode], level=HIGH_LEVEL, fall=f"{2 * stop:g}", stop=f"{stop:g}")
 
 
 # CLOSED-LOOP RESPONSE
 
-def loop_response(frequency, gain, p1, p2, z1):
+def loop_response(frequency, gain, p1, p2, q2, z1):
     s = 2j * np.pi * frequency
-    return gain * (1 + s / (2 * np.pi * z1)) / ((1 + s / (2 * np.pi * p1)) * (1 + s / (2 * np.pi * p2)))
+    pair = 1 + s / (2 * np.pi * p2 * q2) + (s / (2 * np.pi * p2)) ** 2
+    return gain * (1 + s / (2 * np.pi * z1)) / ((1 + s / (2 * np.pi * p1)) * pair)
 
 
-def closed_response(frequency, gain, p1, p2, z1):
-    loop = loop_response(frequency, gain, p1, p2, z1)
+def closed_response(frequency, gain, p1, p2, q2, z1):
+    loop = loop_response(frequency, gain, p1, p2, q2, z1)
     return loop / (1 + loop)
 
 
@@ -132,10 +152,11 @@ def low_frequency_fit(frequency, closed):
 
 
 def fit_closed_loop(frequency, closed):
-    """a0, p1, p2 and z1 of a loop gain a0 (1 + s/z1) / ((1 + s/p1)(1 + s/p2)) from the closed loop.
+    """a0, p1, p2, q2 and z1 of a loop gain a0 (1 + s/z1) / ((1 + s/p1)(1 + s/(p2 q2) + s^2/p2^2)).
 
     The DC gain comes from where the loop gain is high, the rest from the loop gain around its
-    unity crossing, which sets the closed-loop poles.
+    unity crossing, which sets the closed-loop poles. A parameter left at a bound of the fit
+    raises.
     """
     frequency = np.asarray(frequency, dtype=float)
     closed = np.asarray(closed, dtype=complex)
@@ -145,24 +166,36 @@ def fit_closed_loop(frequency, closed):
 
     loop = closed / (1 - closed)
     band = (np.abs(loop) <= CROSSING_BAND[1]) & (np.abs(loop) >= CROSSING_BAND[0])
-    if np.count_nonzero(band) < 5:
-        raise MeasureError(f"fewer than five points with a loop gain from {CROSSING_BAND[0]} to {CROSSING_BAND[1]}")
+    if np.count_nonzero(band) < 8:
+        raise MeasureError(f"fewer than eight points with a loop gain from {CROSSING_BAND[0]} to {CROSSING_BAND[1]}")
     f, measured = frequency[band], loop[band]
 
-    # initial second pole from the excess phase where the loop gain crosses unity
-    crossing = int(np.argmin(np.abs(np.log(np.abs(measured)))))
-    excess = -np.angle(measured[crossing]) - np.pi / 2
-    p2 = f[crossing] / math.tan(min(max(excess, 0.05), 1.4))
-    guess = np.log([bandwidth, p2, 10 * p2])
+    scale = np.array([bandwidth, bandwidth, 1, bandwidth])
+    low = np.log([FIT_BOUNDS[name][0] for name in FIT_BOUNDS] * scale)
+    high = np.log([FIT_BOUNDS[name][1] for name in FIT_BOUNDS] * scale)
 
     def residual(theta):
-        unity, pole, zero = np.exp(np.minimum(theta, LOG_CEILING))
-        ratio = np.log(loop_response(f, gain, unity / gain, pole, zero) / measured)
+        unity, pole, quality, zero = np.exp(np.clip(theta, low, high))
+        ratio = np.log(loop_response(f, gain, unity / gain, pole, quality, zero) / measured)
         return np.concatenate([ratio.real, ratio.imag])
 
-    theta = levenberg_marquardt(residual, guess)
-    unity, pole, zero = np.exp(np.minimum(theta, LOG_CEILING))
-    return {"a0": gain, "p1": unity / gain, "p2": pole, "z1": zero}
+    best = None
+    for pole in FIT_STARTS["p2"]:
+        for quality in FIT_STARTS["q2"]:
+            for zero in FIT_STARTS["z1"]:
+                theta = np.clip(levenberg_marquardt(residual, np.log([bandwidth, pole * bandwidth, quality,
+                                                                      zero * bandwidth])), low, high)
+                cost = float(residual(theta) @ residual(theta))
+                if best is None or cost < best[1]:
+                    best = (theta, cost)
+    theta = best[0]
+    ends = [name for name, value, bottom, top in zip(FIT_BOUNDS, theta, low, high)
+            if value - bottom < AT_BOUND or top - value < AT_BOUND]
+    if ends:
+        raise MeasureError(f"{', '.join(ends)} at a bound of the loop-gain fit")
+    unity, pole, quality, zero = np.exp(theta)
+    return {"a0": gain, "p1": unity / gain, "p2": pole, "q2": quality, "z1": zero,
+            "fit_rms": math.sqrt(best[1] / (2 * f.size))}
 
 
 def levenberg_marquardt(residual, theta, iterations=200):
@@ -324,34 +357,46 @@ def least(evaluate, trials):
     return best
 
 
-def windup_search(evaluate, target, start):
-    """Windup bound at which the model's rising settling time meets target, and that time.
+def rise_figures(table):
+    """0.1% settling time and overshoot (% of the step) of the first rising edge on src."""
+    time, source, pad = table.require("time", "src", "pad")
+    edge = next((edge for edge in settling.edges(time, source, "src") if edge.rising), None)
+    if edge is None:
+        raise MeasureError("no rising edge found on src")
+    overshoot = settling.overshoot(time, pad, edge)
+    settle = unsettled_as_slow(lambda: settling.settling_time(time, pad, edge.reference, edge.end,
+                                                              settling.STEP_BAND * edge.height))
+    return settle, overshoot
 
-    The settling time first falls as the bound grows from start, where the output cannot slew
-    at its full rate, and rises again once the pad overshoots. The crossing is taken on the
-    rising side, as the transistors overshoot too; if the least time is above target, the bound
-    with the least time is taken.
+
+def windup_cost(figures, target):
+    """How far a trial's rising edge is from the transistors' in settling time and overshoot."""
+    (settle, overshoot), (target_settle, target_overshoot) = figures, target
+    return ((settle - target_settle) / (target_settle * SETTLE_WEIGHT)) ** 2 \
+        + ((overshoot - target_overshoot) / OVERSHOOT_WEIGHT) ** 2
+
+
+def windup_fit(evaluate, target, start):
+    """Windup bound whose rising edge settles and overshoots nearest the transistors', and its figures.
+
+    The settling time alone is met at two bounds, one short of the overshoot and one past it,
+    so the overshoot picks between them. The best of a geometric series of trials is refined
+    between its neighbours, and a best at either end of the series raises.
     """
-    trials = [(start, evaluate(start))]
-    for _ in range(WINDUP_STEPS):
-        value = trials[-1][0] * WINDUP_GROWTH
-        trials.append((value, evaluate(value)))
-        (low, low_time), (high, high_time) = trials[-2:]
-        if high_time <= low_time or high_time < target:
-            continue
-        if low_time > target:
-            return least(evaluate, trials)
-        for _ in range(SEARCH_STEPS):
-            if min(abs(low_time - target), abs(high_time - target)) <= TIME_TOLERANCE * target:
-                break
-            middle = math.sqrt(low * high)
-            middle_time = evaluate(middle)
-            if middle_time <= target:
-                low, low_time = middle, middle_time
-            else:
-                high, high_time = middle, middle_time
-        return min(((low, low_time), (high, high_time)), key=lambda trial: abs(trial[1] - target))
-    raise MeasureError(f"the model's settling time does not reach {target * 1e9:.4g} ns as the windup bound grows")
+    results = {}
+
+    def cost(bound):
+        if bound not in results:
+            results[bound] = evaluate(bound)
+        return windup_cost(results[bound], target)
+
+    count = int(math.log(WINDUP_SPAN[1] / WINDUP_SPAN[0]) / math.log(WINDUP_GROWTH)) + 1
+    trials = [(bound, cost(bound)) for bound in start * WINDUP_SPAN[0] * WINDUP_GROWTH ** np.arange(count)]
+    index = min(range(count), key=lambda position: trials[position][1])
+    if index in (0, count - 1) or not math.isfinite(trials[index][1]):
+        raise MeasureError(f"the windup bound's best trial, {trials[index][0] * 1e3:.4g} mV, is at an end of its search")
+    bound, _ = least(cost, trials)
+    return bound, results[bound]
 
 
 # COMPARISON
@@ -372,6 +417,7 @@ def figures(values):
             format_figure(f"p1_{mode}_khz", value["p1"] / 1e3),
             format_figure(f"fu_{mode}_mhz", value["a0"] * value["p1"] / 1e6),
             format_figure(f"p2_{mode}_mhz", value["p2"] / 1e6),
+            format_figure(f"q2_{mode}", value["q2"]),
             format_figure(f"z1_{mode}_mhz", value["z1"] / 1e6),
             format_figure(f"slew_up_{mode}_vus", value["sr_up"] / 1e6),
             format_figure(f"slew_down_{mode}_vus", value["sr_down"] / 1e6),
@@ -401,17 +447,20 @@ def measure(bench, log):
     for mode, level in MODES.items():
         response = bench.run("ac.sp", mode, transistors, mode=level)
         frequency, source, fb = response.require("frequency", "src", "fb")
-        for name, value in fit_closed_loop(frequency, fb / source).items():
+        loop = fit_closed_loop(frequency, fb / source)
+        log.append(f"# {mode}: loop gain fitted within {loop.pop('fit_rms') * 100:.3g}% rms from {CROSSING_BAND[0]:g} "
+                   f"to {CROSSING_BAND[1]:g}")
+        for name, value in loop.items():
             values[f"{name}_{mode}"] = value
-        if values[f"z1_{mode}"] >= 0.99 * math.exp(LOG_CEILING):
-            log.append(f"# {mode}: no zero resolved in the loop gain, z1 left at the fit's ceiling")
 
         sweep = bench.run("dc.sp", mode, transistors, mode=level, top=bench.vdd)
         values[f"swing_low_{mode}"], values[f"swing_high_{mode}"] = swing(sweep[sweep.scale], sweep["pad"])
 
         step = bench.run("slew.sp", mode, transistors, mode=level)
         values[f"sr_up_{mode}"], values[f"sr_down_{mode}"] = slew_rates(*step.require("time", "src", "pad"))
-        targets[f"rise_{mode}"] = settling.step_figures(step)[0]["rise_ns"] * 1e-9
+        targets[f"rise_{mode}"] = rise_figures(step)
+        if not math.isfinite(targets[f"rise_{mode}"][0]):
+            raise MeasureError(f"slew_{mode}: the transistors' rising edge does not settle in its record")
 
         records[mode] = record = bench.wake(mode, transistors, mode)
         values[f"vos_{mode}"], rsil = offset_and_rsil(record, values[f"a0_{mode}"])
@@ -433,17 +482,16 @@ def fit(bench, log):
         values[f"tau_wake_{mode}"] = targets[f"wake_{mode}"] / 4
         values[f"tau_off_{mode}"] = targets[f"off_{mode}"] / 4
 
-    # windup, on the settling of the large rising step
+    # windup, on the settling and overshoot of the large rising step
     for mode, level in MODES.items():
         def model_rise(bound):
             trial = dict(values, **{f"vwind_{mode}": bound})
-            table = bench.run("slew.sp", f"{mode}_model", bench.model(trial, f"model_{mode}"), mode=level)
-            return unsettled_as_slow(lambda: settling.step_figures(table)[0]["rise_ns"] * 1e-9)
+            return rise_figures(bench.run("slew.sp", f"{mode}_model", bench.model(trial, f"model_{mode}"), mode=level))
 
         target = targets[f"rise_{mode}"]
-        values[f"vwind_{mode}"], rise = windup_search(model_rise, target, values[f"vwind_{mode}"])
-        log.append(f"# {mode}: 0.3 to 1.5 V rise settles in {target * 1e9:.4g} ns on transistors, "
-                   f"{rise * 1e9:.4g} ns on the model")
+        values[f"vwind_{mode}"], (settle, overshoot) = windup_fit(model_rise, target, values[f"vwind_{mode}"])
+        log.append(f"# {mode}: 0.3 to 1.5 V rise settles in {target[0] * 1e9:.4g} ns with {target[1]:.3g}% overshoot "
+                   f"on transistors, {settle * 1e9:.4g} ns with {overshoot:.3g}% on the model")
 
     # bias state, on the wake and the power-down
     def model_wake(mode, changes):
@@ -464,26 +512,50 @@ def fit(bench, log):
     return values
 
 
-def step_deck(includes, tag):
+def step_deck(includes, name, mode):
     """The step row's own deck, with the model or the transistors in place of its includes."""
     text = STEP_BENCH.read_text()
     for old, new in ((".include cells/daymux.spice\n.include benches/fixture.spice\n", includes + "\n"),
-                     ("wrdata step.dat ", f"wrdata step_{tag}.dat ")):
+                     ("wrdata step.dat ", f"wrdata {name}.dat "),
+                     (".param mode=1\n", f".param mode={mode}\n")):
         if text.count(old) != 1:
             raise MeasureError(f"{STEP_BENCH.name}: expected one {old.strip()!r}")
         text = text.replace(old, new)
     return text
 
 
+def step_name(mode, tag):
+    return f"step_{tag}" if mode == "fast" else f"step_{mode}_{tag}"
+
+
 def compare(bench, values, log):
-    results = {}
-    for tag, dut in (("transistor", bench.transistors()), ("model", bench.model(values))):
-        simulate(bench.folder, f"step_{tag}", step_deck(dut["includes"], tag))
-        table = wrdata.read(bench.folder / f"step_{tag}.dat")
-        results[tag], details = settling.step_figures(table)
-        log += [f"# {tag} {line[2:]}" for line in details]
-    error = settle_error(results["transistor"], results["model"])
-    return error, results
+    """Settling of the 0.6 to 1.1 V step in each mode and the wake at 1.5 V, on both views."""
+    duts = {"transistor": bench.transistors(), "model": bench.model(values)}
+    steps, errors, wakes = {}, {}, {}
+    for mode, level in MODES.items():
+        for tag, dut in duts.items():
+            name = step_name(mode, tag)
+            simulate(bench.folder, name, step_deck(dut["includes"], name, level))
+            steps[mode, tag], details = settling.step_figures(wrdata.read(bench.folder / f"{name}.dat"))
+            log += [f"# {mode} step, {tag} {line[2:]}" for line in details]
+        errors[mode] = settle_error(steps[mode, "transistor"], steps[mode, "model"])
+
+    for mode in MODES:
+        for tag, dut in duts.items():
+            record = bench.wake_high(mode, dut, f"high_{mode}_{tag}")
+            wakes[mode, tag] = settling.wake_figures(record)[0]["wake_us"]
+
+    lines = [format_figure("settle_error_pct", errors["fast"]), format_figure("settle_error_slow_pct", errors["slow"])]
+    for mode in MODES:
+        prefix = "" if mode == "fast" else "slow_"
+        for tag in duts:
+            lines += [format_figure(f"{key[:-3]}_{prefix}{tag}_ns", steps[mode, tag][key]) for key in ("rise_ns", "fall_ns")]
+    for mode in MODES:
+        transistor, model = wakes[mode, "transistor"], wakes[mode, "model"]
+        lines += [format_figure(f"wake_high_{mode}_transistor_us", transistor),
+                  format_figure(f"wake_high_{mode}_model_us", model),
+                  format_figure(f"wake_high_error_{mode}_pct", (model - transistor) / transistor * 100)]
+    return lines
 
 
 def environment():
@@ -522,10 +594,8 @@ def main(argv):
     write_params(PARAMS / f"{corner}.params", dict(ordered, **values, **small), comments)
     shutil.copy(PARAMS / f"{corner}.params", bench.folder / f"{corner}.params")
 
-    error, results = compare(bench, values, log)
-    lines = log + [format_figure("settle_error_pct", error)]
-    for tag in ("transistor", "model"):
-        lines += [format_figure(f"{key[:-3]}_{tag}_ns", results[tag][key]) for key in ("rise_ns", "fall_ns")]
+    compared = compare(bench, values, log)
+    lines = log + compared
     for mode in MODES:
         for name, (unit, scale) in smallsignal.UNITS.items():
             lines.append(format_figure(f"{name}_{mode}_{unit}", small[f"{name}_{mode}"] * scale))

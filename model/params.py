@@ -10,8 +10,8 @@ from wrdata import MeasureError  # noqa: E402
 NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 # Parameters of model/daymux.va that a fit sets, in SI units
-MODE_PARAMETERS = ("a0", "p1", "p2", "z1", "sr_up", "sr_down", "swing_low", "swing_high", "vos", "tau_wake", "tau_off",
-                   "vwind")
+MODE_PARAMETERS = ("a0", "p1", "p2", "q2", "z1", "sr_up", "sr_down", "swing_low", "swing_high", "vos", "tau_wake",
+                   "tau_off", "vwind")
 SHARED_PARAMETERS = ("rsil", "rpd")
 MODEL_PARAMETERS = tuple(f"{name}_{mode}" for name in MODE_PARAMETERS for mode in ("fast", "slow")) + SHARED_PARAMETERS
 

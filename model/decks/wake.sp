@@ -1,8 +1,8 @@
-Daymux wake-up and power-down at 1.0 V on channel 0
+Daymux wake-up and power-down on channel 0
 @includes@
 
 * SOURCES
-Vsrc0 src0 0 1.0
+Vsrc0 src0 0 @level@
 Vsrc1 src1 0 0.3
 Vsrc2 src2 0 0.7
 Vsrc3 src3 0 1.5
