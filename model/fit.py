@@ -45,16 +45,17 @@ WAKE_FALL = {"fast": 2.0e-6, "slow": 3.5e-6}
 WAKE_AFTER = 0.3e-6
 WAKE_LEVEL = 1.0  # V, the input of the fitted wake and power-down
 HIGH_LEVEL = 1.5  # V, the input of the compared wake, which the fit does not use
-HIGH_STOP = {"fast": 1.5e-6, "slow": 3.0e-6}
+HIGH_STOP = {"fast": 1.0e-6, "slow": 2.2e-6}
 TIME_TOLERANCE = 0.005  # of the transistors' time, for tau_wake, tau_off and vwind
 SEARCH_STEPS = 20
 
 # Windup bound: trials from half to sixteen times its first guess, then refined around the best.
-# A settling time 5% off costs as much as an overshoot off by the 0.1% settling band.
+# A settling time 5% off costs as much as an overshoot half a percent of the step off, so the
+# settling time leads and the overshoot picks between the bounds that meet it.
 WINDUP_SPAN = (0.5, 16)
-WINDUP_GROWTH = 1.2
+WINDUP_GROWTH = 1.25
 SETTLE_WEIGHT = 0.05
-OVERSHOOT_WEIGHT = 0.1  # % of the step
+OVERSHOOT_WEIGHT = 0.5  # % of the step
 
 ERROR = re.compile(r"^\s*error|simulation interrupted|no convergence|timestep too small|aborted", re.I | re.M)
 
@@ -555,7 +556,7 @@ def compare(bench, values, log):
         lines += [format_figure(f"wake_high_{mode}_transistor_us", transistor),
                   format_figure(f"wake_high_{mode}_model_us", model),
                   format_figure(f"wake_high_error_{mode}_pct", (model - transistor) / transistor * 100)]
-    return lines
+    return errors, lines
 
 
 def environment():
@@ -588,13 +589,15 @@ def main(argv):
         for name, value in smallsignal.run(bench.header, bench.netlist, bench.folder, level).items():
             small[f"{name}_{mode}"] = value
 
+    errors, compared = compare(bench, values, log)
     comments = [f"Daymux model parameters fitted at {corner}, SI units",
-                "gm1 to cc: small-signal values of the core at its operating point, 1.0 V input"]
+                "gm1 to cc: small-signal values of the core at its operating point, 1.0 V input",
+                "agreement: model against transistors, 0.1% settling of the 0.6 to 1.1 V step, percent"]
     ordered = {name: values[name] for name in MODEL_PARAMETERS}
-    write_params(PARAMS / f"{corner}.params", dict(ordered, **values, **small), comments)
+    agreement = {f"agreement_{mode}_pct": errors[mode] for mode in MODES}
+    write_params(PARAMS / f"{corner}.params", dict(ordered, **values, **small, **agreement), comments)
     shutil.copy(PARAMS / f"{corner}.params", bench.folder / f"{corner}.params")
 
-    compared = compare(bench, values, log)
     lines = log + compared
     for mode in MODES:
         for name, (unit, scale) in smallsignal.UNITS.items():

@@ -18,44 +18,56 @@ from wrdata import MeasureError  # noqa: E402
 FREQUENCY = np.logspace(4, 9, 201)
 
 
-def closed(a0, p1, p2, z1):
-    return fit.closed_response(FREQUENCY, a0, p1, p2, z1)
+def closed(a0, p1, p2, q2, z1):
+    return fit.closed_response(FREQUENCY, a0, p1, p2, q2, z1)
 
 
 # CLOSED-LOOP FIT
 
-@pytest.mark.parametrize("a0, p1, p2, z1", [
-    (2000, 10e3, 250e6, 1e11),
-    (3000, 5e3, 60e6, 120e6),
-    (800, 20e3, 40e6, 300e6),
+@pytest.mark.parametrize("a0, p1, p2, q2, z1", [
+    (2000, 10e3, 120e6, 0.63, 98e6),
+    (3000, 1.5e3, 20e6, 0.95, 18e6),
+    (800, 20e3, 60e6, 0.3, 200e6),
 ])
-def test_fit_recovers_known_loop(a0, p1, p2, z1):
-    result = fit.fit_closed_loop(FREQUENCY, closed(a0, p1, p2, z1))
+def test_fit_recovers_known_loop(a0, p1, p2, q2, z1):
+    result = fit.fit_closed_loop(FREQUENCY, closed(a0, p1, p2, q2, z1))
     assert result["a0"] == pytest.approx(a0, rel=1e-3)
     assert result["a0"] * result["p1"] == pytest.approx(a0 * p1, rel=0.01)
-    assert result["p2"] == pytest.approx(p2, rel=0.01)
-    if z1 < 1e10:
-        assert result["z1"] == pytest.approx(z1, rel=0.02)
-    else:
-        assert result["z1"] > 1e10
+    assert result["p2"] == pytest.approx(p2, rel=0.02)
+    assert result["q2"] == pytest.approx(q2, rel=0.02)
+    assert result["z1"] == pytest.approx(z1, rel=0.02)
+    assert result["fit_rms"] < 1e-3
 
 
-def test_fit_tells_a_low_second_pole_from_a_high_one():
-    low = fit.fit_closed_loop(FREQUENCY, closed(2000, 10e3, 50e6, 1e11))
-    high = fit.fit_closed_loop(FREQUENCY, closed(2000, 10e3, 100e6, 1e11))
-    assert low["p2"] == pytest.approx(50e6, rel=0.01)
-    assert high["p2"] == pytest.approx(100e6, rel=0.01)
+@pytest.mark.parametrize("low, high", [(0.5, 1.0), (1.0, 0.5)])
+def test_fit_tells_a_damped_pair_from_a_peaked_one(low, high):
+    first = fit.fit_closed_loop(FREQUENCY, closed(3000, 1.5e3, 20e6, low, 18e6))
+    second = fit.fit_closed_loop(FREQUENCY, closed(3000, 1.5e3, 20e6, high, 18e6))
+    assert first["q2"] == pytest.approx(low, rel=0.02)
+    assert second["q2"] == pytest.approx(high, rel=0.02)
+
+
+def test_fit_tells_a_low_zero_from_a_high_one():
+    low = fit.fit_closed_loop(FREQUENCY, closed(2000, 10e3, 120e6, 0.63, 50e6))
+    high = fit.fit_closed_loop(FREQUENCY, closed(2000, 10e3, 120e6, 0.63, 100e6))
+    assert low["z1"] == pytest.approx(50e6, rel=0.02)
+    assert high["z1"] == pytest.approx(100e6, rel=0.02)
+
+
+def test_fit_refuses_a_zero_at_its_bound():
+    with pytest.raises(MeasureError, match="z1 at a bound"):
+        fit.fit_closed_loop(FREQUENCY, closed(2000, 10e3, 120e6, 0.63, 1e12))
 
 
 def test_low_frequency_fit_gives_gain_and_bandwidth():
-    gain, bandwidth = fit.low_frequency_fit(FREQUENCY, closed(1500, 12e3, 300e6, 1e11))
+    gain, bandwidth = fit.low_frequency_fit(FREQUENCY, closed(1500, 12e3, 300e6, 0.5, 1e9))
     assert gain == pytest.approx(1500, rel=1e-3)
     assert bandwidth == pytest.approx(18e6, rel=0.01)
 
 
 def test_fit_refuses_too_few_points():
     with pytest.raises(MeasureError, match="ten or more"):
-        fit.fit_closed_loop(FREQUENCY[:5], closed(2000, 10e3, 250e6, 1e11)[:5])
+        fit.fit_closed_loop(FREQUENCY[:5], closed(2000, 10e3, 120e6, 0.63, 98e6)[:5])
 
 
 def test_fit_refuses_a_response_without_loop_gain():
@@ -65,7 +77,7 @@ def test_fit_refuses_a_response_without_loop_gain():
 
 def test_fit_refuses_an_inverting_response():
     with pytest.raises(MeasureError):
-        fit.fit_closed_loop(FREQUENCY, -closed(2000, 10e3, 250e6, 1e11))
+        fit.fit_closed_loop(FREQUENCY, -closed(2000, 10e3, 120e6, 0.63, 98e6))
 
 
 # SLEW AND SWING
@@ -175,19 +187,48 @@ def test_search_fails_when_out_of_reach():
         fit.search(lambda value: 50e-9 + value, 10e-9, 1e-9)
 
 
-def test_windup_search_takes_the_rising_side():
-    def settle(bound):
-        return 90e-9 + 1e-6 * abs(bound - 0.065)
+def rising_step(settle, overshoot, start=0.2e-6, step=0.1e-9):
+    """0.3 to 1.5 V with an exponential overshoot that leaves the 0.1% band at settle after the edge."""
+    time = np.arange(0, start + 2e-6, step)
+    source = np.where(time >= start, 1.5, 0.3)
+    after = np.maximum(time - start, 0)
+    peak = overshoot / 100 * 1.2
+    decay = (settle - 20e-9) / math.log(peak / 1.2e-3)
+    pad = np.where(after < 20e-9, 0.3 + (1.2 + peak) * after / 20e-9, 1.5 + peak * np.exp(-(after - 20e-9) / decay))
+    return time, source, np.where(time >= start, pad, 0.3)
 
-    bound, time = fit.windup_search(settle, 100e-9, 0.01)
-    assert bound == pytest.approx(0.075, rel=0.01)
-    assert time == pytest.approx(100e-9, rel=fit.TIME_TOLERANCE)
+
+@pytest.mark.parametrize("settle, overshoot", [(60e-9, 2.0), (90e-9, 1.0)])
+def test_rise_figures_of_a_known_edge(tmp_path, settle, overshoot):
+    time, source, pad = rising_step(settle, overshoot)
+    write_wrdata(tmp_path / "slew.dat", "time", time, {"src": source, "pad": pad})
+    found = fit.rise_figures(wrdata.read(tmp_path / "slew.dat"))
+    assert found[0] == pytest.approx(settle, rel=0.01)
+    assert found[1] == pytest.approx(overshoot, rel=0.01)
 
 
-def test_windup_search_takes_the_least_time_when_out_of_reach():
-    bound, time = fit.windup_search(lambda value: 90e-9 + 1e-6 * abs(value - 0.065), 80e-9, 0.01)
-    assert bound == pytest.approx(0.065, rel=0.15)
-    assert time < 92e-9
+def test_rise_figures_of_an_unsettled_edge_are_infinite(tmp_path):
+    time, source, pad = rising_step(60e-9, 2.0)
+    pad = pad + 2e4 * time                                  # still creeping up at the end
+    write_wrdata(tmp_path / "slew.dat", "time", time, {"src": source, "pad": pad})
+    assert fit.rise_figures(wrdata.read(tmp_path / "slew.dat"))[0] == math.inf
+
+
+def trial(bound):
+    """Settling time with its least at 65 mV, met on both sides, and overshoot rising with the bound."""
+    return 90e-9 + 1e-6 * abs(bound - 0.065), max(0.0, (bound - 0.06) * 100)
+
+
+@pytest.mark.parametrize("overshoot, expected", [(0.0, 0.055), (1.5, 0.075)])
+def test_windup_fit_picks_the_side_by_overshoot(overshoot, expected):
+    bound, (settle, found) = fit.windup_fit(trial, (100e-9, overshoot), 0.02)
+    assert bound == pytest.approx(expected, rel=0.03)
+    assert settle == pytest.approx(100e-9, rel=0.01)
+
+
+def test_windup_fit_refuses_a_best_at_an_end():
+    with pytest.raises(MeasureError, match="end of its search"):
+        fit.windup_fit(lambda bound: (50e-9 + bound * 1e-6, 0.0), (50e-9, 0.0), 0.02)
 
 
 # COMPARISON
@@ -217,14 +258,25 @@ def test_every_deck_fills():
     for template in ("ac.sp", "dc.sp", "slew.sp"):
         text = fit.fill(template, includes="* none", tag="fast", mode=1, fb="xdut.fb", top=3.3)
         assert "@" not in text.replace("@rtester[i]", "")
+    for level in (1.0, 1.5):
+        text = fit.fill("wake.sp", includes="* none", tag="fast", mode=1, fb="xdut.fb", level=level, fall="2u",
+                        stop="2.3u")
+        assert f"Vsrc0 src0 0 {level}\n" in text
+        assert "@" not in text.replace("@rtester[i]", "")
 
 
-def test_the_compared_step_is_the_step_rows_deck():
-    text = fit.step_deck(".include model.spice", "model")
+@pytest.mark.parametrize("mode", [0, 1])
+def test_the_compared_step_is_the_step_rows_deck(mode):
+    text = fit.step_deck(".include model.spice", "step_model", mode)
     assert ".include model.spice" in text and ".include cells/daymux.spice" not in text
     assert "wrdata step_model.dat src pad" in text
     assert "pwl(0 0.6 1u 0.6 1.001u 1.1 2.5u 1.1 2.501u 0.6)" in text
-    assert ".param mode=1" in text
+    assert f".param mode={mode}\n" in text and f".param mode={1 - mode}" not in text
+
+
+def test_the_step_files_keep_the_fast_names():
+    assert fit.step_name("fast", "model") == "step_model"
+    assert fit.step_name("slow", "transistor") == "step_slow_transistor"
 
 
 def test_a_step_deck_without_its_includes_fails(monkeypatch, tmp_path):
@@ -232,7 +284,7 @@ def test_a_step_deck_without_its_includes_fails(monkeypatch, tmp_path):
     deck.write_text(fit.STEP_BENCH.read_text().replace(".include benches/fixture.spice\n", ""))
     monkeypatch.setattr(fit, "STEP_BENCH", deck)
     with pytest.raises(MeasureError, match="expected one"):
-        fit.step_deck("* none", "model")
+        fit.step_deck("* none", "step_model", 1)
 
 
 def test_fit_outside_signoff_fails():
@@ -268,4 +320,6 @@ def test_fast_slew_figure_is_the_lesser(up, down):
     lines = dict(line.split(" = ") for line in fit.figures(values))
     assert float(lines["slew_fast_vus"]) == pytest.approx(14.0)
     assert float(lines["slew_up_fast_vus"]) == pytest.approx(up / 1e6)
-    assert float(lines["p2_fast_mhz"]) == pytest.approx(265.0)
+    assert float(lines["p2_fast_mhz"]) == pytest.approx(120.0)
+    assert float(lines["q2_slow"]) == pytest.approx(0.959)
+    assert float(lines["z1_slow_mhz"]) == pytest.approx(18.6)

@@ -30,7 +30,7 @@ def test_write_then_read(tmp_path):
 
 
 def test_garbled_line_fails():
-    with pytest.raises(MeasureError, match="line 26"):
+    with pytest.raises(MeasureError, match="line 28"):
         params.read_params(CASES / "model_garbled.params")
 
 

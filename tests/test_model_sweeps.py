@@ -2,12 +2,15 @@ import itertools
 import sys
 
 import numpy as np
+import pytest
 
-from conftest import ROOT
+from conftest import CASES, ROOT
 
 sys.path.insert(0, str(ROOT / "model"))
 
+import params  # noqa: E402
 import sweeps  # noqa: E402
+from wrdata import MeasureError  # noqa: E402
 
 
 def test_step_order_makes_every_step_once():
@@ -47,3 +50,38 @@ def test_points_ramp_from_the_level_before():
     expected = np.array([[0.0, 0.0], [1e-5, 0.0], [1e-5 + 5e-9, 3.3], [3e-5, 3.3], [3e-5 + 5e-9, 0.0]])
     assert rows.shape == expected.shape
     assert np.allclose(rows, expected, rtol=1e-9, atol=0)
+
+
+# AGREEMENT
+
+def test_agreement_limits_are_the_rows():
+    assert sweeps.row_limit("signoff/daymux.limits.toml", "model_agreement") == 15
+    assert sweeps.row_limit("signoff/daymux.toml", "model_agreement_slow") == 15
+
+
+@pytest.mark.parametrize("fast, slow, failed", [(4.2, 1.7, 0), (4.2, 20.3, 1), (20.3, 1.7, 1)])
+def test_agreement_fails_the_mode_that_misses(fast, slow, failed):
+    values = params.read_params(CASES / "model_typical.params")
+    values.update(agreement_fast_pct=fast, agreement_slow_pct=slow)
+    summary, misses = sweeps.agreement(values, "typical.params")
+    assert misses == failed
+    assert summary[0].startswith(f"agreement fast: model {fast:.3g}%") and summary[0].endswith("pass" if fast < 15 else "FAIL")
+    assert summary[1].startswith(f"agreement slow: model {slow:.3g}%") and summary[1].endswith("pass" if slow < 15 else "FAIL")
+
+
+def test_agreement_missing_from_the_parameters_fails():
+    values = params.read_params(CASES / "model_typical.params")
+    del values["agreement_slow_pct"]
+    with pytest.raises(MeasureError, match="no agreement_slow_pct"):
+        sweeps.agreement(values, "typical.params")
+
+
+def test_a_row_without_a_limit_fails(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "daymux.toml").write_text('[[spec]]\nname = "model_agreement_slow"\nfigure = "model.x"\n')
+    monkeypatch.setattr(sweeps, "ROOT", tmp_path)
+    with pytest.raises(MeasureError, match="no row model_agreement_slow"):
+        sweeps.row_limit("signoff/daymux.toml", "model_agreement_slow")
+    (tmp_path / "signoff" / "daymux.toml").write_text("[[spec]\n")
+    with pytest.raises(MeasureError):
+        sweeps.row_limit("signoff/daymux.toml", "model_agreement_slow")
