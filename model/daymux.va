@@ -102,12 +102,12 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
         I(n1, vss) <+ gwind * vknee * wound;
 
         // SECOND STAGE
-        // n3 follows n1 through the pole pair, and n2 holds its slope over w2. The output source's
-        // current into the load sets the rising slew rate, which the zero then leads by.
+        // n3 follows n1 through the pole pair, and n2 is the slope of n3 over w2. The output source's
+        // current into the load limits the rising slope, and the zero adds the slope over its frequency.
         w2 = `M_TWO_PI * p2;
         rate = w2 * V(n2, vss);
         rate = (rate > 0) ? sr_up * tanh(rate / sr_up) : rate;
-        I(n2, vss) <+ c1 * w2 * (V(n3, vss) - V(n1, vss) + V(n2, vss) / q2) + c1 * ddt(V(n2, vss));   // pole pair p2, q2
+        I(n2, vss) <+ c1 * w2 * (V(n3, vss) - V(n1, vss) + V(n2, vss) / q2) + c1 * ddt(V(n2, vss));  // pair p2, q2
         I(n3, vss) <+ -c1 * rate + c1 * ddt(V(n3, vss));
         linear = V(n3, vss) + rate / (`M_TWO_PI * z1);                           // zero z1
 

@@ -54,6 +54,7 @@ SEARCH_STEPS = 20
 # settling time leads and the overshoot picks between the bounds that meet it.
 WINDUP_SPAN = (0.5, 16)
 WINDUP_GROWTH = 1.25
+GOLDEN_STEPS = 12
 SETTLE_WEIGHT = 0.05
 OVERSHOOT_WEIGHT = 0.5  # % of the step
 
@@ -346,16 +347,19 @@ def least(evaluate, trials):
     high = math.log(trials[min(index + 1, len(trials) - 1)][0])
     best = trials[index]
     ratio = (math.sqrt(5) - 1) / 2
-    for _ in range(SEARCH_STEPS // 2):
-        first, second = high - ratio * (high - low), low + ratio * (high - low)
-        first_trial = (math.exp(first), evaluate(math.exp(first)))
-        second_trial = (math.exp(second), evaluate(math.exp(second)))
-        best = min(best, first_trial, second_trial, key=lambda trial: trial[1])
-        if first_trial[1] < second_trial[1]:
-            high = second
+    first, second = high - ratio * (high - low), low + ratio * (high - low)
+    first_cost, second_cost = evaluate(math.exp(first)), evaluate(math.exp(second))
+    for _ in range(GOLDEN_STEPS):
+        best = min(best, (math.exp(first), first_cost), (math.exp(second), second_cost), key=lambda trial: trial[1])
+        if first_cost < second_cost:
+            high, second, second_cost = second, first, first_cost
+            first = high - ratio * (high - low)
+            first_cost = evaluate(math.exp(first))
         else:
-            low = first
-    return best
+            low, first, first_cost = first, second, second_cost
+            second = low + ratio * (high - low)
+            second_cost = evaluate(math.exp(second))
+    return min(best, (math.exp(first), first_cost), (math.exp(second), second_cost), key=lambda trial: trial[1])
 
 
 def rise_figures(table):
