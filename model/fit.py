@@ -45,7 +45,7 @@ WAKE_FALL = {"fast": 2.0e-6, "slow": 3.5e-6}
 WAKE_AFTER = 0.3e-6
 WAKE_LEVEL = 1.0  # V, the input of the fitted wake and power-down
 HIGH_LEVEL = 1.5  # V, the input of the compared wake, which the fit does not use
-HIGH_STOP = {"fast": 1.0e-6, "slow": 2.2e-6}
+HIGH_STOP = 2.2e-6  # s, long enough for the slow mode's wake in either mode
 TIME_TOLERANCE = 0.005  # of the transistors' time, for tau_wake, tau_off and vwind
 SEARCH_STEPS = 20
 
@@ -120,8 +120,8 @@ class Bench:
 
     def wake_high(self, mode, dut, tag):
         """The wake alone at the top of the input range, EN falling after the record ends."""
-        stop = HIGH_STOP[mode]
-        return self.run("wake.sp", tag, dut, mode=MODES[mode], level=HIGH_LEVEL, fall=f"{2 * stop:g}", stop=f"{stop:g}")
+        return self.run("wake.sp", tag, dut, mode=MODES[mode], level=HIGH_LEVEL, fall=f"{2 * HIGH_STOP:g}",
+                        stop=f"{HIGH_STOP:g}")
 
 
 # CLOSED-LOOP RESPONSE
