@@ -36,7 +36,7 @@ attempts were each run as the model bench at one corner
    * - Pair and zero
      - settling time and overshoot, 0.5% of the step against 5% of the time
      - 2.19% (ff_3v6_m40C)
-     - 5.92% (ss_3v0_m40C)
+     - 5.88% (ss_3v0_m40C)
 
 In the first attempt the settling time alone was met at two windup bounds, one short of the
 transistors' overshoot and one past it. The search took the one past it, and the model rose with
@@ -46,3 +46,8 @@ the bounds. Weighted heavily, it held the fast mode to an overshoot whose recove
 nanoseconds later on the model than on the transistors, so the large rise settled 6 to 7% late.
 At half a percent of the step against 5% of the settling time, the settling time leads and the
 overshoot picks the side.
+
+The third attempt meets both rows at every corner. The slow step agrees within 1.6 to 2.2% and
+the fast step within 3.6 to 5.9%, against 1.3 to 5.2% for the fast step before. With the zero
+taken out of the model fitted at tt_3v3_27C and nothing refitted, the slow step misses by 18.3%
+and the fast step by 17.9%, so the zero carries part of the agreement.
