@@ -30,12 +30,11 @@ FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d
 LIMIT_TEXT = re.compile(r"\((at least (?P<min>[-+0-9.eE]+))?(, )?(at most (?P<max>[-+0-9.eE]+))?\)")
 
 MODE_PARAMETERS = (
-    "a0", "p1", "p2", "z1", "sr_up", "sr_down", "swing_low", "swing_high", "vos", "tau_wake", "tau_off",
+    "a0", "p1", "p2", "q2", "z1", "sr_up", "sr_down", "swing_low", "swing_high", "vos", "tau_wake", "tau_off",
     "gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc",
 )
 SHARED_PARAMETERS = ("rsil",)
-POSITIVE = ("a0", "p1", "p2", "z1", "gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc")
-ZERO_CEILING = 0.99e11  # Hz, the model fit's bound on a zero
+POSITIVE = ("a0", "p1", "p2", "q2", "z1", "gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc")
 COMMAND_SOURCES = {"rtl": "RTL", "flow": "routed layout", "latchup": "drawn layout"}  # benches that simulate no cell
 MODEL_FILES = ("command.log", "cells.spice", "dc_fast.dat", "dc_slow.dat")
 MODEL_STEP_FILES = ("step_transistor.dat", "step_model.dat")
@@ -469,8 +468,9 @@ def model_runs(record, corners):
             if not (folder / name).is_file():
                 raise Refusal(f"{folder / name}: missing")
         printed = read_printed(folder / "command.log")
-        if "settle_error_pct" not in printed:
-            raise Refusal(f"{folder / 'command.log'}: no settle_error_pct")
+        for name in ("settle_error_pct", "settle_error_slow_pct"):
+            if name not in printed:
+                raise Refusal(f"{folder / 'command.log'}: no {name}")
         nodal = {}
         for mode, _ in MODES:
             names = [f"nodal_{mode}_{name}" for name in NODAL_FIGURES]
@@ -483,6 +483,7 @@ def model_runs(record, corners):
             "parameters": read_parameters(folder / f"{corner}.params"),
             "nodal": nodal,
             "settle_error_pct": printed["settle_error_pct"],
+            "settle_error_slow_pct": printed["settle_error_slow_pct"],
             "source": netlist_source(folder),
             "dc": {mode: read_table(folder / f"dc_{mode}.dat", "pad") for mode, _ in MODES},
         }
@@ -752,10 +753,6 @@ def scaled(value, factor, digits=3):
 
 def millivolts(value):
     return f"{round(value * 1e3, 2) + 0.0:.2f} mV"  # no -0.00
-
-
-def model_zero(value):
-    return "none" if value >= ZERO_CEILING else scaled(value, 1e-6)
 
 
 def sources_of(runs):
@@ -1197,23 +1194,24 @@ def model_section(sheet, image):
         "## Model",
         "",
         "The Verilog-A model is fitted at each corner from block runs of the port and compared with the "
-        "transistors on the 0.1% settling time of the 0.6 to 1.1 V step in fast mode. The error is the "
-        "larger of the rise and fall errors.",
+        "transistors on the 0.1% settling time of the 0.6 to 1.1 V step in each mode. The error is the "
+        "larger of the rise and fall errors. The fast mode's is the specification's row model_agreement, and "
+        "the slow mode's is held by our own row model_agreement_slow, both at 15%.",
         "",
     ]
-    rows = [(corner, f"{model[corner]['settle_error_pct']:.3g} %", model[corner]["source"]) for corner in corners]
-    lines += table_lines(("corner", "settle_error_pct", "transistor runs"), rows)
+    rows = [(corner, f"{model[corner]['settle_error_pct']:.3g} %", f"{model[corner]['settle_error_slow_pct']:.3g} %",
+             model[corner]["source"]) for corner in corners]
+    lines += table_lines(("corner", "fast mode", "slow mode", "transistor runs"), rows)
     lines += [
         "",
         f"![Model against transistors]({image})",
         "",
         f"*Source: model against {model[TYPICAL]['source']}. Run: {daymux.run(TYPICAL + ', fast mode', 'model')}.*",
         "",
-        "Fitted parameters (source: model). The fit bounds every pole and zero at 100 GHz, and a z1 "
-        "there means that no zero lies in the band around the unity crossing that the fit reads, so it "
-        "is given as none. The model's p2 then stands for the zero and the two poles above f_u together.",
-        "",
-        "Fitted parameters:",
+        "Fitted parameters (source: model). p2 and q2 are the natural frequency and Q of the pole pair "
+        "above f_u, two real poles where q2 is below 0.5, and z1 is the left-half-plane zero. All three are "
+        "fitted with f_u to the loop gain that the closed-loop response gives, within bounds that none of "
+        "them reaches:",
         "",
     ]
     rows = []
@@ -1222,11 +1220,11 @@ def model_section(sheet, image):
         for mode, _ in MODES:
             value = mode_values(parameters, mode)
             rows.append((corner, mode, f"{20 * math.log10(value['a0']):.1f}", scaled(value["p1"], 1e-3),
-                         scaled(value["p2"], 1e-6), model_zero(value["z1"]), scaled(value["sr_up"], 1e-6),
-                         scaled(value["sr_down"], 1e-6), f"{value['swing_low']:.3f}", f"{value['swing_high']:.3f}",
-                         f"{value['vos'] * 1e3:.2f}", scaled(value["tau_wake"], 1e9), scaled(value["tau_off"], 1e9),
-                         f"{parameters['rsil']:.1f}"))
-    lines += table_lines(("corner", "mode", "a0 (dB)", "p1 (kHz)", "p2 (MHz)", "z1 (MHz)", "slew up (V/us)",
+                         scaled(value["p2"], 1e-6), f"{value['q2']:.2f}", scaled(value["z1"], 1e-6),
+                         scaled(value["sr_up"], 1e-6), scaled(value["sr_down"], 1e-6), f"{value['swing_low']:.3f}",
+                         f"{value['swing_high']:.3f}", f"{value['vos'] * 1e3:.2f}", scaled(value["tau_wake"], 1e9),
+                         scaled(value["tau_off"], 1e9), f"{parameters['rsil']:.1f}"))
+    lines += table_lines(("corner", "mode", "a0 (dB)", "p1 (kHz)", "p2 (MHz)", "q2", "z1 (MHz)", "slew up (V/us)",
                           "slew down (V/us)", "swing low (V)", "swing high (V)", "vos (mV)", "tau_wake (ns)",
                           "tau_off (ns)", "rsil (ohm)"), rows)
     lines += ["", f"*Run: {daymux.run('every corner', 'model')}.*"]

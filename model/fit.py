@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "model"))
 
 import settling  # noqa: E402
+import nodal  # noqa: E402
 import smallsignal  # noqa: E402
 import wrdata  # noqa: E402
 from params import MODE_PARAMETERS, MODEL_PARAMETERS, model_card, write_params  # noqa: E402
@@ -578,8 +579,21 @@ def environment():
     return corner, Bench(folder, header, netlist, vdd)
 
 
+def place(corner, temperature):
+    """The corner's name with its temperature moved where --at temp= moved it (ss_3v0_85C at 27 C is ss_3v0_27C)."""
+    try:
+        token = f"{float(temperature):g}".replace("-", "m")
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP={temperature} is not a number") from None
+    name, count = re.subn(r"_m?\d+(\.\d+)?C(?=_|$)", f"_{token}C", corner, count=1)
+    if not count:
+        raise MeasureError(f"{corner}: no temperature in the corner's name")
+    return name
+
+
 def main(argv):
     corner, bench = environment()
+    label = place(corner, os.environ.get("SIGNOFF_TEMP", ""))
     bench.compile()
     log = wrdata.conditions()
     values = fit(bench, log)
@@ -588,25 +602,26 @@ def main(argv):
         raise MeasureError(f"the fit left out {', '.join(missing)}")
 
     # small-signal values of the extracted core, for the split-length equations
-    small = {}
+    small, loops = {}, []
     for mode, level in MODES.items():
-        for name, value in smallsignal.run(bench.header, bench.netlist, bench.folder, level).items():
-            small[f"{name}_{mode}"] = value
+        for quantity, value in smallsignal.run(bench.header, bench.netlist, bench.folder, level).items():
+            small[f"{quantity}_{mode}"] = value
+        loops += nodal.figures(nodal.run(bench.header, bench.netlist, bench.folder, level), mode)
 
     errors, compared = compare(bench, values, log)
-    comments = [f"Daymux model parameters fitted at {corner}, SI units",
+    comments = [f"Daymux model parameters fitted at {label}, SI units",
                 "gm1 to cc: small-signal values of the core at its operating point, 1.0 V input",
                 "agreement: model against transistors, 0.1% settling of the 0.6 to 1.1 V step, percent"]
     ordered = {name: values[name] for name in MODEL_PARAMETERS}
     agreement = {f"agreement_{mode}_pct": errors[mode] for mode in MODES}
-    write_params(PARAMS / f"{corner}.params", dict(ordered, **values, **small, **agreement), comments)
-    shutil.copy(PARAMS / f"{corner}.params", bench.folder / f"{corner}.params")
+    write_params(PARAMS / f"{label}.params", dict(ordered, **values, **small, **agreement), comments)
+    shutil.copy(PARAMS / f"{label}.params", bench.folder / f"{label}.params")
 
     lines = log + compared
     for mode in MODES:
         for name, (unit, scale) in smallsignal.UNITS.items():
             lines.append(format_figure(f"{name}_{mode}_{unit}", small[f"{name}_{mode}"] * scale))
-    return lines + figures(values)
+    return lines + loops + figures(values)
 
 
 if __name__ == "__main__":

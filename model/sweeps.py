@@ -261,23 +261,25 @@ def main():
     args = parser.parse_args()
     try:
         if not Path(args.params).is_file():
-            raise MeasureError(f"{args.params}: not found; run make model first (CORNER=tt)")
+            raise MeasureError(f"{args.params}: not found; run make model at that corner first")
         if not Path(args.osdi).is_file():
             raise MeasureError(f"{args.osdi}: not found; run make build/model/daymux.osdi")
         values = read_params(args.params)
         sweeps = Sweeps(args.out, values, args.osdi)
         summary, failed = agreement(values, args.params)
+        print("\n".join(summary), flush=True)
         for sweep in (dc_transfer, random_run, steps_run):
             lines, misses = sweep(sweeps)
+            print("\n".join(lines), flush=True)
             summary += lines
             failed += misses
     except MeasureError as error:
         print(f"sweeps.py: {error}", file=sys.stderr)
         return 1
-    summary += [f"parameters: {args.params}", f"results: {sweeps.folder}/dc.csv, random.csv, steps.csv",
-                f"{failed} failed" if failed else "every result passed"]
-    (sweeps.folder / "summary.txt").write_text("\n".join(summary) + "\n")
-    print("\n".join(summary))
+    closing = [f"parameters: {args.params}", f"results: {sweeps.folder}/dc.csv, random.csv, steps.csv",
+               f"{failed} failed" if failed else "every result passed"]
+    (sweeps.folder / "summary.txt").write_text("\n".join(summary + closing) + "\n")
+    print("\n".join(closing))
     return 1 if failed else 0
 
 

@@ -161,8 +161,10 @@ EXPECTED = [
     "| tt_3v3_27C | fast | 0.8 pF | 70 MHz | 80 MHz (Q 0.50) | 66 MHz |",
     "| tt_3v3_27C | fast | 7.96 MHz | 31.8 MHz | 9.1 MHz | 8.99 MHz | 4.24 kHz | 17 kHz | 10 kHz | 41.1 MHz | 66 MHz"
     " | 94.7 MHz | 42.1 MHz | 80 MHz (Q 0.50) | 75.8 MHz |",
-    "| tt_3v3_27C | 4.2 % | extracted |",
-    "| ss_3v0_85C | 8.7 % | extracted |",
+    "| tt_3v3_27C | 4.2 % | 2.5 % | extracted |",
+    "| ss_3v0_85C | 8.7 % | 2.5 % | extracted |",
+    "| tt_3v3_27C | fast | 66.0 | 10 | 45 | 0.60 | 80 |",
+    "| tt_3v3_27C | slow | 68.0 | 2 | 15 | 0.95 | 40 |",
 ]
 
 
@@ -256,6 +258,9 @@ REFUSALS = {
     "missing parameter": (replace("rsil = 100\n", "", *params("tt_3v3_27C")), "missing rsil"),
     "garbled parameter": (replace("p2_slow = 15e6", "p2_slow = 15 MHz", *params("ff_3v6_85C")), "is not 'name = number'"),
     "zero parameter": (replace("cc_slow = 1.5e-12", "cc_slow = 0", *params("ss_3v0_m40C")), "cc_slow must be positive"),
+    "missing slow agreement": (replace("settle_error_slow_pct = 2.5\n", "", "daymux", "spec", "model", "tt_3v3_27C",
+                                      "command.log"), "no settle_error_slow_pct"),
+    "missing q2": (replace("q2_slow = 0.95\n", "", *params("ss_3v0_85C")), "missing q2_slow"),
     "missing nodal roots": (remove("daymux", "spec", "model", "ff_3v6_m40C", "nodal_slow.csv"),
                             "no poles and zeros of the nodal model"),
     "garbled nodal root": (replace("pole,8e+07,0.5,left", "pole,8e+07,0.5,up", "daymux", "spec", "model",

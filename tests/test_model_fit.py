@@ -323,3 +323,21 @@ def test_fast_slew_figure_is_the_lesser(up, down):
     assert float(lines["p2_fast_mhz"]) == pytest.approx(120.0)
     assert float(lines["q2_slow"]) == pytest.approx(0.959)
     assert float(lines["z1_slow_mhz"]) == pytest.approx(18.6)
+
+
+@pytest.mark.parametrize("corner, temperature, expected", [
+    ("ss_3v0_85C", "85", "ss_3v0_85C"),
+    ("ss_3v0_85C", "-40", "ss_3v0_m40C"),
+    ("tt_3v3_27C", "85.0", "tt_3v3_85C"),
+    ("ff_3v6_m40C", "27", "ff_3v6_27C"),
+    ("ss_3v0_85C_bcs", "85", "ss_3v0_85C_bcs"),
+])
+def test_parameter_file_is_named_by_the_temperature_it_ran_at(corner, temperature, expected):
+    assert fit.place(corner, temperature) == expected
+
+
+def test_parameter_file_name_needs_a_temperature():
+    with pytest.raises(MeasureError):
+        fit.place("ss_3v0_85C", "hot")
+    with pytest.raises(MeasureError):
+        fit.place("nokit_corner", "27")
