@@ -9,6 +9,7 @@ LOGIC_THRESHOLD = 1.65  # volts, half of the 3.3 V control swing
 SOURCE_STEP = 1e-3  # volts
 SETTLE = 10e-9  # checkpoint ahead of the next event, seconds
 LIMIT = 20e-3  # volts
+SOURCE_RESISTANCE = 1e3  # ohms, between each source and its input
 
 SOURCES = tuple(f"src{channel}" for channel in range(CHANNELS))
 INPUTS = tuple(f"in{channel}" for channel in range(CHANNELS))
@@ -192,22 +193,52 @@ def kicks(table):
     return result
 
 
+def charges(table):
+    """Per channel change, the input whose source moved the most charge, and that charge.
+
+    The charge is the integral of the current from the source through the
+    source resistance over the change, negative where the mux pushed charge
+    into the input and out through its source.
+    """
+    time = table["time"]
+    changes = channel_changes(table)
+    if not changes:
+        raise MeasureError(f"{table.path.name}: no SEL change while EN is high")
+
+    result = []
+    for start, stop, _, _ in changes:
+        window = (time >= start) & (time <= stop)
+        if np.count_nonzero(window) < 2:
+            raise MeasureError(f"{table.path.name}: too few points between {start * 1e6:.4f} and {stop * 1e6:.4f} us")
+        worst = None
+        for channel in range(CHANNELS):
+            current = (table[SOURCES[channel]][window] - table[INPUTS[channel]][window]) / SOURCE_RESISTANCE
+            moved = float(np.sum(np.diff(time[window]) * (current[1:] + current[:-1]) / 2))
+            if worst is None or abs(moved) > abs(worst[1]):
+                worst = (channel, moved)
+        result.append(worst)
+    return result
+
+
 def figures(table):
     table.require(*COLUMNS)
     points = evaluate_checkpoints(table, checkpoint_times(table["time"], events(table)))
     missed = [point for point in points if point[2]]
     found = overlaps(table)
     changes = kicks(table)
+    moved = charges(table)
 
     details = [f"# missed at {moment * 1e6:.4f} us: {text}" for moment, _, _, text in missed]
     details += [
         f"# overlap from {start * 1e6:.4f} to {stop * 1e6:.4f} us: {', '.join(names)}"
         for start, stop, names in found
     ]
-    for start, old, new, (channel, departure, moment), (excursion, side, level) in changes:
+    for change, (charged, charge) in zip(changes, moved):
+        start, old, new, (channel, departure, moment), (excursion, side, level) = change
         details.append(
             f"# channel {old} to {new} at {start * 1e6:.4f} us: in{channel} {departure * 1e3:+.2f} mV"
-            f" at {moment * 1e6:.4f} us, pad {excursion * 1e3:.2f} mV {side} {level:.4f} V"
+            f" at {moment * 1e6:.4f} us, in{charged} {charge * 1e12:+.4f} pC,"
+            f" pad {excursion * 1e3:.2f} mV {side} {level:.4f} V"
         )
     result = {
         "errors": len(missed) + len(found),
@@ -216,6 +247,7 @@ def figures(table):
         "overlaps": len(found),
         "worst_error_mv": max(error for _, error, _, _ in points) * 1e3,
         "kick_in_mv": max(abs(departure) for _, _, _, (_, departure, _), _ in changes) * 1e3,
+        "kick_charge_pc": max(abs(charge) for _, charge in moved) * 1e12,
         "kick_pad_mv": max(excursion for _, _, _, _, (excursion, _, _) in changes) * 1e3,
     }
     return result, details

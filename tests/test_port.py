@@ -95,10 +95,11 @@ def test_clean_port(folder):
         "overlaps": 0,
         "worst_error_mv": pytest.approx(OFFSET * 1e3, abs=0.01),
         "kick_in_mv": pytest.approx(0.0, abs=1e-6),
+        "kick_charge_pc": pytest.approx(0.0, abs=1e-9),
         "kick_pad_mv": pytest.approx(0.0, abs=1e-3),
     }
     assert list(result.figures) == [
-        "errors", "checkpoints", "missed", "overlaps", "worst_error_mv", "kick_in_mv", "kick_pad_mv",
+        "errors", "checkpoints", "missed", "overlaps", "worst_error_mv", "kick_in_mv", "kick_charge_pc", "kick_pad_mv",
     ]
 
 
@@ -241,6 +242,46 @@ def test_input_kick_is_worst_change(folder, first, second):
     assert len(changes) == 2
     assert f"channel 0 to 1 at 0.2025 us: in1 {-first * 1e3:+.2f} mV at 0.2150 us" in changes[0]
     assert f"channel 1 to 3 at 0.3525 us: in0 {second * 1e3:+.2f} mV at 0.3650 us" in changes[1]
+
+
+# A triangle of height h and full width w under the source drives h w / 2 through 1 kohm.
+@pytest.mark.parametrize("first, second", [(0.150, 0.060), (0.060, 0.150)])
+def test_charge_is_worst_change(folder, first, second):
+    def kicked(time, columns):
+        columns["in1"] -= pulse(time, 215, 6, first * 1e-12 * 1e3 * 2 / (6 * NS))
+        columns["in0"] += pulse(time, 365, 6, second * 1e-12 * 1e3 * 2 / (6 * NS))
+
+    write_port(folder, after=kicked)
+    result = run_script("port.py", folder=folder)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["kick_charge_pc"] == pytest.approx(max(first, second), rel=1e-3)
+    changes = [line for line in result.details if line.startswith("# channel")]
+    assert f"in1 {first:+.4f} pC" in changes[0]
+    assert f"in0 {-second:+.4f} pC" in changes[1]
+
+
+def test_charge_is_area_not_peak(folder):
+    # a tall narrow kick on in1 and a low wide one on in2 in the same change
+    def kicked(time, columns):
+        columns["in1"] -= pulse(time, 215, 2, 50e-3)
+        columns["in2"] += pulse(time, 240, 40, 10e-3)
+
+    write_port(folder, after=kicked)
+    figures, details = port.figures(wrdata.read(folder / "port.dat"))
+    assert figures["kick_in_mv"] == pytest.approx(50.0, abs=0.01)
+    assert figures["kick_charge_pc"] == pytest.approx(0.2, rel=1e-3)
+    assert "in1 -50.00 mV at 0.2150 us, in2 -0.2000 pC" in details[0]
+
+
+def test_charge_outside_changes_is_ignored(folder):
+    def kicked(time, columns):
+        columns["in2"] += pulse(time, 100, 40, 80e-3)  # after EN rises, no SEL change
+        columns["in3"] -= pulse(time, 540, 40, 90e-3)  # after the src3 step
+        columns["in1"] -= pulse(time, 230, 6, 10e-3)
+
+    write_port(folder, after=kicked)
+    figures, _ = port.figures(wrdata.read(folder / "port.dat"))
+    assert figures["kick_charge_pc"] == pytest.approx(0.03, rel=1e-3)
 
 
 def test_input_kick_outside_changes_is_ignored(folder):
