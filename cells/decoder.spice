@@ -45,8 +45,8 @@ XPB mid b vdd vdd sg13_hv_pmos w=2.4u l=0.4u
 * input has stayed high for two slow inverter delays, which sets the break-before-make gap and
 * swallows a decode glitch shorter than that.
 .subckt decoder_hold in out_n vdd vss
-Xslow1 in late_n vdd vss decoder_inverter nmos_w=0.3u nmos_l=10u pmos_w=0.6u pmos_l=10u  $ L 10u, a hold near 10 ns at ff_3v6_m40C, longer than the decode skew of 5 ns edges
-Xslow2 late_n late vdd vss decoder_inverter nmos_w=0.3u nmos_l=10u pmos_w=0.6u pmos_l=10u
+Xslow1 in late_n vdd vss decoder_inverter nmos_w=0.3u nmos_l=9.5u pmos_w=0.6u pmos_l=9.5u  $ L 9.5u, a hold of 10.8 ns at ff_3v6_m40C, the decode skew of 5 ns pin edges (5.2 ns) plus half the turn-off edge with margin
+Xslow2 late_n late vdd vss decoder_inverter nmos_w=0.3u nmos_l=9.5u pmos_w=0.6u pmos_l=9.5u
 Xboth in late out_n vdd vss decoder_nand2
 .ends decoder_hold
 
@@ -86,14 +86,21 @@ Xhold3 request3 close3_n vdd vss decoder_hold
 Xhold_park en_n park_n vdd vss decoder_hold
 
 * GATE DRIVERS
-Xs0 close0_n s0 vdd vss decoder_inverter nmos_w=1.2u pmos_w=2.4u  $ about 20 fF of gates, edges near 0.3 ns at ss_3v0_85C
-Xs1 close1_n s1 vdd vss decoder_inverter nmos_w=1.2u pmos_w=2.4u  $ about 20 fF of gates, edges near 0.3 ns at ss_3v0_85C
-Xs2 close2_n s2 vdd vss decoder_inverter nmos_w=1.2u pmos_w=2.4u  $ about 20 fF of gates, edges near 0.3 ns at ss_3v0_85C
-Xs3 close3_n s3 vdd vss decoder_inverter nmos_w=1.2u pmos_w=2.4u  $ about 20 fF of gates, edges near 0.3 ns at ss_3v0_85C
-Xs0b s0 s0b vdd vss decoder_inverter nmos_w=1.2u pmos_w=2.4u  $ as s0
-Xs1b s1 s1b vdd vss decoder_inverter nmos_w=1.2u pmos_w=2.4u  $ as s1
-Xs2b s2 s2b vdd vss decoder_inverter nmos_w=1.2u pmos_w=2.4u  $ as s2
-Xs3b s3 s3b vdd vss decoder_inverter nmos_w=1.2u pmos_w=2.4u  $ as s3
+* The turn-off edge of each select pair (s_k falling, s_kb rising) comes from a long device, so
+* the channel drains back through the source side while the gate still conducts. Turn-on stays
+* fast. s_kb is driven from close_k rather than from s_k, so both edges start together.
+Xclose0 close0_n close0 vdd vss decoder_inverter
+Xclose1 close1_n close1 vdd vss decoder_inverter
+Xclose2 close2_n close2 vdd vss decoder_inverter
+Xclose3 close3_n close3 vdd vss decoder_inverter
+Xs0 close0_n s0 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=2.4u  $ pull-down L 12u, a turn-off edge of 3.4 ns (10 to 90%) at ff_3v6_m40C
+Xs1 close1_n s1 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=2.4u  $ as s0
+Xs2 close2_n s2 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=2.4u  $ as s0
+Xs3 close3_n s3 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=2.4u  $ as s0
+Xs0b close0 s0b vdd vss decoder_inverter nmos_w=1.2u pmos_w=0.6u pmos_l=12u  $ pull-up L 12u and twice the width, matching the s0 fall
+Xs1b close1 s1b vdd vss decoder_inverter nmos_w=1.2u pmos_w=0.6u pmos_l=12u  $ as s0b
+Xs2b close2 s2b vdd vss decoder_inverter nmos_w=1.2u pmos_w=0.6u pmos_l=12u  $ as s0b
+Xs3b close3 s3b vdd vss decoder_inverter nmos_w=1.2u pmos_w=0.6u pmos_l=12u  $ as s0b
 Xpark park_n park vdd vss decoder_inverter
 
 * BIAS SWITCH DRIVE

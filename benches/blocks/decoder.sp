@@ -43,6 +43,7 @@ Xload_fastb fastb 0 cparasitic c=100f  $ bias switch gates
 .control
 set num_threads=1
 save s0 s0b s1 s1b s2 s2b s3 s3b park on onb fast fastb en control vdd_decoder vdd_decoder#branch
++ xdecoder.request0 xdecoder.request1 xdecoder.request2 xdecoder.request3
 tran 10p 3.6u 0 0.2n
 linearize
 let step = 10p
@@ -89,6 +90,50 @@ while i < length(event_time)
   let i = i + 1
 end
 let bbm_gap_ns = bbm_gap*1e9
+
+* SKEW, HOLD AND TURN-OFF EDGES
+* Channel 4 stands for park. A request line that is low both before and after an event and
+* still goes high in it carries a decode glitch, whose width is the skew that the hold must
+* swallow. The hold runs from the new request's rise to its gate's rise, and the turn-off edge
+* of the old gate is its s_k fall and s_kb rise from 10 to 90% of vdd.
+compose event_before values 4 3 2 1 0 3 1 2 4 0
+compose event_after values 3 2 1 0 3 1 2 4 0 4
+let skew = 0
+let hold = 1
+let off_edge = 1
+let i = 0
+while i < length(event_time)
+  let first = floor(event_time[i]/step)
+  let last = floor((event_time[i] + 190n)/step)
+  let size = last - first + 1
+  foreach k 0 1 2 3
+    let other = (event_before[i] ne $k) and (event_after[i] ne $k)
+    let glitch = other*mean(v(xdecoder.request$k)[first,last] gt half)*size*step
+    if glitch > skew
+      let skew = glitch
+    end
+    if event_after[i] eq $k
+      let delay = (mean(v(xdecoder.request$k)[first,last] gt half) - mean(v(s$k)[first,last] gt half))*size*step
+      if delay < hold
+        let hold = delay
+      end
+    end
+    if event_before[i] eq $k
+      let fall = mean((v(s$k)[first,last] gt low) and (v(s$k)[first,last] lt high))*size*step
+      let rise = mean((v(s{$k}b)[first,last] gt low) and (v(s{$k}b)[first,last] lt high))*size*step
+      if fall < off_edge
+        let off_edge = fall
+      end
+      if rise < off_edge
+        let off_edge = rise
+      end
+    end
+  end
+  let i = i + 1
+end
+let skew_ns = skew*1e9
+let hold_ns = hold*1e9
+let off_edge_ns = off_edge*1e9
 
 * WAKE DELAY
 * Both en rises, from en at vctl/2 to on at vdd/2. The input inverter switches below vctl/2,
@@ -148,6 +193,9 @@ else
   echo "overlaps = $&overlaps"
   echo "glitches = $&glitches"
   echo "bbm_gap_ns = $&bbm_gap_ns"
+  echo "skew_ns = $&skew_ns"
+  echo "hold_ns = $&hold_ns"
+  echo "off_edge_ns = $&off_edge_ns"
   echo "on_delay_ns = $&on_delay_ns"
   echo "decode_errors = $&decode_errors"
   echo "idd_off_na = $&idd_off_na"
