@@ -220,6 +220,21 @@ def charges(table):
     return result
 
 
+def pad_sides(table):
+    """Per channel change, how far the pad goes below and above the span of its settled levels.
+
+    On a rising change the side below holds the kick and the side above the
+    buffer's overshoot of the new level, and the other way round on a falling one.
+    """
+    time = table["time"]
+    result = []
+    for start, stop, before, after in channel_changes(table):
+        pad = table["pad"][(time >= start) & (time <= stop)]
+        settled = (wrdata.sample(time, table["pad"], before), wrdata.sample(time, table["pad"], after))
+        result.append((max(min(settled) - float(np.min(pad)), 0.0), max(float(np.max(pad)) - max(settled), 0.0)))
+    return result
+
+
 def figures(table):
     table.require(*COLUMNS)
     points = evaluate_checkpoints(table, checkpoint_times(table["time"], events(table)))
@@ -227,6 +242,7 @@ def figures(table):
     found = overlaps(table)
     changes = kicks(table)
     moved = charges(table)
+    sides = pad_sides(table)
 
     details = [f"# missed at {moment * 1e6:.4f} us: {text}" for moment, _, _, text in missed]
     details += [
@@ -249,6 +265,8 @@ def figures(table):
         "kick_in_mv": max(abs(departure) for _, _, _, (_, departure, _), _ in changes) * 1e3,
         "kick_charge_pc": max(abs(charge) for _, charge in moved) * 1e12,
         "kick_pad_mv": max(excursion for _, _, _, _, (excursion, _, _) in changes) * 1e3,
+        "kick_pad_below_mv": max(below for below, _ in sides) * 1e3,
+        "kick_pad_above_mv": max(above for _, above in sides) * 1e3,
     }
     return result, details
 

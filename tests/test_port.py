@@ -97,9 +97,12 @@ def test_clean_port(folder):
         "kick_in_mv": pytest.approx(0.0, abs=1e-6),
         "kick_charge_pc": pytest.approx(0.0, abs=1e-9),
         "kick_pad_mv": pytest.approx(0.0, abs=1e-3),
+        "kick_pad_below_mv": pytest.approx(0.0, abs=1e-3),
+        "kick_pad_above_mv": pytest.approx(0.0, abs=1e-3),
     }
     assert list(result.figures) == [
         "errors", "checkpoints", "missed", "overlaps", "worst_error_mv", "kick_in_mv", "kick_charge_pc", "kick_pad_mv",
+        "kick_pad_below_mv", "kick_pad_above_mv",
     ]
 
 
@@ -323,6 +326,8 @@ def test_pad_kick_is_worst_change(folder, first, second):
     result = run_script("port.py", folder=folder)
     assert result.returncode == 0, result.stderr
     assert result.figures["kick_pad_mv"] == pytest.approx(max(first, second) * 1e3, abs=0.01)
+    assert result.figures["kick_pad_below_mv"] == pytest.approx(first * 1e3, abs=0.01)
+    assert result.figures["kick_pad_above_mv"] == pytest.approx(second * 1e3, abs=0.01)
     changes = [line for line in result.details if line.startswith("# channel")]
     assert f"pad {first * 1e3:.2f} mV below 0.3040 V" in changes[0]
     assert f"pad {second * 1e3:.2f} mV above 1.5040 V" in changes[1]
