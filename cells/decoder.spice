@@ -45,7 +45,7 @@ XPB mid b vdd vdd sg13_hv_pmos w=2.4u l=0.4u
 * input has stayed high for two slow inverter delays, which sets the break-before-make gap and
 * swallows a decode glitch shorter than that.
 .subckt decoder_hold in out_n vdd vss
-Xslow1 in late_n vdd vss decoder_inverter nmos_w=0.3u nmos_l=9.5u pmos_w=0.6u pmos_l=9.5u  $ L 9.5u, a hold of 10.8 ns at ff_3v6_m40C, the decode skew of 5 ns pin edges (5.2 ns) plus half the turn-off edge with margin
+Xslow1 in late_n vdd vss decoder_inverter nmos_w=0.3u nmos_l=9.5u pmos_w=0.6u pmos_l=9.5u  $ L 9.5u, a hold of 10.8 ns at ff_3v6_m40C, leaving a gap of 5.9 ns just above the 5.2 ns decode skew of 5 ns pin edges
 Xslow2 late_n late vdd vss decoder_inverter nmos_w=0.3u nmos_l=9.5u pmos_w=0.6u pmos_l=9.5u
 Xboth in late out_n vdd vss decoder_nand2
 .ends decoder_hold
