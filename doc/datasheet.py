@@ -388,9 +388,10 @@ def port_runs(record, corners):
         table = read_table(folder / "port.dat", *port.COLUMNS)
         try:
             changes = port.kicks(table)
+            moved = port.charges(table)
         except MeasureError as error:
             raise Refusal(f"{folder}: {error}") from None
-        result[corner] = {"table": table, "changes": changes, "source": netlist_source(folder)}
+        result[corner] = {"table": table, "changes": changes, "charges": moved, "source": netlist_source(folder)}
     return result
 
 
@@ -961,8 +962,13 @@ def kick_section(sheet, image):
         run = sheet["port"][corner["name"]]
         worst_in = max(run["changes"], key=lambda change: abs(change[3][1]))
         worst_pad = worst_pad_change(run)
+        index = max(range(len(run["charges"])), key=lambda position: abs(run["charges"][position][1]))
+        charged = run["changes"][index]
+        channel, charge = run["charges"][index]
         rows.append((
             corner["name"],
+            f"{abs(charge) * 1e12:.3f} pC {'into' if charge < 0 else 'out of'} in{channel}, "
+            f"channel {charged[1]} to {charged[2]}, {mode_at(run['table'], charged[0])} mode",
             f"{worst_in[3][1] * 1e3:+.0f} mV on in{worst_in[3][0]}, channel {worst_in[1]} to {worst_in[2]}, "
             f"{mode_at(run['table'], worst_in[0])} mode",
             f"{worst_pad[4][0] * 1e3:.0f} mV {worst_pad[4][1]} {worst_pad[4][2]:.2f} V, "
@@ -972,17 +978,21 @@ def kick_section(sheet, image):
     return [
         "## Channel change",
         "",
-        "At a SEL change the decoder opens every gate before the next one closes, so muxout floats for a "
-        "moment and then shares its charge with the newly selected input. The kick at an input is its "
-        "largest departure from its own source behind the 1 kohm, and the kick at the pad is how far the "
-        "pad leaves the span between its settled levels before and after the change. No row of the "
-        "specification bounds either.",
+        "At a SEL change the decoder opens the old gate before the new one closes, so muxout floats for a "
+        "few nanoseconds. Each select pair turns off through a long device, so the opening gate's channel "
+        "charge returns mostly through its own input while the gate still conducts, and half-size dummy "
+        "switches in antiphase on muxout take up part of the rest. When the new gate closes, muxout shares "
+        "its charge with the newly selected input. The charge injection is the charge that a change moves "
+        "through an input's 1 kohm source, as the integral of its current over the change, given for the "
+        "input that moved the most. The kick at an input is its largest departure from its own source, and "
+        "the kick at the pad is how far the pad leaves the span between its settled levels before and "
+        "after the change. No row of the specification bounds any of them.",
         "",
         f"![Channel change]({image})",
         "",
         f"*Source: {typical['source']}. Run: {daymux.run(where, 'port')}.*",
         "",
-    ] + table_lines(("corner", "worst input kick", "worst pad kick", "source"), rows) + [
+    ] + table_lines(("corner", "charge injection", "worst input kick", "worst pad kick", "source"), rows) + [
         "",
         f"*Run: {daymux.run('every corner', 'port')}.*",
     ]

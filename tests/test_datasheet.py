@@ -152,7 +152,9 @@ EXPECTED = [
     "| fast | 69.1 ns | 69.1 ns | 0.00 % | 0.156 us |",
     "| tt_3v3_27C | fast | 1.50 mV | 1.50 mV | 1.50 mV |",
     "| tt_3v3_27C | slow | 0.75 mV | -1.00 mV | 2.00 mV |",
-    "| tt_3v3_27C | -50 mV on in1, channel 0 to 1, fast mode | 30 mV below 0.30 V, channel 0 to 1, fast mode | extracted |",
+    # the -50 mV triangle 4 ns wide on in1 draws 0.1 V ns through 1 kohm, 0.1 pC out of the input
+    "| tt_3v3_27C | 0.100 pC out of in1, channel 0 to 1, fast mode | -50 mV on in1, channel 0 to 1, fast mode"
+    " | 30 mV below 0.30 V, channel 0 to 1, fast mode | extracted |",
     # nodal model: 24 and 24.5 MHz lie within 5% and are a doublet, 40 and 44 MHz are not, and 5 GHz
     # lies above the band
     "| tt_3v3_27C | fast | 40.2 dB | 39.9 dB | 9.1 MHz | 8.99 MHz | 60.5 deg | 61.6 deg |",
