@@ -49,6 +49,7 @@ HIGH_LEVEL = 1.5  # V, the input of the compared wake, which the fit does not us
 HIGH_STOP = 2.2e-6  # s, long enough for the slow mode's wake in either mode
 TIME_TOLERANCE = 0.005  # of the transistors' time, for tau_wake, tau_off and vwind
 SEARCH_STEPS = 20
+JUMP = 1e-3  # relative span of tau across which the measured time jumps rather than moves
 
 # Windup bound: trials from half to sixteen times its first guess, then refined around the best.
 # A settling time 5% off costs as much as an overshoot half a percent of the step off, so the
@@ -326,17 +327,26 @@ def unsettled_as_slow(measure):
 
 
 def search(evaluate, target, guess):
-    """Time constant at which evaluate(tau), rising with tau, meets target, by bisection in log tau."""
+    """Time constant at which evaluate(tau), rising with tau, meets target, by bisection in log tau.
+
+    A time to the last exit of a band jumps where a ring of the record grows across the band's
+    edge. Where the bisection closes on such a jump across the target, the side nearer the target
+    is taken, so the bench's log shows the time that the model reaches.
+    """
     low = high = None
+    tried = []
     tau = guess
     for _ in range(SEARCH_STEPS):
         value = evaluate(tau)
+        tried.append((abs(value - target), tau))
         if abs(value - target) <= TIME_TOLERANCE * target:
             return tau
         if value < target:
             low = tau
         else:
             high = tau
+        if low and high and high / low < 1 + JUMP:
+            return min(tried)[1]
         tau = math.sqrt(low * high) if low and high else (tau * 4 if high is None else tau / 4)
     raise MeasureError(f"no time constant meets {target * 1e9:.4g} ns in {SEARCH_STEPS} runs")
 

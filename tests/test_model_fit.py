@@ -182,6 +182,17 @@ def test_search_meets_a_rising_time():
         assert slope * tau + 20e-9 == pytest.approx(60e-9, rel=fit.TIME_TOLERANCE)
 
 
+def test_search_takes_the_nearer_side_of_a_jump():
+    # the time jumps from 60 to 78 ns at tau = 3 ns, across a target of 70 ns, and from 60 to 64 ns
+    # across a target of 63 ns
+    for target, expected in ((70e-9, 78e-9), (63e-9, 64e-9), (61e-9, 60e-9)):
+        jump = expected if expected > 60e-9 else 64e-9
+        tau = fit.search(lambda value: (jump if value >= 3e-9 else 60e-9), target, 1e-9)
+        assert (jump if tau >= 3e-9 else 60e-9) == expected
+        if expected > 60e-9:
+            assert tau == pytest.approx(3e-9, rel=2 * fit.JUMP)
+
+
 def test_search_fails_when_out_of_reach():
     with pytest.raises(MeasureError, match="no time constant"):
         fit.search(lambda value: 50e-9 + value, 10e-9, 1e-9)
