@@ -1,8 +1,8 @@
 Model wake search at a jump
 ===========================
 
-With the dummy switches in mux4, the model bench stopped at ff_3v6_85C with "no time constant
-meets 771.5 ns in 20 runs". The slow-mode wake time is the last exit of a 1 mV band, and the
+Once the slower select edges and the dummy switches of mux4 were in, the model bench stopped at
+ff_3v6_85C with "no time constant meets 771.5 ns in 20 runs"; before them it had fitted there. The slow-mode wake time is the last exit of a 1 mV band, and the
 model's wake record rings once about that band as it settles. Near tau_wake_slow = 28.7 ns the
 ring grows across the band's edge, so the measured wake time jumps from 759.8 to 777.8 ns while
 tau moves by less than 0.1%. The transistors' 771.5 ns lies inside that jump, and the bisection
