@@ -37,6 +37,10 @@ GATE_TRACK = (0.28, 0.70)
 NEAR_TRACK = (1.0, 1.5)
 FAR_TRACK = (1.9, 2.4)
 
+class LayoutError(RuntimeError):
+    """Stops klayout with a non-zero status, which SystemExit with a message does not."""
+
+
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("core")
@@ -69,7 +73,7 @@ def pcell(device, **params):
             values[name] = f"{value:g}u" if name in ("w", "l") else (str(value) if name == "ng" else value)
         cell = layout.create_cell(device, "SG13_dev", values)
         if cell is None:
-            raise SystemExit(f"the kit's PCell {device} did not load (KLAYOUT_PATH must name the kit's klayout folder)")
+            raise LayoutError(f"the kit's PCell {device} did not load (KLAYOUT_PATH must name the kit's klayout folder)")
         pcells[key] = cell
     return pcells[key]
 
@@ -92,7 +96,7 @@ def cuts(name, x1, y1, x2, y2, margin=0.05):
     for low, high in ((x1, x2), (y1, y2)):
         room = high - low - 2 * margin
         if room < CUT - 1e-6:
-            raise SystemExit(f"{name} at ({x1:.3f}, {y1:.3f}): {high - low:.3f} um holds no cut")
+            raise LayoutError(f"{name} at ({x1:.3f}, {y1:.3f}): {high - low:.3f} um holds no cut")
         count = int((room - CUT) / CUT_PITCH + 1e-6) + 1
         first = snap((low + high) / 2 - ((count - 1) * CUT_PITCH + CUT) / 2)
         starts.append([first + index * CUT_PITCH for index in range(count)])
@@ -104,7 +108,7 @@ def cuts(name, x1, y1, x2, y2, margin=0.05):
 def finger_width(size):
     width = size["w"] / size["ng"]
     if abs(width * 100 - round(width * 100)) > 1e-6 or width < 0.3:
-        raise SystemExit(f"a finger of {width:g} um is under 0.3 um or no multiple of 10 nm")
+        raise LayoutError(f"a finger of {width:g} um is under 0.3 um or no multiple of 10 nm")
     return round(width, 2)
 
 
@@ -138,11 +142,11 @@ class Row:
         metal = boxes(cell, "metal1")
         poly = boxes(cell, "poly")
         if len(metal) != len(contacts) or len(poly) != len(gates):
-            raise SystemExit(f"{device}: {len(metal)} contacts and {len(poly)} gates drawn, "
+            raise LayoutError(f"{device}: {len(metal)} contacts and {len(poly)} gates drawn, "
                              f"{len(contacts)} and {len(gates)} wanted")
         right = x + boxes(cell, "activ")[-1][2]
         if abs(right - x - strip_width(size)) > 1e-3:
-            raise SystemExit(f"{device}: the strip is {right - x:.3f} um wide, {strip_width(size):.3f} um expected")
+            raise LayoutError(f"{device}: the strip is {right - x:.3f} um wide, {strip_width(size):.3f} um expected")
         for box, net in zip(metal, contacts):
             self.contacts.append((x + (box[0] + box[2]) / 2, net))
         fingers = [(x + box[0], x + box[2]) for box in poly]
@@ -231,10 +235,11 @@ def stack(bottom, upper, x, y, columns=3, rows=3):
 
 # STRIPS
 # Mirror units of four fingers: vss d3 g d3 vss on the diode side and vss a x a vss on the output
-# side, two stacked finger pairs a unit, the two sides in ABBA.
-if MIRROR["ng"] % 4:
-    raise SystemExit("the mirror's ng must be a multiple of 4")
-mirror_units = "DOOD" * (MIRROR["ng"] // 4)
+# side, two stacked finger pairs a unit. The units run ODDO DOOD, a common centroid with one
+# side's unit at each end of the diffusion, so edge stress falls on both sides alike.
+if MIRROR["ng"] % 8:
+    raise LayoutError("the mirror's ng must be a multiple of 8")
+mirror_units = "ODDODOOD" * (MIRROR["ng"] // 8)
 mirror_contacts = ["vss"]
 for unit in mirror_units:
     mirror_contacts += ["d3", "g", "d3", "vss"] if unit == "D" else ["a", "x", "a", "vss"]
@@ -243,7 +248,7 @@ mirror_dummy = dict(w=2 * finger_width(MIRROR), l=MIRROR["l"], ng=2)
 
 # M7 in two halves around MT, on one diffusion when their fingers agree
 if SOURCE["ng"] % 4 or TAIL["ng"] % 2:
-    raise SystemExit("M7's ng must be a multiple of 4 and MT's even")
+    raise LayoutError("M7's ng must be a multiple of 4 and MT's even")
 half = dict(w=SOURCE["w"] / 2, l=SOURCE["l"], ng=SOURCE["ng"] // 2)
 half_contacts = alternate("vdd", "out", half["ng"])
 tail_contacts = alternate("vdd", "cs", TAIL["ng"])
@@ -257,7 +262,7 @@ source_dummy = dict(w=2 * finger_width(SOURCE), l=SOURCE["l"], ng=2)
 
 # pair fingers in ABBA, x cs g cs x; A is M1 (x, inp), B is M2 (g, inn)
 if PAIR["ng"] % 4:
-    raise SystemExit("the pair's ng must be a multiple of 4")
+    raise LayoutError("the pair's ng must be a multiple of 4")
 pair_strip = dict(w=PAIR["w"], l=PAIR["l"], ng=PAIR["ng"])
 pair_dummy = dict(w=2 * finger_width(PAIR), l=PAIR["l"], ng=2)
 
@@ -268,79 +273,118 @@ def pair_nets(order):
     for unit in order * (PAIR["ng"] // 4):
         near = contacts[-1]
         if near not in ("cs", drains[unit]):
-            raise SystemExit(f"the pair order {order} puts a drain of {near} on the other device")
+            raise LayoutError(f"the pair order {order} puts a drain of {near} on the other device")
         contacts.append("cs" if near != "cs" else drains[unit])
         gates.append("inp" if unit == "A" else "inn")
     return contacts, gates
 
 
 # FLOORPLAN
-# Widths first, so that every row centres on the tail and the pair.
+# The output source and tail in the bottom row, the mirror above them with M6 in a ring of ties
+# at its left end, and the pair directly above the mirror in a ring of its own, so x and g run
+# only from the mirror row to the pair. Cc sits beside the pair, over the right end of the mirror.
 row1_width = strip_width(mirror_strip) + 2 * (strip_width(mirror_dummy) + GAP)
 row3_width = (sum(strip_width(size) for size, _ in row3_strips) + GAP * (len(row3_strips) - 1)
               + 2 * (strip_width(source_dummy) + GAP))
 pair_width = strip_width(pair_strip) + 2 * (strip_width(pair_dummy) + GAP)
+ring_half = pair_width / 2 + 2.5  # well 0.75 out, then 0.75 to the tie and the tie itself
 
-G_COLUMN, X_COLUMN = 1.0, 3.4  # 1.6 um apart, for little x to g coupling
-centre = 5.5 + 0.62 + max(row1_width, row3_width) / 2
-right_edge = centre + max(row1_width, row3_width) / 2 + 0.62
-SUPPLY_COLUMN = right_edge + 1.5
-OUT_COLUMN = right_edge + 4.5
-CC_X = right_edge + 9.0
-pair_right = centre + pair_width / 2
-INN_COLUMN = pair_right + 1.6
-INP_COLUMN = pair_right + 3.2
+VSS_LEFT, OUT_LEFT = 1.2, 3.8
+M6_RING = 5.6
+M6_LEFT = M6_RING + 1.0 + GAP
+M6_RING_RIGHT = M6_LEFT + strip_width(OUTPUT) + GAP + 1.0
+X_COLUMN = M6_RING_RIGHT + 1.0
+MIRROR_LEFT = X_COLUMN + 1.2
+RING_LEFT = X_COLUMN + 1.2
+pair_centre = RING_LEFT + ring_half
+RING_RIGHT = pair_centre + ring_half
+centre = RING_RIGHT - 4.5  # the tail, so that its cs column rises inside the pair's ring
+G_COLUMN = RING_RIGHT + 1.2  # g on the far side of the pair from x, for little x to g coupling
+right_edge = max(MIRROR_LEFT + row1_width, centre + row3_width / 2)
+A_COLUMN = right_edge + 1.2
+SUPPLY_COLUMN = right_edge + 3.6
+OUT_COLUMN = right_edge + 6.6
+INN_COLUMN = RING_RIGHT + 2.8
+INP_COLUMN = RING_RIGHT + 4.4
+CC_X = INP_COLUMN + 1.6
+if abs(centre - pair_centre) > ring_half - 1.0:
+    raise LayoutError("the tail's cs column misses the pair's well")
 
-# rows bottom to top, from the finger widths; ties 1 um, wells 2.2 um apart (NW.b1, NBL.d)
+# rows bottom to top, from the finger widths; ties 1 um, wells 0.75 um from ties
 mirror_height, output_height = finger_width(MIRROR), finger_width(OUTPUT)
 source_height, pair_height = finger_width(SOURCE), finger_width(PAIR)
 for name, height, least in (("mirror", mirror_height, 4.6), ("M6", output_height, 5.2),
                             ("M7", source_height, 5.4), ("pair", pair_height, 4.2)):
     if height < least:
-        raise SystemExit(f"{name} fingers of {height:g} um leave no room for the straps over them ({least:g} um)")
-ROW1 = 2.0
-TIE2 = ROW1 + mirror_height + 1.0
-ROW2 = TIE2 + 2.0
-TIE3 = ROW2 + output_height + 1.0
-WELL3 = TIE3 + 1.75
+        raise LayoutError(f"{name} fingers of {height:g} um leave no room for the straps over them ({least:g} um)")
+WELL3 = 0.0
 VDD_TIE = WELL3 + 0.75
 ROW3 = VDD_TIE + 2.5 + source_height  # top edge, gate side up
 WELL3_TOP = ROW3 + 1.3
-WELL4 = WELL3_TOP + 2.2
+TIE1 = WELL3_TOP + 0.75
+ROW1 = TIE1 + 2.0
+TIE2 = ROW1 + mirror_height + 1.0
+M6_TOP_TIE = ROW1 + output_height + 1.0
+WELL4 = TIE2 + 1.75
 LOWER = WELL4 + 3.0
 CS_TIE = LOWER + pair_height + 1.2
 UPPER = CS_TIE + 2.2 + pair_height  # top edge, gate side up
 WELL4_TOP = UPPER + 1.2
+RING_TOP = UPPER + 2.8  # above the far gate track of the upper half
+CC_Y = TIE2 + 2.0
+
+
+def ring_side(x, y1, y2):
+    """A vertical tie from the top of one horizontal tie to the bottom of the next, joined on Metal1."""
+    place(pcell("ptap1", w=1, l=round(y2 - y1, 2)), x, y1)
+    rect("metal1", x + 0.08, y1 - 0.1, x + 0.92, y1 + 0.3)
+    rect("metal1", x + 0.08, y2 - 0.3, x + 0.92, y2 + 0.1)
+
 
 # ROW 1: SPLIT MIRROR
 row1 = Row(ROW1)
-x = centre - row1_width / 2
+x = MIRROR_LEFT
 x = row1.strip(x, "nmosHV", mirror_dummy, ["vss"] * 3, ["vss"] * 2)
 x = row1.strip(x, "nmosHV", mirror_strip, mirror_contacts, ["g"] * mirror_strip["ng"])
 row1.strip(x, "nmosHV", mirror_dummy, ["vss"] * 3, ["vss"] * 2)
 row1.gates({"g": GATE_TRACK})
-g_row1 = row1.gate_track("g", GATE_TRACK, left=G_COLUMN - 0.4)
-a_row1 = row1.track("a", 0.4, 1.0, right=OUT_COLUMN)
+g_row1 = row1.gate_track("g", GATE_TRACK)
+a_row1 = row1.track("a", 0.4, 1.0, right=A_COLUMN + 0.6)
 row1.track("d3", 1.5, 2.1)
-x_row1 = row1.track("x", 2.6, 3.2, left=X_COLUMN - 0.7)
-vss_row1 = row1.track("vss", 3.8, mirror_height - 0.4, right=SUPPLY_COLUMN)
+x_row1 = row1.track("x", 3.0, 3.4, left=X_COLUMN - 0.4)
+vss_row1 = row1.track("vss", 4.4, mirror_height - 0.4, right=SUPPLY_COLUMN)
 
-# ROW 2: OUTPUT DEVICE
-# Placed at the left end, next to the x strap.
-row2 = Row(ROW2)
-row2.strip(row1.left, "nmosHV", OUTPUT, alternate("vss", "out", OUTPUT["ng"]), ["x"] * OUTPUT["ng"])
+# M6
+# Beside the mirror's left end, inside its own ring of ties.
+row2 = Row(ROW1)
+row2.strip(M6_LEFT, "nmosHV", OUTPUT, alternate("vss", "out", OUTPUT["ng"]), ["x"] * OUTPUT["ng"])
 row2.gates({"x": GATE_TRACK})
-x_row2 = row2.gate_track("x", GATE_TRACK, left=X_COLUMN - 0.4)
+x_row2 = row2.gate_track("x", GATE_TRACK, right=X_COLUMN + 0.4)
 # The few contact strips of M6 carry its whole current, so they are widened to 0.36 um.
-vss_row2 = row2.track("vss", 0.4, 2.4, right=SUPPLY_COLUMN, widen=0.36)
-out_row2 = row2.track("out", output_height - 2.4, output_height - 0.4, right=OUT_COLUMN, widen=0.36)
+vss_row2 = row2.track("vss", 0.4, 2.4, left=VSS_LEFT, widen=0.36)
+out_row2 = row2.track("out", output_height - 2.4, output_height - 0.4, left=OUT_LEFT, widen=0.36)
 
 # SUBSTRATE TIES
-tie_left, tie_right = row1.left - 0.5, row1.right + 0.5
-vss_ties = [tie("ptap1", tie_left, tie_right, y, right=SUPPLY_COLUMN) for y in (0.0, TIE2, TIE3)]
+# One tie under the mirror and M6, one over the mirror that is also the bottom of the pair's
+# ring, and the rings around M6 and the pair's well.
+tie1_right = max(row1.right + 0.5, RING_RIGHT)
+place(pcell("ptap1", w=round(tie1_right - M6_RING, 2), l=1), M6_RING, TIE1)
+x_cut = M6_RING + 0.6
+while x_cut + 0.6 < tie1_right:
+    cuts("via1", x_cut, TIE1 + 0.2, x_cut + 0.4, TIE1 + 0.8, margin=0.0)
+    x_cut += 2.0
+tie1 = rect("metal2", VSS_LEFT - 1.0, TIE1 + 0.1, SUPPLY_COLUMN, TIE1 + 0.9)
+tie2 = tie("ptap1", min(row1.left - 0.5, RING_LEFT), tie1_right, TIE2, right=SUPPLY_COLUMN)
+m6_top = tie("ptap1", M6_RING, M6_RING_RIGHT, M6_TOP_TIE)
+m6_top = rect("metal2", VSS_LEFT - 1.0, M6_TOP_TIE + 0.1, M6_RING_RIGHT, M6_TOP_TIE + 0.9)
+ring_side(M6_RING, TIE1 + 1.0, M6_TOP_TIE)
+ring_side(M6_RING_RIGHT - 1.0, TIE1 + 1.0, M6_TOP_TIE)
+ring_top = tie("ptap1", RING_LEFT, RING_RIGHT, RING_TOP)
+ring_side(RING_LEFT, TIE2 + 1.0, RING_TOP)
+ring_side(RING_RIGHT - 1.0, TIE2 + 1.0, RING_TOP)
 
 # ROW 3: TAIL AND OUTPUT SOURCE
-# n-well at vdd; gate side up, towards the pair.
+# n-well at vdd; gate side up, towards the mirror.
 row3 = Row(ROW3, flip=True)
 x = centre - row3_width / 2
 x = row3.strip(x, "pmosHV", source_dummy, ["vdd"] * 3, ["vdd"] * 2)
@@ -350,7 +394,7 @@ row3.strip(x, "pmosHV", source_dummy, ["vdd"] * 3, ["vdd"] * 2)
 row3.gates({"vbp": GATE_TRACK})
 vbp_row3 = row3.gate_track("vbp", GATE_TRACK)
 cs_row3 = row3.track("cs", 0.4, 1.2, left=centre - 0.5, right=centre + 0.5)
-out_row3 = row3.track("out", 1.8, 3.8, right=OUT_COLUMN)
+out_row3 = row3.track("out", 1.8, 3.8, left=OUT_LEFT, right=OUT_COLUMN)
 vdd_row3 = row3.track("vdd", 4.4, source_height - 0.4, right=SUPPLY_COLUMN)
 vdd_tie = tie("ntap1", row3.left, row3.right, VDD_TIE, right=SUPPLY_COLUMN)
 rect("nwell", row3.left - 0.75, WELL3, row3.right + 0.75, WELL3_TOP)
@@ -365,50 +409,54 @@ for name, y, flip, order, near, far, first, second in (
         ("upper", UPPER, True, "ABBA", "inp", "inn", "g", "x")):
     half_row = Row(y, flip)
     contacts, gates = pair_nets(order)
-    x = centre - pair_width / 2
+    x = pair_centre - pair_width / 2
     x = half_row.strip(x, "pmosHV", pair_dummy, ["cs"] * 3, ["cs"] * 2)
     x = half_row.strip(x, "pmosHV", pair_strip, contacts, gates)
     half_row.strip(x, "pmosHV", pair_dummy, ["cs"] * 3, ["cs"] * 2)
     half_row.gates({near: NEAR_TRACK, far: FAR_TRACK})
     columns = {"inn": INN_COLUMN + 0.4, "inp": INP_COLUMN + 0.4}
-    columns_x = {"x": X_COLUMN - 0.4, "g": G_COLUMN - 0.4}
+    ends = {"x": dict(left=X_COLUMN - 0.4), "g": dict(right=G_COLUMN + 0.4)}
     pair[name] = {
         near: half_row.gate_track(near, NEAR_TRACK, right=columns[near]),
         far: half_row.gate_track(far, FAR_TRACK, right=columns[far]),
-        first: half_row.track(first, 0.4, 1.0, left=columns_x[first]),
-        "cs": half_row.track("cs", 1.5, 2.7),
-        second: half_row.track(second, 3.2, 3.8, left=columns_x[second]),
+        first: half_row.track(first, 0.4, 0.9, **ends[first]),
+        "cs": half_row.track("cs", 2.1, 2.9, right=centre + 0.5),
+        second: half_row.track(second, 4.1, 4.6, **ends[second]),
     }
-cs_tie = tie("ntap1", centre - pair_width / 2, centre + pair_width / 2, CS_TIE)
-rect("nwell", centre - pair_width / 2 - 0.75, WELL4, centre + pair_width / 2 + 0.75, WELL4_TOP)
+cs_tie = tie("ntap1", pair_centre - pair_width / 2, pair_centre + pair_width / 2, CS_TIE,
+             right=max(centre + 0.5, pair_centre + pair_width / 2))
+rect("nwell", pair_centre - pair_width / 2 - 0.75, WELL4, pair_centre + pair_width / 2 + 0.75, WELL4_TOP)
 
 # THICK GATE OXIDE
 # One region over every row, so no edge of it falls between devices.
-rect("tgo", min(row1.left, row3.left) - 1.5, -0.7, max(row1.right, row3.right) + 1.5, UPPER + 3.1)
+rect("tgo", M6_RING - 1.5, -0.7, max(row1.right, row3.right, RING_RIGHT) + 1.5, RING_TOP + 1.7)
 
 # STRAPS BETWEEN ROWS
 g_net = column(G_COLUMN, 0.8, [g_row1, pair["lower"]["g"], pair["upper"]["g"]])
-x_net = column(X_COLUMN, 0.8, [x_row1, x_row2, pair["lower"]["x"], pair["upper"]["x"]])
+x_net = column(X_COLUMN, 0.8, [x_row2, x_row1, pair["lower"]["x"], pair["upper"]["x"]])
 cs_net = column(centre, 1.0, [cs_row3, pair["lower"]["cs"], cs_tie, pair["upper"]["cs"]])
 inn_net = column(INN_COLUMN, 0.8, [pair["lower"]["inn"], pair["upper"]["inn"]])
 inp_net = column(INP_COLUMN, 0.8, [pair["lower"]["inp"], pair["upper"]["inp"]])
-vss_net = column(SUPPLY_COLUMN, 2.0, vss_ties + [vss_row1, vss_row2])
+vss_net = column(SUPPLY_COLUMN, 2.0, [tie1, vss_row1, tie2])
+column(VSS_LEFT, 2.0, [tie1, vss_row2, m6_top])
 vdd_net = column(SUPPLY_COLUMN, 2.0, [vdd_tie, vdd_row3])
-out_net = column(OUT_COLUMN, 2.0, [out_row2, out_row3])
+out_net = column(OUT_COLUMN, 2.0, [out_row3])
+column(OUT_LEFT, 2.0, [out_row3, out_row2])
 
 # CC
 # Bottom plate (Metal5) on out, top plate (TopMetal1) on a through its own Metal5 island.
-place(pcell("cmim", w=CC_SIDE, l=CC_SIDE), CC_X, 0.6)
-out_y = (out_row2[3] + out_row3[1]) / 2
+place(pcell("cmim", w=CC_SIDE, l=CC_SIDE), CC_X, CC_Y)
+out_y = CC_Y - 1.0
+rect("metal3", OUT_COLUMN - 1.0, out_net[3], OUT_COLUMN + 1.0, out_y + 0.8)
 stack("Metal3", "Metal5", OUT_COLUMN, out_y)
-rect("metal5", OUT_COLUMN - 1.0, out_y - 1.5, CC_X, out_y + 1.5)
+rect("metal5", OUT_COLUMN - 1.0, out_y - 0.8, OUT_COLUMN + 1.0, CC_Y + 3.0)
 
 a_y = (a_row1[1] + a_row1[3]) / 2
-rect("metal2", OUT_COLUMN - 0.6, a_y - 0.6, OUT_COLUMN + 0.6, a_y + 0.6)
-stack("Metal2", "Metal5", OUT_COLUMN, a_y)
-rect("metal5", OUT_COLUMN - 1.5, a_y - 1.0, OUT_COLUMN + 1.5, a_y + 4.0)
-stack("Metal5", "TopMetal1", OUT_COLUMN, a_y + 2.3, columns=2, rows=2)
-rect("topmetal1", OUT_COLUMN - 1.05, a_y + 1.25, CC_X + 3.0, a_y + 3.35)
+rect("metal2", A_COLUMN - 0.6, a_y - 0.6, A_COLUMN + 0.6, a_y + 0.6)
+stack("Metal2", "Metal5", A_COLUMN, a_y)
+rect("metal5", A_COLUMN - 1.0, a_y - 0.8, A_COLUMN + 1.0, a_y + 4.0)
+stack("Metal5", "TopMetal1", A_COLUMN, a_y + 2.3, columns=2, rows=2)
+rect("topmetal1", A_COLUMN - 1.05, a_y + 1.25, A_COLUMN + 1.05, CC_Y + 3.0)
 
 # PORTS
 label("metal3", "inp", inp_net)
