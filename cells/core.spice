@@ -17,10 +17,10 @@ XM2 g inn cs cs sg13_hv_pmos w=24u l=2u ng=4         $ matched to XM1, takes the
 * Each side is a 2u device split into two 1u halves. The wide mirror (gm/Id near 15) puts
 * the zero that the split node gives above the unity-gain frequency, and holds g near 0.65 V
 * so the pair stays saturated at 0.3 V input.
-XM3A g g d3 vss sg13_hv_nmos w=64u l=1u ng=8         $ diode side, upper half, W L 128 um2 a side for offset
-XM3B d3 g vss vss sg13_hv_nmos w=64u l=1u ng=8       $ diode side, lower half
-XM4A x g a vss sg13_hv_nmos w=64u l=1u ng=8          $ output side, saturated half above a
-XM4B a g vss vss sg13_hv_nmos w=64u l=1u ng=8        $ output side, triode half below a, sets a near 30 mV
+XM3A g g d3 vss sg13_hv_nmos w=64u l=1u ng=4         $ diode side, upper half, W L 128 um2 a side for offset
+XM3B d3 g vss vss sg13_hv_nmos w=64u l=1u ng=4       $ diode side, lower half
+XM4A x g a vss sg13_hv_nmos w=64u l=1u ng=4          $ output side, saturated half above a
+XM4B a g vss vss sg13_hv_nmos w=64u l=1u ng=4        $ output side, triode half below a, sets a near 30 mV
 
 * OUTPUT STAGE
 XM6 out x vss vss sg13_hv_nmos w=40u l=0.45u ng=4    $ 310 uA, saturated at 0.3 V out; a small gate, so x recovers quickly after a slew

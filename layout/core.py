@@ -5,7 +5,7 @@ import pya
 # DEVICE SIZES
 # As in cells/core.spice: total width over all fingers and length, in um.
 PAIR = dict(w=24, l=2, ng=4)  # M1, M2
-MIRROR = dict(w=64, l=1, ng=8)  # M3A, M3B, M4A, M4B
+MIRROR = dict(w=64, l=1, ng=4)  # M3A, M3B, M4A, M4B
 OUTPUT = dict(w=40, l=0.45, ng=4)  # M6
 TAIL = dict(w=28, l=1, ng=4)  # MT
 SOURCE = dict(w=224, l=1, ng=32)  # M7
@@ -18,7 +18,7 @@ PNG = globals().get("png", "doc/core_layout.png")
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
     "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "metal5": (67, 0),
-    "topmetal1": (126, 0), "nwell": (31, 0), "tgo": (44, 0),
+    "topmetal1": (126, 0), "nwell": (31, 0), "tgo": (44, 0), "psd": (14, 0),
 }
 LABEL_PURPOSE = 25
 
@@ -161,11 +161,19 @@ class Row:
         self.height = finger_width(size)
         return right + GAP
 
-    def gates(self, tracks):
-        """Poly bars with their contacts, each strip of the gate's own net tied to its bar."""
-        for group in self.groups:
+    def gates(self, tracks, outer=()):
+        """Poly bars with their contacts, each strip of the gate's own net tied to its bar.
+
+        A net in outer is tied only where no other gate group is near, so a dummy finger at the
+        end of a strip takes its end contact and leaves the one it shares with the next device.
+        """
+        spans = [(group[0], group[1]) for group in self.groups]
+        for index, group in enumerate(self.groups):
             x1, x2, net, centres = group
+            others = spans[:index] + spans[index + 1:]
             for x, contact_net in self.contacts:
+                if net in outer and any(low - 0.5 < x < high + 0.5 for low, high in others):
+                    continue
                 if contact_net == net and x1 - 0.5 < x < x2 + 0.5:
                     rect("metal1", x - 0.08, self.at(0), x + 0.08, self.at(-GATE_METAL1[0]))
                     group[0], group[1] = min(group[0], x - 0.08), max(group[1], x + 0.08)
@@ -235,16 +243,17 @@ def stack(bottom, upper, x, y, columns=3, rows=3):
 
 # STRIPS
 # Mirror units of four fingers: vss d3 g d3 vss on the diode side and vss a x a vss on the output
-# side, two stacked finger pairs a unit. The units run ODDO DOOD, a common centroid with one
-# side's unit at each end of the diffusion, so edge stress falls on both sides alike.
-if MIRROR["ng"] % 8:
-    raise LayoutError("the mirror's ng must be a multiple of 8")
-mirror_units = "ODDODOOD" * (MIRROR["ng"] // 8)
-mirror_contacts = ["vss"]
+# side, two stacked finger pairs a unit, the two sides in ABBA. A gate-off finger at each end of
+# the same diffusion keeps the end units away from the diffusion's edge.
+if MIRROR["ng"] % 4:
+    raise LayoutError("the mirror's ng must be a multiple of 4")
+mirror_units = "DOOD" * (MIRROR["ng"] // 4)
+mirror_contacts = ["vss", "vss"]
 for unit in mirror_units:
     mirror_contacts += ["d3", "g", "d3", "vss"] if unit == "D" else ["a", "x", "a", "vss"]
-mirror_strip = dict(w=MIRROR["w"] * 4, l=MIRROR["l"], ng=MIRROR["ng"] * 4)
-mirror_dummy = dict(w=2 * finger_width(MIRROR), l=MIRROR["l"], ng=2)
+mirror_contacts.append("vss")
+mirror_gates = ["vss"] + ["g"] * (MIRROR["ng"] * 4) + ["vss"]
+mirror_strip = dict(w=finger_width(MIRROR) * len(mirror_gates), l=MIRROR["l"], ng=len(mirror_gates))
 
 # M7 in two halves around MT, on one diffusion when their fingers agree
 if SOURCE["ng"] % 4 or TAIL["ng"] % 2:
@@ -281,9 +290,8 @@ def pair_nets(order):
 
 # FLOORPLAN
 # The output source and tail in the bottom row, the mirror above them with M6 in a ring of ties
-# at its left end, and the pair directly above the mirror in a ring of its own, so x and g run
-# only from the mirror row to the pair. Cc sits beside the pair, over the right end of the mirror.
-row1_width = strip_width(mirror_strip) + 2 * (strip_width(mirror_dummy) + GAP)
+# at its left end, and the pair directly over the mirror in a ring of its own, so x and g run
+# only from the mirror to the pair. Cc stands beside the mirror and the pair.
 row3_width = (sum(strip_width(size) for size, _ in row3_strips) + GAP * (len(row3_strips) - 1)
               + 2 * (strip_width(source_dummy) + GAP))
 pair_width = strip_width(pair_strip) + 2 * (strip_width(pair_dummy) + GAP)
@@ -293,28 +301,29 @@ VSS_LEFT, OUT_LEFT = 1.2, 3.8
 M6_RING = 5.6
 M6_LEFT = M6_RING + 1.0 + GAP
 M6_RING_RIGHT = M6_LEFT + strip_width(OUTPUT) + GAP + 1.0
-X_COLUMN = M6_RING_RIGHT + 1.0
-MIRROR_LEFT = X_COLUMN + 1.2
-RING_LEFT = X_COLUMN + 1.2
-pair_centre = RING_LEFT + ring_half
-RING_RIGHT = pair_centre + ring_half
-centre = RING_RIGHT - 4.5  # the tail, so that its cs column rises inside the pair's ring
-G_COLUMN = RING_RIGHT + 1.2  # g on the far side of the pair from x, for little x to g coupling
-right_edge = max(MIRROR_LEFT + row1_width, centre + row3_width / 2)
-A_COLUMN = right_edge + 1.2
-SUPPLY_COLUMN = right_edge + 3.6
-OUT_COLUMN = right_edge + 6.6
-INN_COLUMN = RING_RIGHT + 2.8
-INP_COLUMN = RING_RIGHT + 4.4
-CC_X = INP_COLUMN + 1.6
-if abs(centre - pair_centre) > ring_half - 1.0:
-    raise LayoutError("the tail's cs column misses the pair's well")
+MIRROR_LEFT = M6_RING_RIGHT + 1.2
+mirror_right = MIRROR_LEFT + strip_width(mirror_strip)
+pair_centre = (MIRROR_LEFT + mirror_right) / 2
+RING_LEFT, RING_RIGHT = pair_centre - ring_half, pair_centre + ring_half
+X_COLUMN = pair_centre  # over the middle x contact of the lower half
+CS_COLUMN = pair_centre + 2.5
+G_COLUMN = pair_centre + strip_width(pair_strip) / 2 + 0.8
+VSS_RIGHT = mirror_right - 1.0
+centre = CS_COLUMN  # the tail, under its cs column
+A_COLUMN = mirror_right + 1.2
+INN_COLUMN = RING_RIGHT + 1.2
+INP_COLUMN = RING_RIGHT + 2.8
+CC_X = max(INP_COLUMN + 1.6, A_COLUMN + 2.9)
+OUT_STACK = CC_X + 2.0
+SUPPLY_COLUMN = centre + row3_width / 2 + 1.5
+if OUT_STACK + 1.0 > centre + row3_width / 2:
+    raise LayoutError("Cc's out stack lies beyond the output source's out strap")
 
 # rows bottom to top, from the finger widths; ties 1 um, wells 0.75 um from ties
 mirror_height, output_height = finger_width(MIRROR), finger_width(OUTPUT)
 source_height, pair_height = finger_width(SOURCE), finger_width(PAIR)
-for name, height, least in (("mirror", mirror_height, 4.6), ("M6", output_height, 5.2),
-                            ("M7", source_height, 5.4), ("pair", pair_height, 4.2)):
+for name, height, least in (("mirror", mirror_height, 6.0), ("M6", output_height, 5.2),
+                            ("M7", source_height, 5.4), ("pair", pair_height, 5.0)):
     if height < least:
         raise LayoutError(f"{name} fingers of {height:g} um leave no room for the straps over them ({least:g} um)")
 WELL3 = 0.0
@@ -323,63 +332,65 @@ ROW3 = VDD_TIE + 2.5 + source_height  # top edge, gate side up
 WELL3_TOP = ROW3 + 1.3
 TIE1 = WELL3_TOP + 0.75
 ROW1 = TIE1 + 2.0
+X_TRACK = (mirror_height - 1.1, mirror_height - 0.8)  # the mirror's top track, narrow for little capacitance on x
+ROW2 = ROW1 + X_TRACK[0] - GATE_TRACK[0]  # M6's top edge, gate side up, its gate track level with x
 TIE2 = ROW1 + mirror_height + 1.0
-M6_TOP_TIE = ROW1 + output_height + 1.0
 WELL4 = TIE2 + 1.75
 LOWER = WELL4 + 3.0
 CS_TIE = LOWER + pair_height + 1.2
 UPPER = CS_TIE + 2.2 + pair_height  # top edge, gate side up
 WELL4_TOP = UPPER + 1.2
 RING_TOP = UPPER + 2.8  # above the far gate track of the upper half
-CC_Y = TIE2 + 2.0
+CC_Y = TIE1
+if ROW2 - output_height < TIE1 + 2.0:
+    raise LayoutError("M6 is taller than the mirror's row leaves room for")
 
 
 def ring_side(x, y1, y2):
-    """A vertical tie from the top of one horizontal tie to the bottom of the next, joined on Metal1."""
-    place(pcell("ptap1", w=1, l=round(y2 - y1, 2)), x, y1)
-    rect("metal1", x + 0.08, y1 - 0.1, x + 0.92, y1 + 0.3)
-    rect("metal1", x + 0.08, y2 - 0.3, x + 0.92, y2 + 0.1)
+    """A vertical tie from the top of one horizontal tie to the bottom of the next.
+
+    The PCell puts its end contacts 0.08 um from its ends, too close to the contacts of the tie
+    it meets, so it stops 0.1 um short of each, and bare diffusion and Metal1 close the gaps.
+    """
+    place(pcell("ptap1", w=1, l=round(y2 - y1 - 0.2, 2)), x, y1 + 0.1)
+    for low, high in ((y1, y1 + 0.1), (y2 - 0.1, y2)):
+        rect("activ", x, low, x + 1.0, high)
+        rect("psd", x - 0.03, low, x + 1.03, high)
+    rect("metal1", x + 0.08, y1 - 0.1, x + 0.92, y1 + 0.4)
+    rect("metal1", x + 0.08, y2 - 0.4, x + 0.92, y2 + 0.1)
 
 
 # ROW 1: SPLIT MIRROR
 row1 = Row(ROW1)
-x = MIRROR_LEFT
-x = row1.strip(x, "nmosHV", mirror_dummy, ["vss"] * 3, ["vss"] * 2)
-x = row1.strip(x, "nmosHV", mirror_strip, mirror_contacts, ["g"] * mirror_strip["ng"])
-row1.strip(x, "nmosHV", mirror_dummy, ["vss"] * 3, ["vss"] * 2)
-row1.gates({"g": GATE_TRACK})
-g_row1 = row1.gate_track("g", GATE_TRACK)
+row1.strip(MIRROR_LEFT, "nmosHV", mirror_strip, mirror_contacts, mirror_gates)
+row1.gates({"g": GATE_TRACK}, outer={"vss"})
+g_row1 = row1.gate_track("g", GATE_TRACK, right=G_COLUMN + 0.4)
 a_row1 = row1.track("a", 0.4, 1.0, right=A_COLUMN + 0.6)
 row1.track("d3", 1.5, 2.1)
-x_row1 = row1.track("x", 3.0, 3.4, left=X_COLUMN - 0.4)
-vss_row1 = row1.track("vss", 4.4, mirror_height - 0.4, right=SUPPLY_COLUMN)
+vss_row1 = row1.track("vss", 2.8, mirror_height - 3.2)
+x_row1 = row1.track("x", *X_TRACK, left=M6_LEFT + 0.5)
 
 # M6
-# Beside the mirror's left end, inside its own ring of ties.
-row2 = Row(ROW1)
+# Beside the mirror's left end in its own ring of ties, its gate track in line with x.
+row2 = Row(ROW2, flip=True)
 row2.strip(M6_LEFT, "nmosHV", OUTPUT, alternate("vss", "out", OUTPUT["ng"]), ["x"] * OUTPUT["ng"])
 row2.gates({"x": GATE_TRACK})
-x_row2 = row2.gate_track("x", GATE_TRACK, right=X_COLUMN + 0.4)
+row2.gate_track("x", GATE_TRACK)
 # The few contact strips of M6 carry its whole current, so they are widened to 0.36 um.
-vss_row2 = row2.track("vss", 0.4, 2.4, left=VSS_LEFT, widen=0.36)
+vss_row2 = row2.track("vss", 1.4, 3.4, left=VSS_LEFT, widen=0.36)
 out_row2 = row2.track("out", output_height - 2.4, output_height - 0.4, left=OUT_LEFT, widen=0.36)
 
 # SUBSTRATE TIES
-# One tie under the mirror and M6, one over the mirror that is also the bottom of the pair's
-# ring, and the rings around M6 and the pair's well.
-tie1_right = max(row1.right + 0.5, RING_RIGHT)
-place(pcell("ptap1", w=round(tie1_right - M6_RING, 2), l=1), M6_RING, TIE1)
-x_cut = M6_RING + 0.6
-while x_cut + 0.6 < tie1_right:
-    cuts("via1", x_cut, TIE1 + 0.2, x_cut + 0.4, TIE1 + 0.8, margin=0.0)
-    x_cut += 2.0
-tie1 = rect("metal2", VSS_LEFT - 1.0, TIE1 + 0.1, SUPPLY_COLUMN, TIE1 + 0.9)
-tie2 = tie("ptap1", min(row1.left - 0.5, RING_LEFT), tie1_right, TIE2, right=SUPPLY_COLUMN)
-m6_top = tie("ptap1", M6_RING, M6_RING_RIGHT, M6_TOP_TIE)
-m6_top = rect("metal2", VSS_LEFT - 1.0, M6_TOP_TIE + 0.1, M6_RING_RIGHT, M6_TOP_TIE + 0.9)
-ring_side(M6_RING, TIE1 + 1.0, M6_TOP_TIE)
-ring_side(M6_RING_RIGHT - 1.0, TIE1 + 1.0, M6_TOP_TIE)
-ring_top = tie("ptap1", RING_LEFT, RING_RIGHT, RING_TOP)
+# Under and over the mirror and M6, the upper one also the bottom of the pair's ring, and the
+# sides of the rings around M6 and the pair's well.
+tie_right = max(mirror_right, RING_RIGHT) + 0.5
+tie1 = tie("ptap1", M6_RING, tie_right, TIE1)
+tie1 = rect("metal2", VSS_LEFT - 1.0, TIE1 + 0.1, tie_right, TIE1 + 0.9)
+tie2 = tie("ptap1", M6_RING, tie_right, TIE2)
+tie2 = rect("metal2", VSS_LEFT - 1.0, TIE2 + 0.1, tie_right, TIE2 + 0.9)
+ring_side(M6_RING, TIE1 + 1.0, TIE2)
+ring_side(M6_RING_RIGHT - 1.0, TIE1 + 1.0, TIE2)
+tie("ptap1", RING_LEFT, RING_RIGHT, RING_TOP)
 ring_side(RING_LEFT, TIE2 + 1.0, RING_TOP)
 ring_side(RING_RIGHT - 1.0, TIE2 + 1.0, RING_TOP)
 
@@ -394,7 +405,7 @@ row3.strip(x, "pmosHV", source_dummy, ["vdd"] * 3, ["vdd"] * 2)
 row3.gates({"vbp": GATE_TRACK})
 vbp_row3 = row3.gate_track("vbp", GATE_TRACK)
 cs_row3 = row3.track("cs", 0.4, 1.2, left=centre - 0.5, right=centre + 0.5)
-out_row3 = row3.track("out", 1.8, 3.8, left=OUT_LEFT, right=OUT_COLUMN)
+out_row3 = row3.track("out", 1.8, 3.8, left=OUT_LEFT)
 vdd_row3 = row3.track("vdd", 4.4, source_height - 0.4, right=SUPPLY_COLUMN)
 vdd_tie = tie("ntap1", row3.left, row3.right, VDD_TIE, right=SUPPLY_COLUMN)
 rect("nwell", row3.left - 0.75, WELL3, row3.right + 0.75, WELL3_TOP)
@@ -415,48 +426,46 @@ for name, y, flip, order, near, far, first, second in (
     half_row.strip(x, "pmosHV", pair_dummy, ["cs"] * 3, ["cs"] * 2)
     half_row.gates({near: NEAR_TRACK, far: FAR_TRACK})
     columns = {"inn": INN_COLUMN + 0.4, "inp": INP_COLUMN + 0.4}
-    ends = {"x": dict(left=X_COLUMN - 0.4), "g": dict(right=G_COLUMN + 0.4)}
+    ends = {"x": dict(left=X_COLUMN - 0.4, right=X_COLUMN + 0.4), "g": dict(right=G_COLUMN + 0.4)}
     pair[name] = {
         near: half_row.gate_track(near, NEAR_TRACK, right=columns[near]),
         far: half_row.gate_track(far, FAR_TRACK, right=columns[far]),
         first: half_row.track(first, 0.4, 0.9, **ends[first]),
-        "cs": half_row.track("cs", 2.1, 2.9, right=centre + 0.5),
+        "cs": half_row.track("cs", 2.1, 2.9, left=CS_COLUMN - 0.5, right=CS_COLUMN + 0.5),
         second: half_row.track(second, 4.1, 4.6, **ends[second]),
     }
-cs_tie = tie("ntap1", pair_centre - pair_width / 2, pair_centre + pair_width / 2, CS_TIE,
-             right=max(centre + 0.5, pair_centre + pair_width / 2))
+cs_tie = tie("ntap1", pair_centre - pair_width / 2, pair_centre + pair_width / 2, CS_TIE)
 rect("nwell", pair_centre - pair_width / 2 - 0.75, WELL4, pair_centre + pair_width / 2 + 0.75, WELL4_TOP)
 
 # THICK GATE OXIDE
 # One region over every row, so no edge of it falls between devices.
-rect("tgo", M6_RING - 1.5, -0.7, max(row1.right, row3.right, RING_RIGHT) + 1.5, RING_TOP + 1.7)
+rect("tgo", min(M6_RING, row3.left) - 1.5, -0.7, max(row1.right, row3.right, RING_RIGHT) + 1.5, RING_TOP + 1.7)
 
 # STRAPS BETWEEN ROWS
 g_net = column(G_COLUMN, 0.8, [g_row1, pair["lower"]["g"], pair["upper"]["g"]])
-x_net = column(X_COLUMN, 0.8, [x_row2, x_row1, pair["lower"]["x"], pair["upper"]["x"]])
-cs_net = column(centre, 1.0, [cs_row3, pair["lower"]["cs"], cs_tie, pair["upper"]["cs"]])
+x_net = column(X_COLUMN, 0.5, [x_row1, pair["lower"]["x"], pair["upper"]["x"]])
+cs_net = column(CS_COLUMN, 1.0, [cs_row3, pair["lower"]["cs"], cs_tie, pair["upper"]["cs"]])
 inn_net = column(INN_COLUMN, 0.8, [pair["lower"]["inn"], pair["upper"]["inn"]])
 inp_net = column(INP_COLUMN, 0.8, [pair["lower"]["inp"], pair["upper"]["inp"]])
-vss_net = column(SUPPLY_COLUMN, 2.0, [tie1, vss_row1, tie2])
-column(VSS_LEFT, 2.0, [tie1, vss_row2, m6_top])
+vss_net = column(VSS_LEFT, 2.0, [tie1, vss_row2, tie2])
+column(VSS_RIGHT, 1.0, [tie1, vss_row1, tie2])
 vdd_net = column(SUPPLY_COLUMN, 2.0, [vdd_tie, vdd_row3])
-out_net = column(OUT_COLUMN, 2.0, [out_row3])
-column(OUT_LEFT, 2.0, [out_row3, out_row2])
+out_net = column(OUT_LEFT, 2.0, [out_row3, out_row2])
 
 # CC
-# Bottom plate (Metal5) on out, top plate (TopMetal1) on a through its own Metal5 island.
+# Bottom plate (Metal5) on out, straight up from the output source's out strap; top plate
+# (TopMetal1) on a through its own Metal5 island.
 place(pcell("cmim", w=CC_SIDE, l=CC_SIDE), CC_X, CC_Y)
-out_y = CC_Y - 1.0
-rect("metal3", OUT_COLUMN - 1.0, out_net[3], OUT_COLUMN + 1.0, out_y + 0.8)
-stack("Metal3", "Metal5", OUT_COLUMN, out_y)
-rect("metal5", OUT_COLUMN - 1.0, out_y - 0.8, OUT_COLUMN + 1.0, CC_Y + 3.0)
+out_y = (out_row3[1] + out_row3[3]) / 2
+stack("Metal2", "Metal5", OUT_STACK, out_y)
+rect("metal5", OUT_STACK - 1.0, out_y - 0.8, OUT_STACK + 1.0, CC_Y + 3.0)
 
 a_y = (a_row1[1] + a_row1[3]) / 2
 rect("metal2", A_COLUMN - 0.6, a_y - 0.6, A_COLUMN + 0.6, a_y + 0.6)
 stack("Metal2", "Metal5", A_COLUMN, a_y)
 rect("metal5", A_COLUMN - 1.0, a_y - 0.8, A_COLUMN + 1.0, a_y + 4.0)
 stack("Metal5", "TopMetal1", A_COLUMN, a_y + 2.3, columns=2, rows=2)
-rect("topmetal1", A_COLUMN - 1.05, a_y + 1.25, A_COLUMN + 1.05, CC_Y + 3.0)
+rect("topmetal1", A_COLUMN - 1.05, a_y + 1.25, CC_X + 3.0, a_y + 3.35)
 
 # PORTS
 label("metal3", "inp", inp_net)
