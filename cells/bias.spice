@@ -28,9 +28,9 @@ XPO out onb vss vss sg13_hv_nmos w=8u l=0.5u ng=2        $ out low, about 300 oh
 * In a rising slew the pair steers fully, x falls and M6 turns off, so the pad overshoots while
 * x climbs back. The clamp holds x at r6, the gate voltage of a copy of M6 run at about 1/100 of
 * M6's resting current density, so x stays just below M6's threshold and the loop takes over as
-* soon as the pad arrives. At rest x sits above r6 and the clamp passes about 1/100 of its
-* reference current. Its drain is on, so it draws nothing powered down, and the reference leg
-* hangs from vbp, so it is off there as well.
+* soon as the pad arrives. At rest x sits about 0.14 V above r6 (ss_3v0_m40C, slow), so the clamp
+* is nearly off. Its drain is on, so it draws nothing powered down, and the reference leg hangs
+* from vbp, so it is off there as well.
 XMRP r vbp vdd vdd sg13_hv_pmos w=7u l=1u               $ 1 unit, 1.25 uA slow and 10 uA fast
 XMRC r r r6 vss sg13_hv_nmos w=2u l=0.45u               $ copy of the clamp, so r6 sets the clamp level
 XMR6 r6 r6 vss vss sg13_hv_nmos w=160u l=0.45u ng=16    $ copy of M6, four times as wide at 1/25 of its current

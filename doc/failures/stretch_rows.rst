@@ -26,3 +26,10 @@ DC loop gain at 0.3 V
   loads x, which raises the slow step's overshoot (5.2% at 48 um). M6 is kept at 40u by 0.45u,
   which reads 51.2 dB on the schematic. Reaching 70 dB at 0.3 V would need a third gain stage
   or a cascode that does not fit between 0.3 V and vss, so the row stands in the pending list.
+- Third attempt, on the schematic core with the x clamp of the slow step note: M6 at 80u by 1u
+  (ng 8) and the upper split halves at 2 um. The loop bench at ss_3v0_85C fast read 51.7 dB at
+  0.3 V (``signoff sim signoff/daymux.toml loop --corner ss_3v0_85C --at mode=1 --schematic``),
+  against 50.9 dB with the kept sizes. The amplifier bench lost its margins: 48.3 degrees of
+  phase margin fast and 28.3 degrees of slow shelf margin at ff_3v6_m40C (limits 55 and 45), since
+  M6's larger gate lowers the second pole to 13 MHz in slow mode. The sizes were not kept. In slow
+  mode the clamp's leakage now lowers the DC gain as well (see the slow step note).
