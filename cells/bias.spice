@@ -25,16 +25,21 @@ XPA a onb vss vss sg13_hv_nmos w=1u l=0.5u               $ a to vss
 XPO out onb vss vss sg13_hv_nmos w=8u l=0.5u ng=2        $ out low, about 300 ohm, pad below 20 mV within 50 ns
 
 * X CLAMP
-* In a rising slew the pair steers fully, x falls and M6 turns off, so the pad overshoots while
-* x climbs back. The clamp holds x at r6, the gate voltage of a copy of M6 run at about 1/100 of
-* M6's resting current density, so x stays just below M6's threshold and the loop takes over as
-* soon as the pad arrives. At rest x sits about 0.14 V above r6 (ss_3v0_m40C, slow), so the clamp
-* is nearly off. Its drain is on, so it draws nothing powered down, and the reference leg hangs
-* from vbp, so it is off there as well.
-XMRP r vbp vdd vdd sg13_hv_pmos w=7u l=1u               $ 1 unit, 1.25 uA slow and 10 uA fast
-XMRC r r r6 vss sg13_hv_nmos w=2u l=0.45u               $ copy of the clamp, so r6 sets the clamp level
-XMR6 r6 r6 vss vss sg13_hv_nmos w=160u l=0.45u ng=16    $ copy of M6, four times as wide at 1/25 of its current
-XCL on r x vss sg13_hv_nmos w=2u l=0.45u                $ clamp, small so that its gate adds little to x
+* In a rising slew of slow mode the pair steers fully, x falls and M6 turns off, so the pad
+* overshoots while x climbs back. The clamp holds x at r6, the gate voltage of a copy of M6 run
+* at about 1/100 of M6's resting current density, so x stays just below M6's threshold and the
+* loop takes over as soon as the pad arrives. At rest x sits about 0.14 V above r6 (ss_3v0_m40C),
+* so the clamp is nearly off. In fast mode the leg is open and r parked, because a clamped x keeps
+* M6 on during the slew and slowed the fast rising step (89.7 against 63.9 ns at ss_3v0_85C), and
+* r is parked powered down as well. The clamp's drain is on vdd rather than on, since with on the
+* operating point of the loop bench at tt_3v3_27C in slow mode failed to converge.
+XMRP rp vbp vdd vdd sg13_hv_pmos w=7u l=1u              $ 1 unit, 1.25 uA
+XMRS r fast rp vdd sg13_hv_pmos w=2u l=0.5u              $ mode switch, opens the leg in fast mode
+XMRC r r r6 vss sg13_hv_nmos w=2u l=1u                   $ copy of the clamp, so r6 sets the clamp level
+XMR6 r6 r6 vss vss sg13_hv_nmos w=160u l=0.45u ng=16     $ copy of M6, four times as wide at 1/25 of its current
+XCL vdd r x vss sg13_hv_nmos w=2u l=1u                   $ clamp, small so that its gate adds little to x
+XPRF r fast vss vss sg13_hv_nmos w=1u l=0.5u             $ r to vss in fast mode
+XPRD r onb vss vss sg13_hv_nmos w=1u l=0.5u              $ r to vss powered down
 
 * fastb is kept for the interface; no leg needs the complement.
 .ends bias
