@@ -102,10 +102,10 @@ Replica clamp
 
 The clamp that is kept holds x at r6, the gate voltage of a copy of M6 (XMR6) that carries one
 unit of the output source's current. XMRC, a copy of the clamp, sits above it, so the clamp
-conducts once x falls below r6. The reference leg hangs from vbp and the clamp's drain is on,
-so nothing flows powered down. During the slew x stays at r6, which is just below M6's
+conducts once x falls below r6. During the slew x stays at r6, which is just below M6's
 threshold, and M6 conducts part of its current, so the loop takes over as soon as the pad
-arrives. At ss_3v0_m40C in slow mode x sat at 0.637 V against 0.780 V at rest.
+arrives. At ss_3v0_m40C in slow mode x sat at 0.637 V against 0.780 V at rest. The slew rates
+are not balanced: the clamp supplies the first stage's excess current into x instead.
 
 .. list-table::
    :header-rows: 1
@@ -122,6 +122,9 @@ arrives. At ss_3v0_m40C in slow mode x sat at 0.637 V against 0.780 V at rest.
    * - XMR6 160u by 0.45u, extracted core of the compact floorplan
      - 0.00%
      - 0.00%
+   * - the same with the leg built as below, sign-off run with the core extracted
+     - 0.00%
+     - 0.00%
 
 The step bench read no overshoot at any of the five corners in slow mode (largest 6e-6%,
 ``signoff sim signoff/daymux.toml step --at mode=0`` with the core extracted). At rest the clamp
@@ -129,10 +132,27 @@ passes about 1/100 of its reference current into x, which lowers the slow-mode D
 68.6 dB without the clamp, 57.5 dB with XMR6 at 80u and 62.5 dB at 160u on the amplifier bench
 at ss_3v0_85C on the schematic (``signoff sim benches/design.toml amp --at mode=0,1
 --schematic``). Its systematic offset moved from -0.59 to -0.91 mV in slow mode and from 1.33 to
-1.24 mV in fast mode on the same bench. A clamp half as wide (1u) stopped the extracted slow
-step at tt_3v3_27C with "timestep too small", so the 2u clamp is kept. The clamp also holds x in
-a fast step, where M6 then conducts during the slew, so the fast rising step settles later
-(89.7 ns against 63.9 ns at ss_3v0_85C, limit 300).
+1.24 mV in fast mode on the same bench. The clamp also held x in a fast step, where M6 then
+conducts during the slew, so the fast rising step settled later (89.7 ns against 63.9 ns at
+ss_3v0_85C, limit 300).
+
+The first sign-off run of this clamp (``signoff run signoff/daymux.toml --only spec``) could not
+take the slow-mode operating point at tt_3v3_27C in the loop, closed-loop and rejection benches
+and in the model's fit ("timestep too small"), and a clamp half as wide had already stopped the
+slow step there. Lengthening XMRC and the clamp to 1 um moved the failure from the loop bench to
+the closed-loop bench. With the clamp's drain on vdd in place of on, both benches converged, on
+the schematic and with the core extracted. The clamp's leg is therefore built as follows:
+
+- the reference leg is switched off by fast, and r is pulled to vss in fast mode and powered
+  down, so a fast step runs with no clamp and nothing flows powered down (6.0 nA at
+  ff_3v6_85C, ``signoff sim signoff/daymux.toml powerdown``)
+- XMRC and the clamp are 2u by 1u, and the clamp's drain is vdd
+
+In the sign-off run of the final circuit the slow step's overshoot is 3e-6% at worst
+(ff_3v6_m40C), and every locked row is met except the model's two rows at the ss corners (see
+the failure note on the model's wake fit). The slow-mode DC loop gain is 55.0 dB at worst
+(ff_3v6_m40C) against 70 for the stretch row, and the fast rising step settles in 67.5 ns at
+worst (tt_3v3_27C).
 
 The compact floorplan brought x's drawn wiring from 33 fF to 17.2 fF (``make extract``), short of
 the 15 fF aimed at. Of it, 6.4 fF is to vss, 3.3 fF to cs, 2.6 fF to g and 1.9 fF to a. With the

@@ -32,4 +32,6 @@ DC loop gain at 0.3 V
   against 50.9 dB with the kept sizes. The amplifier bench lost its margins: 48.3 degrees of
   phase margin fast and 28.3 degrees of slow shelf margin at ff_3v6_m40C (limits 55 and 45), since
   M6's larger gate lowers the second pole to 13 MHz in slow mode. The sizes were not kept. In slow
-  mode the clamp's leakage now lowers the DC gain as well (see the slow step note).
+  mode the clamp's leakage now lowers the DC gain as well (see the slow step note). The kept
+  design reads 51.3 dB at ss_3v0_85C fast and 55.0 dB at worst in slow mode (ff_3v6_m40C) with
+  the core extracted (``signoff run signoff/daymux.toml --only spec``).
