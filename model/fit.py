@@ -30,7 +30,7 @@ TRANSISTOR_FB = "xdut.fb"
 MODEL_FB = "n.xdut.nport#fb"
 
 HIGH_LOOP_GAIN = 20  # DC gain and first pole fitted where the loop gain is above this
-CROSSING_BAND = (0.3, 10)  # loop gain over which f_u, p2, q2 and z1 are fitted
+CROSSING_BAND = (0.2, 10)  # loop gain over which f_u, p2, q2 and z1 are fitted
 
 # Bounds of the fit: f_u, p2 and z1 as multiples of the gain-bandwidth read at low frequency, q2 as is.
 # A parameter that ends at its bound is no fit, so the bench stops there.
