@@ -64,7 +64,7 @@ model bench at the corners named:
      - met at all five corners, 2.4 to 9.8% (worst ss_3v0_85C), slow step 1.7 to 2.4%, the loop
        gain fitted within 0.47 to 1.04% rms
 
-From 0.2 the fit reads the loop gain an octave further above f_u, where the poles and zeros near
-100 MHz that shape the closed loop's transients lie, and the pair it finds is higher and
+From 0.2 the fit reads the loop gain about half as far again above f_u, toward the poles and zeros near
+100 MHz that shape the closed loop's transients, and the pair it finds is higher and
 better damped. The planted fault fast_leg_on_fastb_model is still caught at every corner with
 the band of 0.2 (1.44 to 1.56 V/us against 5). The sign-off run's figures are in the README.
