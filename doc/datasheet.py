@@ -1039,17 +1039,18 @@ def root_text(frequency, q, left):
     return text
 
 
+def cancels(root, others):
+    """A real left-half-plane root with a real left-half-plane root of the other kind within DOUBLET."""
+    return root[1] is None and root[2] and any(
+        other[1] is None and other[2] and abs(root[0] - other[0]) <= DOUBLET * root[0] for other in others)
+
+
 def doublets(roots):
-    """Poles and zeros in the band, each zero marked (d) where a pole lies within DOUBLET of it."""
+    """Poles and zeros in the band, each marked (d) where a root of the other kind cancels it."""
     poles = [root for root in roots["pole"] if root[0] <= ROOTS_BAND]
     zeros = [root for root in roots["zero"] if root[0] <= ROOTS_BAND]
-
-    def paired(root, others):
-        return any(abs(root[0] - other[0]) <= DOUBLET * root[0] and root[1] is None and other[1] is None
-                   for other in others)
-
-    pole_text = [root_text(*root) + (" (d)" if paired(root, zeros) else "") for root in poles]
-    zero_text = [root_text(*root) + (" (d)" if paired(root, poles) else "") for root in zeros]
+    pole_text = [root_text(*root) + (" (d)" if cancels(root, roots["zero"]) else "") for root in poles]
+    zero_text = [root_text(*root) + (" (d)" if cancels(root, roots["pole"]) else "") for root in zeros]
     return ", ".join(pole_text) or "none", ", ".join(zero_text) or "none"
 
 
@@ -1057,11 +1058,11 @@ def nearest(roots, frequency):
     return min(roots, key=lambda root: abs(math.log(root[0] / frequency)))
 
 
-def uncancelled(roots):
-    """The poles that no real zero within DOUBLET cancels."""
-    return [pole for pole in roots["pole"]
-            if not any(pole[1] is None and zero[1] is None and abs(pole[0] - zero[0]) <= DOUBLET * pole[0]
-                       for zero in roots["zero"])]
+def uncancelled(roots, kind):
+    """The poles or zeros that no root of the other kind cancels."""
+    other = "zero" if kind == "pole" else "pole"
+    kept = [root for root in roots[kind] if not cancels(root, roots[other])]
+    return kept or roots[kind]
 
 
 def poles_section(sheet):
@@ -1141,8 +1142,9 @@ def poles_section(sheet):
         f"{loop_sources} netlist. Runs: {model_run}, and {daymux.run('every corner, 1.0 V input', 'loop')}.*",
         "",
         "Poles and zeros of the nodal model up to 1 GHz. A complex pair is given once, by its natural "
-        "frequency and Q, a zero in the right half-plane is marked RHP, and a real pole and a real zero "
-        f"within {DOUBLET * 100:.0f}% of each other, which nearly cancel in the loop gain, are each marked (d):",
+        "frequency and Q, a zero in the right half-plane is marked RHP, and a real pole and a real zero in "
+        f"the left half-plane within {DOUBLET * 100:.0f}% of each other, which nearly cancel in the loop "
+        "gain, are each marked (d). The comparisons below leave such doublets out:",
         "",
     ]
     rows = []
@@ -1164,8 +1166,8 @@ def poles_section(sheet):
             nodal = model[corner]["nodal"][mode]
             own = nodal["g_pole_mhz"] * 1e6
             rows.append((corner, mode, f"{nodal['cg_ff'] / 1e3:.3g} pF", hertz(own),
-                         root_text(*nearest(nodal["roots"]["pole"], own)),
-                         root_text(*nearest(nodal["roots"]["zero"], own))))
+                         root_text(*nearest(uncancelled(nodal["roots"], "pole"), own)),
+                         root_text(*nearest(uncancelled(nodal["roots"], "zero"), own))))
     lines += table_lines(("corner", "mode", "capacitance on g", "pole of g alone", "nearest pole", "nearest zero"),
                          rows)
 
@@ -1180,14 +1182,15 @@ def poles_section(sheet):
             roots = nodal["roots"]
             first.append((corner, mode, hertz(found["fu_reference"]), hertz(found["fu_ours"]),
                           hertz(nodal["ugf_mhz"] * 1e6), hertz(loop.unity),
-                          hertz(found["p1_reference"]), hertz(found["p1_ours"]), root_text(*roots["pole"][0]),
-                          hertz(found["z1_reference"]), root_text(*nearest(roots["zero"], found["z1_reference"])),
+                          hertz(found["p1_reference"]), hertz(found["p1_ours"]),
+                          root_text(*uncancelled(roots, "pole")[0]), hertz(found["z1_reference"]),
+                          root_text(*nearest(uncancelled(roots, "zero"), found["z1_reference"])),
                           hertz(found["p2_reference"]), hertz(found["p2_ours"]),
-                          root_text(*nearest(uncancelled(roots)[1:] or roots["pole"], found["p2_ours"])),
+                          root_text(*nearest(uncancelled(roots, "pole")[1:] or roots["pole"], found["p2_ours"])),
                           hertz(found["rsil_zero"])))
     lines += table_lines(("corner", "mode", "f_un (1)", "f_u ours", "f_u nodal", "f_u loop bench", "p1 (2)",
                           "p1 ours", "p1 nodal", "z1 (3)", "nodal zero nearest (3)", "p2 (4)", "p2 ours, with rsil",
-                          "nodal pole nearest p2 ours, doublets left out", "rsil zero"), first)
+                          "nodal pole nearest p2 ours", "rsil zero"), first)
     lines += [
         "",
         f"*Sources: equations from the {operating_sources} operating point, nodal model from the same. "

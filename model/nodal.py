@@ -1,9 +1,6 @@
-import argparse
 import cmath
 import math
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -48,26 +45,7 @@ PAD = "pad"
 INFINITE_ROOT = 1e-15
 REAL_ROOT = 1e-6  # relative imaginary part taken as numerical noise
 
-VOLTAGE = re.compile(r"^v\((\S+)\)\s+=\s+([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", re.I)
 WIRE_LOAD = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+cparasitic\s+c=([0-9.]+)([a-z]*)\s*$", re.I)
-
-
-def subcircuit(text, name):
-    """Element lines of one .subckt, continuation lines joined and comments dropped."""
-    lines, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
-            inside = True
-        elif inside and words[0].lower() == ".ends":
-            return lines
-        elif inside and words[0].startswith("+") and lines:
-            lines[-1] += " " + line.lstrip("+ ")
-        elif inside and not line.startswith("*"):
-            lines.append(line.split("$")[0].strip())
-    raise MeasureError(f"no complete .subckt {name} in the netlist")
 
 
 def net(block, node):
@@ -90,7 +68,7 @@ def vector(name):
 
 def block_devices(text, block):
     devices = []
-    for line in subcircuit(text, block):
+    for line in smallsignal.subcircuit(text, block):
         if match := smallsignal.MOS.match(line):
             name, drain, gate, source, bulk, model = match.groups()
             if drain == gate == source:
@@ -108,7 +86,7 @@ def device_path(device):
 def wire_loads(text, name, block=None):
     """The estimated wire loads of a schematic, on the nets of daymux_open."""
     loads = []
-    for line in subcircuit(text, name):
+    for line in smallsignal.subcircuit(text, name):
         if match := WIRE_LOAD.match(line):
             suffix = match[5].lower()
             if suffix not in smallsignal.SUFFIX:
@@ -145,14 +123,6 @@ class Port:
         lines.append(f"print @c.xdut.xopen.xcore.{self.capacitor['name']}.c1[capacitance]")
         lines += [f"print v({vector(node)})" for node in self.nodes if node != "vss"]
         return "\n".join(lines + [".endc"])
-
-
-def read_voltages(log):
-    voltages = {"0": 0.0}
-    for line in log.splitlines():
-        if match := VOLTAGE.match(line.strip()):
-            voltages[match[1].lower()] = float(match[2])
-    return voltages
 
 
 class Network:
@@ -312,7 +282,7 @@ def rsil_from(voltages):
 
 
 def analyse(port, log):
-    values, printed = smallsignal.read_values(log), read_voltages(log)
+    values, printed = smallsignal.read_values(log), dict(smallsignal.printed_voltages(log), **{"0": 0.0})
     voltages = {}
     for node in port.nodes:
         name = vector(node).lower()
@@ -335,22 +305,11 @@ def analyse(port, log):
 
 def run(header, netlist, folder, mode):
     """Operating point of the port at 1.0 V in one mode, and the nodal loop from it."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
     port = Port(Path(netlist).read_text(), TOP.read_text())
-    deck = smallsignal.DECK.read_text()
-    deck = deck.replace("HEADER", str(header)).replace("NETLIST", str(netlist)).replace("ROOT", str(ROOT))
-    deck = deck.replace(".param mode=1", f".param mode={mode}")
-    deck = deck.replace(".end\n", port.control() + "\n.end\n")
     name = f"nodal_{'fast' if mode else 'slow'}"
-    (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*error|simulation interrupted|no convergence", log, re.I | re.M):
-        raise MeasureError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    log = smallsignal.operating_point(header, netlist, folder, mode, port.control(), name)
     analysis = analyse(port, log)
-    write_roots(folder / f"{name}.csv", analysis)
+    write_roots(Path(folder) / f"{name}.csv", analysis)
     return analysis
 
 
@@ -370,27 +329,3 @@ def figures(analysis, mode):
              format_figure(f"nodal_{mode}_g_pole_mhz", analysis["g_pole_hz"] * 1e-6),
              format_figure(f"nodal_{mode}_rsil_ohm", analysis["rsil_ohm"])]
     return lines
-
-
-def main():
-    parser = argparse.ArgumentParser(description="poles and zeros of the core's loop from its operating point")
-    parser.add_argument("--mode", type=int, choices=(0, 1), required=True)
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
-    args = parser.parse_args()
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"nodal: {missing} is not set", file=sys.stderr)
-        return 1
-    try:
-        analysis = run(header, netlist, args.folder, args.mode)
-    except MeasureError as error:
-        print(f"nodal: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(figures(analysis, "fast" if args.mode else "slow")))
-    print(Path(args.folder, f"nodal_{'fast' if args.mode else 'slow'}.csv").read_text(), end="")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

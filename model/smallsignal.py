@@ -28,23 +28,27 @@ PORT_VECTORS = {"inp": "xdut.xopen.muxout", "inn": "xdut.fb", "out": "xdut.fb", 
 VOLTAGE = re.compile(r"^v\((\S+)\)\s+=\s+([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", re.I)
 
 
-def core_subcircuit(text):
-    """The element lines of .subckt core, continuation lines joined."""
+def subcircuit(text, name):
+    """The element lines of one .subckt, continuation lines joined and comments dropped."""
     lines = []
     inside = False
     for line in text.splitlines():
         words = line.split()
         if not words:
             continue
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "core":
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == name:
             inside = True
         elif inside and words[0].lower() == ".ends":
             return lines
         elif inside and words[0].startswith("+") and lines:
-            lines[-1] += " " + line.lstrip("+ ")
+            lines[-1] += " " + line.split("$")[0].lstrip("+ ").rstrip()
         elif inside and not line.startswith("*"):
-            lines.append(line.strip())
-    raise MeasureError("no complete .subckt core in the netlist")
+            lines.append(line.split("$")[0].strip())
+    raise MeasureError(f"no complete .subckt {name} in the netlist")
+
+
+def core_subcircuit(text):
+    return subcircuit(text, "core")
 
 
 def parse_core(text):
@@ -112,12 +116,18 @@ def control(devices, capacitor):
     return "\n".join(lines)
 
 
-def read_voltages(log):
-    """Node voltages of the core by node name, vss at 0 V."""
+def printed_voltages(log):
+    """Every node voltage that the operating point printed, by its vector name."""
     printed = {}
     for line in log.splitlines():
         if match := VOLTAGE.match(line.strip()):
             printed[match[1].lower()] = float(match[2])
+    return printed
+
+
+def read_voltages(log):
+    """Node voltages of the core by node name, vss at 0 V."""
+    printed = printed_voltages(log)
     voltages = {"vss": 0.0}
     for node in set(PORT_VECTORS) | {name.rsplit(".", 1)[1] for name in printed if name.startswith("xdut.xopen.xcore.")}:
         if node_vector(node) in printed:
@@ -205,25 +215,29 @@ def small_signal(devices, capacitor, wires, values, voltages=None):
     }
 
 
-def run(header, netlist, folder, mode):
-    """Operating point of the port at 1.0 V in one mode, with the core of the netlist."""
+def operating_point(header, netlist, folder, mode, control_text, name):
+    """The port's operating point at 1.0 V in one mode with the given control block; the log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    netlist_text = Path(netlist).read_text()
-    devices, capacitors, wires = parse_core(netlist_text)
-    _, capacitor = groups(devices, capacitors)
-
     deck = DECK.read_text()
     deck = deck.replace("HEADER", str(header)).replace("NETLIST", str(netlist)).replace("ROOT", str(ROOT))
     deck = deck.replace(".param mode=1", f".param mode={mode}")
-    deck = deck.replace(".end\n", control(devices, capacitor) + "\n.end\n")
-    name = f"operating_point_{'fast' if mode else 'slow'}"
+    deck = deck.replace(".end\n", control_text + "\n.end\n")
     (folder / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^\s*error|simulation interrupted|no convergence", log, re.I | re.M):
         raise MeasureError(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return log
+
+
+def run(header, netlist, folder, mode):
+    """Operating point of the port at 1.0 V in one mode, with the core of the netlist."""
+    devices, capacitors, wires = parse_core(Path(netlist).read_text())
+    _, capacitor = groups(devices, capacitors)
+    log = operating_point(header, netlist, folder, mode, control(devices, capacitor),
+                          f"operating_point_{'fast' if mode else 'slow'}")
     return small_signal(devices, capacitor, wires, read_values(log), read_voltages(log))
 
 

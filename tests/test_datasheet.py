@@ -155,11 +155,12 @@ EXPECTED = [
     # the -50 mV triangle 4 ns wide on in1 draws 0.1 V ns through 1 kohm, 0.1 pC out of the input
     "| tt_3v3_27C | 0.100 pC out of in1, channel 0 to 1, fast mode | -50 mV on in1, channel 0 to 1, fast mode"
     " | 30 mV below 0.30 V, channel 0 to 1, fast mode | extracted |",
-    # nodal model: 24 and 24.5 MHz lie within 5% and are a doublet, 40 and 44 MHz are not, and 5 GHz
-    # lies above the band
+    # nodal model: 50 and 50.5 Hz and 24 and 24.5 MHz lie within 5% and are doublets, a pole at
+    # 40 MHz and a zero at 41 MHz in the right half-plane are not, and 5 GHz lies above the band;
+    # p1 is the first pole outside a doublet
     "| tt_3v3_27C | fast | 40.2 dB | 39.9 dB | 9.1 MHz | 8.99 MHz | 60.5 deg | 61.6 deg |",
-    "| tt_3v3_27C | fast | 10 kHz, 24 MHz (d), 80 MHz (Q 0.50) | 24.5 MHz (d), 66 MHz, 500 MHz RHP |",
-    "| tt_3v3_27C | slow | 2 kHz, 21 MHz (Q 0.93), 40 MHz | 14 MHz, 44 MHz |",
+    "| tt_3v3_27C | fast | 50 Hz (d), 10 kHz, 24 MHz (d), 80 MHz (Q 0.50) | 50.5 Hz (d), 24.5 MHz (d), 66 MHz, 500 MHz RHP |",
+    "| tt_3v3_27C | slow | 2 kHz, 21 MHz (Q 0.93), 40 MHz | 14 MHz, 41 MHz RHP |",
     "| tt_3v3_27C | fast | 0.8 pF | 70 MHz | 80 MHz (Q 0.50) | 66 MHz |",
     "| tt_3v3_27C | fast | 7.96 MHz | 31.8 MHz | 9.1 MHz | 8.99 MHz | 4.24 kHz | 17 kHz | 10 kHz | 41.1 MHz | 66 MHz"
     " | 94.7 MHz | 42.1 MHz | 80 MHz (Q 0.50) | 75.8 MHz |",
@@ -266,7 +267,7 @@ REFUSALS = {
     "missing nodal roots": (remove("daymux", "spec", "model", "ff_3v6_m40C", "nodal_slow.csv"),
                             "no poles and zeros of the nodal model"),
     "garbled nodal root": (replace("pole,8e+07,0.5,left", "pole,8e+07,0.5,up", "daymux", "spec", "model",
-                                   "tt_3v3_27C", "nodal_fast.csv"), "line 4 is not kind"),
+                                   "tt_3v3_27C", "nodal_fast.csv"), "line 5 is not kind"),
     "missing nodal figure": (replace("nodal_slow_pm_deg = 80\n", "", "daymux", "spec", "model", "ss_3v0_m40C",
                                      "command.log"), "no nodal_slow_pm_deg"),
     "worst differs": (replace("ss_3v0_85C mode=1,14.3407", "ss_3v0_85C mode=1,14.2", "daymux", "spec", "values.csv"),
