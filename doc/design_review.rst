@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by working concrete cases through it by hand
 at the worst corner. A second review of the plan added three cases (C1 to C3). The first landing
-was then reviewed from its netlists and waveforms (L1 to L5), and the plan's layout, model, logic
-and datasheet sections by reading (P1 to P7). Each finding is kept below with the run that now
-covers it. Unless a row says otherwise, the figures come from ``make test`` (``signoff run
+was then reviewed from its netlists and waveforms (L1 to L5), the plan's layout, model, logic
+and datasheet sections by reading (P1 to P7), and the landings of the drawn core, the model, the
+logic and the datasheet from their netlists, layout, waveforms and documents (D1 to D6, N1 to
+N5). Each finding is kept below with the run that now covers it. Unless a row says otherwise, the figures come from ``make test`` (``signoff run
 signoff/daymux.toml`` and ``signoff run signoff/core.toml``) in a clean clone on 2026-12-25,
 with the core extracted from its layout and the other blocks on their schematics with estimated
 wire loads.
@@ -27,10 +28,10 @@ Findings
      - Powered down with x parked at vdd and both pair gates at 0 V, the pair conducts from the
        x switch into the g switch, 0.1 to 1 mA against the 0.2 uA of the powered-down limit.
      - x, g and a are parked at vss and vbp at vdd, and an NMOS of its own pulls out low.
-     - ``powerdown`` at ff_3v6_85C: 0.0060 uA. Parked nodes: vbp 3.6 V, x 0.12 uV, g 0.13 uV,
-       a 0, out 0.30 uV, muxout 0.57 uV, pad 0.30 uV, cs 71 mV. Shares: decoder 3.18 nA,
-       mux4 0.35 nA, bias 0.25 nA, core 2.04 nA, padnet 0.15 nA. The planted fault
-       ``park_x_at_vdd`` puts x back at vdd and reads 218 uA. The port bench checks the pad
+     - ``powerdown`` at ff_3v6_85C: 0.0064 uA. Parked nodes: vbp 3.6 V, x 0.14 uV, g 0.13 uV,
+       a 0, out 0.30 uV, muxout 0.58 uV, pad 0.30 uV, cs 71 mV. Shares: decoder 3.47 nA,
+       mux4 0.41 nA, bias 0.32 nA, core 2.04 nA, padnet 0.15 nA. The planted fault
+       ``park_x_at_vdd`` puts x back at vdd and reads 196 uA. The port bench checks the pad
        while powered down at every corner (no checkpoint missed).
    * - R2
      - serious
@@ -39,41 +40,42 @@ Findings
      - Cc in cap_cmim, budgeted with f_u = gm1 / (pi Cc). After L1, Cc is 1.73 pF with a pair
        of W/L 12.
      - ``loop`` at every corner, both modes, at 0.3, 1.0 and 1.5 V (worst printed), phase
-       margin at every 0 dB crossing. Fast: 82.6 to 89.5 degrees, f_u 14.9 to 25.1 MHz
-       (19.0 at tt_3v3_27C). Slow: 82.0 to 91.4 degrees, f_u 4.8 to 8.3 MHz. DC loop gain
-       51.2 to 69.1 dB. The datasheet sets the extracted poles and zero (a fit of two zeros
-       and three poles to the loop gain at 1.0 V) beside the reference's equations and ours.
-       At tt_3v3_27C in fast mode f_u is 19.4 MHz on the loop bench against 21.1 MHz from
-       gm1 / (pi Cc) and 5.27 MHz from the reference's equation (1).
+       margin at every 0 dB crossing. Fast: 84.3 to 90.8 degrees, f_u 15.0 to 25.4 MHz
+       (19.2 at tt_3v3_27C). Slow: 85.6 to 93.3 degrees, f_u 4.7 to 7.7 MHz. DC loop gain
+       51.3 to 61.1 dB. The datasheet sets the poles and zeros of a nodal model from the
+       extracted operating point beside the loop bench and the reference's equations (D4).
+       At tt_3v3_27C in fast mode f_u is 19.6 MHz on the loop bench at 1.0 V against 21.1 MHz
+       from gm1 / (pi Cc) and 5.27 MHz from the reference's equation (1).
    * - R3
      - moderate
      - Feedback is sensed ahead of rsil, so rsil and the 21 pF load sit inside the loop and
        move p2 and add a zero, worst where rsil is lowest (ff_3v6_m40C).
      - rsil near 100 ohm (42 um by 3 um).
-     - ``loop`` at ff_3v6_m40C: 83.4 degrees fast and 83.0 slow at the worst crossing, and
-       75.0 and 53.9 degrees of shelf margin. Once outside CI with rsil shorted (``make
-       rsil-shorted``, the loop bench with fb tied to the pad): 85.5 and 87.2 degrees at the
-       worst crossing at tt_3v3_27C (fast and slow), 82.3 and 82.5 at ff_3v6_m40C, but the
-       slow shelf margin falls to 35.2 and 34.0 degrees with 11 dB of gain margin. Part of
-       the slow-mode damping therefore rests on the zero of rsil and the load. rsil is never
-       below 68 ohm, so every corner holds, but the case stands in the pending list.
+     - ``loop`` at ff_3v6_m40C: 85.2 degrees fast and 86.5 slow at the worst crossing, and
+       77.8 and 61.7 degrees of shelf margin. Outside CI with rsil shorted (``make
+       rsil-shorted``, the loop bench with fb tied to the pad), the slow shelf margin of the
+       compact core falls to 32.2 degrees at tt_3v3_27C and 31.4 at ff_3v6_m40C with 10.5 dB
+       of gain margin (35.2 and 34.0 with the first floorplan). Part of the slow-mode damping
+       therefore rests on the zero of rsil and the load. rsil is never below 68 ohm, so every
+       corner holds, but the case stands in the pending list.
    * - R4
      - moderate
      - The offset budget left out the sqrt(2) of a pair and the mirror's weight, which left
        about 3 mV of margin against 15 mV.
      - Pair 48 um2 a side (75 in the first cut), each mirror side 128 um2, rsil near 100 ohm.
      - ``offset``, 30 fixed-seed samples at every corner in both modes: mean plus or minus
-       3 sigma within -7.59 and 8.56 mV. The smaller pair of L1 and its lower gm1 raise the
+       3 sigma within -7.46 and 9.26 mV. The smaller pair of L1 and its lower gm1 raise the
        mirror's share, from 5.64 mV in the first cut.
    * - R5
      - moderate
      - The tester's 10 uA does not scale, so gm2 falls about five times in slow mode, and
        cutting the slow tail would break the 8:1 of every branch.
      - Every branch scales 8:1 and no branch is cut. Slow mode was checked first.
-     - ``loop`` and ``closed_loop`` in slow mode at every corner: 82.0 degrees and 4.47 MHz
-       at worst. ``supply``: 0.0511 mA slow and 0.403 mA fast at tt_3v3_27C (8:1 in the
-       branches, the tester's current apart). The planted fault ``fast_leg_on_fastb`` runs
-       the fast leg in slow mode and reads 0.403 mA against 0.1.
+     - ``loop`` and ``closed_loop`` in slow mode at every corner: 85.6 degrees and 4.31 MHz
+       at worst. ``supply``: 0.0525 mA slow and 0.403 mA fast at tt_3v3_27C (8:1 in the
+       branches, the tester's current apart, with the slow mode's x clamp leg of D1 adding
+       about 1.3 uA). The planted fault ``fast_leg_on_fastb`` runs the fast leg in slow mode
+       and reads 0.414 mA against 0.1.
    * - C1
      - serious
      - Parking ibias at vss makes the wake-up wait for the 10 uA bench current to recharge the
@@ -83,7 +85,7 @@ Findings
        and the fixture puts 100 pF on ibias.
      - With the plan's park switch on ibias put back in a copy, ``wake`` at tt_3v3_27C read
        6.50 us fast (limit 1.5) and 8.53 us slow (limit 8), so the case held. Now ``wake``
-       reads 0.115 us fast (ss_3v0_85C) and 0.885 us slow (ss_3v0_m40C) at worst, and the row
+       reads 0.122 us fast (ss_3v0_m40C) and 0.896 us slow (ss_3v0_85C) at worst, and the row
        ``ibias_held_powered_down`` of our configuration holds the pin at 0.74 V or more
        powered down at every corner.
    * - C2
@@ -92,7 +94,7 @@ Findings
        would pass every row.
      - ``closed_loop`` and ``loop`` run at 0.3, 1.0 and 1.5 V and print the lowest figure.
      - Bandwidth and phase margin hold at both ends. The DC loop gain does not: at 0.3 V in
-       fast mode it falls to 51.2 dB at ss_3v0_85C (about 67 dB at 1.0 V), where the output
+       fast mode it falls to 51.3 dB at ss_3v0_85C (68.1 dB at 1.0 V), where the output
        NMOS leaves saturation. Only the stretch row is missed, and it stands in the pending
        list.
    * - C3
@@ -102,7 +104,7 @@ Findings
      - mux4 carries 3 fF from each input to muxout and wire loads of 10 fF on each input and
        5 fF on muxout.
      - ``rejection`` at tt_3v3_27C in a copy: 139 dB with no coupling, 56.0 dB with 6 fF a
-       channel, so the case held. With the 3 fF now in mux4, 59.8 to 63.9 dB over every
+       channel, so the case held. With the 3 fF now in mux4, 59.6 to 63.8 dB over every
        corner and mode.
    * - L1
      - serious
@@ -112,13 +114,12 @@ Findings
      - ``measure/loopgain.py`` takes the phase margin at every 0 dB crossing and prints the
        gain margin and the least margin where the gain is above -6 dB (shelf). The pair is
        W/L 12, so the mirror's gm is above gm1 in slow mode, with Cc 1.73 pF and M6 40u by
-       0.45u. A clamp in bias holds x up while the output slews. Every branch stays 8:1.
-       The failure notes on the slow-mode pole pair and on the slow step overshoot keep each
+       0.45u. A clamp in bias holds x up while the output slews in slow mode (D1). The
+       failure notes on the slow-mode pole pair and on the slow step overshoot keep each
        attempt.
-     - Rows of our own: ``loop_shelf_margin`` reads 53.9 degrees at worst (ff_3v6_m40C,
-       slow; limit 45). ``step_overshoot_slow`` reads 6.10% at ss_3v0_m40C and 5.03% at
-       ff_3v6_m40C against 5%, missed with the core extracted (4.95% on the schematic), and
-       stands in the pending list. In the first cut the shelf margin read 34.3 degrees.
+     - Rows of our own: ``loop_shelf_margin`` reads 61.7 degrees at worst (ff_3v6_m40C,
+       slow; limit 45). ``step_overshoot_slow`` reads 0.00001% at worst (ss_3v0_85C; limit
+       5%) with the core extracted. In the first cut the shelf margin read 34.3 degrees.
    * - L2
      - moderate
      - ``benches/run.py`` kept a second copy of the corner header for the design targets.
@@ -134,16 +135,17 @@ Findings
        switch charge goes back into the observed nodes. No figure showed how far.
      - ``port`` prints ``kick_in_mv`` (largest excursion of in0 to in3 behind their 1 kohm)
        and ``kick_pad_mv`` at channel changes.
-     - ``port`` at every corner: inputs 398 to 594 mV (ff_3v6_m40C), pad 120 to 203 mV
-       (ff_3v6_85C). The newly selected input is pulled toward the old muxout level by
-       charge sharing for a few nanoseconds. No limit bounds either figure. The datasheet
-       gives both for every corner, with a plot of one channel change.
+     - ``port`` at every corner, after D3: inputs 473 to 733 mV (ff_3v6_m40C), pad 8 to
+       39 mV (ff_3v6_m40C, the side above the span, which is the buffer's overshoot of the new
+       level), and 0.134 to 0.136 pC of charge through an input's source. No limit bounds them.
+       The datasheet gives them for every corner, with a plot of one channel change. Before D3
+       the pad read 120 to 203 mV.
    * - L4
      - moderate
      - The kit's LU.b flags an N+ area only when no part of it lies within 20 um of a tie, a
        weaker rule than the specification's.
      - ``layout/latchup.py`` measures every point of every N+ area outside a well.
-     - Row ``lu_b``: 6 um on the drawn core (limit 20). Its tests read 16 and 20.1 um on small
+     - Row ``lu_b``: 9 um on the compact core of D6 (6 um on the first floorplan; limit 20). Its tests read 16 and 20.1 um on small
        layouts and 39 um on a long area with a tie at one end.
    * - L5
      - moderate
@@ -151,14 +153,15 @@ Findings
      - ``make crossings`` runs amp, port, decoder and mux4 once at ss_3v0_m40C, ff_3v0_85C,
        ss_3v0_85C_bcs (ss devices, bcs passives) and ff_3v6_m40C_wcs (ff devices, wcs
        passives), from benches/design.toml, outside CI.
-     - Run on 2026-12-25 with the extracted core, every run passed. Amplifier block: phase
-       margin 83.9 to 93.1 degrees, slow shelf margin 58.2 to 70.0 degrees (ff_3v0_85C
-       lowest), f_u 18.5 to 21.2 MHz fast and 5.9 to 6.9 MHz slow. Port: no checkpoint
-       missed in either mode, worst error 3.85 mV (ss_3v0_85C_bcs, fast), kicks up to 600 mV
-       on an input and 165 mV on the pad. Decoder: no overlap, glitch or decode error,
-       break-before-make gap 10.4 to 22.8 ns, 0.94 to 2.25 nA powered down. mux4: on
-       resistance 310 to 1096 ohm, rejection 59.4 to 61.8 dB. No block failed, so no row was
-       added.
+     - Run on 2026-12-25 in the clean clone after ``make test``, with the compact core
+       extracted and the decoder and mux4 of D3, every run passed. Amplifier block: phase
+       margin 85.7 to 94.9 degrees, slow shelf margin 63.3 to 76.1 degrees (ff_3v0_85C
+       lowest), f_u 18.6 to 21.3 MHz fast and 5.8 to 6.7 MHz slow. Port: no checkpoint missed
+       in either mode, worst error 3.80 mV (ss_3v0_85C_bcs, fast), up to 0.140 pC of charge
+       injection and 727 mV of kick on an input, and up to 31.7 mV on the pad. Decoder: no
+       overlap, glitch or decode error, break-before-make gap 5.9 to 13.0 ns against a decode
+       skew of 5.2 to 8.3 ns, 1.02 to 2.48 nA powered down. mux4: on resistance 310 to 1096
+       ohm, rejection 59.3 to 61.7 dB. No block failed, so no row was added.
    * - P2
      - serious
      - cmim's plates are on Metal5 and TopMetal1, which straps on Metal1 to Metal3 never
@@ -180,7 +183,7 @@ Findings
      - ``layout/latchup.py`` is a command bench with the row ``lu_b`` at 20 um. It stands in
        signoff/daymux.toml, because the sign-off takes a command bench in a configuration of
        kind analog only when it reads the extracted netlist.
-     - ``signoff run signoff/daymux.toml``: 6 um.
+     - ``signoff run signoff/daymux.toml``: 9 um.
    * - P1
      - serious
      - Once the core runs from its extraction, a circuit fault patched into cells/core.spice
@@ -191,17 +194,17 @@ Findings
        fitted fast slew rate (at least 5 V/us, from the settling row's 300 ns).
      - ``signoff run signoff/daymux.toml``, faults: ``fast_leg_on_fastb_model`` reads 1.44 to
        1.56 V/us at the five corners, so the row is missed everywhere. Without the fault the
-       row reads 14.0 V/us at worst (ss_3v0_85C).
+       row reads 14.1 V/us at worst (ss_3v0_85C).
    * - P3
      - moderate
      - A bias state that followed EN through the wake time both ways would power the model
        down 7 to 200 times slower than the pull-down does.
      - The lag's time constant moves smoothly with EN from the mode's tau_off to its
        tau_wake, and the model bench fits both in each mode.
-     - Model bench at every corner: tau_off 2.8 to 4.4 ns fast and 4.2 to 5.0 ns slow,
-       tau_wake 10.8 to 11.5 ns fast and 26.7 to 40.9 ns slow. The model's power-down time
-       (EN falling to the pad below 20 mV) is within 0.5% of the transistors' (26.7 to
-       53.5 ns) in both modes, and its wake time within 0.6%. With one tau_off fitted in fast
+     - Model bench at every corner: tau_off 2.8 to 4.4 ns fast and 4.1 to 5.0 ns slow,
+       tau_wake 9.4 to 12.5 ns fast and 35 to 42 ns slow. The model's power-down time (EN
+       falling to the pad below 20 mV) is within 0.5% of the transistors' (26.5 to 53.0 ns)
+       in both modes, and its wake time within 0.5%. With one tau_off fitted in fast
        mode, the slow power-down had been 10 to 21% fast (failure note on the model's
        power-down). ``make sweeps`` toggles EN both ways in its 2 ms random record with no
        checkpoint missed.
@@ -228,11 +231,142 @@ Findings
        outputs, and the first form of the test, clocked through reset, read 0 on that copy
        (failure note on the reset test clock).
 
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, with its figure
+   * - D1
+     - serious
+     - The slow step overshot 6.10% at ss_3v0_m40C with the core extracted. The output source
+       slews the pad at about 1.5 V/us while the first stage could slew near 5 V/us, so x
+       collapsed far below M6's threshold, and 33 fF of drawn wiring on x slowed its return.
+     - A clamp in bias holds x at the gate voltage of a copy of M6 run at about 1/100 of its
+       current density, so M6 sits at its threshold while the pad slews and the loop takes
+       over as soon as the pad arrives. Its leg runs only in slow mode and is parked powered
+       down. The old x clamp is gone. Balancing the slew rates by a boosted output source was
+       tried five ways and dropped (failure note on the slow step overshoot). The compact
+       floorplan of D6 brings x to 17.2 fF.
+     - ``step_overshoot_slow``: 0.00001% at worst (limit 5%), so the row left the pending
+       list. The clamp's leakage lowers the slow-mode DC loop gain to 55.0 dB at worst
+       (ff_3v6_m40C) and adds about 1.3 uA in slow mode (``supply_slow`` 0.0525 mA). With the
+       clamp open in fast mode, the fast step overshoots 0.85 to 7.74% (ff_3v6_m40C), which no
+       row bounds.
+   * - D2
+     - moderate
+     - The DC loop gain at 0.3 V was 51.2 dB at ss_3v0_85C fast, since the 0.45 um M6 leaves
+       saturation at 0.3 V output.
+     - Third attempt: M6 at 80u by 1u and the upper split halves at 2 um.
+     - On the schematic the loop bench read 51.7 dB, and the amplifier bench lost its margins
+       (48.3 degrees fast and 28.3 degrees of slow shelf margin at ff_3v6_m40C), so the sizes
+       were not kept. ``loop_gain_stretch`` reads 51.3 dB and stays in the pending list after
+       three recorded attempts (failure note on the stretch rows).
+   * - D3
+     - moderate
+     - At ff_3v6_m40C the opening switch's channel charge, with 0.04 ns select edges, took
+       muxout down before the old gate was half open, muxout floated for 11 to 16 ns, and the
+       pad dipped 202 mV.
+     - Each select pair turns off through a 12 um long device (3.4 to 7.3 ns, 10 to 90%), the
+       hold leaves a gap of 5.9 ns at ff_3v6_m40C against a decode skew of 5.2 ns, and
+       half-size dummy switches in antiphase sit on muxout. The port bench prints
+       ``kick_charge_pc`` beside ``kick_in_mv`` and ``kick_pad_mv``.
+     - ``port`` at every corner: 0.134 to 0.136 pC through an input's source (channel 3 to 0),
+       inputs kicked 473 to 733 mV for a few nanoseconds, the pad 5.5 to 10.9 mV below the
+       span of a change. The dummies add about 39 fF to muxout and a third of the charge
+       (0.086 pC without them), which is muxout's own charge shared with the new input
+       (failure note on the channel-change kick). Decoder bench at ss_3v0_m40C, ff_3v0_85C
+       and ff_3v6_m40C: gap 8.0, 11.5 and 5.9 ns against skews of 6.1, 8.0 and 5.2 ns, no
+       overlap or decode error.
+   * - D4
+     - moderate
+     - The datasheet set one fitted zero against equation (3), from a fit that lumped a
+       cluster of poles and zeros, and never named the mirror's gate capacitance.
+     - model/nodal.py builds the loop's nodal model from the operating point of every device
+       of core, bias, mux4 and padnet (transconductances, the whole capacitance matrix with
+       overlap and junction capacitances), the extracted wiring, Cc, rsil and the load, and the
+       datasheet gives its poles and zeros, marks the doublets and names the capacitance and
+       pole of g. The small-signal values now turn a reversed extracted device round before
+       taking its terminal capacitances, which had counted a source for a drain and put C1 at
+       182 fF where 125 fF is right (tt_3v3_27C, fast, first floorplan).
+     - ``make datasheet`` from CI's run: the nodal model's f_u lies within 0.1% of the loop
+       bench's and its phase margin within 0.2 degrees at every corner and mode at 1.0 V.
+       g carries 0.57 to 0.87 pF. Its tests check one device's stamp against ngspice's own AC
+       within 1%, and catch transposed capacitances.
+   * - D5
+     - moderate
+     - Both diffusion ends of the mirror were M3B fingers with no dummy on the same diffusion.
+     - The mirror is drawn in 16 um fingers with a gate-off finger at each end of its
+       diffusion.
+     - LVS of signoff/core.toml: 10 devices and 9 ports match. ``offset``: 9.26 mV at worst
+       (8.56 mV before, with 33 fF on x and the first mirror).
+   * - D6
+     - low
+     - The core was 6648 um2, 29% of it empty, with no tie ring around the pair's well or M6.
+     - The floorplan of the README (mirror under the pair, M6 beside the mirror, Cc beside
+       both), with rings of substrate ties around M6 and the pair's well.
+     - ``make layout``: 80.1 by 56.7 um, 4539 um2. ``lu_b`` 9 um, DRC clean on the kit's
+       decks, 224 fF of wiring (``make extract``).
+   * - N1
+     - serious
+     - One register on each asynchronous pin let a metastable en or sel bit close a gate with
+       muxout parked, or two gates at once, and the bench never showed it.
+     - Two flip-flops on each of sel, en and mode, a false path from those pins in
+       flow/constraint.sdc, inputs changed at random phases of the clock, and a case that
+       holds each first flop unknown through the next edge at every state and input.
+     - ``logic_bench``: 0 failures, the metastable case included (131072 cases). A copy that
+       decodes straight from the first flops counts 618066, and the planted fault
+       ``break_before_make_dropped`` 427475 (failure note on the RTL's metastable case).
+   * - N2
+     - serious
+     - The slow step at ss_3v0_85C settled at 246 against 309 ns falling (-20.3%) and 486
+       against 444 ns rising on the model, which had one real second pole and no slow step
+       in its comparison.
+     - The model's second stage is a pole pair with its Q, the zero acts through the output's
+       slope, and the bench compares the slow step as well, held by our own row
+       ``model_agreement_slow`` at 15%.
+     - ``model_agreement_slow``: 1.67 to 2.37% over the corners. At ss_3v0_85C the slow step
+       now reads 318.3 against 313.0 ns falling and 498.1 against 501.5 ns rising (failure
+       note on the model of the slow step).
+   * - N3
+     - moderate
+     - z1 sat at the fit's bound of 100 GHz, so the model had no working zero.
+     - z1, p2 and q2 are fitted with f_u to the loop gain from 0.2 to 10, and a parameter at a
+       bound stops the bench. The band started at 0.3 and was widened for the compact core
+       (failure note on the model fit on the compact core).
+     - Model bench at every corner: z1 89 to 181 MHz fast (851 MHz at ff_3v6_85C) and 13 to
+       29 MHz slow, none at a bound. ``model_agreement``: 2.45 to 9.79%.
+   * - N4
+     - moderate
+     - make model CORNER=ss TEMP=-40 ran at ss_3v0_85C, make sweeps read only the typical
+       parameters, and make sim before make layout stopped at a missing GDS.
+     - A CORNER and TEMP that name a locked corner run it, any other TEMP moves the process's
+       85 C corner, the parameter file is named by the temperature it ran at, make sweeps
+       reads the file of its CORNER and TEMP and refuses a missing one with the command that
+       makes it, and the targets that simulate draw the core first when it is missing.
+     - In a clean clone after ``make test``: ``make model CORNER=ss TEMP=-40`` ran at
+       ss_3v0_m40C and wrote build/model/ss_3v0_m40C.params (5.83% fast and 1.81% slow), and
+       ``make sweeps CORNER=ss TEMP=-40`` read it and passed every record. In a tree with no
+       fit at that corner, ``make sweeps CORNER=ss TEMP=-40`` stopped with exit status 2 and the
+       make model command to run. In a fresh clone ``make -n sim`` draws the core first.
+   * - N5
+     - low
+     - flow/config.mk replaced the platform's track and global-routing scripts.
+     - The flow runs the platform's own scripts with only the design's settings.
+     - ``flow``: 15.17 ns of setup slack, 0.116 ns of hold slack, 0 route violations, 53
+       cells, 15 of them flip-flops.
+
 Left open by the reviewers
 --------------------------
 
 - The subthreshold current of the decoder's input PMOS at 0.3 V below a 3.6 V supply. The
-  ``powerdown`` run at ff_3v6_85C gives the whole decoder 3.18 nA of its 35 nA share.
+  ``powerdown`` run at ff_3v6_85C gives the whole decoder 3.47 nA of its 35 nA share.
 - The headroom of the pair and the transmission gates at 0.3 and 1.5 V at ss_3v0_m40C. The
-  ``loop`` run there gives 89.5 degrees and 19.4 MHz at 0.3 V in fast mode, and the ``port``
+  ``loop`` run there gives 90.8 degrees and 19.6 MHz at 0.3 V in fast mode, and the ``port``
   run misses no checkpoint at any corner or crossing.

@@ -22,9 +22,9 @@ port wakes from power-down within about 1 us. It runs from one 3.0 to 3.6 V supp
 
 | cell | file | contents |
 |---|---|---|
-| decoder | cells/decoder.spice | input inverters, 2-to-4 decode gated by en, break-before-make by a rising-edge hold, drivers for on and fast |
-| mux4 | cells/mux4.spice | four transmission gates, a park NMOS on muxout, coupling and wire loads |
-| bias | cells/bias.spice | ibias diode (kept conducting), mode legs into the vbp diode, park switches, out pull-down, clamp on x |
+| decoder | cells/decoder.spice | input inverters, 2-to-4 decode gated by en, break-before-make by a rising-edge hold, gate drivers with a slow turn-off edge, drivers for on and fast |
+| mux4 | cells/mux4.spice | four transmission gates, half-size dummy switches in antiphase on muxout, a park NMOS on muxout, coupling and wire loads |
+| bias | cells/bias.spice | ibias diode (kept conducting), mode legs into the vbp diode, park switches, out pull-down, a clamp on x referred to a copy of M6 in slow mode |
 | core | cells/core.spice | PMOS pair, split-length NMOS mirror, PMOS tail, NMOS common-source output with PMOS source, Cc 1.73 pF; drawn in layout/core.py |
 | padnet | cells/padnet.spice | rsil of about 100 ohm to the pad, gate-off clamps on out |
 | daymux | cells/daymux.spice | daymux_open (loop cut at fb and inn, for the loop bench) and daymux, with supply straps and wire loads |
@@ -32,47 +32,46 @@ port wakes from power-down within about 1 us. It runs from one 3.0 to 3.6 V supp
 | view | file | contents |
 |---|---|---|
 | behavioural model | model/daymux.va | Verilog-A model of the whole port with the pins of daymux, compiled by OpenVAF and fitted at each corner by model/fit.py |
-| control RTL | rtl/daymux_ctrl.sv | the synchronous decode that the 1.2 V port will use, with the transistor decoder's truth table |
+| control RTL | rtl/daymux_ctrl.sv | a clocked decode with the transistor decoder's truth table, for a chip that drives the port from its own clock |
 | flow | flow/run.sh | the RTL through the kit's OpenROAD flow at its slow and fast corners |
 
 ## Results
 
-Figures from `make test` in a clean clone on 2026-12-25 (`signoff run signoff/daymux.toml`),
-worst over the five corners (typical, slow at -40 and 85 C, fast at -40 and 85 C) and, where a
-row has them, both modes, the three input levels and 30 mismatch samples. Every row runs the
-core from its extraction (Magic, capacitance only) and the decoder, mux4, bias and padnet from
-their schematics with estimated wire loads, so the from column reads "extracted core". The
-sign-off's own table labels these rows "on the schematic", since four of the five blocks stay
-schematic; its notes name the blocks simulated from SPICE, and the core is not among them. The
-core's schematic carried no wire loads of its own, so none were dropped: the estimates in
-cells/daymux.spice are for the routes between blocks, outside the drawn core. The datasheet,
-doc/datasheet.md, is written from the same run by `make datasheet` and gives every figure with
-its source.
+Figures from `make test` in a clean clone on 2026-12-25 (`signoff run signoff/daymux.toml` and
+`signoff run signoff/core.toml`, both SIGNOFF PASS), worst over the five corners (typical, slow
+at -40 and 85 C, fast at -40 and 85 C) and, where a row has them, both modes, the three input
+levels and 30 mismatch samples. Every row runs the core from its extraction (Magic, capacitance
+only) and the decoder, mux4, bias and padnet from their schematics with estimated wire loads, so
+the from column reads "extracted core". The sign-off's own table labels these rows "on the
+schematic", since four of the five blocks stay schematic; its notes name the blocks simulated
+from SPICE, and the core is not among them. The estimated wire loads in cells/daymux.spice are
+for the routes between blocks, outside the drawn core. The datasheet, doc/datasheet.md, is
+written from the same run by `make datasheet` and gives every figure with its source.
 
 | row | limit | figure | worst at | from |
 |---|---|---|---|---|
 | function_typical: port checkpoints missed | at most 0 | 0 | tt_3v3_27C | extracted core |
 | function: port checkpoints missed, every corner | at most 0 | 0 | every corner | extracted core |
-| bandwidth_fast | at least 8 MHz | 14.3 MHz | ss_3v0_85C | extracted core |
-| bandwidth_slow | at least 1 MHz | 4.47 MHz | ss_3v0_85C | extracted core |
-| phase_margin_fast (worst 0 dB crossing) | at least 55 deg | 82.6 deg | ff_3v6_85C | extracted core |
-| phase_margin_slow (worst 0 dB crossing) | at least 55 deg | 82.0 deg | ff_3v6_85C | extracted core |
-| settle_rise (0.1%) | at most 300 ns | 63.9 ns | ss_3v0_85C | extracted core |
-| settle_fall (0.1%) | at most 300 ns | 77.7 ns | ss_3v0_85C | extracted core |
-| wake_fast | at most 1.5 us | 0.115 us | ss_3v0_85C | extracted core |
-| wake_slow | at most 8 us | 0.885 us | ss_3v0_m40C | extracted core |
+| bandwidth_fast | at least 8 MHz | 14.1 MHz | ss_3v0_85C | extracted core |
+| bandwidth_slow | at least 1 MHz | 4.31 MHz | ss_3v0_85C | extracted core |
+| phase_margin_fast (worst 0 dB crossing) | at least 55 deg | 84.3 deg | ff_3v6_85C | extracted core |
+| phase_margin_slow (worst 0 dB crossing) | at least 55 deg | 85.6 deg | ff_3v6_85C | extracted core |
+| settle_rise (0.1%) | at most 300 ns | 67.5 ns | tt_3v3_27C | extracted core |
+| settle_fall (0.1%) | at most 300 ns | 79.0 ns | ss_3v0_85C | extracted core |
+| wake_fast | at most 1.5 us | 0.122 us | ss_3v0_m40C | extracted core |
+| wake_slow | at most 8 us | 0.896 us | ss_3v0_85C | extracted core |
 | supply_fast | at most 0.75 mA | 0.403 mA | tt_3v3_27C | extracted core |
-| supply_slow | at most 0.1 mA | 0.0511 mA | tt_3v3_27C | extracted core |
-| supply_off | at most 0.2 uA | 0.0060 uA | ff_3v6_85C | extracted core |
-| offset (mean plus or minus 3 sigma, 30 samples) | -15 to 15 mV | 8.56 mV | ss_3v0_85C, fast | extracted core |
-| channel_rejection at 10 MHz | at least 50 dB | 59.8 dB | ss_3v0_85C | extracted core |
-| bandwidth_fast_stretch (stretch) | at least 15 MHz | 14.3 MHz, missed | ss_3v0_85C | extracted core |
-| loop_gain_stretch (stretch) | at least 70 dB | 51.2 dB, missed | ss_3v0_85C, 0.3 V, fast | extracted core |
-| model_agreement: 0.1% settling of the fast 0.6 to 1.1 V step, model against transistors | at most 15% | 5.22% | ss_3v0_m40C | model against extracted core |
+| supply_slow | at most 0.1 mA | 0.0525 mA | tt_3v3_27C | extracted core |
+| supply_off | at most 0.2 uA | 0.0064 uA | ff_3v6_85C | extracted core |
+| offset (mean plus or minus 3 sigma, 30 samples) | -15 to 15 mV | 9.26 mV | ss_3v0_85C, fast | extracted core |
+| channel_rejection at 10 MHz | at least 50 dB | 59.6 dB | ss_3v0_85C | extracted core |
+| bandwidth_fast_stretch (stretch) | at least 15 MHz | 14.1 MHz, missed | ss_3v0_85C | extracted core |
+| loop_gain_stretch (stretch) | at least 70 dB | 51.3 dB, missed | ss_3v0_85C, 0.3 V, fast | extracted core |
+| model_agreement: 0.1% settling of the fast 0.6 to 1.1 V step, model against transistors | at most 15% | 9.79% | ss_3v0_85C | model against extracted core |
 | logic_bench: failed checks of the RTL bench | at most 0 | 0 | no corner | RTL in Icarus |
 | logic_reset: outputs unknown in the reset test | at most 0 | 0 | no corner | RTL in Icarus |
-| flow_setup_slack | at least 0 ns | 15.19 ns | slow corner of the flow | routed layout |
-| flow_hold_slack | at least 0 ns | 0.123 ns | fast corner of the flow | routed layout |
+| flow_setup_slack | at least 0 ns | 15.17 ns | slow corner of the flow | routed layout |
+| flow_hold_slack | at least 0 ns | 0.116 ns | fast corner of the flow | routed layout |
 | flow_route_violations | at most 0 | 0 | no corner | routed layout |
 
 Our own configuration adds these rows, from the same run:
@@ -80,35 +79,60 @@ Our own configuration adds these rows, from the same run:
 | row | limit | figure | worst at |
 |---|---|---|---|
 | ibias_held_powered_down: ibias pin while powered down | at least 0.5 V | 0.737 V | ff_3v6_85C |
-| loop_shelf_margin: least phase margin where the loop gain is above -6 dB | at least 45 deg | 53.9 deg | ff_3v6_m40C, slow |
-| step_overshoot_slow: overshoot of the 0.6 to 1.1 V step, slow mode | at most 5% | 6.10%, missed | ss_3v0_m40C |
-| model_slew_fast: fitted fast-mode slew rate, lesser of rising and falling | at least 5 V/us | 14.0 V/us | ss_3v0_85C |
-| lu_b: farthest point of an N+ area outside a well from a substrate tie | at most 20 um | 6 um | drawn core |
+| loop_shelf_margin: least phase margin where the loop gain is above -6 dB | at least 45 deg | 61.7 deg | ff_3v6_m40C, slow |
+| step_overshoot_slow: overshoot of the 0.6 to 1.1 V step, slow mode | at most 5% | 0.00001% | ss_3v0_85C |
+| model_slew_fast: fitted fast-mode slew rate, lesser of rising and falling | at least 5 V/us | 14.1 V/us | ss_3v0_85C |
+| model_agreement_slow: 0.1% settling of the slow 0.6 to 1.1 V step, model against transistors | at most 15% | 2.37% | ff_3v6_m40C |
+| lu_b: farthest point of an N+ area outside a well from a substrate tie | at most 20 um | 9 um | drawn core |
 
-The slow step's overshoot is missed at ss_3v0_m40C (6.10%) and ff_3v6_m40C (5.03%) and stands
-in the pending list, with its attempts in the failure note on the slow-mode step overshoot. The
-bound of model_slew_fast comes from the settling row: a 0.5 V step that slews at 5 V/us takes
-100 ns, which leaves two thirds of the 300 ns to linear settling.
+The bound of model_slew_fast comes from the settling row: a 0.5 V step that slews at 5 V/us
+takes 100 ns, which leaves two thirds of the 300 ns to linear settling. In slow mode a clamp in
+bias holds x at the gate voltage of a copy of M6 while the pad slews, so M6 is at its threshold
+when the pad arrives and the slow step no longer overshoots. The clamp's leakage at rest lowers
+the slow-mode DC loop gain (55.0 dB at worst, ff_3v6_m40C). In fast mode the clamp is open, and
+the fast step overshoots 0.85 to 7.74% (ff_3v6_m40C), which no row bounds.
 
 The drawn core has its own configuration, signoff/core.toml, which ends SIGNOFF PASS: DRC with
-the kit's main and maximal decks finds no error, LVS (Magic and netgen) matches, the extraction
-adds 260 fF of wiring, and the amplifier block bench with the extracted core reads 84.4 degrees
-of phase margin at worst (ff_3v6_m40C, fast; limit 55).
+the kit's main and maximal decks finds no error, LVS (Magic and netgen) matches 10 devices and 9
+ports, the extraction adds 224 fF of wiring, and the amplifier block bench with the extracted
+core reads 86.3 degrees of phase margin at worst (ff_3v6_m40C, fast; limit 55).
 
 The sign-off plants five faults in copies of the project, and each is caught:
 
 | fault | slip | caught by |
 |---|---|---|
-| park_x_at_vdd | bias parks x at vdd | supply_off, 200 uA |
-| fast_leg_on_fastb | the fast bias leg switched by fastb | supply_slow, 0.403 mA |
+| park_x_at_vdd | bias parks x at vdd | supply_off, 196 uA |
+| fast_leg_on_fastb | the fast bias leg switched by fastb | supply_slow, 0.414 mA |
 | fast_leg_on_fastb_model | the same patch, seen through the fitted model | model_slew_fast, 1.44 to 1.56 V/us at every corner |
-| break_before_make_dropped | the RTL closes the new gate on the edge that opens the old one | logic_bench, 181265 failed checks |
+| break_before_make_dropped | the RTL closes the new gate on the edge that opens the old one | logic_bench, 427475 failed checks |
 | cc_to_x (signoff/core.toml) | Cc's top plate strapped to x in layout/core.py | LVS |
 
-The port bench also prints how far a channel change kicks the observed node behind its 1 kohm
-source and the pad. No limit bounds either. The worst figures are 594 mV on an input
-(ff_3v6_m40C) and 203 mV on the pad (ff_3v6_85C), both lasting a few nanoseconds, while muxout
-shares its charge with the newly selected input and floats in the break-before-make gap.
+### Channel change
+
+At a SEL change the decoder opens the old gate before the new one closes. Each select pair
+turns off through a long device in 3.4 to 7.3 ns (10 to 90%), so the opening gate's channel
+charge returns through its own input while the gate still conducts, and half-size dummy
+switches in antiphase on muxout take up most of the rest. The new gate closes after a hold that
+leaves a gap of 5.9 ns at ff_3v6_m40C, above the decoder's 5.2 ns decode skew. When it closes,
+muxout shares its charge with the newly selected input. The port bench prints the charge that a
+change moves through an input's 1 kohm source (kick_charge_pc), the input's largest departure
+from its source (kick_in_mv) and how far the pad leaves the span between its settled levels
+(kick_pad_mv). No limit bounds them.
+
+| corner | charge injection (channel 3 to 0) | input kick | pad below the span | pad above the span |
+|---|---|---|---|---|
+| tt_3v3_27C | 0.134 pC | 599 mV | 7.3 mV | 20.9 mV |
+| ss_3v0_m40C | 0.134 pC | 575 mV | 10.9 mV | 23.0 mV |
+| ss_3v0_85C | 0.136 pC | 473 mV | 8.0 mV | 0.1 mV |
+| ff_3v6_m40C | 0.134 pC | 733 mV | 8.7 mV | 39.1 mV |
+| ff_3v6_85C | 0.136 pC | 606 mV | 5.5 mV | 23.3 mV |
+
+The charge is mostly muxout's own, shared with the new input, so the change from channel 3
+(1.5 V) to channel 0 (0.3 V) is the worst. The dummies add about 39 fF to muxout and a third of
+that charge, and in return they cut the pad's dip below the span, which read 24 to 29 mV in
+runs without them. The input kicks last a few nanoseconds. The side above the span is the
+buffer's overshoot of the new level. The runs before and after each change are in the failure
+note on the channel-change kick.
 
 The design review and its runs are in doc/design_review.rst, and the design failures met so far
 in doc/failures/.
@@ -122,49 +146,60 @@ value blended by a smooth MODE level.
 | part | model |
 |---|---|
 | channel select | each input weighted by a logistic step of its decode from the SEL levels at 1.65 V |
-| enable | a bias state that follows EN through a lag whose time constant moves smoothly from the fitted power-down time (EN low) to the fitted wake time (EN high), each fitted in both modes |
+| enable | a bias state that follows EN through a lag whose time constant moves smoothly from the power-down time (EN low) to the wake time (EN high) of the mode |
 | first stage | gm1 into n1 with the dominant pole, limited by tanh at the falling slew current, input offset added at the input |
-| second stage | the second pole and the zero as a lead-lag on n1, the rising slew rate limited in the output stage, and a bound on how far n1 may lead the output while it slews |
+| windup | a bound on how far n1 may lead the output stage while the output slews up |
+| second stage | a pole pair (p2, q2) from n1 to the output, the rising slope limited to the output source's current into the load, and the left-half-plane zero z1, which adds the output's slope over its frequency |
 | output | a node clamped smoothly to the fitted swing, fed back ahead of rsil, and a pull-down to vss when the bias state falls |
 
-The plan put both slew limits in the first stage. That missed the agreement row (16.5% at
-tt_3v3_27C), because the transistors slew at the full rate up to the final value in a rising
-step, so the rising limit moved to the output stage (see the failure note on the model's slew
-placement).
-
 The model bench (`model`, a command bench of signoff/daymux.toml) simulates the port with the
-extracted core at the corner: the closed-loop AC response for a0, p1, p2 and z1, a 0.3 to 1.5 V
-step for the slew rates, a DC sweep for the swing, a settled transient for the offset and rsil,
-and a wake and a power-down for the two time constants. It writes build/model/CORNER.params with
-the small-signal values of the core at its operating point, then runs the model and the
-transistors on the 0.6 to 1.1 V step in fast mode and prints settle_error_pct. It takes about
-60 CPU seconds a corner.
+extracted core at the corner and fits every parameter from those runs:
 
-- The agreement is 1.3 to 5.2% over the five corners.
-- The fit finds no zero in the band around the unity crossing at any corner, so z1 sits at the
-  fit's bound of 100 GHz and the model's p2 (156 to 498 MHz in fast mode) stands for the zero
-  and the two poles above f_u. The extracted poles and zero themselves are in the datasheet,
-  fitted to the loop bench's loop gain.
-- Slow mode has a complex pole pair near 20 MHz (Q about 0.9) that one real p2 cannot follow,
-  and the slow mode is not compared on a step.
-- With one power-down time fitted in fast mode, the model powered down 10 to 21% faster than
-  the transistors in slow mode, so each mode now has its own, and both meet the transistors'
-  power-down time within 1%.
+| parameter | from |
+|---|---|
+| a0, p1 | the closed-loop AC response at 1.0 V input, where the loop gain is above 20 |
+| p2, q2, z1 | the loop gain T / (1 - T) of the same response from 0.2 to 10, fitted with f_u within bounds; a parameter at a bound stops the bench |
+| sr_up, sr_down | 30 to 70% of the 0.3 to 1.5 V step on the transistors |
+| vwind | searched so that the model's 0.3 to 1.5 V rise meets the transistors' 0.1% settling time and overshoot together |
+| swing_low, swing_high | a DC sweep of the input from 0 to vdd |
+| vos, rsil | the settled levels before EN falls, at 1.0 V |
+| rpd | the pad at 0.3 V while it discharges |
+| tau_wake, tau_off | searched until the model's wake and power-down at 1.0 V meet the transistors' within 0.5%, or at the nearer side where the model's wake time jumps |
 
-`make sweeps` runs the model alone from the typical corner's parameters (fixed seed 1). Run in
+It writes build/model/PLACE.params (the corner's name at the temperature it ran at) with the
+small-signal values of the core at its operating point, builds the nodal model of the loop from
+the same operating point (model/nodal.py, whose poles and zeros the datasheet gives), then runs
+the model and the transistors on the 0.6 to 1.1 V step in each mode, on the step row's own deck,
+and prints settle_error_pct and settle_error_slow_pct. It takes about 90 CPU seconds a corner.
+
+- The fast step agrees within 2.4 to 9.8% (worst ss_3v0_85C) and the slow step within 1.7 to
+  2.4% over the five corners.
+- The wake at 1.5 V input, which the fit does not use, is compared and printed as well. The
+  model wakes 5.0 to 9.8% early in fast mode and 2.0 to 2.7% early in slow mode.
+- The zero lies at 89 to 181 MHz in fast mode (851 MHz at ff_3v6_85C) and 13 to 29 MHz in slow
+  mode. The pair lies at 124 to 199 MHz with a Q of 0.69 to 0.81 in fast mode, and at 19 to
+  27 MHz with a Q of 0.94 to 1.06 in slow mode.
+- The compact core arrives at the end of a fast rising step with less overshoot than before,
+  and fitted from 0.3 to 10 the model missed the fast step by 30% at ss_3v0_85C. The band was
+  widened to 0.2 (failure note on the model fit on the compact core).
+
+`make sweeps CORNER=tt` runs the model alone from the parameters of the corner and temperature
+it is given (fixed seed 1) and refuses a missing file with the command that makes it. Run in
 the clean clone after `make test`, every record passed:
 
+- the agreement rows of the fit: 4.70% fast and 1.84% slow
 - the DC transfer from 0.3 to 1.5 V in 1 mV steps in each mode: 1201 of 1201 points within
-  20 mV, worst 1.97 mV
-- 200 random SEL, EN and MODE events over 2 ms: 201 of 201 checkpoints met, each of the 12
-  channel changes made in both modes, and EN and MODE toggled both ways
+  20 mV, worst 1.93 mV
+- 200 random SEL, EN and MODE events over 2 ms: 201 of 201 checkpoints met, 24 of 24 channel
+  changes and 4 of 4 toggles made
 - every step between the levels of a 0.1 V grid: 156 of 156 in each mode, slowest fast-mode
-  settling 101 ns against 300 ns
+  settling 111.7 ns against 300 ns
 
 ## Control logic
 
-rtl/daymux_ctrl.sv is the clocked version of the transistor decoder. It registers sel, en and
-mode, and resets asynchronously into the powered-down state.
+rtl/daymux_ctrl.sv is the clocked version of the transistor decoder. Each of sel, en and mode
+passes two flip-flops before the decode, and the logic resets asynchronously into the
+powered-down state.
 
 | output | steady state | sequence |
 |---|---|---|
@@ -174,30 +209,37 @@ mode, and resets asynchronously into the powered-down state.
 | fast | mode, passed whatever en is, as the decoder does | |
 | reset | every gate open, park high, on and fast low | |
 
-rtl/daymux_ctrl_tb.sv checks it against a reference decode written in the testbench, from every
-settled request through every pair of one-clock requests to every final one (65536 sequences,
-so changes on consecutive clocks are all there), then over 200000 random requests with random
-resets, and counts failures of the truth table, of break-before-make and of the
-powered-down state. rtl/daymux_ctrl_reset_tb.sv starts Icarus with every input unknown, drives
-known inputs a setup time before rst_n is released, and counts outputs unknown at the release
-and after the first clock edge, in copies that are clocked through reset and copies that are
-not. `sh rtl/check.sh` runs both, and it is the rtl command bench of signoff/daymux.toml.
+rtl/daymux_ctrl_tb.sv checks it against a reference decode written in the testbench. Every
+input bit changes at its own random phase of the clock. The bench runs every settled request
+through every pair of one-clock requests to every final one, then random requests with random
+resets, and counts failures of the truth table, of break-before-make and of the powered-down
+state. A metastable case makes each input's first flop unknown through the next edge, in every
+state, and settles the second flop either way (131072 cases). The design counts 0 failures, and
+a copy that decodes straight from the first flops counts 618066. rtl/daymux_ctrl_reset_tb.sv
+starts Icarus with every input unknown, drives known inputs a setup time before rst_n is
+released, and counts outputs unknown at the release and after the first clock edge. `sh
+rtl/check.sh` runs both, and it is the rtl command bench of signoff/daymux.toml.
 
-flow/run.sh puts the RTL through the kit's OpenROAD-flow-scripts (ihp-sg13g2) with CORNERS slow
-and fast, a 5% derate early and late, and a 20 ns clock, and prints the worst setup and hold
-slack and the router's violation count from its reports. The die is 145 by 145 um with a core
-of 105 by 102 um (the power ring needs 100 um), holding 47 cells, 11 of them flip-flops. The run
-takes about 50 s.
+flow/run.sh puts the RTL through the kit's OpenROAD-flow-scripts (ihp-sg13g2) on the platform's
+own track and routing scripts, with CORNERS slow and fast, a 5% derate early and late and a
+20 ns clock, and prints the worst setup and hold slack and the router's violation count. The
+SDC sets a false path from sel, en and mode, whose first flops are the synchronisers. The die is
+145 by 145 um with a core of 105 by 102 um (the power ring needs 100 um), holding 53 cells, 15 of
+them flip-flops. The run takes about a minute.
 
 ## Core layout
 
 ![The drawn core](doc/core_layout.png)
 
-The core (107.7 by 61.7 um) is drawn by layout/core.py from the kit's PCells: the split mirror in
-the bottom row with its two sides interdigitated, the output NMOS above it, the tail at the
-centre of the output source's row, and the pair on top in a two-row common centroid in its own
-n-well, with Cc beside the rows. Every dummy sits on its own diffusion with its terminals on its
-supply.
+The core (80.1 by 56.7 um, 4539 um2) is drawn by layout/core.py from the kit's PCells. The output
+source and the tail share the bottom row, with the tail at the centre of the output source's
+fingers. The split mirror lies above them, with M6 in a ring of substrate ties at its left end,
+and the pair sits directly over the mirror in a two-row common centroid in its own n-well, inside
+a ring of ties, so x and g run only from the mirror to the pair. Cc stands beside the mirror and
+the pair. The mirror's two sides are interdigitated in units of two stacked finger pairs, and a
+gate-off finger at each end of its diffusion keeps the end units away from the diffusion's edge.
+The extraction puts 17.2 fF of wiring on x (33 fF in the first floorplan). Every other dummy
+sits on its own diffusion with its terminals on its supply.
 
 The kit's DRC deck, which the sign-off runs with recommended rules on, holds the specification's
 wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) at the specification's values, so
@@ -215,14 +257,17 @@ configuration of kind analog only when it reads the extracted netlist.
 | `make sim CORNER=ss TEMP=-40 MODE=fast` | runs the whole port on transistors at one corner and plots the pad and inputs |
 | `make layout` | draws the core into build/layout/core.gds and writes doc/core_layout.png |
 | `make extract` | extracts the drawn core (`signoff extract`) and prints its wiring capacitance by net |
-| `make model CORNER=ss` | fits the Verilog-A model at one corner and prints its parameters and the agreement |
-| `make sweeps` | runs the long records on the model alone and logs every result to build/sweeps/ |
+| `make model CORNER=ss TEMP=-40` | fits the Verilog-A model at one corner and temperature and prints its parameters and the agreement |
+| `make sweeps CORNER=ss TEMP=-40` | runs the long records on the model alone from that fit and logs every result to build/sweeps/ |
 | `make datasheet` | writes doc/datasheet.md from the last sign-off records, refusing a missing, failed or partial one |
 | `make test` | runs the tests, builds the core and the model, runs `signoff run` on each configuration, writes the datasheet |
 
 CI (`.ci/run`) checks the tools, installs the Python packages and calls `make test`, which ends
 by printing the pending list. CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V), TEMP runs from -40
-to 85 C, and MODE is fast or slow, with tt, 27 and fast as defaults.
+to 85 C, and MODE is fast or slow, with tt, 27 and fast as defaults. A CORNER and TEMP that name
+a locked corner (ss and -40 is ss_3v0_m40C) run that corner; any other TEMP moves the process's
+85 C corner with `--at temp=`. make sim, model, blocks, rsil-shorted and crossings draw the core
+first if its GDS is missing or older than layout/core.py.
 
 Three more targets serve the design work: `make blocks` runs the amplifier, decoder and mux4
 benches of benches/design.toml, `make rsil-shorted` runs the loop bench with rsil shorted, and
@@ -249,12 +294,9 @@ simulations run at once.
 
 The pending list (signoff/pending) names everything open, and CI prints it:
 
-- the slow step's overshoot (step_overshoot_slow), missed with the extracted core after nine
-  recorded attempts
-- the slow-mode shelf margin with rsil shorted, 34 degrees, which shows that part of the
+- the two stretch rows: the DC loop gain at 0.3 V input, missed on the third attempt because the
+  output NMOS leaves saturation there, and the fast bandwidth at ss_3v0_85C
+- the slow-mode shelf margin with rsil shorted, 31.4 degrees, which shows that part of the
   slow-mode damping rests on the zero of rsil and the load (see the design review, R3)
-- the two stretch rows, missed on the second attempt: the DC loop gain at 0.3 V input, where the
-  output NMOS leaves saturation, and the fast bandwidth at ss_3v0_85C
-
-The model's limits (no zero resolved, slow mode not compared on a step) are listed under Model.
-They bound no row.
+- the 1.2 V port (rnic, decoder12, mux12, bias12, daymux12 with its configuration and rows, and
+  its planted fault), and the layouts of mux4, bias and padnet, which are not built yet

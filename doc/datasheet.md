@@ -46,10 +46,8 @@ Every row is simulated at these corners of the specification:
 
 | configuration | contents | verdict |
 |---|---|---|
-| `signoff/daymux.toml` | the whole port, every row at every corner | SIGNOFF OPEN |
+| `signoff/daymux.toml` | the whole port, every row at every corner | SIGNOFF PASS |
 | `signoff/core.toml` | the drawn core: DRC, LVS, extraction and one row on the core alone | SIGNOFF PASS |
-
-The record of signoff/daymux.toml is SIGNOFF OPEN: every item that failed stands on the pending list, and each such row is printed below as unmet or not built, with its reason.
 
 Each row gives its worst value over every corner, mode and sample of the run, and where it was found. Note that the sign-off writes schematic in the netlist column of values.csv even where the core is its extraction, so the source given here is read from each run folder's cells.spice, which marks a core extracted by Magic. A source of extracted means that the core ran from its extraction and the other blocks from their schematics.
 
@@ -59,61 +57,70 @@ Each row gives its worst value over every corner, mode and sample of the run, an
 |---|---|---|---|---|---|
 | `function_typical` whole port on transistors (channels, input steps, EN and MODE toggled): checkpoints missed, typical corner | at most 0 | 0 | tt_3v3_27C | extracted | met |
 | `function` whole port on transistors (channels, input steps, EN and MODE toggled): checkpoints missed, every corner | at most 0 | 0 | tt_3v3_27C | extracted | met |
-| `bandwidth_fast` closed-loop -3 dB bandwidth, input to pad, fast mode | at least 8 MHz | 14.34 MHz | ss_3v0_85C mode=1 | extracted | met |
-| `bandwidth_slow` closed-loop -3 dB bandwidth, input to pad, slow mode | at least 1 MHz | 4.469 MHz | ss_3v0_85C mode=0 | extracted | met |
-| `phase_margin_fast` phase margin of the buffer's loop gain, fast mode | at least 55 deg | 82.57 deg | ff_3v6_85C mode=1 | extracted | met |
-| `phase_margin_slow` phase margin of the buffer's loop gain, slow mode | at least 55 deg | 82.03 deg | ff_3v6_85C mode=0 | extracted | met |
-| `settle_rise` 0.6 to 1.1 V step, time to stay within 0.1% of the final value, rising, fast mode | at most 300 ns | 63.92 ns | ss_3v0_85C mode=1 | extracted | met |
-| `settle_fall` 1.1 to 0.6 V step, time to stay within 0.1% of the final value, falling, fast mode | at most 300 ns | 77.66 ns | ss_3v0_85C mode=1 | extracted | met |
-| `wake_fast` EN rising to the pad within 1 mV of its final value, 1.0 V input, fast mode | at most 1.5 us | 0.1149 us | ss_3v0_85C mode=1 | extracted | met |
-| `wake_slow` EN rising to the pad within 1 mV of its final value, 1.0 V input, slow mode | at most 8 us | 0.8845 us | ss_3v0_m40C mode=0 | extracted | met |
+| `bandwidth_fast` closed-loop -3 dB bandwidth, input to pad, fast mode | at least 8 MHz | 14.12 MHz | ss_3v0_85C mode=1 | extracted | met |
+| `bandwidth_slow` closed-loop -3 dB bandwidth, input to pad, slow mode | at least 1 MHz | 4.312 MHz | ss_3v0_85C mode=0 | extracted | met |
+| `phase_margin_fast` phase margin of the buffer's loop gain, fast mode | at least 55 deg | 84.32 deg | ff_3v6_85C mode=1 | extracted | met |
+| `phase_margin_slow` phase margin of the buffer's loop gain, slow mode | at least 55 deg | 85.59 deg | ff_3v6_85C mode=0 | extracted | met |
+| `settle_rise` 0.6 to 1.1 V step, time to stay within 0.1% of the final value, rising, fast mode | at most 300 ns | 67.53 ns | tt_3v3_27C mode=1 | extracted | met |
+| `settle_fall` 1.1 to 0.6 V step, time to stay within 0.1% of the final value, falling, fast mode | at most 300 ns | 79.02 ns | ss_3v0_85C mode=1 | extracted | met |
+| `wake_fast` EN rising to the pad within 1 mV of its final value, 1.0 V input, fast mode | at most 1.5 us | 0.122 us | ss_3v0_m40C mode=1 | extracted | met |
+| `wake_slow` EN rising to the pad within 1 mV of its final value, 1.0 V input, slow mode | at most 8 us | 0.8958 us | ss_3v0_85C mode=0 | extracted | met |
 | `supply_fast` supply current, enabled, fast mode, 1.0 V input | at most 0.75 mA | 0.4033 mA | tt_3v3_27C mode=1 | extracted | met |
-| `supply_slow` supply current, enabled, slow mode, 1.0 V input | at most 0.1 mA | 0.05112 mA | tt_3v3_27C mode=0 | extracted | met |
-| `supply_off` supply current powered down (EN low, SEL and MODE high), fast corner at 85 C | at most 0.2 uA | 0.005969 uA | ff_3v6_85C | extracted | met |
-| `offset` untrimmed input offset (pad minus input at 1.0 V), mean -3 sigma and mean +3 sigma of fixed-seed mismatch, each mode | -15 to 15 mV | 8.558 mV | ss_3v0_85C mode=1, 3sigma of 30 samples | extracted | met |
-| `channel_rejection` selected channel's gain over that of the three unselected channels driven together in phase, at 10 MHz, each mode | at least 50 dB | 59.76 dB | ss_3v0_85C mode=0 | extracted | met |
-| `bandwidth_fast_stretch` closed-loop -3 dB bandwidth, fast mode (stretch) | at least 15 MHz | 14.34 MHz | ss_3v0_85C mode=1 | extracted | missed, stretch |
-| `loop_gain_stretch` DC loop gain, each mode (stretch) | at least 70 dB | 51.22 dB | ss_3v0_85C mode=1 | extracted | missed, stretch |
-| `model_agreement` model against transistors on the 0.1% settling time of the 0.6 to 1.1 V step, fast mode, larger of rise and fall; parameters fitted at the same corner | at most 15 % | 5.218 % | ss_3v0_m40C | model against extracted | met |
+| `supply_slow` supply current, enabled, slow mode, 1.0 V input | at most 0.1 mA | 0.05248 mA | tt_3v3_27C mode=0 | extracted | met |
+| `supply_off` supply current powered down (EN low, SEL and MODE high), fast corner at 85 C | at most 0.2 uA | 0.006396 uA | ff_3v6_85C | extracted | met |
+| `offset` untrimmed input offset (pad minus input at 1.0 V), mean -3 sigma and mean +3 sigma of fixed-seed mismatch, each mode | -15 to 15 mV | 9.261 mV | ss_3v0_85C mode=1, 3sigma of 30 samples | extracted | met |
+| `channel_rejection` selected channel's gain over that of the three unselected channels driven together in phase, at 10 MHz, each mode | at least 50 dB | 59.6 dB | ss_3v0_85C mode=0 | extracted | met |
+| `bandwidth_fast_stretch` closed-loop -3 dB bandwidth, fast mode (stretch) | at least 15 MHz | 14.12 MHz | ss_3v0_85C mode=1 | extracted | missed, stretch |
+| `loop_gain_stretch` DC loop gain, each mode (stretch) | at least 70 dB | 51.26 dB | ss_3v0_85C mode=1 | extracted | missed, stretch |
+| `model_agreement` model against transistors on the 0.1% settling time of the 0.6 to 1.1 V step, fast mode, larger of rise and fall; parameters fitted at the same corner | at most 15 % | 9.794 % | ss_3v0_85C | model against extracted | met |
 | `logic_bench` self-checking bench around the control RTL: failed checks | at most 0 | 0 | tt_3v3_27C | RTL | met |
 | `logic_reset` Icarus reset test: outputs unknown after reset (EN low) | at most 0 | 0 | tt_3v3_27C | RTL | met |
-| `flow_setup_slack` worst setup slack of the routed control logic over the slow and fast corners, 5% derate | at least 0 ns | 15.19 ns | tt_3v3_27C | routed layout | met |
-| `flow_hold_slack` worst hold slack of the routed control logic over the slow and fast corners, 5% derate | at least 0 ns | 0.123 ns | tt_3v3_27C | routed layout | met |
+| `flow_setup_slack` worst setup slack of the routed control logic over the slow and fast corners, 5% derate | at least 0 ns | 15.17 ns | tt_3v3_27C | routed layout | met |
+| `flow_hold_slack` worst hold slack of the routed control logic over the slow and fast corners, 5% derate | at least 0 ns | 0.1155 ns | tt_3v3_27C | routed layout | met |
 | `flow_route_violations` violations left by the detailed router in the routed control logic | at most 0 | 0 | tt_3v3_27C | routed layout | met |
-| `lu_b` largest distance from any point of an N+ area outside an n-well of the drawn core to a substrate tie | at most 20 um | 6 um | tt_3v3_27C | drawn layout | met |
+| `lu_b` largest distance from any point of an N+ area outside an n-well of the drawn core to a substrate tie | at most 20 um | 9 um | tt_3v3_27C | drawn layout | met |
 | `ibias_held_powered_down` ibias pin powered down, with 100 pF of pad and cable on it: the bias diode stays conducting | at least 0.5 V | 0.7369 V | ff_3v6_85C | extracted | met |
-| `loop_shelf_margin` least phase margin of the loop gain wherever it is above -6 dB, each mode | at least 45 deg | 53.9 deg | ff_3v6_m40C mode=0 | extracted | met |
-| `step_overshoot_slow` overshoot of the 0.6 to 1.1 V step and back, slow mode, in percent of the step | at most 5 % | 6.1 % | ss_3v0_m40C mode=0 | extracted | unmet, pending |
-| `model_slew_fast` fitted slew rate of the pad in fast mode, lesser of rising and falling, from the 0.3 to 1.5 V step | at least 5 V/us | 14.05 V/us | ss_3v0_85C | model against extracted | met |
+| `loop_shelf_margin` least phase margin of the loop gain wherever it is above -6 dB, each mode | at least 45 deg | 61.69 deg | ff_3v6_m40C mode=0 | extracted | met |
+| `step_overshoot_slow` overshoot of the 0.6 to 1.1 V step and back, slow mode, in percent of the step | at most 5 % | 1.262e-05 % | ss_3v0_85C mode=0 | extracted | met |
+| `model_slew_fast` fitted slew rate of the pad in fast mode, lesser of rising and falling, from the 0.3 to 1.5 V step | at least 5 V/us | 14.06 V/us | ss_3v0_85C | model against extracted | met |
+| `model_agreement_slow` model against transistors on the 0.1% settling time of the 0.6 to 1.1 V step, slow mode, larger of rise and fall; parameters fitted at the same corner | at most 15 % | 2.374 % | ff_3v6_m40C | model against extracted | met |
 
 ### Drawn core (signoff/core.toml)
 
 | row | limit | worst | at | source | status |
 |---|---|---|---|---|---|
-| `amp_phase_margin` phase margin of the extracted core with the bias and pad network in unity gain, each mode | at least 55 deg | 84.43 deg | ff_3v6_m40C mode=1 | extracted | met |
+| `amp_phase_margin` phase margin of the extracted core with the bias and pad network in unity gain, each mode | at least 55 deg | 86.25 deg | ff_3v6_m40C mode=1 | extracted | met |
 
 The other checks of both records:
 
 | check | status | items |
 |---|---|---|
 | daymux: lock | pass | files: 0 of 1 locked files are missing or changed; limits: 0 locked limits files of this name are not included |
-| daymux: faults | pass | park_x_at_vdd: caught by spec:supply_off: 200.186 uA (at most 0.2) at ff_3v6_85C; fast_leg_on_fastb: caught by spec:supply_slow: 0.403311 mA (at most 0.1) at tt_3v3_27C mode=0; break_before_make_dropped: caught by spec:logic_bench: 181265 (at most 0) at tt_3v3_27C; fast_leg_on_fastb_model: caught by spec:model_slew_fast: 1.43598 V/us (at least 5) at ss_3v0_85C; 5 values from 1.436 to 1.5589, 5 outside |
+| daymux: faults | pass | park_x_at_vdd: caught by spec:supply_off: 195.654 uA (at most 0.2) at ff_3v6_85C; fast_leg_on_fastb: caught by spec:supply_slow: 0.413977 mA (at most 0.1) at tt_3v3_27C mode=0; break_before_make_dropped: caught by spec:logic_bench: 427475 (at most 0) at tt_3v3_27C; fast_leg_on_fastb_model: caught by spec:model_slew_fast: 1.43635 V/us (at least 5) at ss_3v0_85C; 5 values from 1.4364 to 1.5593, 5 outside |
 | core: lock | pass | files: 0 of 1 locked files are missing or changed |
 | core: drc | pass | core: no violation |
 | core: lvs | pass | core: 10 devices and 9 ports match |
-| core: pex | pass | core: 260 fF and 0 resistors of wiring in build/signoff/core/netlists/core.spice |
+| core: pex | pass | core: 223.6 fF and 0 resistors of wiring in build/signoff/core/netlists/core.spice |
 | core: faults | pass | cc_to_x: caught by lvs:core: in the layout, port x also has 1 cap_cmim top plate; in the layout, port a lacks 1 cap_cmim top plate |
 | core: spec corners | pass | tt_3v3_27C, ss_3v0_85C, ff_3v6_m40C |
 
 Rows not met in this record, with their reasons from the pending list:
 
-- `bandwidth_fast_stretch` (missed, stretch): stretch row, missed at ss_3v0_85C: 14.3 MHz with the core extracted (second attempt; 19.1 MHz on the schematic with Cc at 30 um, not kept for the slow-mode damping)
-- `loop_gain_stretch` (missed, stretch): stretch row, missed at 0.3 V input where the output NMOS leaves saturation: 51.2 dB at ss_3v0_85C fast with the core extracted (second attempt; 54.5 dB on the schematic with a wider M6 that was not kept)
-- `step_overshoot_slow` (unmet, pending): own row, missed after slewing with the core extracted: 6.10% at ss_3v0_m40C and 5.03% at ff_3v6_m40C (limit 5%), 4.95% at ss_3v0_m40C on the schematic; nine recorded attempts, see the failure note on the slow-mode step overshoot
+- `bandwidth_fast_stretch` (missed, stretch): stretch row, missed at ss_3v0_85C: 14.1 MHz with the core extracted (second attempt; 19.1 MHz on the schematic with Cc at 30 um, not kept for the slow-mode damping)
+- `loop_gain_stretch` (missed, stretch): stretch row, missed at 0.3 V input where the output NMOS leaves saturation: 51.3 dB at ss_3v0_85C fast with the core extracted (third attempt, M6 at 80u by 1u, not kept for the phase margin; see the failure note on the stretch rows)
 
 Other open items on the pending list:
 
-- `rsil_shorted_shelf`: with rsil shorted (make rsil-shorted), the slow-mode shelf margin falls to 34.0 degrees at ff_3v6_m40C and 35.2 at tt_3v3_27C with 11 dB of gain margin, so part of the slow-mode damping rests on the zero of rsil and the load; every real corner keeps rsil at 68 ohm or more and reads 53.9 degrees or more
+- `rsil_shorted_shelf`: with rsil shorted (make rsil-shorted), the slow-mode shelf margin falls to 31.4 degrees at ff_3v6_m40C and 32.2 at tt_3v3_27C with 10.5 dB of gain margin, so part of the slow-mode damping rests on the zero of rsil and the load; every real corner keeps rsil at 68 ohm or more and reads 61.7 degrees or more
+- `rnic`: the 1.2 V port's three-stage amplifier with reversed nested indirect compensation, not built yet
+- `decoder12`: the 1.2 V port's decoder, the 3.3 V logic in sg13_hv resized for 1.08 V, not built yet
+- `mux12`: the 1.2 V port's sg13_lv transmission gates and park, not built yet
+- `bias12`: the 1.2 V port's bias mirror with its MODE legs and park switches, not built yet
+- `daymux12`: the 1.2 V port's top level with daymux12_open, its configuration signoff/daymux12.toml and its rows, not built yet
+- `cc2_to_fbr`: the 1.2 V port's planted fault (Cc2 returned to fbr), not built yet
+- `mux4_layout`: mux4 drawn and extracted with its own configuration and isolation row, not built yet
+- `bias_layout`: bias drawn and extracted with its own configuration and current-ratio row, not built yet
+- `padnet_layout`: padnet drawn and extracted with its own configuration and resistance row, not built yet
 
 ## Loop gain
 
@@ -121,16 +128,16 @@ The loop gain is formed from the loop bench's two probe runs at the inn cut (Tia
 
 ![Loop gain and phase](datasheet_loop.png)
 
-*Source: extracted. Run: signoff/daymux.toml (SIGNOFF OPEN), bench loop, tt_3v3_27C, ss_3v0_85C, ff_3v6_m40C, modes fast and slow, 1.0 V input.*
+*Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench loop, tt_3v3_27C, ss_3v0_85C, ff_3v6_m40C, modes fast and slow, 1.0 V input.*
 
 | corner | mode | DC gain | unity-gain frequency | phase margin | gain margin | least margin above -6 dB |
 |---|---|---|---|---|---|---|
-| tt_3v3_27C | fast | 68.2 dB | 19.4 MHz | 87.0 deg | 30.8 dB | 82.4 deg |
-| tt_3v3_27C | slow | 69.6 dB | 6.25 MHz | 89.1 deg | 47.4 dB | 63.8 deg |
-| ss_3v0_85C | fast | 68.0 dB | 15.4 MHz | 89.2 deg | 30.8 dB | 86.9 deg |
-| ss_3v0_85C | slow | 68.6 dB | 4.86 MHz | 92.2 deg | 49.0 dB | 70.6 deg |
-| ff_3v6_m40C | fast | 68.3 dB | 25.4 MHz | 84.0 deg | 31.0 dB | 75.9 deg |
-| ff_3v6_m40C | slow | 70.3 dB | 8.33 MHz | 84.7 deg | 26.4 dB | 56.1 deg |
+| tt_3v3_27C | fast | 68.3 dB | 19.6 MHz | 88.6 deg | 30.0 dB | 85.1 deg |
+| tt_3v3_27C | slow | 62.7 dB | 6.14 MHz | 91.5 deg | 44.7 dB | 69.3 deg |
+| ss_3v0_85C | fast | 68.1 dB | 15.5 MHz | 90.6 deg | 30.1 dB | 89.3 deg |
+| ss_3v0_85C | slow | 63.2 dB | 4.8 MHz | 94.2 deg | 46.0 dB | 76.2 deg |
+| ff_3v6_m40C | fast | 68.5 dB | 25.7 MHz | 85.8 deg | 30.3 dB | 78.9 deg |
+| ff_3v6_m40C | slow | 61.1 dB | 8.11 MHz | 87.7 deg | 41.5 dB | 62.0 deg |
 
 ## Step and wake-up
 
@@ -138,18 +145,18 @@ Channel 0 steps from 0.6 to 1.1 V and back with 1 ns edges. The settling time ru
 
 | mode | rise | fall | overshoot | wake-up |
 |---|---|---|---|---|
-| fast | 59.7 ns | 59.9 ns | 2.56 % | 0.112 us |
-| slow | 426.9 ns | 242.3 ns | 4.77 % | 0.826 us |
+| fast | 67.5 ns | 61.2 ns | 4.51 % | 0.120 us |
+| slow | 444.3 ns | 246.1 ns | 0.00 % | 0.837 us |
 
-*Source: extracted. Run: signoff/daymux.toml (SIGNOFF OPEN), bench step and bench wake, tt_3v3_27C, mode=1 and mode=0.*
+*Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench step and bench wake, tt_3v3_27C, mode=1 and mode=0.*
 
 ![Steps in fast and slow mode](datasheet_step.png)
 
-*Source: extracted. Run: signoff/daymux.toml (SIGNOFF OPEN), bench step, tt_3v3_27C, mode=1 and mode=0.*
+*Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench step, tt_3v3_27C, mode=1 and mode=0.*
 
 ![Wake-up in fast and slow mode](datasheet_wake.png)
 
-*Source: extracted. Run: signoff/daymux.toml (SIGNOFF OPEN), bench wake, tt_3v3_27C, mode=1 and mode=0.*
+*Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench wake, tt_3v3_27C, mode=1 and mode=0.*
 
 ## DC transfer error
 
@@ -157,50 +164,50 @@ The pad minus the input over the input range, from the transistor sweeps of the 
 
 ![DC transfer error](datasheet_dc.png)
 
-*Source: extracted. Run: signoff/daymux.toml (SIGNOFF OPEN), bench model (transistor sweeps), every corner, mode=1 and mode=0.*
+*Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench model (transistor sweeps), every corner, mode=1 and mode=0.*
 
 | corner | mode | at 1.0 V | least | greatest |
 |---|---|---|---|---|
-| tt_3v3_27C | fast | 0.93 mV | 0.21 mV | 2.37 mV |
-| tt_3v3_27C | slow | -0.56 mV | -1.21 mV | 0.39 mV |
-| ss_3v0_m40C | fast | 0.94 mV | 0.29 mV | 2.16 mV |
-| ss_3v0_m40C | slow | -0.43 mV | -1.02 mV | 0.45 mV |
-| ss_3v0_85C | fast | 1.33 mV | 0.41 mV | 3.74 mV |
-| ss_3v0_85C | slow | -0.59 mV | -1.42 mV | 0.69 mV |
-| ff_3v6_m40C | fast | 0.54 mV | 0.00 mV | 1.50 mV |
-| ff_3v6_m40C | slow | -0.56 mV | -1.04 mV | 0.14 mV |
-| ff_3v6_85C | fast | 1.03 mV | 0.29 mV | 2.75 mV |
-| ff_3v6_85C | slow | -0.61 mV | -1.28 mV | 0.39 mV |
+| tt_3v3_27C | fast | 0.89 mV | 0.17 mV | 2.33 mV |
+| tt_3v3_27C | slow | -0.86 mV | -1.84 mV | 0.29 mV |
+| ss_3v0_m40C | fast | 0.89 mV | 0.24 mV | 2.10 mV |
+| ss_3v0_m40C | slow | -0.68 mV | -1.64 mV | 0.37 mV |
+| ss_3v0_85C | fast | 1.28 mV | 0.37 mV | 3.69 mV |
+| ss_3v0_85C | slow | -0.86 mV | -1.96 mV | 0.58 mV |
+| ff_3v6_m40C | fast | 0.50 mV | -0.04 mV | 1.45 mV |
+| ff_3v6_m40C | slow | -0.89 mV | -1.87 mV | 0.04 mV |
+| ff_3v6_85C | fast | 0.99 mV | 0.25 mV | 2.70 mV |
+| ff_3v6_85C | slow | -0.91 mV | -1.86 mV | 0.27 mV |
 
 ## Channel change
 
-At a SEL change the decoder opens every gate before the next one closes, so muxout floats for a moment and then shares its charge with the newly selected input. The kick at an input is its largest departure from its own source behind the 1 kohm, and the kick at the pad is how far the pad leaves the span between its settled levels before and after the change. No row of the specification bounds either.
+At a SEL change the decoder opens the old gate before the new one closes, so muxout floats for a few nanoseconds. Each select pair turns off through a long device, so the opening gate's channel charge returns mostly through its own input while the gate still conducts, and half-size dummy switches in antiphase on muxout take up part of the rest. When the new gate closes, muxout shares its charge with the newly selected input. The charge injection is the charge that a change moves through an input's 1 kohm source, as the integral of its current over the change, given for the input that moved the most. The kick at an input is its largest departure from its own source, and the kick at the pad is how far the pad leaves the span between its settled levels before and after the change. No row of the specification bounds any of them.
 
 ![Channel change](datasheet_kick.png)
 
-*Source: extracted. Run: signoff/daymux.toml (SIGNOFF OPEN), bench port, tt_3v3_27C, fast mode, channel 1 to 2 at 16.002 us.*
+*Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench port, tt_3v3_27C, fast mode, channel 2 to 3 at 20.003 us.*
 
-| corner | worst input kick | worst pad kick | source |
-|---|---|---|---|
-| tt_3v3_27C | +494 mV on in0, channel 3 to 0, fast mode | 158 mV below 0.70 V, channel 1 to 2, fast mode | extracted |
-| ss_3v0_m40C | +488 mV on in0, channel 3 to 0, fast mode | 120 mV below 0.70 V, channel 1 to 2, fast mode | extracted |
-| ss_3v0_85C | +398 mV on in0, channel 3 to 0, fast mode | 121 mV below 0.70 V, channel 1 to 2, fast mode | extracted |
-| ff_3v6_m40C | +594 mV on in0, channel 3 to 0, fast mode | 202 mV below 0.70 V, channel 1 to 2, fast mode | extracted |
-| ff_3v6_85C | +481 mV on in0, channel 3 to 0, fast mode | 203 mV below 0.70 V, channel 1 to 2, fast mode | extracted |
+| corner | charge injection | worst input kick | worst pad kick | source |
+|---|---|---|---|---|
+| tt_3v3_27C | 0.134 pC into in0, channel 3 to 0, fast mode | +599 mV on in0, channel 3 to 0, fast mode | 21 mV above 1.50 V, channel 2 to 3, fast mode | extracted |
+| ss_3v0_m40C | 0.134 pC into in0, channel 3 to 0, fast mode | +575 mV on in0, channel 3 to 0, fast mode | 23 mV above 1.50 V, channel 2 to 3, fast mode | extracted |
+| ss_3v0_85C | 0.136 pC into in0, channel 3 to 0, fast mode | +473 mV on in0, channel 3 to 0, fast mode | 8 mV below 1.10 V, channel 2 to 3, fast mode | extracted |
+| ff_3v6_m40C | 0.134 pC into in0, channel 3 to 0, fast mode | +733 mV on in0, channel 3 to 0, fast mode | 39 mV above 0.70 V, channel 0 to 1, fast mode | extracted |
+| ff_3v6_85C | 0.136 pC into in0, channel 3 to 0, fast mode | +606 mV on in0, channel 3 to 0, fast mode | 23 mV above 0.70 V, channel 0 to 1, fast mode | extracted |
 
-*Run: signoff/daymux.toml (SIGNOFF OPEN), bench port, every corner.*
+*Run: signoff/daymux.toml (SIGNOFF PASS), bench port, every corner.*
 
 ## Core layout
 
 ![The drawn core](core_layout.png)
 
-The core is drawn in KLayout from the kit's PCells, with a common-centroid input pair, and has an area of 6648 um2 and 260 fF of extracted wiring capacitance.
+The core is drawn in KLayout from the kit's PCells, with a common-centroid input pair, and has an area of 4539 um2 and 224 fF of extracted wiring capacitance.
 
 *Source: layout (the picture from make layout), area and wiring extracted. Run: signoff/core.toml (SIGNOFF PASS).*
 
-## Poles and zero
+## Poles and zeros
 
-Saxena and Baker (Indirect Compensation Technique for Low-Voltage CMOS Op-amps, section III.A) give these equations for the split-length current-mirror load. They are written here as magnitudes in Hz, since every pole and the zero lie in the left half-plane:
+Saxena and Baker (Indirect Compensation Technique for Low-Voltage CMOS Op-amps, section III.A) give these equations for the split-length current-mirror load, written here as magnitudes in Hz:
 
 - (1) f_un = gm1 / (2 pi 2 Cc)
 - (2) p1 = 1 / (2 pi 2 gm2 R2 R1 Cc)
@@ -213,84 +220,114 @@ The symbols are the reference's: R1 and C1 belong to the first-stage output, R2 
 
 | corner | mode | gm1 | gm2 | gmp | R1 | R2 | C1 | CA | CL | Cc | rsil |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_3v3_27C | fast | 115 uS | 2.61 mS | 358 uS | 653 kohm | 13.2 kohm | 182 fF | 161 fF | 20.8 pF | 1.74 pF | 100 ohm |
-| tt_3v3_27C | slow | 33.7 uS | 588 uS | 69.2 uS | 4.22 Mohm | 43 kohm | 134 fF | 99.1 fF | 20.8 pF | 1.74 pF | 100 ohm |
-| ss_3v0_m40C | fast | 129 uS | 2.87 mS | 401 uS | 595 kohm | 12.3 kohm | 185 fF | 168 fF | 20.8 pF | 1.91 pF | 90.5 ohm |
-| ss_3v0_m40C | slow | 38.7 uS | 665 uS | 84.3 uS | 3.57 Mohm | 39.8 kohm | 141 fF | 111 fF | 20.8 pF | 1.91 pF | 90.5 ohm |
-| ss_3v0_85C | fast | 99.1 uS | 2.24 mS | 306 uS | 776 kohm | 14.8 kohm | 177 fF | 155 fF | 20.8 pF | 1.91 pF | 135 ohm |
-| ss_3v0_85C | slow | 28.5 uS | 497 uS | 56.7 uS | 5.12 Mohm | 47 kohm | 129 fF | 94.4 fF | 20.8 pF | 1.91 pF | 135 ohm |
-| ff_3v6_m40C | fast | 138 uS | 3.11 mS | 426 uS | 528 kohm | 11.6 kohm | 190 fF | 171 fF | 20.8 pF | 1.57 pF | 68.8 ohm |
-| ff_3v6_m40C | slow | 41.4 uS | 714 uS | 89 uS | 3.23 Mohm | 38.2 kohm | 144 fF | 111 fF | 20.8 pF | 1.57 pF | 68.8 ohm |
-| ff_3v6_85C | fast | 106 uS | 2.38 mS | 323 uS | 699 kohm | 14.1 kohm | 182 fF | 157 fF | 20.8 pF | 1.57 pF | 102 ohm |
-| ff_3v6_85C | slow | 30.3 uS | 524 uS | 59.3 uS | 4.69 Mohm | 45.8 kohm | 131 fF | 92.7 fF | 20.8 pF | 1.57 pF | 102 ohm |
+| tt_3v3_27C | fast | 115 uS | 2.61 mS | 357 uS | 662 kohm | 13.2 kohm | 109 fF | 214 fF | 20.6 pF | 1.74 pF | 100 ohm |
+| tt_3v3_27C | slow | 33.7 uS | 588 uS | 69.1 uS | 4.24 Mohm | 43 kohm | 97.6 fF | 132 fF | 20.6 pF | 1.74 pF | 100 ohm |
+| ss_3v0_m40C | fast | 129 uS | 2.87 mS | 397 uS | 605 kohm | 12.3 kohm | 109 fF | 223 fF | 20.6 pF | 1.91 pF | 90.5 ohm |
+| ss_3v0_m40C | slow | 38.7 uS | 665 uS | 84 uS | 3.59 Mohm | 39.8 kohm | 98.7 fF | 146 fF | 20.6 pF | 1.91 pF | 90.5 ohm |
+| ss_3v0_85C | fast | 99.1 uS | 2.24 mS | 305 uS | 785 kohm | 14.8 kohm | 107 fF | 204 fF | 20.6 pF | 1.91 pF | 135 ohm |
+| ss_3v0_85C | slow | 28.5 uS | 497 uS | 56.6 uS | 5.15 Mohm | 47 kohm | 95.6 fF | 124 fF | 20.6 pF | 1.91 pF | 135 ohm |
+| ff_3v6_m40C | fast | 138 uS | 3.11 mS | 422 uS | 537 kohm | 11.6 kohm | 112 fF | 231 fF | 20.6 pF | 1.57 pF | 68.8 ohm |
+| ff_3v6_m40C | slow | 41.4 uS | 714 uS | 88.7 uS | 3.25 Mohm | 38.2 kohm | 101 fF | 149 fF | 20.6 pF | 1.57 pF | 68.8 ohm |
+| ff_3v6_85C | fast | 106 uS | 2.38 mS | 322 uS | 707 kohm | 14.1 kohm | 110 fF | 210 fF | 20.6 pF | 1.57 pF | 102 ohm |
+| ff_3v6_85C | slow | 30.2 uS | 524 uS | 59.3 uS | 4.71 Mohm | 45.8 kohm | 97.6 fF | 125 fF | 20.6 pF | 1.57 pF | 102 ohm |
 
-*Source: extracted. Run: signoff/daymux.toml (SIGNOFF OPEN), bench model (operating point), every corner, 1.0 V input.*
+*Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench model, every corner, 1.0 V input.*
 
-The extracted poles and zeros come from the loop gain that the loop bench measures at the inn cut with the core extracted, at 1.0 V input. A rational function with two zeros and three poles is fitted to it from 10 kHz down to -20 dB (measure/polezero.py, which also prints them in the bench's record). In fast mode the three poles are real. In slow mode the second and third form a complex pair, given here by its natural frequency and Q. The second zero lies near 1 GHz and mostly in the right half-plane, beyond the band that sets the margins, and is left out. Where the zero and p2 nearly cancel, the fit may drop the pair, and the zero is then given as not resolved. The model's p2 and z1 belong to its own two-pole reduction, fitted to the closed loop, in which the zero, p2 and p3 merge into one effective second pole.
+The poles and zeros come from a nodal model of the loop built from the same operating point (model/nodal.py). It holds every device of the core, bias, mux4 and padnet with its transconductances and its whole capacitance matrix, overlap and junction capacitances included, the extracted wiring of the core, the estimated wire loads between the blocks, Cc, rsil from its DC drop and the 20.5 pF || 100 kohm load. The supplies, the decoder's outputs and the ibias pin are held at AC ground, and the loop is cut at inn as the loop bench cuts it. Its loop gain against the loop bench's at 1.0 V input:
 
-The unity-gain frequency and the first pole against the equations:
+| corner | mode | DC gain, nodal | DC gain, loop bench | f_u, nodal | f_u, loop bench | phase margin, nodal | phase margin, loop bench |
+|---|---|---|---|---|---|---|---|
+| tt_3v3_27C | fast | 68.4 dB | 68.3 dB | 19.6 MHz | 19.6 MHz | 88.7 deg | 88.6 deg |
+| tt_3v3_27C | slow | 62.9 dB | 62.7 dB | 6.15 MHz | 6.14 MHz | 91.7 deg | 91.5 deg |
+| ss_3v0_m40C | fast | 68.8 dB | 68.7 dB | 19.8 MHz | 19.8 MHz | 91.4 deg | 91.3 deg |
+| ss_3v0_m40C | slow | 62.9 dB | 62.7 dB | 6.23 MHz | 6.23 MHz | 94.8 deg | 94.6 deg |
+| ss_3v0_85C | fast | 68.2 dB | 68.1 dB | 15.5 MHz | 15.5 MHz | 90.7 deg | 90.6 deg |
+| ss_3v0_85C | slow | 63.7 dB | 63.2 dB | 4.8 MHz | 4.8 MHz | 94.4 deg | 94.2 deg |
+| ff_3v6_m40C | fast | 68.5 dB | 68.5 dB | 25.7 MHz | 25.7 MHz | 85.9 deg | 85.8 deg |
+| ff_3v6_m40C | slow | 61.1 dB | 61.1 dB | 8.11 MHz | 8.11 MHz | 87.8 deg | 87.7 deg |
+| ff_3v6_85C | fast | 68.0 dB | 67.9 dB | 19.9 MHz | 19.9 MHz | 85.3 deg | 85.2 deg |
+| ff_3v6_85C | slow | 63.2 dB | 62.9 dB | 6.21 MHz | 6.21 MHz | 87.2 deg | 87.1 deg |
 
-| corner | mode | f_un (1) | f_u ours | f_u model (a0 p1) | f_u loop bench | p1 (2) | p1 ours | p1 extracted | p1 model | gm1 R1 gm2 R2 | a0 model | loop DC gain |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_3v3_27C | fast | 5.27 MHz | 21.1 MHz | 19.3 MHz | 19.4 MHz | 2.02 kHz | 8.1 kHz | 7.34 kHz | 9.46 kHz | 68.3 dB | 66.2 dB | 68.2 dB |
-| tt_3v3_27C | slow | 1.54 MHz | 6.17 MHz | 6.4 MHz | 6.25 MHz | 430 Hz | 1.72 kHz | 1.58 kHz | 1.9 kHz | 71.1 dB | 70.6 dB | 69.6 dB |
-| ss_3v0_m40C | fast | 5.36 MHz | 21.5 MHz | 19.7 MHz | 19.7 MHz | 1.98 kHz | 7.91 kHz | 7.06 kHz | 8.98 kHz | 68.7 dB | 66.8 dB | 68.6 dB |
-| ss_3v0_m40C | slow | 1.61 MHz | 6.44 MHz | 6.62 MHz | 6.34 MHz | 441 Hz | 1.76 kHz | 1.57 kHz | 1.91 kHz | 71.3 dB | 70.8 dB | 69.8 dB |
-| ss_3v0_85C | fast | 4.12 MHz | 16.5 MHz | 15.3 MHz | 15.4 MHz | 1.62 kHz | 6.49 kHz | 5.94 kHz | 8.81 kHz | 68.1 dB | 64.8 dB | 68.0 dB |
-| ss_3v0_85C | slow | 1.18 MHz | 4.74 MHz | 5.02 MHz | 4.86 MHz | 348 Hz | 1.39 kHz | 1.29 kHz | 1.67 kHz | 70.6 dB | 69.5 dB | 68.6 dB |
-| ff_3v6_m40C | fast | 7.01 MHz | 28.1 MHz | 25.4 MHz | 25.4 MHz | 2.68 kHz | 10.7 kHz | 9.57 kHz | 11 kHz | 68.4 dB | 67.3 dB | 68.3 dB |
-| ff_3v6_m40C | slow | 2.11 MHz | 8.42 MHz | 8.45 MHz | 8.33 MHz | 577 Hz | 2.31 kHz | 2.07 kHz | 2.33 kHz | 71.2 dB | 71.2 dB | 70.3 dB |
-| ff_3v6_85C | fast | 5.37 MHz | 21.5 MHz | 19.7 MHz | 19.7 MHz | 2.16 kHz | 8.64 kHz | 7.91 kHz | 10.4 kHz | 67.9 dB | 65.6 dB | 67.8 dB |
-| ff_3v6_85C | slow | 1.54 MHz | 6.15 MHz | 6.36 MHz | 6.29 MHz | 452 Hz | 1.81 kHz | 1.71 kHz | 2.02 kHz | 70.6 dB | 69.9 dB | 69.2 dB |
+Over these runs the nodal model's f_u lies within 0.1% of the loop bench's and its phase margin within 0.2 degrees.
 
-The zero and the non-dominant poles against the equations:
+*Sources: nodal model from the extracted operating point, loop bench on the extracted netlist. Runs: signoff/daymux.toml (SIGNOFF PASS), bench model, every corner, 1.0 V input, and signoff/daymux.toml (SIGNOFF PASS), bench loop, every corner, 1.0 V input.*
 
-| corner | mode | z1 (3) | z1 extracted | p2 (4) | p2 ours, with rsil | p2 extracted | p3 extracted | Q of p2 and p3 | rsil zero | p2 model |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt_3v3_27C | fast | 40 MHz | 49.5 MHz | 95.4 MHz | 42.3 MHz | 58.5 MHz | 231 MHz | 0.40 | 76.1 MHz | 265 MHz |
-| tt_3v3_27C | slow | 7.98 MHz | 16.6 MHz | 29.3 MHz | 21.2 MHz | 20 MHz | 20 MHz | 0.91 | 76.4 MHz | 46.9 MHz |
-| ss_3v0_m40C | fast | 40.9 MHz | 56.3 MHz | 113 MHz | 48.4 MHz | 86.6 MHz | 198 MHz | 0.46 | 84.5 MHz | 498 MHz |
-| ss_3v0_m40C | slow | 8.84 MHz | 16.7 MHz | 34.6 MHz | 24.6 MHz | 23 MHz | 23 MHz | 0.96 | 84.7 MHz | 72.1 MHz |
-| ss_3v0_85C | fast | 31.4 MHz | 47.9 MHz | 92.3 MHz | 35.2 MHz | 61.8 MHz | 255 MHz | 0.40 | 56.8 MHz | 412 MHz |
-| ss_3v0_85C | slow | 5.99 MHz | 12.5 MHz | 28.2 MHz | 18.9 MHz | 17 MHz | 17 MHz | 0.91 | 57 MHz | 52.9 MHz |
-| ff_3v6_m40C | fast | 52.1 MHz | 56.9 MHz | 97.6 MHz | 51.9 MHz | 68.9 MHz | 167 MHz | 0.45 | 111 MHz | 198 MHz |
-| ff_3v6_m40C | slow | 11.3 MHz | 23.6 MHz | 29.8 MHz | 23.5 MHz | 24.1 MHz | 24.1 MHz | 0.90 | 111 MHz | 44 MHz |
-| ff_3v6_85C | fast | 39.7 MHz | 25.3 MHz | 78.5 MHz | 38.2 MHz | 25.8 MHz | 186 MHz | 0.33 | 74.6 MHz | 156 MHz |
-| ff_3v6_85C | slow | 7.58 MHz | 17.6 MHz | 24.1 MHz | 18.2 MHz | 17.8 MHz | 17.8 MHz | 0.86 | 74.9 MHz | 31.9 MHz |
+Poles and zeros of the nodal model up to 1 GHz. A complex pair is given once, by its natural frequency and Q, a zero in the right half-plane is marked RHP, and a real pole and a real zero in the left half-plane within 5% of each other, which nearly cancel in the loop gain, are each marked (d). The comparisons below leave such doublets out:
 
-*Sources: equations from the extracted operating point, extracted poles and zero fitted to the loop bench (extracted), p1, a0 and p2 of the model from its fit. Runs: signoff/daymux.toml (SIGNOFF OPEN), bench model, every corner, and bench loop at 1.0 V input.*
+| corner | mode | poles | zeros |
+|---|---|---|---|
+| tt_3v3_27C | fast | 97.1 Hz (d), 7.26 kHz, 23.2 MHz (d), 81.9 MHz (Q 0.50), 131 MHz (Q 0.53), 588 MHz, 708 MHz (d), 868 MHz (d) | 97.1 Hz (d), 23 MHz (d), 66 MHz, 77.4 MHz, 124 MHz, 212 MHz, 544 MHz RHP, 714 MHz (d), 868 MHz (d) |
+| tt_3v3_27C | slow | 3.98 kHz, 35.6 kHz (d), 7.62 MHz (d), 22.9 MHz, 23.2 MHz (Q 0.96), 41.2 MHz (d), 42.9 MHz (d), 229 MHz (d), 263 MHz (d), 557 MHz (d), 622 MHz, 789 MHz (d) | 35.6 kHz (d), 7.55 MHz (d), 14.1 MHz, 34.4 MHz, 43 MHz (d), 66.9 MHz, 77.4 MHz, 232 MHz (d), 238 MHz RHP, 263 MHz (d), 557 MHz (d), 789 MHz (d) |
+| ss_3v0_m40C | fast | 0.0414 Hz (d), 6.97 kHz, 26.2 MHz (d), 98.7 MHz (Q 0.50), 134 MHz (Q 0.54), 595 MHz, 734 MHz (d), 967 MHz (d) | 0.0414 Hz (d), 26 MHz (d), 64.7 MHz, 85.8 MHz, 138 MHz, 237 MHz, 635 MHz RHP, 740 MHz (d), 967 MHz (d) |
+| ss_3v0_m40C | slow | 4.05 kHz, 56.7 kHz (d), 8.7 MHz (d), 26.6 MHz (Q 1.02), 26.8 MHz, 47.5 MHz, 52 MHz (d), 225 MHz (d), 239 MHz (d), 614 MHz (d), 625 MHz (d) | 56.7 kHz (d), 8.65 MHz (d), 14.6 MHz, 39.8 MHz, 52 MHz (d), 79.2 MHz, 85.8 MHz, 225 MHz (d), 243 MHz (d), 259 MHz RHP, 614 MHz (d) |
+| ss_3v0_85C | fast | 968 Hz (d), 5.89 kHz, 20.7 MHz (d), 58.6 MHz (d), 70.2 MHz, 130 MHz (Q 0.53), 511 MHz, 648 MHz (d), 767 MHz (d) | 968 Hz (d), 20.6 MHz (d), 53.2 MHz, 57.7 MHz (d), 109 MHz, 191 MHz, 516 MHz RHP, 652 MHz (d), 767 MHz (d) |
+| ss_3v0_85C | slow | 2.83 kHz, 94.4 kHz (d), 6.71 MHz (d), 19.7 MHz, 19.9 MHz (Q 0.96), 33.4 MHz (d), 34.9 MHz (d), 194 MHz (d), 205 MHz (d), 504 MHz (d), 542 MHz, 946 MHz (d) | 94.4 kHz (d), 6.67 MHz (d), 11 MHz, 29.4 MHz, 33.4 MHz (d), 57.7 MHz, 58.7 MHz, 194 MHz (d), 207 MHz (d), 239 MHz RHP, 504 MHz (d), 828 MHz (Q 2.05), 946 MHz (d) |
+| ff_3v6_m40C | fast | 2.11 Hz (d), 9.44 kHz, 26.6 MHz (d), 96.9 MHz, 120 MHz (Q 0.57), 143 MHz (d), 640 MHz, 762 MHz (d) | 2.11 Hz (d), 26.3 MHz (d), 83.4 MHz, 113 MHz, 142 MHz (d), 235 MHz, 596 MHz RHP, 769 MHz (d) |
+| ff_3v6_m40C | slow | 6.47 kHz, 10.9 kHz (d), 8.84 MHz (d), 26.7 MHz, 27.9 MHz (Q 0.95), 50.2 MHz, 58.3 MHz (d), 251 MHz (d), 361 MHz (d), 614 MHz (d), 674 MHz, 756 MHz (d) | 10.9 kHz (d), 8.74 MHz (d), 18.9 MHz, 40.8 MHz, 58.3 MHz (d), 78 MHz, 113 MHz, 243 MHz RHP, 255 MHz (d), 361 MHz (d), 614 MHz (d), 756 MHz (d) |
+| ff_3v6_85C | fast | 7.83 kHz, 21.5 kHz (d), 20.9 MHz (d), 74.6 MHz (Q 0.50), 118 MHz (Q 0.53), 581 MHz, 671 MHz (d), 793 MHz (d) | 21.5 kHz (d), 20.7 MHz (d), 68 MHz, 75.8 MHz, 112 MHz, 189 MHz, 477 MHz RHP, 678 MHz (d), 793 MHz (d) |
+| ff_3v6_85C | slow | 3.92 kHz, 71.4 kHz (d), 6.8 MHz (d), 19.3 MHz, 20.7 MHz (Q 0.91), 34.6 MHz (d), 36.9 MHz, 216 MHz (d), 293 MHz (d), 505 MHz (d), 589 MHz (d), 619 MHz (d) | 71.4 kHz (d), 6.71 MHz (d), 14.1 MHz, 30.1 MHz, 34.6 MHz (d), 57.5 MHz, 75.8 MHz, 218 MHz RHP, 219 MHz (d), 293 MHz (d), 505 MHz (d), 589 MHz (d), 996 MHz (Q 1.75) |
+
+The gate line g of the split mirror carries the gates of all four mirror halves and the diode side's drain. Its capacitance, and the pole that g would have alone (its own conductance over its own capacitance), set the mirror's pole-zero doublet, so both are given with the nodal model's pole and zero nearest to that frequency:
+
+| corner | mode | capacitance on g | pole of g alone | nearest pole | nearest zero |
+|---|---|---|---|---|---|
+| tt_3v3_27C | fast | 0.81 pF | 70 MHz | 81.9 MHz (Q 0.50) | 66 MHz |
+| tt_3v3_27C | slow | 0.599 pF | 18.4 MHz | 22.9 MHz | 14.1 MHz |
+| ss_3v0_m40C | fast | 0.824 pF | 76.6 MHz | 98.7 MHz (Q 0.50) | 85.8 MHz |
+| ss_3v0_m40C | slow | 0.626 pF | 21.4 MHz | 26.6 MHz (Q 1.02) | 14.6 MHz |
+| ss_3v0_85C | fast | 0.769 pF | 63 MHz | 70.2 MHz | 53.2 MHz |
+| ss_3v0_85C | slow | 0.57 pF | 15.8 MHz | 19.7 MHz | 11 MHz |
+| ff_3v6_m40C | fast | 0.872 pF | 77.3 MHz | 96.9 MHz | 83.4 MHz |
+| ff_3v6_m40C | slow | 0.657 pF | 21.6 MHz | 26.7 MHz | 18.9 MHz |
+| ff_3v6_85C | fast | 0.81 pF | 63.3 MHz | 74.6 MHz (Q 0.50) | 68 MHz |
+| ff_3v6_85C | slow | 0.594 pF | 15.9 MHz | 19.3 MHz | 14.1 MHz |
+
+The equations against the nodal model and the loop bench:
+
+| corner | mode | f_un (1) | f_u ours | f_u nodal | f_u loop bench | p1 (2) | p1 ours | p1 nodal | z1 (3) | nodal zero nearest (3) | p2 (4) | p2 ours, with rsil | nodal pole nearest p2 ours | rsil zero |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_3v3_27C | fast | 5.27 MHz | 21.1 MHz | 19.6 MHz | 19.6 MHz | 2 kHz | 7.99 kHz | 7.26 kHz | 38.7 MHz | 66 MHz | 161 MHz | 52.1 MHz | 81.9 MHz (Q 0.50) | 77 MHz |
+| tt_3v3_27C | slow | 1.54 MHz | 6.16 MHz | 6.15 MHz | 6.14 MHz | 427 Hz | 1.71 kHz | 3.98 kHz | 7.83 MHz | 14.1 MHz | 40.4 MHz | 26.5 MHz | 23.2 MHz (Q 0.96) | 77 MHz |
+| ss_3v0_m40C | fast | 5.36 MHz | 21.5 MHz | 19.8 MHz | 19.8 MHz | 1.95 kHz | 7.79 kHz | 6.97 kHz | 39.4 MHz | 64.7 MHz | 194 MHz | 59.3 MHz | 98.7 MHz (Q 0.50) | 85.4 MHz |
+| ss_3v0_m40C | slow | 1.61 MHz | 6.44 MHz | 6.23 MHz | 6.23 MHz | 437 Hz | 1.75 kHz | 4.05 kHz | 8.66 MHz | 14.6 MHz | 49.8 MHz | 31.5 MHz | 26.8 MHz | 85.4 MHz |
+| ss_3v0_85C | fast | 4.12 MHz | 16.5 MHz | 15.5 MHz | 15.5 MHz | 1.6 kHz | 6.41 kHz | 5.89 kHz | 30.6 MHz | 53.2 MHz | 154 MHz | 41.8 MHz | 70.2 MHz | 57.4 MHz |
+| ss_3v0_85C | slow | 1.18 MHz | 4.73 MHz | 4.8 MHz | 4.8 MHz | 346 Hz | 1.38 kHz | 2.83 kHz | 5.9 MHz | 11 MHz | 38.4 MHz | 23 MHz | 19.9 MHz (Q 0.96) | 57.4 MHz |
+| ff_3v6_m40C | fast | 7.01 MHz | 28.1 MHz | 25.7 MHz | 25.7 MHz | 2.63 kHz | 10.5 kHz | 9.44 kHz | 49.9 MHz | 83.4 MHz | 168 MHz | 67.2 MHz | 96.9 MHz | 112 MHz |
+| ff_3v6_m40C | slow | 2.1 MHz | 8.41 MHz | 8.11 MHz | 8.11 MHz | 573 Hz | 2.29 kHz | 6.47 kHz | 11 MHz | 18.9 MHz | 42.7 MHz | 30.9 MHz | 27.9 MHz (Q 0.95) | 112 MHz |
+| ff_3v6_85C | fast | 5.37 MHz | 21.5 MHz | 19.9 MHz | 19.9 MHz | 2.13 kHz | 8.53 kHz | 7.83 kHz | 38.5 MHz | 68 MHz | 131 MHz | 47.9 MHz | 74.6 MHz (Q 0.50) | 75.4 MHz |
+| ff_3v6_85C | slow | 1.54 MHz | 6.15 MHz | 6.21 MHz | 6.21 MHz | 449 Hz | 1.8 kHz | 3.92 kHz | 7.44 MHz | 14.1 MHz | 32.5 MHz | 22.7 MHz | 20.7 MHz (Q 0.91) | 75.4 MHz |
+
+*Sources: equations from the extracted operating point, nodal model from the same. Runs: signoff/daymux.toml (SIGNOFF PASS), bench model, every corner, 1.0 V input, and signoff/daymux.toml (SIGNOFF PASS), bench loop, every corner, 1.0 V input.*
 
 ## Model
 
-The Verilog-A model is fitted at each corner from block runs of the port and compared with the transistors on the 0.1% settling time of the 0.6 to 1.1 V step in fast mode. The error is the larger of the rise and fall errors.
+The Verilog-A model is fitted at each corner from block runs of the port and compared with the transistors on the 0.1% settling time of the 0.6 to 1.1 V step in each mode. The error is the larger of the rise and fall errors. The fast mode's is the specification's row model_agreement, and the slow mode's is held by our own row model_agreement_slow, both at 15%.
 
-| corner | settle_error_pct | transistor runs |
-|---|---|---|
-| tt_3v3_27C | 2.81 % | extracted |
-| ss_3v0_m40C | 5.22 % | extracted |
-| ss_3v0_85C | 2.82 % | extracted |
-| ff_3v6_m40C | 4.48 % | extracted |
-| ff_3v6_85C | 1.33 % | extracted |
+| corner | fast mode | slow mode | transistor runs |
+|---|---|---|---|
+| tt_3v3_27C | 4.7 % | 1.84 % | extracted |
+| ss_3v0_m40C | 5.83 % | 1.81 % | extracted |
+| ss_3v0_85C | 9.79 % | 1.67 % | extracted |
+| ff_3v6_m40C | 2.45 % | 2.37 % | extracted |
+| ff_3v6_85C | 4.74 % | 1.9 % | extracted |
 
 ![Model against transistors](datasheet_model.png)
 
-*Source: model against extracted. Run: signoff/daymux.toml (SIGNOFF OPEN), bench model, tt_3v3_27C, fast mode.*
+*Source: model against extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench model, tt_3v3_27C, fast mode.*
 
-Fitted parameters (source: model). The fit bounds every pole and zero at 100 GHz, and a z1 there means that no zero lies in the band around the unity crossing that the fit reads, so it is given as none. The model's p2 then stands for the zero and the two poles above f_u together.
+Fitted parameters (source: model). p2 and q2 are the natural frequency and Q of the pole pair above f_u, two real poles where q2 is below 0.5, and z1 is the left-half-plane zero. All three are fitted with f_u to the loop gain that the closed-loop response gives, within bounds that none of them reaches:
 
-Fitted parameters:
+| corner | mode | a0 (dB) | p1 (kHz) | p2 (MHz) | q2 | z1 (MHz) | slew up (V/us) | slew down (V/us) | swing low (V) | swing high (V) | vos (mV) | tau_wake (ns) | tau_off (ns) | rsil (ohm) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_3v3_27C | fast | 66.3 | 9.19 | 142 | 0.74 | 133 | 14.5 | 42.3 | 0.091 | 3.285 | 2.38 | 12.2 | 3.45 | 100.4 |
+| tt_3v3_27C | slow | 62.7 | 4.09 | 22.2 | 0.99 | 18.7 | 1.49 | 5.6 | 0.042 | 2.711 | 0.88 | 38.6 | 4.29 | 100.4 |
+| ss_3v0_m40C | fast | 66.9 | 8.55 | 135 | 0.69 | 88.9 | 14.1 | 38.5 | 0.077 | 2.988 | 2.25 | 12.5 | 3.38 | 90.5 |
+| ss_3v0_m40C | slow | 62.7 | 4.16 | 25.2 | 1.06 | 19 | 1.45 | 4.9 | 0.032 | 2.281 | 0.96 | 42.2 | 4.43 | 90.5 |
+| ss_3v0_85C | fast | 64.9 | 8.55 | 124 | 0.71 | 89.5 | 14.1 | 36.5 | 0.122 | 2.984 | 3.20 | 9.44 | 4.37 | 134.6 |
+| ss_3v0_85C | slow | 63.2 | 3.01 | 18.9 | 0.96 | 13.3 | 1.43 | 5.08 | 0.070 | 2.495 | 1.18 | 36.3 | 4.97 | 134.6 |
+| ff_3v6_m40C | fast | 67.4 | 10.6 | 152 | 0.74 | 181 | 15 | 48.4 | 0.065 | 3.587 | 1.61 | 12.2 | 2.76 | 68.8 |
+| ff_3v6_m40C | slow | 61.1 | 6.49 | 27.1 | 1.03 | 29.4 | 1.55 | 6.22 | 0.023 | 2.932 | 0.67 | 40.9 | 4.44 | 68.8 |
+| ff_3v6_85C | fast | 65.6 | 10.2 | 199 | 0.81 | 851 | 14.8 | 46.2 | 0.106 | 3.583 | 2.54 | 12 | 3.45 | 102.4 |
+| ff_3v6_85C | slow | 63.0 | 4.03 | 19.9 | 0.94 | 20 | 1.52 | 6.33 | 0.052 | 3.130 | 0.83 | 35 | 4.14 | 102.4 |
 
-| corner | mode | a0 (dB) | p1 (kHz) | p2 (MHz) | z1 (MHz) | slew up (V/us) | slew down (V/us) | swing low (V) | swing high (V) | vos (mV) | tau_wake (ns) | tau_off (ns) | rsil (ohm) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_3v3_27C | fast | 66.2 | 9.46 | 265 | none | 14.5 | 42.2 | 0.091 | 3.279 | 2.42 | 11.1 | 3.49 | 100.4 |
-| tt_3v3_27C | slow | 70.6 | 1.9 | 46.9 | none | 1.49 | 5.57 | 0.042 | 3.118 | 0.73 | 30.7 | 4.33 | 100.4 |
-| ss_3v0_m40C | fast | 66.8 | 8.98 | 498 | none | 14.1 | 38.3 | 0.077 | 2.988 | 2.31 | 11.5 | 3.42 | 90.5 |
-| ss_3v0_m40C | slow | 70.8 | 1.91 | 72.1 | none | 1.45 | 4.88 | 0.032 | 2.953 | 0.76 | 40.9 | 4.47 | 90.5 |
-| ss_3v0_85C | fast | 64.8 | 8.81 | 412 | none | 14 | 36.5 | 0.122 | 2.979 | 3.25 | 10.8 | 4.42 | 134.6 |
-| ss_3v0_85C | slow | 69.5 | 1.67 | 52.9 | none | 1.44 | 5.05 | 0.070 | 2.907 | 1.09 | 26.7 | 5.02 | 134.6 |
-| ff_3v6_m40C | fast | 67.3 | 11 | 198 | none | 15 | 48.2 | 0.065 | 3.582 | 1.66 | 11.5 | 2.79 | 68.8 |
-| ff_3v6_m40C | slow | 71.2 | 2.33 | 44 | none | 1.56 | 6.19 | 0.023 | 3.283 | 0.41 | 34.9 | 4.25 | 68.8 |
-| ff_3v6_85C | fast | 65.6 | 10.4 | 156 | none | 14.8 | 46.1 | 0.106 | 3.548 | 2.58 | 11.1 | 3.53 | 102.4 |
-| ff_3v6_85C | slow | 69.9 | 2.02 | 31.9 | none | 1.53 | 6.3 | 0.052 | 3.318 | 0.73 | 31.3 | 4.18 | 102.4 |
-
-*Run: signoff/daymux.toml (SIGNOFF OPEN), bench model, every corner.*
+*Run: signoff/daymux.toml (SIGNOFF PASS), bench model, every corner.*
