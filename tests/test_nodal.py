@@ -12,7 +12,7 @@ import nodal  # noqa: E402
 import smallsignal  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
-CASE = ROOT / "tests" / "cases" / "nodal_device_op.log"
+CASE = ROOT / "tests" / "cases" / "nodal_device_op.txt"
 DEVICE = "@n.x1.nsg13_hv_nmos"
 
 # ngspice's own AC of the same stage, 1 V into the 5 kohm at the gate
