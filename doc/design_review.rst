@@ -253,7 +253,8 @@ Review of the drawn core, the model and the logic
        over as soon as the pad arrives. Its leg runs only in slow mode and is parked powered
        down. The old x clamp is gone. Balancing the slew rates by a boosted output source was
        tried five ways and dropped (failure note on the slow step overshoot). The compact
-       floorplan of D6 brings x to 17.2 fF.
+       floorplan of D6 brings x to 17.2 fF, short of the 15 fF aimed at; with the clamp the
+       overshoot no longer depends on it.
      - ``step_overshoot_slow``: 0.00001% at worst (limit 5%), so the row left the pending
        list. The clamp's leakage lowers the slow-mode DC loop gain to 55.0 dB at worst
        (ff_3v6_m40C) and adds about 1.3 uA in slow mode (``supply_slow`` 0.0525 mA). With the

@@ -238,7 +238,7 @@ and the pair sits directly over the mirror in a two-row common centroid in its o
 a ring of ties, so x and g run only from the mirror to the pair. Cc stands beside the mirror and
 the pair. The mirror's two sides are interdigitated in units of two stacked finger pairs, and a
 gate-off finger at each end of its diffusion keeps the end units away from the diffusion's edge.
-The extraction puts 17.2 fF of wiring on x (33 fF in the first floorplan). Every other dummy
+The extraction puts 17.2 fF of wiring on x (33 fF in the first floorplan, 15 fF aimed at). Every other dummy
 sits on its own diffusion with its terminals on its supply.
 
 The kit's DRC deck, which the sign-off runs with recommended rules on, holds the specification's
