@@ -148,9 +148,10 @@ the schematic and with the core extracted. The clamp's leg is therefore built as
   ff_3v6_85C, ``signoff sim signoff/daymux.toml powerdown``)
 - XMRC and the clamp are 2u by 1u, and the clamp's drain is vdd
 
-In the sign-off run of the final circuit the slow step's overshoot is 3e-6% at worst
-(ff_3v6_m40C), and every locked row is met except the model's two rows at the ss corners (see
-the failure note on the model's wake fit). The slow-mode DC loop gain is 55.0 dB at worst
+In the sign-off run of the final circuit the slow step's overshoot is 1e-5% at worst
+(ss_3v0_85C), and every locked row is met. The model's fit first stopped at the ss corners with
+this core and was changed to follow it (see the failure note on the model fit on the compact
+core). The slow-mode DC loop gain is 55.0 dB at worst
 (ff_3v6_m40C) against 70 for the stretch row, and the fast rising step settles in 67.5 ns at
 worst (tt_3v3_27C).
 
