@@ -88,7 +88,7 @@ build/model/daymux.osdi: model/daymux.va
 
 model: build/model/daymux.osdi $(LAYOUT)
 	$(conditions)
-	@echo "signoff sim signoff/daymux.toml model $(AT) --out build/sim/model/$(PLACE) (about a minute)"
+	@echo "signoff sim signoff/daymux.toml model $(AT) --out build/sim/model/$(PLACE) (about 90 CPU seconds)"
 	@signoff sim signoff/daymux.toml model $(AT) --out build/sim/model/$(PLACE); status=$$?; \
 	if test -f build/model/$(PLACE).params; then \
 		echo; echo "fitted parameters (build/model/$(PLACE).params):"; cat build/model/$(PLACE).params; fi; \
