@@ -150,6 +150,21 @@ def channel_changes(table):
     return result
 
 
+def change_windows(table):
+    """Each channel change with the mask of its samples; a record without one, or too sparse, fails."""
+    time = table["time"]
+    changes = channel_changes(table)
+    if not changes:
+        raise MeasureError(f"{table.path.name}: no SEL change while EN is high")
+    result = []
+    for start, stop, before, after in changes:
+        window = (time >= start) & (time <= stop)
+        if np.count_nonzero(window) < 2:
+            raise MeasureError(f"{table.path.name}: too few points between {start * 1e6:.4f} and {stop * 1e6:.4f} us")
+        result.append((start, before, after, window))
+    return result
+
+
 def kicks(table):
     """Per channel change, the worst input kick and the pad's excursion.
 
@@ -158,16 +173,8 @@ def kicks(table):
     and after the change, so the move to the new channel's level is no kick.
     """
     time = table["time"]
-    changes = channel_changes(table)
-    if not changes:
-        raise MeasureError(f"{table.path.name}: no SEL change while EN is high")
-
     result = []
-    for start, stop, before, after in changes:
-        window = (time >= start) & (time <= stop)
-        if not np.any(window):
-            raise MeasureError(f"{table.path.name}: no point between {start * 1e6:.4f} and {stop * 1e6:.4f} us")
-
+    for start, before, after, window in change_windows(table):
         worst_input = None
         for channel in range(CHANNELS):
             departure = table[INPUTS[channel]][window] - table[SOURCES[channel]][window]
@@ -201,15 +208,8 @@ def charges(table):
     into the input and out through its source.
     """
     time = table["time"]
-    changes = channel_changes(table)
-    if not changes:
-        raise MeasureError(f"{table.path.name}: no SEL change while EN is high")
-
     result = []
-    for start, stop, _, _ in changes:
-        window = (time >= start) & (time <= stop)
-        if np.count_nonzero(window) < 2:
-            raise MeasureError(f"{table.path.name}: too few points between {start * 1e6:.4f} and {stop * 1e6:.4f} us")
+    for _, _, _, window in change_windows(table):
         worst = None
         for channel in range(CHANNELS):
             current = (table[SOURCES[channel]][window] - table[INPUTS[channel]][window]) / SOURCE_RESISTANCE
@@ -228,8 +228,8 @@ def pad_sides(table):
     """
     time = table["time"]
     result = []
-    for start, stop, before, after in channel_changes(table):
-        pad = table["pad"][(time >= start) & (time <= stop)]
+    for _, before, after, window in change_windows(table):
+        pad = table["pad"][window]
         settled = (wrdata.sample(time, table["pad"], before), wrdata.sample(time, table["pad"], after))
         result.append((max(min(settled) - float(np.min(pad)), 0.0), max(float(np.max(pad)) - max(settled), 0.0)))
     return result
