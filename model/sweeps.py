@@ -1,6 +1,5 @@
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -20,9 +19,8 @@ VCTL = 3.3
 LEVELS = (0.3, 0.7, 1.1, 1.5)  # channels 0 to 3 in the random sequence
 SEED = 1
 
-# Rows that hold the model to the transistors, by the mode they compare
-AGREEMENT_ROWS = {"fast": ("signoff/daymux.limits.toml", "model_agreement"),
-                  "slow": ("signoff/daymux.toml", "model_agreement_slow")}
+# Rows of the sign-off that judge the fit's agreement with the transistors, by mode
+AGREEMENT_ROWS = {"fast": "model_agreement", "slow": "model_agreement_slow"}
 
 # The specification's figures
 TRACKING = 0.02  # V, pad to the selected input when settled
@@ -69,31 +67,20 @@ def verdict(passed):
 
 # AGREEMENT
 
-def row_limit(configuration, row):
-    path = ROOT / configuration
-    try:
-        specs = tomllib.loads(path.read_text()).get("spec", [])
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise MeasureError(f"{configuration}: {error}") from None
-    found = [spec for spec in specs if spec.get("name") == row]
-    if len(found) != 1 or not isinstance(found[0].get("max"), (int, float)):
-        raise MeasureError(f"{configuration}: no row {row} with a max")
-    return float(found[0]["max"])
-
-
 def agreement(values, params):
-    """The fitted model's agreement with the transistors in each mode, held to its row's limit."""
-    summary, failed = [], 0
-    for mode, (configuration, row) in AGREEMENT_ROWS.items():
+    """The fit's agreement with the transistors in each mode, as the parameter file records it.
+
+    The sign-off judges these figures in its rows; the sweeps only print them beside their own
+    records, so that a log says which model it ran.
+    """
+    summary = []
+    for mode, row in AGREEMENT_ROWS.items():
         name = f"agreement_{mode}_pct"
         if name not in values:
             raise MeasureError(f"{params}: no {name}; run make model again")
-        limit = row_limit(configuration, row)
-        passed = values[name] <= limit
-        failed += not passed
-        summary.append(f"agreement {mode}: model {values[name]:.3g}% from the transistors on the 0.6 to 1.1 V step, "
-                       f"{row} at most {limit:g}%, {verdict(passed)}")
-    return summary, failed
+        summary.append(f"agreement {mode}: model {values[name]:.3g}% from the transistors on the 0.6 to 1.1 V step "
+                       f"(judged by the row {row})")
+    return summary
 
 
 # DC TRANSFER
@@ -266,7 +253,7 @@ def main():
             raise MeasureError(f"{args.osdi}: not found; run make build/model/daymux.osdi")
         values = read_params(args.params)
         sweeps = Sweeps(args.out, values, args.osdi)
-        summary, failed = agreement(values, args.params)
+        summary, failed = agreement(values, args.params), 0
         print("\n".join(summary), flush=True)
         for sweep in (dc_transfer, random_run, steps_run):
             lines, misses = sweep(sweeps)

@@ -54,19 +54,13 @@ def test_points_ramp_from_the_level_before():
 
 # AGREEMENT
 
-def test_agreement_limits_are_the_rows():
-    assert sweeps.row_limit("signoff/daymux.limits.toml", "model_agreement") == 15
-    assert sweeps.row_limit("signoff/daymux.toml", "model_agreement_slow") == 15
-
-
-@pytest.mark.parametrize("fast, slow, failed", [(4.2, 1.7, 0), (4.2, 20.3, 1), (20.3, 1.7, 1)])
-def test_agreement_fails_the_mode_that_misses(fast, slow, failed):
+@pytest.mark.parametrize("fast, slow", [(4.2, 1.7), (1.7, 4.2)])
+def test_agreement_is_printed_by_mode(fast, slow):
     values = params.read_params(CASES / "model_typical.params")
     values.update(agreement_fast_pct=fast, agreement_slow_pct=slow)
-    summary, misses = sweeps.agreement(values, "typical.params")
-    assert misses == failed
-    assert summary[0].startswith(f"agreement fast: model {fast:.3g}%") and summary[0].endswith("pass" if fast < 15 else "FAIL")
-    assert summary[1].startswith(f"agreement slow: model {slow:.3g}%") and summary[1].endswith("pass" if slow < 15 else "FAIL")
+    summary = sweeps.agreement(values, "typical.params")
+    assert summary[0].startswith(f"agreement fast: model {fast:.3g}%") and "model_agreement)" in summary[0]
+    assert summary[1].startswith(f"agreement slow: model {slow:.3g}%") and "model_agreement_slow)" in summary[1]
 
 
 def test_agreement_missing_from_the_parameters_fails():
@@ -74,14 +68,3 @@ def test_agreement_missing_from_the_parameters_fails():
     del values["agreement_slow_pct"]
     with pytest.raises(MeasureError, match="no agreement_slow_pct"):
         sweeps.agreement(values, "typical.params")
-
-
-def test_a_row_without_a_limit_fails(tmp_path, monkeypatch):
-    (tmp_path / "signoff").mkdir()
-    (tmp_path / "signoff" / "daymux.toml").write_text('[[spec]]\nname = "model_agreement_slow"\nfigure = "model.x"\n')
-    monkeypatch.setattr(sweeps, "ROOT", tmp_path)
-    with pytest.raises(MeasureError, match="no row model_agreement_slow"):
-        sweeps.row_limit("signoff/daymux.toml", "model_agreement_slow")
-    (tmp_path / "signoff" / "daymux.toml").write_text("[[spec]\n")
-    with pytest.raises(MeasureError):
-        sweeps.row_limit("signoff/daymux.toml", "model_agreement_slow")
