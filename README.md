@@ -187,7 +187,8 @@ and prints settle_error_pct and settle_error_slow_pct. It takes about 90 CPU sec
 it is given (fixed seed 1) and refuses a missing file with the command that makes it. Run in
 the clean clone after `make test`, every record passed:
 
-- the agreement rows of the fit: 4.70% fast and 1.84% slow
+- the fit's agreement with the transistors, printed beside the records (the sign-off's rows judge
+  it): 4.70% fast and 1.84% slow
 - the DC transfer from 0.3 to 1.5 V in 1 mV steps in each mode: 1201 of 1201 points within
   20 mV, worst 1.93 mV
 - 200 random SEL, EN and MODE events over 2 ms: 201 of 201 checkpoints met, 24 of 24 channel
