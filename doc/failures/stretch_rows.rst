@@ -15,6 +15,18 @@ Fast bandwidth
   and a slow step overshoot near 8%, so the damped core keeps Cc at 34 um (see the notes on the
   slow-mode pole pair and on the slow step overshoot). The bandwidth it gives stands in the
   pending list.
+- Third attempt, met: the tail at six units of 7u by 1u (60 uA fast and 7.5 uA slow, three times
+  the vbp diode's current in place of two), every other size kept, the core drawn again. With
+  the core extracted the fast bandwidth reads 17.4 MHz at ss_3v0_85C, and the loop keeps 80.2
+  degrees of phase margin and 59.8 degrees of shelf margin at worst (ff_3v6_85C, slow), because
+  the larger mirror current also lowers the impedance at a and lifts the pole pair with f_u. The
+  slow step still shows no overshoot, the fast step overshoots 7.2% at ff_3v6_m40C (7.7% before),
+  the fast supply rises from 0.403 to 0.424 mA and the offset falls from 9.3 to 7.7 mV at 3
+  sigma (``signoff sim signoff/daymux.toml closed_loop loop step wake supply --at mode=0,1`` and
+  ``signoff sim signoff/daymux.toml offset rejection powerdown``, every locked corner). With
+  rsil shorted the slow shelf margin at ff_3v6_m40C rises from 31.4 to 37.5 degrees, still
+  short of 45 (``signoff sim benches/design.toml loop_rsil_shorted --corner ff_3v6_m40C,tt_3v3_27C
+  --at mode=0``).
 
 DC loop gain at 0.3 V
 ---------------------
