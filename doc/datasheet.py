@@ -26,7 +26,11 @@ MODES = (("fast", 1), ("slow", 0))
 LEVEL = "1p0"
 INPUT_RANGE = (0.3, 1.5)  # V
 EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic$")
-FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = ([-+]?(\d+(\.\d*)?|\.\d+)([eE][-+]?\d+)?)$")
+NUMBER = r"[-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^([a-z][a-z0-9_]*) = ({NUMBER})$")
+LOGGED = re.compile(rf"^([a-z][a-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)")  # ngspice's measures add at= or from= to=
+FLOW_CORNER = re.compile(rf"^# (\w+) setup ({NUMBER}) ns, hold ({NUMBER}) ns$")
+FLOW_WORST = re.compile(r"^# worst setup at (\w+), worst hold at (\w+)$")
 LIMIT_TEXT = re.compile(r"\((at least (?P<min>[-+0-9.eE]+))?(, )?(at most (?P<max>[-+0-9.eE]+))?\)")
 
 MODE_PARAMETERS = (
@@ -39,6 +43,13 @@ COMMAND_SOURCES = {"rtl": "RTL", "flow": "routed layout", "latchup": "drawn layo
 MODEL_FILES = ("command.log", "cells.spice", "dc_fast.dat", "dc_slow.dat")
 MODEL_STEP_FILES = ("step_transistor.dat", "step_model.dat")
 NODAL_FIGURES = ("dc_gain_db", "ugf_mhz", "pm_deg", "cg_ff", "g_pole_mhz")
+MODEL_FIGURES = ("settle_error_pct", "settle_error_slow_pct", "channel_error_pct", "load_error_10pf_pct",
+                 "load_error_30pf_pct")
+MODEL_ROWS = {"model_agreement": "settle_error_pct", "model_agreement_slow": "settle_error_slow_pct",
+              "model_channel_change": "channel_error_pct"}  # rows that judge a figure of the model bench's log
+STRAY_ROW = "stray_conduction"
+REQUIRED_ROWS = (STRAY_ROW, "model_channel_change", "supply_off_low_high")
+FLOW_CHECKS = {"setup_slack_ns": "setup", "hold_slack_ns": "hold"}  # flow figures timed at one of its corners
 ROOTS_BAND = 1e9  # Hz, the poles and zeros listed
 DOUBLET = 0.05  # a pole and a zero this close, relative, cancel in the loop gain
 PLOT_DPI = 100
@@ -53,7 +64,7 @@ class Refusal(Exception):
 # RECORDS
 
 class Record:
-    def __init__(self, name, folder, report, values):
+    def __init__(self, name, folder, report, values, project):
         self.name = name
         self.folder = folder
         self.spec = folder / "spec"
@@ -61,6 +72,7 @@ class Record:
         self.values = values
         self.verdict = report["verdict"]
         self.configuration = CONFIGURATIONS[name]
+        self.rows, self.corners, self.benches = load_configuration(project, self.configuration)
 
     def run(self, where=None, bench=None):
         """How a figure names its run: configuration, verdict, corner and mode, bench."""
@@ -109,7 +121,7 @@ def read_values(path):
     return rows
 
 
-def load_record(records, name):
+def load_record(records, name, project):
     folder = records / name
     report_path = folder / "report.json"
     values_path = folder / "spec" / "values.csv"
@@ -148,14 +160,16 @@ def load_record(records, name):
             if item["status"] == "fail" and not item.get("pending"):
                 raise Refusal(f"{report_path}: {check_name}:{item['name']} failed and is not pending")
 
-    return Record(name, folder, report, read_values(values_path))
+    return Record(name, folder, report, read_values(values_path), project)
 
 
 # CONFIGURATION
 
-def load_configuration(path, seen=None):
+def load_configuration(project, path, seen=None):
+    """Rows, corners and benches of a configuration, with its includes, read as the sign-off reads
+    them from the project's root."""
     seen = seen or set()
-    path = (ROOT / path).resolve()
+    path = (project / path).resolve()
     if path in seen:
         raise Refusal(f"{path}: included twice")
     seen.add(path)
@@ -166,19 +180,23 @@ def load_configuration(path, seen=None):
             data = tomllib.load(handle)
         except tomllib.TOMLDecodeError as error:
             raise Refusal(f"{path}: {error}") from None
-    rows = {}
-    corners = []
+    rows, corners, benches = {}, [], {}
     includes = data.get("include", [])
     for included in [includes] if isinstance(includes, str) else includes:
-        inner_rows, inner_corners = load_configuration(included, seen)
+        inner_rows, inner_corners, inner_benches = load_configuration(project, included, seen)
         rows.update(inner_rows)
         corners += inner_corners
+        benches.update(inner_benches)
     for row in data.get("spec", []):
         if row["name"] in rows:
             raise Refusal(f"{path}: row {row['name']} defined twice")
         rows[row["name"]] = row
+    for bench in data.get("bench", []):
+        if bench["name"] in benches:
+            raise Refusal(f"{path}: bench {bench['name']} defined twice")
+        benches[bench["name"]] = bench
     corners += data.get("corner", [])
-    return rows, corners
+    return rows, corners, benches
 
 
 def read_pending(path):
@@ -228,6 +246,47 @@ def row_source(record, bench, lines):
     return f"model against {text}" if bench == "model" else text
 
 
+def flow_corners(folder):
+    """The flow's slack at each of its corners, and the corners that its report names as worst."""
+    path = folder / "command.log"
+    if not path.is_file():
+        raise Refusal(f"{path}: missing, so the flow's corner is unknown")
+    slack, worst = {}, None
+    for line in path.read_text(errors="replace").splitlines():
+        if match := FLOW_CORNER.match(line.strip()):
+            slack[match.group(1)] = {"setup": float(match.group(2)), "hold": float(match.group(3))}
+        elif match := FLOW_WORST.match(line.strip()):
+            worst = {"setup": match.group(1), "hold": match.group(2)}
+    if worst is None:
+        raise Refusal(f"{path}: the flow names no corner of its worst setup and hold")
+    for check, corner in worst.items():
+        if corner not in slack:
+            raise Refusal(f"{path}: the worst {check} is at {corner}, whose slack the flow does not print")
+    return slack, worst
+
+
+def condition(record, row, worst):
+    """Where a row's worst value was found. A bench that no corner bears on gives its own condition."""
+    bench, _, figure = row["figure"].partition(".")
+    if not record.benches.get(bench, {}).get("no_corners"):
+        return worst["where"]
+    if bench != "flow" or figure not in FLOW_CHECKS:
+        return "no corner"
+
+    # the slack of the flow's own corner that its report names
+    folders = row_folders(record, bench, worst)
+    if len(folders) != 1:
+        raise Refusal(f"{record.spec / bench}: {len(folders)} run folders for {row['name']} at {worst['where']}")
+    folder = folders[0]
+    slack, corners = flow_corners(folder)
+    check = FLOW_CHECKS[figure]
+    corner = corners[check]
+    if not math.isclose(slack[corner][check], worst["value"], rel_tol=0, abs_tol=1e-4):
+        raise Refusal(f"{folder / 'command.log'}: {check} slack {slack[corner][check]:g} ns at {corner}, "
+                      f"{row['name']} reads {worst['value']:g} ns")
+    return f"{corner} corner of the flow"
+
+
 # RESULTS
 
 def margin(value, row):
@@ -258,21 +317,30 @@ def check_item_limit(record, item, row):
             raise Refusal(f"{record.name}: the limit of {row['name']} in the record differs from {record.configuration}")
 
 
-def results(record, pending):
-    rows, _ = load_configuration(record.configuration)
-    items = {item["name"]: item for item in record.report["checks"]["spec"]["items"] if item["name"] in rows}
-    lines_by_row = {}
+def lines_by_row(record):
+    found = {}
     for line in record.values:
-        if line["row"] not in rows:
+        if line["row"] not in record.rows:
             raise Refusal(f"{record.name}: row {line['row']} of values.csv is not in {record.configuration}")
-        lines_by_row.setdefault(line["row"], []).append(line)
+        found.setdefault(line["row"], []).append(line)
+    return found
+
+
+def results(record, pending):
+    rows = record.rows
+    items = {item["name"]: item for item in record.report["checks"]["spec"]["items"] if item["name"] in rows}
+    measured = lines_by_row(record)
+    absent = [name for name, row in rows.items()
+              if not row.get("stretch") and name not in measured and name not in items]
+    if absent:
+        raise Refusal(f"{record.name}: row {', '.join(absent)} of {record.configuration} has no result in the record")
 
     table = []
-    for name in [name for name in rows if name in lines_by_row or name in items]:
+    for name in [name for name in rows if name in measured or name in items]:
         row = rows[name]
         if "min" not in row and "max" not in row:
             raise Refusal(f"{record.configuration}: row {name} has no limit")
-        lines = lines_by_row.get(name, [])
+        lines = measured.get(name, [])
         item = items.get(name)
         stretch = bool(row.get("stretch"))
         unit = lines[0]["unit"] if lines else row.get("unit", "")
@@ -287,7 +355,7 @@ def results(record, pending):
                     f"{record.name}: worst {name} in values.csv ({worst['value']:g}) is not report.json's ({recorded})"
                 )
             entry["worst"] = f"{worst['value']:.4g}" + (f" {unit}" if unit else "")
-            entry["where"] = worst["where"]
+            entry["where"] = condition(record, row, worst)
             entry["source"] = row_source(record, row["figure"].split(".")[0], lines)
 
         if item is not None:
@@ -391,7 +459,22 @@ def port_runs(record, corners):
             moved = port.charges(table)
         except MeasureError as error:
             raise Refusal(f"{folder}: {error}") from None
-        result[corner] = {"table": table, "changes": changes, "charges": moved, "source": netlist_source(folder)}
+        result[corner] = {"table": table, "changes": changes, "charges": moved, "source": netlist_source(folder),
+                          "stray_kick_mv": read_logged(folder, ("stray_kick_mv",))["stray_kick_mv"]}
+    stray = row_by_corner(record, STRAY_ROW, corners)
+    for corner in corners:
+        result[corner]["stray_ns"] = stray[corner]
+    return result
+
+
+def overshoot_runs(record, corners):
+    """The step's overshoot in percent at each corner and mode, as the step bench printed it."""
+    result = {}
+    for corner in corners:
+        for mode_name, mode in MODES:
+            folder = bench_folder(record, "step", corner, mode)
+            result[corner, mode_name] = {"overshoot_pct": read_logged(folder, ("overshoot_pct",))["overshoot_pct"],
+                                         "source": netlist_source(folder)}
     return result
 
 
@@ -459,6 +542,45 @@ def read_printed(path):
     return figures
 
 
+def read_logged(folder, names):
+    """Figures that a deck's run printed, from ngspice's log and then its post script's, which the
+    sign-off reads in that order."""
+    logs = [folder / name for name in ("run.log", "post.log") if (folder / name).is_file()]
+    if not logs:
+        raise Refusal(f"{folder}: no run.log or post.log")
+    figures = {}
+    for path in logs:
+        found = {}
+        for line in path.read_text(errors="replace").splitlines():
+            match = LOGGED.match(line.strip())
+            if not match or match.group(1) not in names:
+                continue
+            value = float(match.group(2))
+            if found.get(match.group(1), value) != value:
+                raise Refusal(f"{path}: {match.group(1)} printed twice with different values")
+            found[match.group(1)] = value
+        figures.update(found)
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise Refusal(f"{folder}: no {', '.join(missing)} printed")
+    return figures
+
+
+def row_by_corner(record, name, corners):
+    """A row's worst value at each corner, which must hold one."""
+    if name not in record.rows:
+        raise Refusal(f"{record.configuration}: no row {name}")
+    row = record.rows[name]
+    found = {}
+    for line in lines_by_row(record).get(name, []):
+        if line["corner"] not in found or margin(line["value"], row) < margin(found[line["corner"]], row):
+            found[line["corner"]] = line["value"]
+    missing = [corner for corner in corners if corner not in found]
+    if missing:
+        raise Refusal(f"{record.name}: no {name} at {', '.join(missing)} in values.csv")
+    return found
+
+
 def model_runs(record, corners):
     result = {}
     for corner in corners:
@@ -469,7 +591,7 @@ def model_runs(record, corners):
             if not (folder / name).is_file():
                 raise Refusal(f"{folder / name}: missing")
         printed = read_printed(folder / "command.log")
-        for name in ("settle_error_pct", "settle_error_slow_pct"):
+        for name in MODEL_FIGURES:
             if name not in printed:
                 raise Refusal(f"{folder / 'command.log'}: no {name}")
         nodal = {}
@@ -483,8 +605,7 @@ def model_runs(record, corners):
         run = {
             "parameters": read_parameters(folder / f"{corner}.params"),
             "nodal": nodal,
-            "settle_error_pct": printed["settle_error_pct"],
-            "settle_error_slow_pct": printed["settle_error_slow_pct"],
+            "printed": {name: printed[name] for name in MODEL_FIGURES},
             "source": netlist_source(folder),
             "dc": {mode: read_table(folder / f"dc_{mode}.dat", "pad") for mode, _ in MODES},
         }
@@ -504,12 +625,12 @@ def model_runs(record, corners):
                 raise Refusal(f"{folder / 'step_transistor.dat'}: {error}") from None
         result[corner] = run
 
-    # the row's figure must be the one that the bench printed
+    # a row's figure must be the one that the bench printed
     for line in record.values:
-        if line["row"] == "model_agreement" and line["corner"] in result:
-            printed = result[line["corner"]]["settle_error_pct"]
+        if line["row"] in MODEL_ROWS and line["corner"] in result:
+            printed = result[line["corner"]]["printed"][MODEL_ROWS[line["row"]]]
             if not math.isclose(printed, line["value"], rel_tol=1e-6, abs_tol=1e-9):
-                raise Refusal(f"model_agreement at {line['corner']}: values.csv {line['value']:g}, command.log {printed:g}")
+                raise Refusal(f"{line['row']} at {line['corner']}: values.csv {line['value']:g}, command.log {printed:g}")
     return result
 
 
@@ -543,22 +664,24 @@ def split_length(parameters, mode):
 
 # COLLECTION
 
-def configuration_corners():
-    _, corners = load_configuration(CONFIGURATIONS["daymux"])
-    names = [corner["name"] for corner in corners]
+def configuration_corners(record):
+    names = [corner["name"] for corner in record.corners]
     if TYPICAL not in names or any(corner not in names for corner in PLOT_CORNERS):
-        raise Refusal(f"{CONFIGURATIONS['daymux']}: corners {', '.join(PLOT_CORNERS)} are needed")
-    return corners
+        raise Refusal(f"{record.configuration}: corners {', '.join(PLOT_CORNERS)} are needed")
+    missing = [name for name in REQUIRED_ROWS if name not in record.rows]
+    if missing:
+        raise Refusal(f"{record.configuration}: no row {', '.join(missing)}")
+    return record.corners
 
 
-def collect(records):
+def collect(records, project=ROOT):
     design_runs = (ROOT / "build" / "sim").resolve()
     if records.resolve() == design_runs or design_runs in records.resolve().parents:
         raise Refusal(f"{records}: a design run under build/sim, not a sign-off record")
-    daymux = load_record(records, "daymux")
-    core = load_record(records, "core")
-    pending = read_pending(ROOT / "signoff" / "pending")
-    corners = configuration_corners()
+    daymux = load_record(records, "daymux", project)
+    core = load_record(records, "core", project)
+    pending = read_pending(project / "signoff" / "pending")
+    corners = configuration_corners(daymux)
     names = [corner["name"] for corner in corners]
     layout = ROOT / "doc" / "core_layout.png"
     if not layout.is_file():
@@ -573,6 +696,7 @@ def collect(records):
         "step": transient_runs(daymux, "step", "step.dat", ("src", "pad")),
         "wake": transient_runs(daymux, "wake", "wake.dat", ("en", "pad")),
         "port": port_runs(daymux, names),
+        "overshoot": overshoot_runs(daymux, names),
         "model": model_runs(daymux, names),
         "layout": layout,
         "open_items": open_items(pending, daymux, core),
@@ -583,8 +707,7 @@ def open_items(pending, *records):
     """Pending entries that belong to no row of the records."""
     rows = set()
     for record in records:
-        configured, _ = load_configuration(record.configuration)
-        rows |= {f"{record.name}:spec:{name}" for name in configured} | set(configured)
+        rows |= {f"{record.name}:spec:{name}" for name in record.rows} | set(record.rows)
     return [(key, reason) for key, reason in pending.items() if key not in rows]
 
 
@@ -923,8 +1046,29 @@ def transient_section(sheet, step_image, wake_image):
         f"![Wake-up in fast and slow mode]({wake_image})",
         "",
         f"*Source: {sources_of(sheet['wake'].values())}. Run: {daymux.run(TYPICAL + ', mode=1 and mode=0', 'wake')}.*",
+        "",
     ]
-    return lines
+    return lines + overshoot_lines(sheet)
+
+
+def overshoot_lines(sheet):
+    runs = sheet["overshoot"]
+    corners = [corner["name"] for corner in sheet["corners"]]
+    rows = [(corner, *(f"{runs[corner, mode]['overshoot_pct']:.2f} %" for mode, _ in MODES)) for corner in corners]
+    fast = {corner: runs[corner, "fast"]["overshoot_pct"] for corner in corners}
+    least, most = min(fast, key=fast.get), max(fast, key=fast.get)
+    return [
+        "The step's overshoot at every corner, in percent of the step:",
+        "",
+    ] + table_lines(("corner", "fast mode", "slow mode"), rows) + [
+        "",
+        f"*Source: {sources_of(runs.values())}. Run: {sheet['daymux'].run('every corner, mode=1 and mode=0', 'step')}.*",
+        "",
+        f"In fast mode the step overshoots by {fast[least]:.2f}% ({least}) to {fast[most]:.2f}% ({most}). On a "
+        "fast rise the pair steers its whole tail current to one side, so x falls to near ground and M6 stays "
+        "off while the pad slews on M7's current. The clamp that holds x in slow mode is open in fast mode. "
+        "No row bounds the fast-mode overshoot, which is accepted for an observation port.",
+    ]
 
 
 def dc_section(sheet, image):
@@ -957,11 +1101,12 @@ def kick_section(sheet, image):
     typical = sheet["port"][TYPICAL]
     start, old, new, _, _ = worst_pad_change(typical)
     where = f"{TYPICAL}, {mode_at(typical['table'], start)} mode, channel {old} to {new} at {start * 1e6:.3f} us"
-    rows = []
+    rows, worst_inputs, worst_pads = [], {}, {}
     for corner in sheet["corners"]:
         run = sheet["port"][corner["name"]]
         worst_in = max(run["changes"], key=lambda change: abs(change[3][1]))
         worst_pad = worst_pad_change(run)
+        worst_inputs[corner["name"]], worst_pads[corner["name"]] = worst_in, worst_pad
         index = max(range(len(run["charges"])), key=lambda position: abs(run["charges"][position][1]))
         charged = run["changes"][index]
         channel, charge = run["charges"][index]
@@ -973,29 +1118,64 @@ def kick_section(sheet, image):
             f"{mode_at(run['table'], worst_in[0])} mode",
             f"{worst_pad[4][0] * 1e3:.0f} mV {worst_pad[4][1]} {worst_pad[4][2]:.2f} V, "
             f"channel {worst_pad[1]} to {worst_pad[2]}, {mode_at(run['table'], worst_pad[0])} mode",
+            f"{run['stray_ns']:.3g} ns",
+            f"{run['stray_kick_mv']:.3g} mV",
             run["source"],
         ))
+    stray_row = daymux.rows[STRAY_ROW]
     return [
         "## Channel change",
         "",
         "At a SEL change the decoder opens the old gate before the new one closes, so muxout floats for a "
-        "few nanoseconds. Each select pair turns off through a long device, so the opening gate's channel "
-        "charge returns mostly through its own input while the gate still conducts, and half-size dummy "
-        "switches in antiphase on muxout take up part of the rest. When the new gate closes, muxout shares "
-        "its charge with the newly selected input. The charge injection is the charge that a change moves "
-        "through an input's 1 kohm source, as the integral of its current over the change, given for the "
-        "input that moved the most. The kick at an input is its largest departure from its own source, and "
-        "the kick at the pad is how far the pad leaves the span between its settled levels before and "
-        "after the change. No row of the specification bounds any of them.",
+        "few nanoseconds, and when the new gate closes muxout shares its charge with the newly selected "
+        "input. The charge injection is the charge that a change moves through an input's 1 kohm source, "
+        "as the integral of its current over the change, given for the input that moved the most. The kick "
+        "at an input is its largest departure from its own source, and the kick at the pad is how far the pad "
+        "leaves the span between its settled levels before and after the change. The port bench also times "
+        "how long a channel other than the old and the new one conducts during a change, and gives the "
+        f"largest kick on such a channel's input. Our own row {STRAY_ROW} bounds that time "
+        f"({limit_text(stray_row, 'ns')}), and no row bounds the charge or the kicks.",
         "",
         f"![Channel change]({image})",
         "",
         f"*Source: {typical['source']}. Run: {daymux.run(where, 'port')}.*",
         "",
-    ] + table_lines(("corner", "charge injection", "worst input kick", "worst pad kick", "source"), rows) + [
+    ] + table_lines(("corner", "charge injection", "worst input kick", "worst pad kick", "other channel conducting",
+                     "kick on another channel's input", "source"), rows) + [
         "",
         f"*Run: {daymux.run('every corner', 'port')}.*",
-    ]
+        "",
+    ] + kick_findings(sheet, worst_inputs, worst_pads)
+
+
+def kick_findings(sheet, worst_inputs, worst_pads):
+    """What the channel-change table shows, in words that follow from its figures."""
+    port_runs = sheet["port"]
+    stray_corner = max(port_runs, key=lambda corner: port_runs[corner]["stray_ns"])
+    kick_corner = max(port_runs, key=lambda corner: port_runs[corner]["stray_kick_mv"])
+    stray = port_runs[stray_corner]["stray_ns"]
+    if stray > 0:
+        text = (f"A channel other than the old and the new one conducts for up to {stray:.3g} ns "
+                f"({stray_corner}).")
+    else:
+        text = "No channel other than the old and the new one conducts during any change at any corner."
+    text += (f" The largest kick on the input of such a channel is {port_runs[kick_corner]['stray_kick_mv']:.3g} mV "
+             f"({kick_corner}).")
+
+    on_new = [corner for corner, change in worst_inputs.items() if change[3][0] == change[2]]
+    if len(on_new) == len(worst_inputs):
+        text += " At every corner the worst input kick is on the newly selected input."
+    elif on_new:
+        text += (f" The worst input kick is on the newly selected input at {', '.join(on_new)}, and on another "
+                 "input elsewhere.")
+    else:
+        text += " At no corner is the worst input kick on the newly selected input."
+
+    pad_corner = max(worst_pads, key=lambda corner: worst_pads[corner][4][0])
+    excursion, side, level = worst_pads[pad_corner][4]
+    text += (f" The pad leaves the span of its settled levels by at most {excursion * 1e3:.0f} mV, {side} "
+             f"{level:.2f} V ({pad_corner}).")
+    return [text]
 
 
 def layout_section(sheet, image):
@@ -1039,19 +1219,42 @@ def root_text(frequency, q, left):
     return text
 
 
-def cancels(root, others):
-    """A real left-half-plane root with a real left-half-plane root of the other kind within DOUBLET."""
-    return root[1] is None and root[2] and any(
-        other[1] is None and other[2] and abs(root[0] - other[0]) <= DOUBLET * root[0] for other in others)
+def doublet_pairs(roots):
+    """Indices of the poles and of the zeros that cancel in pairs.
+
+    A real left-half-plane zero cancels at most the real left-half-plane pole nearest to it, where
+    they lie within DOUBLET of each other. A pole that is nearest to several zeros cancels only the
+    nearest of them, so that no root hides two of the other kind.
+    """
+    def real_left(root):
+        return root[1] is None and root[2]
+
+    def distance(first, second):
+        return abs(math.log(first[0] / second[0]))
+
+    poles = [index for index, root in enumerate(roots["pole"]) if real_left(root)]
+    claims = {}  # pole index: (distance, zero frequency, zero index)
+    for zero_index, zero in enumerate(roots["zero"]):
+        if not real_left(zero) or not poles:
+            continue
+        pole_index = min(poles, key=lambda index: (distance(roots["pole"][index], zero), roots["pole"][index][0]))
+        pole = roots["pole"][pole_index]
+        if abs(pole[0] - zero[0]) > DOUBLET * min(pole[0], zero[0]):
+            continue
+        claim = (distance(pole, zero), zero[0], zero_index)
+        if pole_index not in claims or claim < claims[pole_index]:
+            claims[pole_index] = claim
+    return {"pole": set(claims), "zero": {claim[2] for claim in claims.values()}}
 
 
 def doublets(roots):
-    """Poles and zeros in the band, each marked (d) where a root of the other kind cancels it."""
-    poles = [root for root in roots["pole"] if root[0] <= ROOTS_BAND]
-    zeros = [root for root in roots["zero"] if root[0] <= ROOTS_BAND]
-    pole_text = [root_text(*root) + (" (d)" if cancels(root, roots["zero"]) else "") for root in poles]
-    zero_text = [root_text(*root) + (" (d)" if cancels(root, roots["pole"]) else "") for root in zeros]
-    return ", ".join(pole_text) or "none", ", ".join(zero_text) or "none"
+    """Poles and zeros in the band, each marked (d) where it cancels a root of the other kind."""
+    paired = doublet_pairs(roots)
+    texts = {}
+    for kind in ("pole", "zero"):
+        texts[kind] = [root_text(*root) + (" (d)" if index in paired[kind] else "")
+                       for index, root in enumerate(roots[kind]) if root[0] <= ROOTS_BAND]
+    return ", ".join(texts["pole"]) or "none", ", ".join(texts["zero"]) or "none"
 
 
 def nearest(roots, frequency):
@@ -1060,8 +1263,8 @@ def nearest(roots, frequency):
 
 def uncancelled(roots, kind):
     """The poles or zeros that no root of the other kind cancels."""
-    other = "zero" if kind == "pole" else "pole"
-    kept = [root for root in roots[kind] if not cancels(root, roots[other])]
+    paired = doublet_pairs(roots)[kind]
+    kept = [root for index, root in enumerate(roots[kind]) if index not in paired]
     return kept or roots[kind]
 
 
@@ -1142,9 +1345,10 @@ def poles_section(sheet):
         f"{loop_sources} netlist. Runs: {model_run}, and {daymux.run('every corner, 1.0 V input', 'loop')}.*",
         "",
         "Poles and zeros of the nodal model up to 1 GHz. A complex pair is given once, by its natural "
-        "frequency and Q, a zero in the right half-plane is marked RHP, and a real pole and a real zero in "
-        f"the left half-plane within {DOUBLET * 100:.0f}% of each other, which nearly cancel in the loop "
-        "gain, are each marked (d). The comparisons below leave such doublets out:",
+        "frequency and Q, and a zero in the right half-plane is marked RHP. A real zero in the left half-plane "
+        f"and the real left-half-plane pole nearest to it, within {DOUBLET * 100:.0f}% of each other, nearly "
+        "cancel in the loop gain and are each marked (d). A pole cancels at most one zero, the nearest whose "
+        "nearest pole it is. The comparisons below leave such doublets out:",
         "",
     ]
     rows = []
@@ -1209,12 +1413,16 @@ def model_section(sheet, image):
         "The Verilog-A model is fitted at each corner from block runs of the port and compared with the "
         "transistors on the 0.1% settling time of the 0.6 to 1.1 V step in each mode. The error is the "
         "larger of the rise and fall errors. The fast mode's is the specification's row model_agreement, and "
-        "the slow mode's is held by our own row model_agreement_slow, both at 15%.",
+        "the slow mode's is held by our own row model_agreement_slow, both at 15%. The bench also compares "
+        "the settling of a channel change, held by our own row model_channel_change "
+        f"({limit_text(daymux.rows['model_channel_change'], '%')}), and the step with 10 pF and with 30 pF at the "
+        "pad in place of the tester's 20 pF, which no row bounds.",
         "",
     ]
-    rows = [(corner, f"{model[corner]['settle_error_pct']:.3g} %", f"{model[corner]['settle_error_slow_pct']:.3g} %",
-             model[corner]["source"]) for corner in corners]
-    lines += table_lines(("corner", "fast mode", "slow mode", "transistor runs"), rows)
+    rows = [(corner, *(f"{model[corner]['printed'][name]:.3g} %" for name in MODEL_FIGURES), model[corner]["source"])
+            for corner in corners]
+    lines += table_lines(("corner", "fast mode", "slow mode", "channel change", "10 pF load", "30 pF load",
+                          "transistor runs"), rows)
     lines += [
         "",
         f"![Model against transistors]({image})",
@@ -1280,9 +1488,10 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Write the datasheet from the sign-off records.")
     parser.add_argument("--records", default=str(ROOT / "build" / "signoff"), help="folder of the sign-off records")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.md and its plots")
+    parser.add_argument("--project", default=str(ROOT), help="root that holds signoff/ with the configurations")
     args = parser.parse_args(argv)
     try:
-        sheet = collect(Path(args.records))
+        sheet = collect(Path(args.records), Path(args.project).resolve())
     except Refusal as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -21,10 +21,25 @@ BENCHES = {
     "offset": "offset",
     "model_agreement": "model",
     "amp_phase_margin": "amp",
+    "supply_off_low_high": "powerdown",
+    "stray_conduction": "port",
+    "model_channel_change": "model",
+    "logic_bench": "rtl",
+    "logic_reset": "rtl",
+    "flow_setup_slack": "flow",
+    "flow_hold_slack": "flow",
+    "flow_route_violations": "flow",
+    "lu_b": "latchup",
 }
 EXTRACTED = "* The cells of bench {bench}\n* core, extracted by Magic\n.subckt core inp inn out vbp x g a vdd vss\n.ends\n"
 SCHEMATIC = "* The cells of bench {bench}\n* core\n.subckt core inp inn out vbp x g a vdd vss\n.ends\n"
 SETTLE_ERROR = {"tt_3v3_27C": "4.2", "ss_3v0_m40C": "6.1", "ss_3v0_85C": "8.7", "ff_3v6_m40C": "3.3", "ff_3v6_85C": "5"}
+CHANNEL_ERROR = {"tt_3v3_27C": "7.5", "ss_3v0_m40C": "9.2", "ss_3v0_85C": "11.4", "ff_3v6_m40C": "6.3", "ff_3v6_85C": "8"}
+STRAY_KICK = {"tt_3v3_27C": 41.2, "ss_3v0_m40C": 35.0, "ss_3v0_85C": 28.7, "ff_3v6_m40C": 63.5, "ff_3v6_85C": 47.9}
+OVERSHOOT = {  # percent, fast and slow mode
+    "tt_3v3_27C": (4.51, 0.0), "ss_3v0_m40C": (2.1, 0.0), "ss_3v0_85C": (0.85, 1.3e-05),
+    "ff_3v6_m40C": (7.74, 0.02), "ff_3v6_85C": (5.02, 0.0),
+}
 NS = 1e-9
 
 
@@ -107,14 +122,20 @@ def build_record(root, reverse=False):
             loop = place(spec / "loop" / f"{corner}_mode_{mode}", "loop")
             shutil.copy(CASES / "loop_v_poles.dat", loop / "loop_v_1p0.dat")
             shutil.copy(CASES / "loop_i_poles.dat", loop / "loop_i_1p0.dat")
-        port_record(place(spec / "port" / corner, "port") / "port.dat")
+        port = place(spec / "port" / corner, "port")
+        port_record(port / "port.dat")
+        (port / "post.log").write_text(f"kick_in_mv = 50\nstray_kick_mv = {STRAY_KICK[corner]}\n")
         model = place(spec / "model" / corner, "model")
         shutil.copy(SHEET / "model.params", model / f"{corner}.params")
         for file_name in ("dc_fast.dat", "dc_slow.dat", "step_model.dat", "nodal_fast.csv", "nodal_slow.csv"):
             shutil.copy(SHEET / file_name, model / file_name)
-        log = (SHEET / "model_command.txt").read_text()
-        (model / "command.log").write_text(log.replace("= 4.2", f"= {SETTLE_ERROR[corner]}"))
+        log = (SHEET / "model_command.txt").read_text().replace("= 4.2", f"= {SETTLE_ERROR[corner]}")
+        (model / "command.log").write_text(log + f"channel_error_pct = {CHANNEL_ERROR[corner]}\n")
         shutil.copy(CASES / "rc_step.dat", model / "step_transistor.dat")
+        for mode, overshoot in zip((1, 0), OVERSHOOT[corner]):
+            step = place(spec / "step" / f"{corner}_mode_{mode}", "step")
+            (step / "post.log").write_text(f"rise_ns = 60\nfall_ns = 70\novershoot_pct = {overshoot}\n")
+    shutil.copy(SHEET / "flow_command.txt", spec / "flow" / "tt_3v3_27C" / "command.log")
     for mode in (0, 1):
         shutil.copy(CASES / "rc_step.dat", place(spec / "step" / f"tt_3v3_27C_mode_{mode}", "step") / "step.dat")
         wake_record(place(spec / "wake" / f"tt_3v3_27C_mode_{mode}", "wake") / "wake.dat")
@@ -122,7 +143,7 @@ def build_record(root, reverse=False):
 
 
 def run_datasheet(records, out):
-    command = [sys.executable, str(SCRIPT), "--records", str(records), "--out", str(out)]
+    command = [sys.executable, str(SCRIPT), "--records", str(records), "--out", str(out), "--project", str(SHEET)]
     return subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
 
 
@@ -144,28 +165,46 @@ EXPECTED = [
     "| `bandwidth_fast_stretch` closed-loop -3 dB bandwidth, fast mode (stretch) | at least 15 MHz | 14.34 MHz"
     " | ss_3v0_85C mode=1 | schematic | missed, stretch |",
     " | at most 15 % | 8.7 % | ss_3v0_85C | model against extracted | met |",
-    " | at least 0 ns | none |  |  | not built, pending |",
+    " | at least 50 dB | none |  |  | not built, pending |",
     "- `settle_fall` (unmet, pending): a stand-in miss with its own reason",
-    "- `flow_setup_slack` (not built, pending): the flow script is not written yet",
+    "- `channel_rejection` (not built, pending): the rejection bench is not written yet",
+    "- `mux4_layout`: mux4 drawn and extracted with its own configuration, not built yet",
+    # rows that run at no corner, and the flow's slack at the corner of the flow that its report names
+    " | at most 0 | 0 | no corner | RTL | met |",
+    " | at least 0 ns | 15.17 ns | slow corner of the flow | routed layout | met |",
+    " | at least 0 ns | 0.1155 ns | fast corner of the flow | routed layout | met |",
+    " | at most 0 | 0 | no corner | routed layout | met |",
+    " | at most 20 um | 9 um | no corner | drawn layout | met |",
+    " | at most 0.5 ns | 0.31 ns | ff_3v6_m40C | extracted | met |",
+    " | at most 0.2 uA | 0.0071 uA | ff_3v6_85C | extracted | met |",
     " | at least 55 deg | 84.43 deg | ff_3v6_m40C mode=1 | extracted | met |",
     "| tt_3v3_27C | fast | 39.9 dB | 8.99 MHz | 61.6 deg |",
     "| fast | 69.1 ns | 69.1 ns | 0.00 % | 0.156 us |",
+    # the step's overshoot as the step bench printed it, at every corner
+    "| ff_3v6_m40C | 7.74 % | 0.02 % |",
+    "| ss_3v0_85C | 0.85 % | 0.00 % |",
+    "In fast mode the step overshoots by 0.85% (ss_3v0_85C) to 7.74% (ff_3v6_m40C).",
     "| tt_3v3_27C | fast | 1.50 mV | 1.50 mV | 1.50 mV |",
     "| tt_3v3_27C | slow | 0.75 mV | -1.00 mV | 2.00 mV |",
     # the -50 mV triangle 4 ns wide on in1 draws 0.1 V ns through 1 kohm, 0.1 pC out of the input
     "| tt_3v3_27C | 0.100 pC out of in1, channel 0 to 1, fast mode | -50 mV on in1, channel 0 to 1, fast mode"
-    " | 30 mV below 0.30 V, channel 0 to 1, fast mode | extracted |",
+    " | 30 mV below 0.30 V, channel 0 to 1, fast mode | 0 ns | 41.2 mV | extracted |",
+    " | 0.31 ns | 63.5 mV | extracted |",
+    "A channel other than the old and the new one conducts for up to 0.31 ns (ff_3v6_m40C). The largest kick on"
+    " the input of such a channel is 63.5 mV (ff_3v6_m40C). At every corner the worst input kick is on the newly"
+    " selected input. The pad leaves the span of its settled levels by at most 30 mV, below 0.30 V (tt_3v3_27C).",
     # nodal model: 50 and 50.5 Hz and 24 and 24.5 MHz lie within 5% and are doublets, a pole at
     # 40 MHz and a zero at 41 MHz in the right half-plane are not, and 5 GHz lies above the band;
     # p1 is the first pole outside a doublet
     "| tt_3v3_27C | fast | 40.2 dB | 39.9 dB | 9.1 MHz | 8.99 MHz | 60.5 deg | 61.6 deg |",
     "| tt_3v3_27C | fast | 50 Hz (d), 10 kHz, 24 MHz (d), 80 MHz (Q 0.50) | 50.5 Hz (d), 24.5 MHz (d), 66 MHz, 500 MHz RHP |",
-    "| tt_3v3_27C | slow | 2 kHz, 21 MHz (Q 0.93), 40 MHz | 14 MHz, 41 MHz RHP |",
+    # one zero at 33.4 MHz cancels the pole there, not the one at 34.9 MHz as well
+    "| tt_3v3_27C | slow | 2 kHz, 21 MHz (Q 0.93), 33.4 MHz (d), 34.9 MHz, 40 MHz | 14 MHz, 33.4 MHz (d), 41 MHz RHP |",
     "| tt_3v3_27C | fast | 0.8 pF | 70 MHz | 80 MHz (Q 0.50) | 66 MHz |",
     "| tt_3v3_27C | fast | 7.96 MHz | 31.8 MHz | 9.1 MHz | 8.99 MHz | 4.24 kHz | 17 kHz | 10 kHz | 41.1 MHz | 66 MHz"
     " | 94.7 MHz | 42.1 MHz | 80 MHz (Q 0.50) | 75.8 MHz |",
-    "| tt_3v3_27C | 4.2 % | 2.5 % | extracted |",
-    "| ss_3v0_85C | 8.7 % | 2.5 % | extracted |",
+    "| tt_3v3_27C | 4.2 % | 2.5 % | 7.5 % | 3.1 % | 6.4 % | extracted |",
+    "| ss_3v0_85C | 8.7 % | 2.5 % | 11.4 % | 3.1 % | 6.4 % | extracted |",
     "| tt_3v3_27C | fast | 66.0 | 10 | 45 | 0.60 | 80 |",
     "| tt_3v3_27C | slow | 68.0 | 2 | 15 | 0.95 | 40 |",
 ]
@@ -183,13 +222,102 @@ def test_known_record(tmp_path, reverse):
     assert "SIGNOFF OPEN" in text and "SIGNOFF PASS" in text
     for line in EXPECTED:
         assert line in text, line
-    order = ["`bandwidth_fast`", "`phase_margin_slow`", "`settle_fall`", "`offset`", "`bandwidth_fast_stretch`",
-             "`model_agreement`", "`flow_setup_slack`"]
+    order = ["`bandwidth_fast`", "`phase_margin_slow`", "`settle_fall`", "`offset`", "`stray_conduction`",
+             "`bandwidth_fast_stretch`", "`model_agreement`", "`logic_bench`", "`flow_setup_slack`", "`lu_b`"]
     assert [text.index(f"| {name} ") for name in order] == sorted(text.index(f"| {name} ") for name in order)
+    for name in ("logic_bench", "logic_reset", "flow_route_violations", "lu_b"):
+        line = next(line for line in text.splitlines() if line.startswith(f"| `{name}` "))
+        assert "| no corner |" in line and "tt_3v3_27C" not in line, line
     for name in ("loop", "step", "wake", "dc", "kick", "model"):
         size = (out / f"datasheet_{name}.png").stat().st_size
         assert 10e3 < size < 150e3, (name, size)
         assert f"(datasheet_{name}.png)" in text
+
+
+def test_flow_hold_at_slow_corner(record, tmp_path):
+    log = record / "daymux" / "spec" / "flow" / "tt_3v3_27C" / "command.log"
+    edit_text(log, "hold 0.4210 ns", "hold 0.1155 ns")
+    edit_text(log, "fast setup 17.0400 ns, hold 0.1155 ns", "fast setup 17.0400 ns, hold 0.4210 ns")
+    edit_text(log, "worst hold at fast", "worst hold at slow")
+    result = run_datasheet(record, tmp_path / "out")
+    assert result.returncode == 0, result.stderr
+    text = (tmp_path / "out" / "datasheet.md").read_text()
+    assert " | at least 0 ns | 0.1155 ns | slow corner of the flow | routed layout | met |" in text
+    assert "fast corner of the flow" not in text
+
+
+def roots(poles, zeros):
+    return {"pole": [(frequency, None, True) for frequency in poles],
+            "zero": [(frequency, None, True) for frequency in zeros]}
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["rising", "falling"])
+def test_doublet_pairs(reverse):
+    datasheet = load_datasheet()
+    order = (lambda items: items[::-1]) if reverse else (lambda items: items)
+
+    # one zero between two poles cancels only the nearer
+    found = roots(order([33.4e6, 34.9e6]), [33.4e6])
+    paired = datasheet.doublet_pairs(found)
+    assert [found["pole"][index][0] for index in paired["pole"]] == [33.4e6]
+    assert paired["zero"] == {0}
+    assert datasheet.uncancelled(found, "pole") == [(34.9e6, None, True)]
+
+    # two zeros nearest to one pole: the nearer zero takes it, the other stays
+    found = roots([10e6, 50e6], order([10.2e6, 10.4e6]))
+    paired = datasheet.doublet_pairs(found)
+    assert paired["pole"] == {0}
+    assert [found["zero"][index][0] for index in paired["zero"]] == [10.2e6]
+    assert datasheet.uncancelled(found, "zero") == [(10.4e6, None, True)]
+
+    # beyond 5%, a complex pole or a right-half-plane zero never cancels
+    found = {"pole": order([(10e6, None, True), (20e6, 0.7, True)]),
+             "zero": order([(10.6e6, None, True), (20e6, None, False)])}
+    assert datasheet.doublet_pairs(found) == {"pole": set(), "zero": set()}
+
+
+def test_read_logged(tmp_path):
+    datasheet = load_datasheet()
+    (tmp_path / "run.log").write_text("stray_kick_mv       =  6.35000e+01 at=  2.01000e-05\nkick = 1\n")
+    assert datasheet.read_logged(tmp_path, ("stray_kick_mv",)) == {"stray_kick_mv": 63.5}
+    (tmp_path / "post.log").write_text("stray_kick_mv = 64.1\n")
+    assert datasheet.read_logged(tmp_path, ("stray_kick_mv",)) == {"stray_kick_mv": 64.1}
+    (tmp_path / "post.log").write_text("stray_kick_mv = 64.1\nstray_kick_mv = 12\n")
+    with pytest.raises(datasheet.Refusal, match="printed twice"):
+        datasheet.read_logged(tmp_path, ("stray_kick_mv",))
+    with pytest.raises(datasheet.Refusal, match="no overshoot_pct printed"):
+        datasheet.read_logged(tmp_path, ("overshoot_pct",))
+    with pytest.raises(datasheet.Refusal, match="no run.log or post.log"):
+        datasheet.read_logged(tmp_path / "empty", ("overshoot_pct",))
+
+
+class FakeRecord:
+    def run(self, where=None, bench=None):
+        return f"{bench}, {where}"
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["csv order", "reversed"])
+def test_worst_over_corners(reverse):
+    datasheet = load_datasheet()
+    corners = ["tt_3v3_27C", "ff_3v6_m40C"][::-1 if reverse else 1]
+    change = {"tt_3v3_27C": (0.0, 3, 0, (0, 0.5, 0.0), (0.01, "below", 0.3)),
+              "ff_3v6_m40C": (0.0, 1, 2, (1, 0.7, 0.0), (0.04, "above", 1.1))}
+    sheet = {
+        "daymux": FakeRecord(),
+        "corners": [{"name": corner} for corner in corners],
+        "port": {corner: {"stray_ns": {"tt_3v3_27C": 0.2, "ff_3v6_m40C": 0.0}[corner],
+                          "stray_kick_mv": {"tt_3v3_27C": 12.0, "ff_3v6_m40C": 30.0}[corner]} for corner in corners},
+        "overshoot": {(corner, mode): {"overshoot_pct": {"tt_3v3_27C": 4.5, "ff_3v6_m40C": 7.7}[corner] * (mode == "fast"),
+                                       "source": "extracted"} for corner in corners for mode in ("fast", "slow")},
+    }
+    text = " ".join(datasheet.kick_findings(sheet, {corner: change[corner] for corner in corners},
+                                            {corner: change[corner] for corner in corners}))
+    assert "conducts for up to 0.2 ns (tt_3v3_27C)" in text
+    assert "such a channel is 30 mV (ff_3v6_m40C)" in text
+    assert "newly selected input at tt_3v3_27C, and on another input elsewhere" in text
+    assert "by at most 40 mV, above 1.10 V (ff_3v6_m40C)" in text
+    text = "\n".join(datasheet.overshoot_lines(sheet))
+    assert "overshoots by 4.50% (tt_3v3_27C) to 7.70% (ff_3v6_m40C)" in text
 
 
 def test_source_from_cells(tmp_path):
@@ -245,6 +373,9 @@ def params(corner):
     return ("daymux", "spec", "model", corner, f"{corner}.params")
 
 
+FLOW_LOG = ("daymux", "spec", "flow", "tt_3v3_27C", "command.log")
+
+
 REFUSALS = {
     "missing report": (remove("daymux", "report.json"), "no sign-off record"),
     "missing values": (remove("core", "spec", "values.csv"), "no sign-off record"),
@@ -276,6 +407,28 @@ REFUSALS = {
                                   "daymux", "spec", "values.csv"), "command.log"),
     "unknown row": (replace("amp_phase_margin,tt_3v3_27C", "amp_margin,tt_3v3_27C", "core", "spec", "values.csv"),
                     "not in signoff/core.toml"),
+    "row without result": (lambda records: (
+        edit_json(records / "daymux" / "report.json", lambda data: data["checks"]["spec"]["items"].pop()),
+        replace("lu_b,tt_3v3_27C,9,um,schematic\n", "", "daymux", "spec", "values.csv")(records)),
+        "row lu_b of signoff/daymux.toml has no result in the record"),
+    "missing stray kick": (replace("stray_kick_mv = 28.7", "stray_kick = 28.7", "daymux", "spec", "port", "ss_3v0_85C",
+                                   "post.log"), "no stray_kick_mv printed"),
+    "missing stray row at a corner": (replace("stray_conduction,ss_3v0_85C,0,ns,schematic\n", "", "daymux", "spec",
+                                              "values.csv"), "no stray_conduction at ss_3v0_85C"),
+    "missing fast overshoot": (remove("daymux", "spec", "step", "ff_3v6_85C_mode_1", "post.log"), "no run.log or post.log"),
+    "garbled overshoot": (replace("overshoot_pct = 0.85", "overshoot_pct = 0.85%", "daymux", "spec", "step",
+                                  "ss_3v0_85C_mode_1", "post.log"), "no overshoot_pct printed"),
+    "missing channel error": (replace("channel_error_pct = 9.2\n", "", "daymux", "spec", "model", "ss_3v0_m40C",
+                                      "command.log"), "no channel_error_pct"),
+    "missing load error": (replace("load_error_30pf_pct = 6.4\n", "", "daymux", "spec", "model", "ff_3v6_85C",
+                                   "command.log"), "no load_error_30pf_pct"),
+    "channel error differs": (replace("model_channel_change,ff_3v6_m40C,6.3", "model_channel_change,ff_3v6_m40C,6.4",
+                                      "daymux", "spec", "values.csv"), "model_channel_change at ff_3v6_m40C"),
+    "flow corner missing": (replace("# worst setup at slow, worst hold at fast\n", "", *FLOW_LOG),
+                            "the flow names no corner"),
+    "flow corner differs": (replace("worst hold at fast", "worst hold at slow", *FLOW_LOG),
+                            "hold slack 0.421 ns at slow, flow_hold_slack reads 0.1155 ns"),
+    "flow log missing": (remove(*FLOW_LOG), "the flow's corner is unknown"),
 }
 
 
@@ -290,6 +443,18 @@ def test_refuses(record, tmp_path, case):
     assert len(lines) == 1, result.stderr
     assert reason in lines[0], lines[0]
     assert not (out / "datasheet.md").exists()
+
+
+def test_refuses_configuration_without_row(record, tmp_path):
+    project = tmp_path / "project"
+    shutil.copytree(SHEET / "signoff", project / "signoff")
+    edit_text(project / "signoff" / "daymux.toml", 'name = "supply_off_low_high"', 'name = "supply_off_pins_low"')
+    command = [sys.executable, str(SCRIPT), "--records", str(record), "--out", str(tmp_path / "out"),
+               "--project", str(project)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "signoff/daymux.toml: no row supply_off_low_high" in result.stderr
+    assert not (tmp_path / "out").exists()
 
 
 def test_refuses_design_run(tmp_path):
