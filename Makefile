@@ -79,8 +79,12 @@ crossings: $(LAYOUT)
 # MODEL
 # The fit is the model bench of signoff/daymux.toml at one corner, run under build/sim/ so that
 # no sign-off record is overwritten; it leaves build/model/PLACE.params. The sweeps run the
-# compiled model alone from the parameters fitted at CORNER and TEMP.
+# compiled model alone from the parameters fitted at CORNER and TEMP. Without TEMP they take the
+# one locked corner of CORNER's process that has been fitted.
 .PHONY: model sweeps
+
+OWN_LOCKED = $(filter $(CORNER)_%,$(LOCKED))
+OWN_TEMPS = $(foreach place,$(OWN_LOCKED),$(patsubst m%,-%,$(patsubst %C,%,$(word 3,$(subst _, ,$(place))))))
 
 build/model/daymux.osdi: model/daymux.va
 	@mkdir -p build/model
@@ -96,9 +100,33 @@ model: build/model/daymux.osdi $(LAYOUT)
 
 sweeps: build/model/daymux.osdi
 	$(conditions)
-	@test -f build/model/$(PLACE).params || \
-		{ echo "build/model/$(PLACE).params is missing: run make model CORNER=$(CORNER) TEMP=$(TEMP) first" >&2; exit 2; }
-	$(PYTHON) model/sweeps.py --params build/model/$(PLACE).params --osdi build/model/daymux.osdi --out build/sweeps/$(PLACE)
+	@if test "$(origin TEMP)" = file; then \
+		found=""; \
+		for place in $(OWN_LOCKED); do test -f build/model/$$place.params && found="$$found $$place"; done; \
+		set -- $$found; \
+		case $$# in \
+		0) echo "no fit of a locked $(CORNER) corner ($(OWN_LOCKED)) in build/model:" \
+			"run make model CORNER=$(CORNER) TEMP=t first, with t one of $(OWN_TEMPS)" >&2; exit 2;; \
+		1) place=$$1; echo "CORNER=$(CORNER) without TEMP: the sweeps take the fit of $$place";; \
+		*) echo "fits of$$found are in build/model: give TEMP, one of $(OWN_TEMPS)" >&2; exit 2;; \
+		esac; \
+	else \
+		place=$(PLACE); \
+		test -f build/model/$$place.params || \
+			{ echo "build/model/$$place.params is missing: run make model CORNER=$(CORNER) TEMP=$(TEMP) first" >&2; exit 2; }; \
+	fi; \
+	echo "$(PYTHON) model/sweeps.py --params build/model/$$place.params --osdi build/model/daymux.osdi --out build/sweeps/$$place"; \
+	$(PYTHON) model/sweeps.py --params build/model/$$place.params --osdi build/model/daymux.osdi --out build/sweeps/$$place
+
+# CONTROL LOGIC
+# The RTL's bench and reset test in Icarus, and the RTL through the kit's OpenROAD flow.
+.PHONY: rtl flow
+
+rtl:
+	sh rtl/check.sh
+
+flow:
+	sh flow/run.sh
 
 # CORE LAYOUT
 # The kit's PCells load only inside klayout, with KLAYOUT_PATH on the kit's klayout folder.
