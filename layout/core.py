@@ -486,6 +486,13 @@ area = top.dbbox()
 print(f"core: {area.width():.2f} um by {area.height():.2f} um, {area.width() * area.height():.0f} um2, written to {GDS}")
 
 # PICTURE
+# The whole core 2000 pixels wide, with names drawn over the devices and the x net outlined. The
+# names and the outline go into the picture's copy of the layout only, never into the GDS.
+PICTURE_WIDTH = 2000
+NOTE_LAYER, OUTLINE_LAYER = (1000, 0), (1001, 0)
+NOTE_SIZE = 1.2  # um, and half that on the pair's fingers
+LABEL_SIZE = 0.5  # um, the port labels
+
 if PNG:
     view = pya.LayoutView()
     view.load_layout(GDS, False)
@@ -500,9 +507,73 @@ if PNG:
         properties.visible = source in shown
         view.set_layer_properties(entry, properties)
         entry.next()
-    view.set_config("text-font", "1")
-    view.set_config("default-text-size", "1.5")
+
+    picture = view.cellview(0).layout()
+    picture_top = picture.top_cell()
+    notes = picture.layer(*NOTE_LAYER)
+    outline = picture.layer(*OUTLINE_LAYER)
+
+    def note(text, x, y, size=NOTE_SIZE):
+        text = pya.DText(text, pya.DTrans(snap(x), snap(y)), size, -1)
+        text.halign, text.valign = pya.DText.HAlignCenter, pya.DText.VAlignCenter
+        picture_top.shapes(notes).insert(text)
+
+    # pair: A is M1 (inp, x), B is M2 (inn, g)
+    first_finger = pair_centre - pair_width / 2 + strip_width(pair_dummy) + GAP
+    pair_cell = pcell("pmosHV", w=finger_width(PAIR) * PAIR["ng"], l=PAIR["l"], ng=PAIR["ng"])
+    centres = [first_finger + (box[0] + box[2]) / 2 for box in boxes(pair_cell, "poly")]
+    for y, order in ((LOWER + pair_height / 2, "BAAB"), (UPPER - pair_height / 2, "ABBA")):
+        for x, gate in zip(centres, pair_nets(order)[1]):
+            note("M1" if gate == "inp" else "M2", x, y, NOTE_SIZE / 2)
+    for x in (pair_centre - pair_width / 2 + strip_width(pair_dummy) / 2,
+              pair_centre + pair_width / 2 - strip_width(pair_dummy) / 2):
+        note("dummy", x, LOWER + pair_height / 2, NOTE_SIZE / 2)
+        note("dummy", x, UPPER - pair_height / 2, NOTE_SIZE / 2)
+
+    # mirror: units of four fingers, diode side M3 and output side M4, a gate-off finger at each end
+    mirror_y = ROW1 + mirror_height / 2
+    gate_off = [group for group in row1.groups if group[2] == "vss"]
+    mirror_fingers = [centre for group in row1.groups if group[2] == "g" for centre in group[3]]
+    for index, unit in enumerate(mirror_units):
+        unit_centres = mirror_fingers[4 * index:4 * index + 4]
+        note("M3" if unit == "D" else "M4", sum(unit_centres) / 4, mirror_y)
+    for group in gate_off:
+        note("off", (group[0] + group[1]) / 2, mirror_y + mirror_height / 2 + 0.9)
+
+    # the other devices
+    note("M6", M6_LEFT + strip_width(OUTPUT) / 2, ROW2 - output_height / 2)
+    note("MT", centre, ROW3 - source_height / 2)
+    note("M7", (row3.left + centre) / 2 - 3.0, ROW3 - source_height / 2)
+    note("M7", (centre + row3.right) / 2 + 3.0, ROW3 - source_height / 2)
+    note("Cc", CC_X + CC_SIDE / 2, CC_Y + CC_SIDE / 2)
+
+    # x from the mirror's top track to both halves of the pair and M6's gate
+    for box in (x_net, x_row1, pair["lower"]["x"], pair["upper"]["x"]):
+        picture_top.shapes(outline).insert(pya.DBox(*box))
+
+    # key, beside the output source and below Cc
+    key = ("M1: pair, inp, drain x", "M2: pair, inn, drain g", "M3: mirror, diode side",
+           "M4: mirror, output side", "off: gate-off finger", "magenta: the x net")
+    for line, text in enumerate(key):
+        item = pya.DText(text, pya.DTrans(snap(SUPPLY_COLUMN + 2.5), snap(CC_Y - 1.5 - 1.3 * line)), 0.7, -1)
+        item.halign, item.valign = pya.DText.HAlignLeft, pya.DText.VAlignCenter
+        picture_top.shapes(notes).insert(item)
+
+    for layer_number, colour, width in ((NOTE_LAYER, 0xffffff, 1), (OUTLINE_LAYER, 0xff40ff, 3)):
+        properties = pya.LayerPropertiesNode()
+        properties.source = f"{layer_number[0]}/{layer_number[1]}@1"
+        properties.frame_color = colour
+        properties.fill_color = colour
+        properties.dither_pattern = 1  # hollow
+        properties.width = width
+        view.insert_layer(view.end_layers(), properties)
+
+    view.set_config("text-font", "2")
+    view.set_config("text-visible", "true")
+    view.set_config("apply-text-trans", "true")
+    view.set_config("default-text-size", str(LABEL_SIZE))
+    view.set_config("grid-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image(PNG, 600, int(600 * area.height() / area.width()))
+    view.save_image(PNG, PICTURE_WIDTH, int(PICTURE_WIDTH * area.height() / area.width()))
     print(f"picture written to {PNG}")
