@@ -236,8 +236,8 @@ def test_known_record(tmp_path, reverse):
 
 def test_flow_hold_at_slow_corner(record, tmp_path):
     log = record / "daymux" / "spec" / "flow" / "tt_3v3_27C" / "command.log"
-    edit_text(log, "hold 0.4210 ns", "hold 0.1155 ns")
-    edit_text(log, "fast setup 17.0400 ns, hold 0.1155 ns", "fast setup 17.0400 ns, hold 0.4210 ns")
+    edit_text(log, "hold 0.2738 ns", "hold 0.1155 ns")
+    edit_text(log, "fast setup 15.6615 ns, hold 0.1155 ns", "fast setup 15.6615 ns, hold 0.2738 ns")
     edit_text(log, "worst hold at fast", "worst hold at slow")
     result = run_datasheet(record, tmp_path / "out")
     assert result.returncode == 0, result.stderr
@@ -427,7 +427,7 @@ REFUSALS = {
     "flow corner missing": (replace("# worst setup at slow, worst hold at fast\n", "", *FLOW_LOG),
                             "the flow names no corner"),
     "flow corner differs": (replace("worst hold at fast", "worst hold at slow", *FLOW_LOG),
-                            "hold slack 0.421 ns at slow, flow_hold_slack reads 0.1155 ns"),
+                            "hold slack 0.2738 ns at slow, flow_hold_slack reads 0.1155 ns"),
     "flow log missing": (remove(*FLOW_LOG), "the flow's corner is unknown"),
 }
 
