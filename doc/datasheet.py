@@ -1347,8 +1347,8 @@ def poles_section(sheet):
         "Poles and zeros of the nodal model up to 1 GHz. A complex pair is given once, by its natural "
         "frequency and Q, and a zero in the right half-plane is marked RHP. A real zero in the left half-plane "
         f"and the real left-half-plane pole nearest to it, within {DOUBLET * 100:.0f}% of each other, nearly "
-        "cancel in the loop gain and are each marked (d). A pole cancels at most one zero, the nearest whose "
-        "nearest pole it is. The comparisons below leave such doublets out:",
+        "cancel in the loop gain and are each marked (d). A pole that is the nearest of several zeros pairs "
+        "with the nearest of them only. The comparisons below leave such doublets out:",
         "",
     ]
     rows = []

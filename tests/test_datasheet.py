@@ -4,6 +4,7 @@ import json
 import shutil
 import subprocess
 import sys
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -318,6 +319,21 @@ def test_worst_over_corners(reverse):
     assert "by at most 40 mV, above 1.10 V (ff_3v6_m40C)" in text
     text = "\n".join(datasheet.overshoot_lines(sheet))
     assert "overshoots by 4.50% (tt_3v3_27C) to 7.70% (ff_3v6_m40C)" in text
+
+
+@pytest.mark.parametrize("reverse", [False, True], ids=["csv order", "reversed"])
+def test_row_by_corner(reverse):
+    datasheet = load_datasheet()
+    lines = [{"row": "stray_conduction", "corner": "tt_3v3_27C", "value": 0.1},
+             {"row": "stray_conduction", "corner": "tt_3v3_27C", "value": 0.3},
+             {"row": "stray_conduction", "corner": "ff_3v6_m40C", "value": 0.2}]
+    record = SimpleNamespace(name="daymux", configuration="signoff/daymux.toml",
+                             rows={"stray_conduction": {"name": "stray_conduction", "max": 0.5}},
+                             values=lines[::-1] if reverse else lines)
+    found = datasheet.row_by_corner(record, "stray_conduction", ["tt_3v3_27C", "ff_3v6_m40C"])
+    assert found == {"tt_3v3_27C": 0.3, "ff_3v6_m40C": 0.2}
+    with pytest.raises(datasheet.Refusal, match="no stray_conduction at ss_3v0_85C"):
+        datasheet.row_by_corner(record, "stray_conduction", ["tt_3v3_27C", "ss_3v0_85C"])
 
 
 def test_source_from_cells(tmp_path):
