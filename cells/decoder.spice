@@ -45,25 +45,36 @@ XPB mid b vdd vdd sg13_hv_pmos w=2.4u l=0.4u
 * input has stayed high for two slow inverter delays, which sets the break-before-make gap and
 * swallows a decode glitch shorter than that.
 .subckt decoder_hold in out_n vdd vss
-Xslow1 in late_n vdd vss decoder_inverter nmos_w=0.3u nmos_l=9.5u pmos_w=0.6u pmos_l=9.5u  $ L 9.5u, a hold of 10.8 ns at ff_3v6_m40C, leaving a gap of 5.9 ns just above the 5.2 ns decode skew of 5 ns pin edges
-Xslow2 late_n late vdd vss decoder_inverter nmos_w=0.3u nmos_l=9.5u pmos_w=0.6u pmos_l=9.5u
+Xslow1 in late_n vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ L 12u, swallows the 12 ns decode glitch of 50 ns pin edges 4 ns apart at ss_3v0_m40C
+Xslow2 late_n late vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u
 Xboth in late out_n vdd vss decoder_nand2
 .ends decoder_hold
+
+* Pin input with its threshold near 1.65 V: 1.68 V at ff_3v6_m40C, 1.39 V at ss_3v0_85C.
+.subckt decoder_input in out vdd vss
+XN out in vss vss sg13_hv_nmos w=0.3u l=16u  $ as weak as the PMOS, for the threshold
+XP out in vdd vdd sg13_hv_pmos w=0.3u l=8u  $ 7.5 nA with the pin at 3.0 V and vdd at 3.6 V, ff_3v6_85C
+.ends decoder_input
 
 
 .subckt decoder sel0 sel1 en mode s0 s0b s1 s1b s2 s2b s3 s3b park on onb fast fastb vdd vss
 
-* INPUT INVERTERS
-* A 3.3 V high at vdd 3.6 V leaves each PMOS 0.3 V of gate drive. L 4u at the narrowest width
-* keeps that leakage near 0.1 nA a pin at ff_3v6_85C, where L 0.4u would leak 20 nA.
-Xsel0_in sel0 sel0_n vdd vss decoder_inverter pmos_w=0.3u pmos_l=4u  $ long PMOS for leakage
-Xsel1_in sel1 sel1_n vdd vss decoder_inverter pmos_w=0.3u pmos_l=4u  $ long PMOS for leakage
-Xen_in en en_n vdd vss decoder_inverter pmos_w=0.3u pmos_l=4u  $ long PMOS for leakage
-Xmode_in mode mode_n vdd vss decoder_inverter pmos_w=0.3u pmos_l=4u  $ long PMOS for leakage
-Xsel0_buf sel0_n sel0_p vdd vss decoder_inverter
-Xsel1_buf sel1_n sel1_p vdd vss decoder_inverter
-Xen_buf en_n en_p vdd vss decoder_inverter
-Xmode_buf mode_n mode_p vdd vss decoder_inverter
+* INPUT STAGES
+* A pin high at 3.0 V with vdd at 3.6 V leaves the input PMOS 0.6 V of gate drive, so the PMOS
+* is long and narrow, and the NMOS is as weak to put the threshold near half the 3.3 V pin
+* swing. A rising and a falling pin are then seen at about the same point of their edges, and
+* the decode glitch of a two-bit change stays inside the hold at any pin edge.
+Xsel0_in sel0 sel0_w vdd vss decoder_input
+Xsel1_in sel1 sel1_w vdd vss decoder_input
+Xen_in en en_w vdd vss decoder_input
+Xmode_in mode mode_w vdd vss decoder_input
+Xsel0_buf sel0_w sel0_p vdd vss decoder_inverter nmos_w=0.3u pmos_w=0.6u  $ half size, a light load on the input stage
+Xsel1_buf sel1_w sel1_p vdd vss decoder_inverter nmos_w=0.3u pmos_w=0.6u  $ as sel0_buf
+Xen_buf en_w en_p vdd vss decoder_inverter nmos_w=0.3u pmos_w=0.6u  $ as sel0_buf
+Xmode_buf mode_w mode_p vdd vss decoder_inverter nmos_w=0.3u pmos_w=0.6u  $ as sel0_buf
+Xsel0_inv sel0_p sel0_n vdd vss decoder_inverter
+Xsel1_inv sel1_p sel1_n vdd vss decoder_inverter
+Xen_inv en_p en_n vdd vss decoder_inverter
 
 * CHANNEL REQUESTS
 Xrequest0 en_p sel1_n sel0_n request0_n vdd vss decoder_nand3
@@ -86,21 +97,22 @@ Xhold3 request3 close3_n vdd vss decoder_hold
 Xhold_park en_n park_n vdd vss decoder_hold
 
 * GATE DRIVERS
-* The turn-off edge of each select pair (s_k falling, s_kb rising) comes from a long device, so
-* the channel drains back through the source side while the gate still conducts. Turn-on stays
-* fast. s_kb is driven from close_k rather than from s_k, so both edges start together.
+* Both edges of each select pair come from long devices. A slow turn-off lets the channel drain
+* back through its own input while the gate still conducts, and a slow turn-on lets muxout share
+* its charge with the new input gradually rather than kick it. s_kb is driven from close_k rather
+* than from s_k, so both edges of a pair start together.
 Xclose0 close0_n close0 vdd vss decoder_inverter
 Xclose1 close1_n close1 vdd vss decoder_inverter
 Xclose2 close2_n close2 vdd vss decoder_inverter
 Xclose3 close3_n close3 vdd vss decoder_inverter
-Xs0 close0_n s0 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=2.4u  $ pull-down L 12u, a turn-off edge of 3.4 ns (10 to 90%) at ff_3v6_m40C
-Xs1 close1_n s1 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=2.4u  $ as s0
-Xs2 close2_n s2 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=2.4u  $ as s0
-Xs3 close3_n s3 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=2.4u  $ as s0
-Xs0b close0 s0b vdd vss decoder_inverter nmos_w=1.2u pmos_w=0.6u pmos_l=12u  $ pull-up L 12u and twice the width, matching the s0 fall
-Xs1b close1 s1b vdd vss decoder_inverter nmos_w=1.2u pmos_w=0.6u pmos_l=12u  $ as s0b
-Xs2b close2 s2b vdd vss decoder_inverter nmos_w=1.2u pmos_w=0.6u pmos_l=12u  $ as s0b
-Xs3b close3 s3b vdd vss decoder_inverter nmos_w=1.2u pmos_w=0.6u pmos_l=12u  $ as s0b
+Xs0 close0_n s0 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ L 12u both ways: turn-off 2.8 ns, turn-on 1.9 ns (10 to 90%) at ff_3v6_m40C
+Xs1 close1_n s1 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0
+Xs2 close2_n s2 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0
+Xs3 close3_n s3 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0
+Xs0b close0 s0b vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0, so the pair's edges match
+Xs1b close1 s1b vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0b
+Xs2b close2 s2b vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0b
+Xs3b close3 s3b vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0b
 Xpark park_n park vdd vss decoder_inverter
 
 * BIAS SWITCH DRIVE

@@ -12,18 +12,6 @@ XP2 in2 s2b muxout vdd sg13_hv_pmos w=5u l=0.4u  $ as XP0
 XN3 in3 s3 muxout vss sg13_hv_nmos w=5u l=0.45u  $ as XN0
 XP3 in3 s3b muxout vdd sg13_hv_pmos w=5u l=0.4u  $ as XP0
 
-* DUMMIES
-* Half-size switches with drain and source on muxout, gated in antiphase, take up the charge
-* that an opening gate leaves on muxout.
-XDN0 muxout s0b muxout vss sg13_hv_nmos w=2.5u l=0.45u  $ half of XN0
-XDP0 muxout s0 muxout vdd sg13_hv_pmos w=2.5u l=0.4u  $ half of XP0
-XDN1 muxout s1b muxout vss sg13_hv_nmos w=2.5u l=0.45u  $ half of XN1
-XDP1 muxout s1 muxout vdd sg13_hv_pmos w=2.5u l=0.4u  $ half of XP1
-XDN2 muxout s2b muxout vss sg13_hv_nmos w=2.5u l=0.45u  $ half of XN2
-XDP2 muxout s2 muxout vdd sg13_hv_pmos w=2.5u l=0.4u  $ half of XP2
-XDN3 muxout s3b muxout vss sg13_hv_nmos w=2.5u l=0.45u  $ half of XN3
-XDP3 muxout s3 muxout vdd sg13_hv_pmos w=2.5u l=0.4u  $ half of XP3
-
 * PARK
 XNpark muxout park vss vss sg13_hv_nmos w=1u l=0.45u  $ holds muxout at vss, small to load muxout little
 
