@@ -1,4 +1,4 @@
-Daymux supply current powered down, sel and mode high
+Daymux supply current powered down, sel and mode high at vctl and then at 3.0 V
 .include cells/daymux.spice
 .include benches/fixture.spice
 
@@ -51,5 +51,17 @@ echo "share_mux_na = $&share_mux_na"
 echo "share_bias_na = $&share_bias_na"
 echo "share_core_na = $&share_core_na"
 echo "share_padnet_na = $&share_padnet_na"
+
+* sel and mode high at 3.0 V, which leaves the input PMOS gate drive at the fast corners
+alter vsel0 dc = 3.0
+alter vsel1 dc = 3.0
+alter vmode dc = 3.0
+tran 10n 5u
+meas tran idd_low_high_avg avg i(vdd) from=4u to=5u
+meas tran share_decoder_low_high avg @r.xdut.xopen.xrvd.r1[i] from=4u to=5u
+let idd_low_high_ua = -idd_low_high_avg*1e6
+let share_decoder_low_high_na = share_decoder_low_high*1e9
+echo "idd_low_high_ua = $&idd_low_high_ua"
+echo "share_decoder_low_high_na = $&share_decoder_low_high_na"
 .endc
 .end

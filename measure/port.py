@@ -235,6 +235,41 @@ def pad_sides(table):
     return result
 
 
+def strays(table):
+    """Per channel change, how long channels other than the old and the new one conduct, and
+    the largest departure of their inputs from their sources.
+
+    Park counts as a channel of its own. The window starts SETTLE ahead of
+    the first pin crossing, since the decoder may see a pin before it
+    reaches LOGIC_THRESHOLD. Times are summed over the stray channels.
+    """
+    time = table["time"]
+    states = conducting(table)
+    result = []
+    for start, before, after, window in change_windows(table):
+        window = window | ((time >= before) & (time <= start))
+        old, new = selected_channel(
+            [wrdata.sample(time, table["sel0"], moment) for moment in (before, after)],
+            [wrdata.sample(time, table["sel1"], moment) for moment in (before, after)],
+        )
+        joined = {f"s{old}", f"s{new}"}
+        span = time[window]
+        conducted = 0.0
+        for name, state in states:
+            if name in joined:
+                continue
+            level = state[window].astype(float)
+            conducted += float(np.sum(np.diff(span) * (level[1:] + level[:-1]) / 2))
+        kick = 0.0
+        for channel in range(CHANNELS):
+            if channel in (old, new):
+                continue
+            departure = np.abs(table[INPUTS[channel]][window] - table[SOURCES[channel]][window])
+            kick = max(kick, float(np.max(departure)))
+        result.append((conducted, kick))
+    return result
+
+
 def figures(table):
     table.require(*COLUMNS)
     points = evaluate_checkpoints(table, checkpoint_times(table["time"], events(table)))
@@ -243,18 +278,20 @@ def figures(table):
     changes = kicks(table)
     moved = charges(table)
     sides = pad_sides(table)
+    stray = strays(table)
 
     details = [f"# missed at {moment * 1e6:.4f} us: {text}" for moment, _, _, text in missed]
     details += [
         f"# overlap from {start * 1e6:.4f} to {stop * 1e6:.4f} us: {', '.join(names)}"
         for start, stop, names in found
     ]
-    for change, (charged, charge) in zip(changes, moved):
+    for change, (charged, charge), (conducted, kick) in zip(changes, moved, stray):
         start, old, new, (channel, departure, moment), (excursion, side, level) = change
         details.append(
             f"# channel {old} to {new} at {start * 1e6:.4f} us: in{channel} {departure * 1e3:+.2f} mV"
             f" at {moment * 1e6:.4f} us, in{charged} {charge * 1e12:+.4f} pC,"
-            f" pad {excursion * 1e3:.2f} mV {side} {level:.4f} V"
+            f" pad {excursion * 1e3:.2f} mV {side} {level:.4f} V,"
+            f" stray {conducted * 1e9:.2f} ns {kick * 1e3:.2f} mV"
         )
     result = {
         "errors": len(missed) + len(found),
@@ -267,6 +304,8 @@ def figures(table):
         "kick_pad_mv": max(excursion for _, _, _, _, (excursion, _, _) in changes) * 1e3,
         "kick_pad_below_mv": max(below for below, _ in sides) * 1e3,
         "kick_pad_above_mv": max(above for _, above in sides) * 1e3,
+        "stray_conduct_ns": max(conducted for conducted, _ in stray) * 1e9,
+        "stray_kick_mv": max(kick for _, kick in stray) * 1e3,
     }
     return result, details
 

@@ -99,10 +99,12 @@ def test_clean_port(folder):
         "kick_pad_mv": pytest.approx(0.0, abs=1e-3),
         "kick_pad_below_mv": pytest.approx(0.0, abs=1e-3),
         "kick_pad_above_mv": pytest.approx(0.0, abs=1e-3),
+        "stray_conduct_ns": 0.0,
+        "stray_kick_mv": pytest.approx(0.0, abs=1e-6),
     }
     assert list(result.figures) == [
         "errors", "checkpoints", "missed", "overlaps", "worst_error_mv", "kick_in_mv", "kick_charge_pc", "kick_pad_mv",
-        "kick_pad_below_mv", "kick_pad_above_mv",
+        "kick_pad_below_mv", "kick_pad_above_mv", "stray_conduct_ns", "stray_kick_mv",
     ]
 
 
@@ -345,6 +347,104 @@ def test_pad_move_within_span_is_no_kick(folder):
     assert figures["kick_pad_mv"] == pytest.approx(5.0, abs=0.01)
 
 
+# STRAY CHANNELS
+# The first change is 0 to 1 from 202.5 ns, the second 1 to 3 from 352.5 ns.
+
+def conduct(columns, time, name, start, stop):
+    if name == "park":
+        columns["park"] = np.where(window(time, start, stop), VDD, columns["park"])
+    else:
+        columns[name] = np.where(window(time, start, stop), VDD, columns[name])
+
+
+@pytest.mark.parametrize("first, second", [(3.0, 1.5), (1.5, 3.0)])
+def test_stray_conduction_is_worst_change(folder, first, second):
+    def strayed(time, columns):
+        conduct(columns, time, "s3", 210, 210 + first)
+        conduct(columns, time, "s2", 370, 370 + second)
+
+    write_port(folder, after=strayed)
+    result = run_script("port.py", folder=folder)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["stray_conduct_ns"] == pytest.approx(max(first, second), abs=1e-6)
+    assert result.figures["overlaps"] == 2
+    changes = [line for line in result.details if line.startswith("# channel")]
+    assert f"stray {first:.2f} ns" in changes[0]
+    assert f"stray {second:.2f} ns" in changes[1]
+
+
+def test_stray_conduction_adds_channels_and_park(folder):
+    # s2 and park in the same change; the old and the new gate conducting together is no stray
+    def strayed(time, columns):
+        conduct(columns, time, "s2", 210, 212)
+        conduct(columns, time, "park", 230, 231)
+        conduct(columns, time, "s0", 240, 250)
+
+    write_port(folder, after=strayed)
+    figures, _ = port.figures(wrdata.read(folder / "port.dat"))
+    assert figures["stray_conduct_ns"] == pytest.approx(3.0, abs=1e-6)
+
+
+def test_stray_conduction_by_the_bar_gate(folder):
+    def strayed(time, columns):
+        columns["s2b"] = np.where(window(time, 400, 402), 0.2, columns["s2b"])
+
+    write_port(folder, after=strayed)
+    figures, _ = port.figures(wrdata.read(folder / "port.dat"))
+    assert figures["stray_conduct_ns"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_stray_conduction_just_ahead_of_the_crossing(folder):
+    # the decoder may see a pin before it reaches 1.65 V
+    def strayed(time, columns):
+        conduct(columns, time, "s3", 198, 200)
+
+    write_port(folder, after=strayed)
+    figures, _ = port.figures(wrdata.read(folder / "port.dat"))
+    assert figures["stray_conduct_ns"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_stray_conduction_outside_changes_is_ignored(folder):
+    def strayed(time, columns):
+        conduct(columns, time, "s2", 100, 104)  # after EN rises, no SEL change
+        conduct(columns, time, "s1", 660, 670)  # powered down
+
+    write_port(folder, after=strayed)
+    figures, _ = port.figures(wrdata.read(folder / "port.dat"))
+    assert figures["stray_conduct_ns"] == 0.0
+    assert figures["overlaps"] == 2
+
+
+@pytest.mark.parametrize("first, second", [(40e-3, 15e-3), (15e-3, 40e-3)])
+def test_stray_kick_is_worst_change(folder, first, second):
+    # kicks on the joined channels count in kick_in_mv only
+    def kicked(time, columns):
+        columns["in3"] -= pulse(time, 215, 6, first)
+        columns["in0"] += pulse(time, 380, 6, second)
+        columns["in1"] += pulse(time, 220, 6, 90e-3)
+        columns["in3"] += pulse(time, 400, 6, 80e-3)
+
+    write_port(folder, after=kicked)
+    result = run_script("port.py", folder=folder)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["stray_kick_mv"] == pytest.approx(max(first, second) * 1e3, abs=0.01)
+    assert result.figures["kick_in_mv"] == pytest.approx(90.0, abs=0.01)
+    changes = [line for line in result.details if line.startswith("# channel")]
+    assert f"{first * 1e3:.2f} mV" in changes[0].split("stray")[1]
+    assert f"{second * 1e3:.2f} mV" in changes[1].split("stray")[1]
+
+
+def test_stray_kick_outside_changes_is_ignored(folder):
+    def kicked(time, columns):
+        columns["in2"] += pulse(time, 100, 6, 80e-3)  # after EN rises, no SEL change
+        columns["in3"] -= pulse(time, 540, 6, 90e-3)  # after the src3 step
+        columns["in2"] -= pulse(time, 230, 6, 10e-3)
+
+    write_port(folder, after=kicked)
+    figures, _ = port.figures(wrdata.read(folder / "port.dat"))
+    assert figures["stray_kick_mv"] == pytest.approx(10.0, abs=0.01)
+
+
 def test_sel_change_while_powered_down_is_no_change(folder):
     def late(time, columns, target):
         columns["sel0"] = np.where(time >= 700 * NS, 0.0, columns["sel0"])
@@ -396,6 +496,20 @@ def test_garbled_line(folder):
     lines[500] = lines[500].replace(" ", " -- ", 3)
     path.write_text("\n".join(lines) + "\n")
     assert_fails(run_script("port.py", folder=folder), "line 501")
+
+
+@pytest.mark.parametrize("column", ["s3", "in2"])
+def test_garbled_value_in_a_change(folder, column):
+    # a record cut off mid-line inside the first change
+    write_port(folder)
+    path = folder / "port.dat"
+    lines = path.read_text().splitlines()
+    header = lines[0].split()
+    row = lines[421].split()
+    row[header.index(column)] = "1.2e-"
+    lines[421] = " ".join(row)
+    path.write_text("\n".join(lines) + "\n")
+    assert_fails(run_script("port.py", folder=folder), "line 422")
 
 
 def test_no_plot_on_failure(folder):
