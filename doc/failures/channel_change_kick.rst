@@ -45,6 +45,96 @@ its threshold, so the dummies add about 39 fF to muxout at 1.5 V (0.047 pC more 
 of the change from channel 3 to 0). The input kick grows for the same reason, and because
 muxout no longer sags during the gap before the new gate closes.
 
-The design keeps the dummies. The pad's excursion above the span (12 to 26 mV at these corners)
-is the buffer's overshoot of the new level, which the first decoder showed as well (13 to 30
-mV).
+The design kept the dummies at this stage. The pad's excursion above the span (12 to 26 mV at
+these corners) is the buffer's overshoot of the new level, which the first decoder showed as well
+(13 to 30 mV).
+
+Slow turn-on
+------------
+
+The input kick is set by how fast the new gate shares muxout's charge with its input, not by the
+charge alone, so the dummies never lowered it. Each select pair now turns on through long
+devices as well (s_k's pull-up 0.6u by 12u, s_kb's pull-down 0.3u by 12u), with edges of 1.9 ns
+(turn-on) and 2.8 ns (turn-off) at ff_3v6_m40C. The decoder also has the select inputs and the
+longer hold of the note on the select input thresholds, which leave muxout floating for at least
+10.8 ns at ff_3v6_m40C instead of 5.9 ns. The port bench at ff_3v6_m40C, channel 3 to 0 for the charge
+and the input kick:
+
+.. list-table::
+   :header-rows: 1
+
+   * - decoder and mux4
+     - kick_charge_pc
+     - kick_in_mv
+     - kick_pad_below_mv
+     - kick_pad_above_mv
+   * - fast turn-on, with dummies (before)
+     - 0.134
+     - 733
+     - 8.7
+     - 39.1
+   * - slow turn-on, with dummies
+     - 0.137
+     - 138
+     - 9.0
+     - 42.0
+   * - slow turn-on, without dummies (the design)
+     - 0.089
+     - 134
+     - 48.7
+     - 39.4
+   * - the same, turn-off through L 24 um
+     - 0.089
+     - 134
+     - 37.3
+     - 39.5
+
+The slow turn-on cuts the input kick five times whether the dummies are there or not. The
+dummies still cut the pad's dip below the span, which is the opening gate's channel charge left
+on muxout while it floats, but they add half as much again to the charge that a change moves
+through an observed node. The design drops them, since that charge reaches the circuit under
+observation while the dip stays on the pad, where no row bounds it. The dip is larger than the
+24 to 29 mV of the runs without dummies above because muxout now floats longer and the new gate
+takes over more slowly, so the buffer follows more of the sag (42.0 mV with the hold's inverters
+at L 9.5 um, 48.7 mV at 12 um). A turn-off through L 24 um returned more of the channel
+charge to the input (37.3 mV), but park then closed while s2 was still above vdd/2 at the EN
+fall, which the port bench counts as an overlap, so it was not kept.
+
+With the design at every corner (``signoff sim signoff/daymux.toml port --corner CORNER``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - kick_charge_pc
+     - kick_in_mv
+     - kick_pad_below_mv
+     - kick_pad_above_mv
+   * - tt_3v3_27C
+     - 0.088
+     - 91.7
+     - 43.6
+     - 22.3
+   * - ss_3v0_m40C
+     - 0.088
+     - 88.2
+     - 41.0
+     - 23.5
+   * - ss_3v0_85C
+     - 0.088
+     - 62.3
+     - 40.2
+     - 0.9
+   * - ff_3v6_m40C
+     - 0.089
+     - 133.8
+     - 48.7
+     - 39.4
+   * - ff_3v6_85C
+     - 0.089
+     - 94.9
+     - 46.8
+     - 24.8
+
+The worst input kick is on the channel 3 to 0 change at every corner, and the largest dip below
+the span on the change from channel 2 to 3, where the opening gate is at 1.1 V.
