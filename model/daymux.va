@@ -5,7 +5,7 @@
 module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
     inout in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss;
     electrical in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss;
-    electrical n1, n2, n3, fb, state;
+    electrical n1, n2, n3, fb, state, lag0, lag1, lag2, lag3;
 
     // FITTED, EACH MODE
     parameter real a0_fast = 2000 from (1:inf);                 // DC loop gain
@@ -34,10 +34,22 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
     parameter real tau_off_slow = 10e-9 from (0:inf);
     parameter real vwind_fast = 0.02 from (0:inf);              // V, lead of n1 over n3 while the output slews up
     parameter real vwind_slow = 0.03 from (0:inf);
+    parameter real kp2_fast = 0.5;                              // p2 goes as the output capacitance to the power -kp2
+    parameter real kp2_slow = 0.5;
+    parameter real kq2_fast = 0;                                // q2 likewise
+    parameter real kq2_slow = 0;
+    parameter real kz1_fast = 0;                                // z1 likewise
+    parameter real kz1_slow = 0;
 
     // FITTED, SHARED
     parameter real rsil = 100 from (0:inf);                     // ohm, out to pad
     parameter real rpd = 300 from (0:inf);                      // ohm, powered-down pull-down
+    parameter real tsel = 30e-9 from (0:inf);                   // s, SEL to the new gate
+    parameter real cfit = 20e-12 from (0:inf);                  // F, tester capacitance of the fit
+    parameter real cout = 3e-12 from [0:inf);                   // F, output capacitance besides the tester's
+
+    // LOAD
+    parameter real cload = 20e-12 from (0:inf);                 // F, tester capacitance on the pad
 
     // FIXED
     parameter real vctl = 3.3;                                  // control high level
@@ -49,9 +61,11 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
     parameter real rpark = 1e3 from (0:inf);                    // n1 to vss while powered down
     parameter real gwind = 0.1 from (0:inf);                    // holds n1 to n2 + vwind
     parameter real vknee = 0.5e-3 from (0:inf);                 // knee of that hold, far below vwind
+    parameter real wgate = 0.02 from (0:inf);                   // logistic width of a gate in its lagged weight
 
     real s0, s1, m, e, b, vin, verr, tau;
     real a0, p1, p2, q2, z1, sr_up, sr_down, swing_low, swing_high, vos, tau_wake, tau_off, vwind;
+    real kp2, kq2, kz1, load, d0, d1, d2, d3, on0, on1, on2, on3;
     real gm1, r1, i1, lead, wound, w2, rate, linear, lifted, drive;
 
     analog begin
@@ -75,10 +89,37 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
         tau_wake = m * tau_wake_fast + (1 - m) * tau_wake_slow;
         tau_off = m * tau_off_fast + (1 - m) * tau_off_slow;
         vwind = m * vwind_fast + (1 - m) * vwind_slow;
+        kp2 = m * kp2_fast + (1 - m) * kp2_slow;
+        kq2 = m * kq2_fast + (1 - m) * kq2_slow;
+        kz1 = m * kz1_fast + (1 - m) * kz1_slow;
+
+        // LOAD
+        // The output's capacitance against that of the fit moves the pair and the zero, and the
+        // output source's current charges all of it.
+        load = (cfit + cout) / (cload + cout);
+        p2 = p2 * pow(load, kp2);
+        q2 = q2 * pow(load, kq2);
+        z1 = z1 * pow(load, kz1);
+        sr_up = sr_up * load;
 
         // CHANNEL SELECT
-        vin = (1 - s1) * (1 - s0) * V(in0, vss) + (1 - s1) * s0 * V(in1, vss)
-            + s1 * (1 - s0) * V(in2, vss) + s1 * s0 * V(in3, vss);
+        // Each decoded weight passes a lag, and its gate switches as the lagged weight crosses one
+        // half, tsel after the decode.
+        d0 = (1 - s1) * (1 - s0);
+        d1 = (1 - s1) * s0;
+        d2 = s1 * (1 - s0);
+        d3 = s1 * s0;
+        I(lag0, vss) <+ c1 * ln(2) * (V(lag0, vss) - d0) / tsel + c1 * ddt(V(lag0, vss));
+        I(lag1, vss) <+ c1 * ln(2) * (V(lag1, vss) - d1) / tsel + c1 * ddt(V(lag1, vss));
+        I(lag2, vss) <+ c1 * ln(2) * (V(lag2, vss) - d2) / tsel + c1 * ddt(V(lag2, vss));
+        I(lag3, vss) <+ c1 * ln(2) * (V(lag3, vss) - d3) / tsel + c1 * ddt(V(lag3, vss));
+        on0 = 0.5 * (1 + tanh((V(lag0, vss) - 0.5) / wgate));
+        on1 = 0.5 * (1 + tanh((V(lag1, vss) - 0.5) / wgate));
+        on2 = 0.5 * (1 + tanh((V(lag2, vss) - 0.5) / wgate));
+        on3 = 0.5 * (1 + tanh((V(lag3, vss) - 0.5) / wgate));
+        // The floor keeps the sum finite while the solver starts from zero weights.
+        vin = (on0 * V(in0, vss) + on1 * V(in1, vss) + on2 * V(in2, vss) + on3 * V(in3, vss))
+            / (on0 + on1 + on2 + on3 + 1e-9);
 
         // BIAS STATE
         // The lag follows EN at the power-down time when EN is low and at the wake time when high.

@@ -11,8 +11,8 @@ NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 # Parameters of model/daymux.va that a fit sets, in SI units
 MODE_PARAMETERS = ("a0", "p1", "p2", "q2", "z1", "sr_up", "sr_down", "swing_low", "swing_high", "vos", "tau_wake",
-                   "tau_off", "vwind")
-SHARED_PARAMETERS = ("rsil", "rpd")
+                   "tau_off", "vwind", "kp2", "kq2", "kz1")
+SHARED_PARAMETERS = ("rsil", "rpd", "tsel", "cfit", "cout")
 MODEL_PARAMETERS = tuple(f"{name}_{mode}" for name in MODE_PARAMETERS for mode in ("fast", "slow")) + SHARED_PARAMETERS
 
 
@@ -59,9 +59,14 @@ def read_params(path, required=MODEL_PARAMETERS):
     return values
 
 
-def model_card(values):
-    """The .model parameter list of daymux.va from a params dictionary."""
+def model_card(values, load=None):
+    """The .model parameter list of daymux.va from a params dictionary, with the tester's capacitance if given."""
     missing = [name for name in MODEL_PARAMETERS if name not in values]
     if missing:
         raise MeasureError(f"no value for {', '.join(missing)}")
-    return "\n".join(f"+ {name}={float(values[name]):.8g}" for name in MODEL_PARAMETERS)
+    lines = [f"+ {name}={float(values[name]):.8g}" for name in MODEL_PARAMETERS]
+    if load is not None:
+        if not load > 0:
+            raise MeasureError(f"load {load} F is not a capacitance")
+        lines.append(f"+ cload={float(load):.8g}")
+    return "\n".join(lines)

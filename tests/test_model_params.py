@@ -72,3 +72,14 @@ def test_model_card_passes_only_model_parameters():
     del values["vwind_slow"]
     with pytest.raises(MeasureError, match="vwind_slow"):
         params.model_card(values)
+
+
+def test_model_card_carries_the_load_when_given():
+    values = params.read_params(CASES / "model_typical.params")
+    assert "cload" not in params.model_card(values)
+    card = params.model_card(values, 30e-12).splitlines()
+    assert card[-1] == "+ cload=3e-11"
+    assert "+ tsel=2.9e-08" in card and "+ kp2_fast=0.21" in card
+    for load in (0.0, -1e-12):
+        with pytest.raises(MeasureError, match="not a capacitance"):
+            params.model_card(values, load)
