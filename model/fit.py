@@ -21,6 +21,7 @@ from wrdata import MeasureError, format_figure  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 STEP_BENCH = ROOT / "benches" / "step.sp"  # the deck of the settling rows, run on both views
+FIXTURE = ROOT / "benches" / "fixture.spice"
 SOURCE = ROOT / "model" / "daymux.va"
 PARAMS = ROOT / "build" / "model"
 MODES = {"fast": 1, "slow": 0}
@@ -60,6 +61,25 @@ GOLDEN_STEPS = 12
 SETTLE_WEIGHT = 0.05
 OVERSHOOT_WEIGHT = 0.5  # % of the step
 
+# Channel changes from channel 0, each with its segment in seconds, and 5 ns SEL edges. The delay
+# is fitted on the 0.8 V change to channel 2 and back, and the 0.4 and 1.2 V changes are compared.
+CHANNEL_START = 0.3e-6
+CHANNEL_SEQUENCE = {
+    "fast": tuple((channel, 0.3e-6) for channel in (1, 2, 3, 0, 3, 2, 1, 0, 2, 0)),
+    "slow": ((3, 1.3e-6), (2, 0.7e-6), (1, 0.7e-6), (2, 0.7e-6), (3, 0.7e-6), (0, 0.7e-6)),
+}
+DELAY_CHANGES = ((0, 2), (2, 0))
+SEL_EDGE = 5e-9
+CHANGE_GROUP = 10e-9  # SEL crossings closer than this are one change
+DELAY_START = 1e-9
+
+# Tester capacitances of the load comparison, fast mode, and the span over which the nodal loop
+# gives the load exponents
+LOADS = {"10pf": 10e-12, "30pf": 30e-12}
+LOAD_SPAN = (0.5, 1.5)  # of the fixture's capacitance
+NODAL_FREQUENCY = np.logspace(4, 9, 201)
+TESTER = re.compile(r"^Ctester\s+pad\s+0\s+([0-9.]+)([a-z]?)\s*$", re.M | re.I)
+
 ERROR = re.compile(r"^\s*error|simulation interrupted|no convergence|timestep too small|aborted", re.I | re.M)
 
 
@@ -94,14 +114,25 @@ class Bench:
         self.vdd = vdd
         self.osdi = self.folder / "daymux.osdi"
 
-    def transistors(self):
-        paths = (self.header, self.netlist, ROOT / "cells" / "daymux.spice", ROOT / "benches" / "fixture.spice")
+    def fixture(self, load=None):
+        """The bench fixture, or a copy in the run folder with the tester's capacitance set to load."""
+        if load is None:
+            return FIXTURE
+        text, count = TESTER.subn(f"Ctester pad 0 {load:.6g}", FIXTURE.read_text())
+        if count != 1:
+            raise MeasureError(f"{FIXTURE.name}: expected one tester capacitor")
+        path = self.folder / f"fixture_{load * 1e12:g}pf.spice"
+        path.write_text(text)
+        return path
+
+    def transistors(self, load=None):
+        paths = (self.header, self.netlist, ROOT / "cells" / "daymux.spice", self.fixture(load))
         return {"includes": "\n".join(f".include {path}" for path in paths), "fb": TRANSISTOR_FB}
 
-    def model(self, values, name="model"):
+    def model(self, values, name="model", load=None):
         card = self.folder / f"{name}.spice"
-        card.write_text(fill("model.spice", osdi=self.osdi, parameters=model_card(values)))
-        paths = (self.header, card, ROOT / "benches" / "fixture.spice")
+        card.write_text(fill("model.spice", osdi=self.osdi, parameters=model_card(values, load or values["cfit"])))
+        paths = (self.header, card, self.fixture(load))
         return {"includes": "\n".join(f".include {path}" for path in paths), "fb": MODEL_FB}
 
     def compile(self):
@@ -119,6 +150,12 @@ class Bench:
         fall = WAKE_FALL[mode]
         return self.run("wake.sp", tag, dut, mode=MODES[mode], level=WAKE_LEVEL, fall=f"{fall:g}",
                         stop=f"{fall + WAKE_AFTER:g}")
+
+    def channel(self, mode, dut, tag):
+        sequence = CHANNEL_SEQUENCE[mode]
+        sel0, sel1 = select_points(sequence)
+        return self.run("channel.sp", tag, dut, mode=MODES[mode], sel0_points=sel0, sel1_points=sel1,
+                        stop=f"{CHANNEL_START + sum(segment for _, segment in sequence):.9g}")
 
     def wake_high(self, mode, dut, tag):
         """The wake alone at the top of the input range, EN falling after the record ends."""
@@ -415,6 +452,141 @@ def windup_fit(evaluate, target, start):
     return bound, results[bound]
 
 
+# CHANNEL CHANGES
+
+def select_points(sequence, start=CHANNEL_START):
+    """PWL points of sel0 and sel1 from channel 0 through sequence, (channel, segment) pairs, the first change at start."""
+    moments, channels = [start], [0]
+    for channel, segment in sequence:
+        channels.append(channel)
+        moments.append(moments[-1] + segment)
+    result = []
+    for bit in (0, 1):
+        points = ["+ 0 0"]
+        for index in range(1, len(channels)):
+            before, after = (channels[index - 1] >> bit) & 1, (channels[index] >> bit) & 1
+            if before != after:
+                moment = moments[index - 1]
+                points += [f"+ {moment:.9g} {{vctl*{before}}}", f"+ {moment + SEL_EDGE:.9g} {{vctl*{after}}}"]
+        result.append("\n".join(points))
+    return result
+
+
+def channel_changes(table):
+    """Each SEL change: old and new channel, reference at the first SEL mid-crossing, and 0.1% settling time.
+
+    The band is 0.1% of the difference between the two channels' sources, and the segment ends
+    CHANGE_GROUP ahead of the next change.
+    """
+    time, sel0, sel1, pad = table.require("time", "sel0", "sel1", "pad")
+    sources = table.require("src0", "src1", "src2", "src3")
+    threshold = max(float(np.max(sel0)), float(np.max(sel1))) / 2
+    moments = sorted(position for pin in (sel0, sel1) for position, _ in wrdata.crossings(time, pin, threshold))
+    if not moments:
+        raise MeasureError("no SEL change in the record")
+    groups = []
+    for moment in moments:
+        if groups and moment - groups[-1][-1] < CHANGE_GROUP:
+            groups[-1].append(moment)
+        else:
+            groups.append([moment])
+
+    def channel(moment):
+        return 2 * (wrdata.sample(time, sel1, moment) > threshold) + (wrdata.sample(time, sel0, moment) > threshold)
+
+    result = []
+    for index, group in enumerate(groups):
+        reference = group[0]
+        end = groups[index + 1][0] - CHANGE_GROUP if index + 1 < len(groups) else float(time[-1])
+        old, new = channel(reference - CHANGE_GROUP), channel(group[-1] + CHANGE_GROUP)
+        if old == new:
+            raise MeasureError(f"SEL moves at {reference * 1e9:.1f} ns but the channel stays {old}")
+        height = abs(wrdata.sample(time, sources[new], end) - wrdata.sample(time, sources[old], end))
+        if height <= 0:
+            raise MeasureError(f"channels {old} and {new} have the same source level")
+        settle = settling.settling_time(time, pad, reference, end, settling.STEP_BAND * height)
+        result.append({"old": old, "new": new, "reference": reference, "settle": settle})
+    return result
+
+
+def channel_error(transistor, model, left_out=()):
+    """Worst error of the model's channel-change settling in percent of the transistors', and its change."""
+    pairs = [(change["old"], change["new"]) for change in transistor]
+    if pairs != [(change["old"], change["new"]) for change in model]:
+        raise MeasureError("the model and the transistors made different channel changes")
+    worst = None
+    for pair, ours, theirs in zip(pairs, model, transistor):
+        if pair in left_out:
+            continue
+        error = abs(ours["settle"] - theirs["settle"]) / theirs["settle"] * 100
+        if worst is None or error > worst[0]:
+            worst = (error, pair)
+    if worst is None:
+        raise MeasureError("no channel change left to compare")
+    return worst
+
+
+def mean_settling(changes, pairs):
+    times = [change["settle"] for change in changes if (change["old"], change["new"]) in pairs]
+    if len(times) != len(pairs):
+        raise MeasureError(f"the record holds {len(times)} of the {len(pairs)} changes {pairs}")
+    return sum(times) / len(times)
+
+
+def fit_delay(bench, values, transistor, log):
+    """SEL-to-gate delay at which the model's fast 0.8 V changes settle as the transistors' do, on average."""
+    target = mean_settling(transistor, DELAY_CHANGES)
+
+    def evaluate(delay):
+        dut = bench.model(dict(values, tsel=delay), "model_channel")
+        return unsettled_as_slow(lambda: mean_settling(channel_changes(bench.channel("fast", dut, "fast_model")),
+                                                       DELAY_CHANGES))
+
+    first = evaluate(DELAY_START)
+    delay = search(evaluate, target, max(target - first + DELAY_START, DELAY_START))
+    log.append(f"# fast: 0.8 V channel changes settle in {target * 1e9:.4g} ns on average on transistors, "
+               f"{first * 1e9:.4g} ns on the model without delay; delay {delay * 1e9:.4g} ns")
+    return delay
+
+
+# LOAD
+
+def fixture_load():
+    """The tester's capacitance in the bench fixture, F."""
+    match = TESTER.search(FIXTURE.read_text())
+    if not match or match[2].lower() not in smallsignal.SUFFIX:
+        raise MeasureError(f"{FIXTURE.name}: no tester capacitor read")
+    return float(match[1]) * smallsignal.SUFFIX[match[2].lower()]
+
+
+def output_capacitance(network, load):
+    """Capacitance on fb and the pad besides the tester's, from the nodal network."""
+    total = sum(network.capacitance[network.index[node], network.index[node]] for node in (nodal.OUTPUT, nodal.PAD))
+    if total <= load:
+        raise MeasureError("the nodal network holds less than the tester's capacitance at the output")
+    return total - load
+
+
+def load_exponents(loops, load, extra):
+    """Exponents of p2, q2 and z1 against the output's capacitance, from loop gains at two tester loads.
+
+    loops maps each tester capacitance to its loop gain at NODAL_FREQUENCY. A parameter that goes
+    as ((load + extra) / (cload + extra)) ** k between the two loads has exponent k.
+    """
+    (low, first), (high, second) = sorted(loops.items())
+    fits = [fit_closed_loop(NODAL_FREQUENCY, gain / (1 + gain)) for gain in (first, second)]
+    span = math.log((high + extra) / (low + extra))
+    return {f"k{name}": -math.log(fits[1][name] / fits[0][name]) / span for name in ("p2", "q2", "z1")}
+
+
+def nodal_loops(network, load):
+    loops = {}
+    for share in LOAD_SPAN:
+        loop = nodal.loaded(network, load * (share - 1))
+        loops[load * share] = np.array([loop.gain(frequency) for frequency in NODAL_FREQUENCY])
+    return loops
+
+
 # COMPARISON
 
 def settle_error(transistor, model):
@@ -443,11 +615,16 @@ def figures(values):
             format_figure(f"tau_wake_{mode}_us", value["tau_wake"] * 1e6),
             format_figure(f"tau_off_{mode}_ns", value["tau_off"] * 1e9),
             format_figure(f"vwind_{mode}_mv", value["vwind"] * 1e3),
+            format_figure(f"kp2_{mode}", value["kp2"]),
+            format_figure(f"kq2_{mode}", value["kq2"]),
+            format_figure(f"kz1_{mode}", value["kz1"]),
         ]
     lines += [
         format_figure("slew_fast_vus", min(values["sr_up_fast"], values["sr_down_fast"]) / 1e6),
         format_figure("rsil_ohm", values["rsil"]),
         format_figure("rpd_ohm", values["rpd"]),
+        format_figure("delay_ns", values["tsel"] * 1e9),
+        format_figure("cout_pf", values["cout"] * 1e12),
     ]
     return lines
 
@@ -492,8 +669,11 @@ def measure(bench, log):
 def fit(bench, log):
     values, targets = measure(bench, log)
 
-    # starting values of the parameters that the model fits against the transistors
+    # starting values of the parameters that the model fits against the transistors; the delay and
+    # the load's exponents are fitted after the rest, and no run before then moves SEL or the load
+    values.update(tsel=DELAY_START, cfit=fixture_load(), cout=0.0)
     for mode in MODES:
+        values.update({f"kp2_{mode}": 0.0, f"kq2_{mode}": 0.0, f"kz1_{mode}": 0.0})
         values[f"vwind_{mode}"] = 1.5 * values[f"sr_up_{mode}"] / (2 * math.pi * values[f"p2_{mode}"])
         values[f"tau_wake_{mode}"] = targets[f"wake_{mode}"] / 4
         values[f"tau_off_{mode}"] = targets[f"off_{mode}"] / 4
@@ -544,8 +724,8 @@ def step_name(mode, tag):
     return f"step_{tag}" if mode == "fast" else f"step_{mode}_{tag}"
 
 
-def compare(bench, values, log):
-    """Settling of the 0.6 to 1.1 V step in each mode and the wake at 1.5 V, on both views."""
+def compare(bench, values, channels, log):
+    """Settling of the 0.6 to 1.1 V step in each mode and at two more loads, channel changes, and the wake at 1.5 V."""
     duts = {"transistor": bench.transistors(), "model": bench.model(values)}
     steps, errors, wakes = {}, {}, {}
     for mode, level in MODES.items():
@@ -556,12 +736,38 @@ def compare(bench, values, log):
             log += [f"# {mode} step, {tag} {line[2:]}" for line in details]
         errors[mode] = settle_error(steps[mode, "transistor"], steps[mode, "model"])
 
+    loaded = {}
+    for label, load in LOADS.items():
+        for tag, dut in (("transistor", bench.transistors(load)), ("model", bench.model(values, f"model_{label}", load))):
+            name = f"step_{label}_{tag}"
+            simulate(bench.folder, name, step_deck(dut["includes"], name, MODES["fast"]))
+            loaded[label, tag], details = settling.step_figures(wrdata.read(bench.folder / f"{name}.dat"))
+            log += [f"# fast step at {label}, {tag} {line[2:]}" for line in details]
+        errors[label] = settle_error(loaded[label, "transistor"], loaded[label, "model"])
+
+    changes = {}
+    for mode in MODES:
+        model = channel_changes(bench.channel(mode, bench.model(values, "model_channel"), f"{mode}_model"))
+        changes[mode] = channel_error(channels[mode], model, DELAY_CHANGES)
+        for theirs, ours in zip(channels[mode], model):
+            log.append(f"# {mode} channel {theirs['old']} to {theirs['new']}: {theirs['settle'] * 1e9:.4g} ns on transistors, "
+                       f"{ours['settle'] * 1e9:.4g} ns on the model")
+    errors["channel"] = max(error for error, _ in changes.values())
+
     for mode in MODES:
         for tag, dut in duts.items():
             record = bench.wake_high(mode, dut, f"high_{mode}_{tag}")
             wakes[mode, tag] = settling.wake_figures(record)[0]["wake_us"]
 
-    lines = [format_figure("settle_error_pct", errors["fast"]), format_figure("settle_error_slow_pct", errors["slow"])]
+    lines = [format_figure("settle_error_pct", errors["fast"]), format_figure("settle_error_slow_pct", errors["slow"]),
+             format_figure("channel_error_pct", errors["channel"])]
+    for mode, (error, (old, new)) in changes.items():
+        lines += [format_figure(f"channel_error_{mode}_pct", error),
+                  format_figure(f"channel_worst_{mode}_from", old), format_figure(f"channel_worst_{mode}_to", new)]
+    for label in LOADS:
+        lines.append(format_figure(f"load_error_{label}_pct", errors[label]))
+        lines += [format_figure(f"{key[:-3]}_{label}_{tag}_ns", loaded[label, tag][key])
+                  for tag in duts for key in ("rise_ns", "fall_ns")]
     for mode in MODES:
         prefix = "" if mode == "fast" else "slow_"
         for tag in duts:
@@ -612,18 +818,31 @@ def main(argv):
         raise MeasureError(f"the fit left out {', '.join(missing)}")
 
     # small-signal values of the extracted core, for the split-length equations
+    # and the nodal loop from the same operating point, which gives the load's exponents
     small, loops = {}, []
     for mode, level in MODES.items():
         for quantity, value in smallsignal.run(bench.header, bench.netlist, bench.folder, level).items():
             small[f"{quantity}_{mode}"] = value
-        loops += nodal.figures(nodal.run(bench.header, bench.netlist, bench.folder, level), mode)
+        analysis = nodal.run(bench.header, bench.netlist, bench.folder, level)
+        loops += nodal.figures(analysis, mode)
+        network = analysis["network"]
+        if mode == "fast":
+            values["cout"] = output_capacitance(network, values["cfit"])
+        exponents = load_exponents(nodal_loops(network, values["cfit"]), values["cfit"], values["cout"])
+        values.update({f"{name}_{mode}": value for name, value in exponents.items()})
 
-    errors, compared = compare(bench, values, log)
+    # SEL-to-gate delay, from the transistors' channel changes
+    channels = {mode: channel_changes(bench.channel(mode, bench.transistors(), mode)) for mode in MODES}
+    values["tsel"] = fit_delay(bench, values, channels["fast"], log)
+
+    errors, compared = compare(bench, values, channels, log)
     comments = [f"Daymux model parameters fitted at {label}, SI units",
                 "gm1 to cc: small-signal values of the core at its operating point, 1.0 V input",
-                "agreement: model against transistors, 0.1% settling of the 0.6 to 1.1 V step, percent"]
+                "agreement: model against transistors, 0.1% settling of the 0.6 to 1.1 V step, percent",
+                "channel_error: model against transistors, 0.1% settling of the 0.4 and 1.2 V channel changes, percent"]
     ordered = {name: values[name] for name in MODEL_PARAMETERS}
     agreement = {f"agreement_{mode}_pct": errors[mode] for mode in MODES}
+    agreement["channel_error_pct"] = errors["channel"]
     write_params(PARAMS / f"{label}.params", dict(ordered, **values, **small, **agreement), comments)
     shutil.copy(PARAMS / f"{label}.params", bench.folder / f"{label}.params")
 

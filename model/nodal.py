@@ -235,6 +235,15 @@ class Loop:
         return pencil_roots(first, second)
 
 
+def loaded(network, change):
+    """The loop with change added to the capacitance at the pad."""
+    copy = Network(network.nodes)
+    copy.conductance = network.conductance.copy()
+    copy.capacitance = network.capacitance.copy()
+    copy.stamp(copy.capacitance, PAD, PAD, change)
+    return Loop(copy)
+
+
 def pencil_roots(constant, slope):
     """Finite s with det(constant + s slope) = 0, in rad/s."""
     try:
@@ -298,6 +307,7 @@ def analyse(port, log):
     result["zeros"] = describe(loop.zeros())
     result["node_capacitance"] = {node: network.capacitance[position, position]
                                   for node, position in network.index.items()}
+    result["network"] = network
     gate = network.index["g"]
     result["g_pole_hz"] = network.conductance[gate, gate] / (2 * math.pi * network.capacitance[gate, gate])
     return result

@@ -352,3 +352,155 @@ def test_parameter_file_name_needs_a_temperature():
         fit.place("ss_3v0_85C", "hot")
     with pytest.raises(MeasureError):
         fit.place("nokit_corner", "27")
+
+
+# CHANNEL CHANGES
+
+LEVELS = (0.3, 0.7, 1.1, 1.5)
+
+
+def channel_record(path, sequence, delay, tau, segment=1e-6, step=0.5e-9):
+    """SEL edges of the bench's channel deck, and a pad that holds, then settles on the new source with tau."""
+    time = np.arange(0, segment * (len(sequence) + 1), step)
+    pins = []
+    for text in fit.select_points([(channel, segment) for channel in sequence], segment):
+        points = np.array([[float(field.replace("{vctl*", "").replace("}", "")) for field in line.split()[1:]]
+                           for line in text.splitlines()])
+        pins.append(3.3 * np.interp(time, points[:, 0], points[:, 1]))
+    pad = np.full_like(time, LEVELS[0])
+    channels = (0,) + tuple(sequence)
+    for index in range(1, len(channels)):
+        start = index * segment + fit.SEL_EDGE / 2 + delay
+        old, new = LEVELS[channels[index - 1]], LEVELS[channels[index]]
+        moving = time >= start
+        pad[moving] = new + (old - new) * np.exp(-(time[moving] - start) / tau)
+    columns = {"sel0": pins[0], "sel1": pins[1]}
+    columns.update({f"src{channel}": np.full_like(time, level) for channel, level in enumerate(LEVELS)})
+    columns["pad"] = pad
+    write_wrdata(path, "time", time, columns)
+    return wrdata.read(path)
+
+
+def test_select_points_follow_the_sequence():
+    sel0, sel1 = fit.select_points([(1, 1e-6), (0, 2e-6), (3, 1e-6)], 0.5e-6)
+    assert sel0.splitlines() == ["+ 0 0", "+ 5e-07 {vctl*0}", "+ 5.05e-07 {vctl*1}", "+ 1.5e-06 {vctl*1}",
+                                 "+ 1.505e-06 {vctl*0}", "+ 3.5e-06 {vctl*0}", "+ 3.505e-06 {vctl*1}"]
+    assert sel1.splitlines() == ["+ 0 0", "+ 3.5e-06 {vctl*0}", "+ 3.505e-06 {vctl*1}"]
+
+
+def test_every_change_of_the_channel_decks_is_known():
+    for mode, sequence in fit.CHANNEL_SEQUENCE.items():
+        channels = [0] + [channel for channel, _ in sequence]
+        pairs = set(zip(channels[:-1], channels[1:]))
+        compared = pairs - set(fit.DELAY_CHANGES)
+        assert {abs(new - old) for old, new in compared} == {1, 3}
+        assert {(new, old) for old, new in compared} == compared
+        assert mode == "slow" or pairs >= set(fit.DELAY_CHANGES)
+
+
+@pytest.mark.parametrize("delay, tau", [(30e-9, 8e-9), (15e-9, 16e-9)])
+def test_channel_changes_of_a_known_record(tmp_path, delay, tau):
+    changes = fit.channel_changes(channel_record(tmp_path / "channel.dat", (1, 0, 3, 0), delay, tau))
+    assert [(change["old"], change["new"]) for change in changes] == [(0, 1), (1, 0), (0, 3), (3, 0)]
+    for index, change in enumerate(changes, start=1):
+        assert change["reference"] == pytest.approx(index * 1e-6 + 2.5e-9, abs=0.1e-9)
+        assert change["settle"] == pytest.approx(delay + tau * math.log(1e3), rel=0.01)
+
+
+def test_channel_changes_need_a_sel_change_and_every_column(tmp_path):
+    table = channel_record(tmp_path / "channel.dat", (1,), 30e-9, 8e-9)
+    time = table["time"]
+    write_wrdata(tmp_path / "still.dat", "time", time, {"sel0": np.zeros_like(time), "sel1": np.zeros_like(time),
+                                                         **{f"src{k}": np.full_like(time, LEVELS[k]) for k in range(4)},
+                                                         "pad": np.full_like(time, 0.3)})
+    with pytest.raises(MeasureError, match="no SEL change"):
+        fit.channel_changes(wrdata.read(tmp_path / "still.dat"))
+    write_wrdata(tmp_path / "short.dat", "time", time, {"sel0": table["sel0"], "sel1": table["sel1"], "pad": table["pad"]})
+    with pytest.raises(MeasureError, match="src0"):
+        fit.channel_changes(wrdata.read(tmp_path / "short.dat"))
+
+
+def test_channel_change_that_never_settles_fails(tmp_path):
+    table = channel_record(tmp_path / "channel.dat", (1, 0), 30e-9, 200e-9)
+    with pytest.raises(MeasureError, match="^pad "):
+        fit.channel_changes(table)
+
+
+def changes(*times):
+    pairs = [(0, 1), (1, 0), (0, 3), (3, 0)]
+    return [{"old": old, "new": new, "reference": 0.0, "settle": settle} for (old, new), settle in zip(pairs, times)]
+
+
+@pytest.mark.parametrize("model, expected", [
+    (changes(88e-9, 80e-9, 100e-9, 100e-9), (10.0, (0, 1))),
+    (changes(80e-9, 80e-9, 100e-9, 115e-9), (15.0, (3, 0))),
+    (changes(80e-9, 72e-9, 100e-9, 100e-9), (10.0, (1, 0))),
+])
+def test_channel_error_is_the_worst_change_in_either_direction(model, expected):
+    error, pair = fit.channel_error(changes(80e-9, 80e-9, 100e-9, 100e-9), model)
+    assert (round(error, 6), pair) == expected
+
+
+def test_channel_error_leaves_out_the_fitted_changes():
+    transistor, model = changes(80e-9, 80e-9, 100e-9, 100e-9), changes(80e-9, 80e-9, 150e-9, 104e-9)
+    assert fit.channel_error(transistor, model, ((0, 3),)) == (pytest.approx(4.0), (3, 0))
+    with pytest.raises(MeasureError, match="no channel change left"):
+        fit.channel_error(transistor[:1], model[:1], ((0, 1),))
+
+
+def test_channel_error_refuses_different_changes():
+    model = changes(80e-9, 80e-9, 100e-9, 100e-9)
+    model[2]["new"] = 2
+    with pytest.raises(MeasureError, match="different channel changes"):
+        fit.channel_error(changes(80e-9, 80e-9, 100e-9, 100e-9), model)
+    with pytest.raises(MeasureError, match="different channel changes"):
+        fit.channel_error(changes(80e-9, 80e-9, 100e-9, 100e-9), model[:3])
+
+
+def test_mean_settling_needs_every_change():
+    record = changes(80e-9, 60e-9, 100e-9, 100e-9)
+    assert fit.mean_settling(record, ((0, 1), (1, 0))) == pytest.approx(70e-9)
+    with pytest.raises(MeasureError, match="1 of the 2"):
+        fit.mean_settling(record, ((0, 1), (0, 2)))
+
+
+# LOAD
+
+@pytest.mark.parametrize("kp2, kq2, kz1", [(0.5, 0.3, -0.2), (-0.2, -0.4, 0.6)])
+def test_load_exponents_of_known_laws(kp2, kq2, kz1):
+    extra, fitted = 2.5e-12, 20e-12
+    loops = {}
+    for load in (30e-12, 10e-12):                          # the larger load first
+        ratio = (fitted + extra) / (load + extra)
+        loops[load] = fit.loop_response(fit.NODAL_FREQUENCY, 2000, 8e3, 120e6 * ratio**kp2, 0.7 * ratio**kq2,
+                                        150e6 * ratio**kz1)
+    exponents = fit.load_exponents(loops, fitted, extra)
+    assert exponents["kp2"] == pytest.approx(kp2, abs=0.01)
+    assert exponents["kq2"] == pytest.approx(kq2, abs=0.01)
+    assert exponents["kz1"] == pytest.approx(kz1, abs=0.01)
+
+
+def test_fixture_load_reads_the_tester_capacitor(monkeypatch, tmp_path):
+    assert fit.fixture_load() == pytest.approx(20e-12)
+    fixture = tmp_path / "fixture.spice"
+    fixture.write_text(fit.FIXTURE.read_text().replace("Ctester pad 0 20p", "Ctester pad 0 twenty"))
+    monkeypatch.setattr(fit, "FIXTURE", fixture)
+    with pytest.raises(MeasureError, match="no tester capacitor"):
+        fit.fixture_load()
+
+
+def test_loaded_fixture_changes_only_the_tester(tmp_path):
+    bench = fit.Bench(tmp_path, "header.spice", "netlist.spice", 3.0)
+    path = bench.fixture(30e-12)
+    assert path.read_text() == fit.FIXTURE.read_text().replace("Ctester pad 0 20p", "Ctester pad 0 3e-11")
+    assert bench.fixture() == fit.FIXTURE
+
+
+def test_output_capacitance_leaves_out_the_tester():
+    class Network:
+        index = {"fb": 0, "pad": 1}
+        capacitance = np.array([[2.1e-12, -0.1e-12], [-0.1e-12, 20.9e-12]])
+
+    assert fit.output_capacitance(Network, 20e-12) == pytest.approx(3.0e-12)
+    with pytest.raises(MeasureError, match="less than"):
+        fit.output_capacitance(Network, 30e-12)
