@@ -19,8 +19,10 @@ VCTL = 3.3
 LEVELS = (0.3, 0.7, 1.1, 1.5)  # channels 0 to 3 in the random sequence
 SEED = 1
 
-# Rows of the sign-off that judge the fit's agreement with the transistors, by mode
-AGREEMENT_ROWS = {"fast": "model_agreement", "slow": "model_agreement_slow"}
+# Rows of the sign-off that judge the fit's agreement with the transistors
+AGREEMENT_ROWS = {"fast": "model_agreement", "slow": "model_agreement_slow", "channel": "model_channel_change"}
+AGREEMENT_TEXT = {"fast": "the 0.6 to 1.1 V step", "slow": "the 0.6 to 1.1 V step in slow mode",
+                  "channel": "the 0.4 and 1.2 V channel changes"}
 
 # The specification's figures
 TRACKING = 0.02  # V, pad to the selected input when settled
@@ -32,6 +34,12 @@ EVENTS = 200
 SPACING = 10e-6
 CONTROL_EDGE = 5e-9
 CHECK_BEFORE = 20e-9
+
+# Each channel change made with EN high is checked twice more: halfway through the fitted
+# SEL-to-gate delay the pad must still hold the old level, and after CHANGE_CHECK it must hold
+# the new one. The fast value is the settling limit of a step, the slow one that limit scaled
+# by the modes' 8:1 bias.
+CHANGE_CHECK = {1: 300e-9, 0: 2.4e-6}
 
 # Steps between every pair of levels on the grid, each held for the mode's segment
 GRID = np.round(np.arange(0.3, 1.5001, 0.1), 3)
@@ -46,6 +54,7 @@ class Sweeps:
         self.folder.mkdir(parents=True, exist_ok=True)
         card = self.folder / "model.spice"
         card.write_text(fill("model.spice", osdi=Path(osdi).resolve(), parameters=model_card(values)))
+        self.delay = values["tsel"]
         self.includes = "\n".join(f".include {path}" for path in (card, ROOT / "model" / "decks" / "sweep_fixture.spice"))
 
     def run(self, template, name, **fields):
@@ -74,11 +83,11 @@ def agreement(values, params):
     records, so that a log says which model it ran.
     """
     summary = []
-    for mode, row in AGREEMENT_ROWS.items():
-        name = f"agreement_{mode}_pct"
+    for key, row in AGREEMENT_ROWS.items():
+        name = "channel_error_pct" if key == "channel" else f"agreement_{key}_pct"
         if name not in values:
             raise MeasureError(f"{params}: no {name}; run make model again")
-        summary.append(f"agreement {mode}: model {values[name]:.3g}% from the transistors on the 0.6 to 1.1 V step "
+        summary.append(f"agreement {key}: model {values[name]:.3g}% from the transistors on {AGREEMENT_TEXT[key]} "
                        f"(judged by the row {row})")
     return summary
 
@@ -149,6 +158,35 @@ def coverage(events, states):
     return changes, toggles
 
 
+def change_checks(time, pad, times, events, states, delay):
+    """Per channel change made with EN high, the pad halfway through the delay and CHANGE_CHECK after.
+
+    Returns CSV rows and the failure count. The settling time runs from the SEL edge's
+    mid-crossing to the last exit of a band of 0.1% of the change, before the next event.
+    """
+    rows = ["index,time_us,from,to,mode,hold_v,old_v,check_v,new_v,settle_ns,result"]
+    failed = 0
+    previous = (0, 1, 1)
+    for index, ((kind, _), state) in enumerate(zip(events, states), start=1):
+        before, previous = previous, state
+        if kind != "channel" or not state[1]:
+            continue
+        old, new, mode = LEVELS[before[0]], LEVELS[state[0]], state[2]
+        reference = times[index] + CONTROL_EDGE / 2
+        hold = wrdata.sample(time, pad, reference + delay / 2)
+        check = wrdata.sample(time, pad, reference + CHANGE_CHECK[mode])
+        try:
+            settle = settling.settling_time(time, pad, reference, times[index] + SPACING - CHECK_BEFORE,
+                                            settling.STEP_BAND * abs(new - old))
+        except MeasureError:
+            settle = float("inf")                                # never settled before the next event
+        passed = abs(hold - old) <= TRACKING and abs(check - new) <= TRACKING and settle < SPACING
+        failed += not passed
+        rows.append(f"{index},{reference * 1e6:.4f},{before[0]},{state[0]},{'fast' if mode else 'slow'},"
+                    f"{hold:.6f},{old:.3f},{check:.6f},{new:.3f},{settle * 1e9:.2f},{verdict(passed)}")
+    return rows, failed
+
+
 def random_run(sweeps):
     events, states = random_sequence()
     times = [0.0] + [SPACING * (index + 1) for index in range(len(events))]
@@ -176,11 +214,21 @@ def random_run(sweeps):
                     f"{level:.6f},{(level - expected) * 1e3:.3f},{verdict(passed)}")
     (sweeps.folder / "random.csv").write_text("\n".join(rows) + "\n")
 
+    change_rows, change_failed = change_checks(time, pad, times, events, states, sweeps.delay)
+    (sweeps.folder / "changes.csv").write_text("\n".join(change_rows) + "\n")
+    settles = {mode: [float(row.split(",")[9]) for row in change_rows[1:] if row.split(",")[4] == mode]
+               for mode in ("fast", "slow")}
+
     changes, toggles = coverage(events, states)
     missing = 24 - len(changes) + 4 - len(toggles)
     summary = [f"random: {len(rows) - 1 - failed} of {len(rows) - 1} checkpoints met over {times[-1] * 1e3 + SPACING * 1e3:.2f} ms, "
-               f"{len(changes)} of 24 channel changes and {len(toggles)} of 4 toggles made (seed {SEED})"]
-    return summary, failed + missing
+               f"{len(changes)} of 24 channel changes and {len(toggles)} of 4 toggles made (seed {SEED})",
+               f"channel changes: {len(change_rows) - 1 - change_failed} of {len(change_rows) - 1} held the old level "
+               f"{sweeps.delay * 0.5e9:.3g} ns after SEL and reached the new one within {TRACKING * 1e3:g} mV "
+               f"{CHANGE_CHECK[1] * 1e9:g} ns (fast) or {CHANGE_CHECK[0] * 1e6:g} us (slow) after it; "
+               + ", ".join(f"0.1% settling {min(values):.1f} to {max(values):.1f} ns {mode}"
+                           for mode, values in settles.items() if values)]
+    return summary, failed + missing + change_failed
 
 
 # STEPS

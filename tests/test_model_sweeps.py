@@ -68,3 +68,57 @@ def test_agreement_missing_from_the_parameters_fails():
     del values["agreement_slow_pct"]
     with pytest.raises(MeasureError, match="no agreement_slow_pct"):
         sweeps.agreement(values, "typical.params")
+
+
+# CHANNEL CHANGES IN THE RANDOM SEQUENCE
+
+EVENTS = [("channel", 1), ("en", 0), ("channel", 2), ("en", 1), ("channel", 3), ("mode", 0), ("channel", 0)]
+STATES = [(1, 1, 1), (1, 0, 1), (2, 0, 1), (2, 1, 1), (3, 1, 1), (3, 1, 0), (0, 1, 0)]
+
+
+def random_record(delay, tau, slow_tau=None):
+    """The pad of the events above: each change waits delay after SEL's mid-crossing, then settles with tau."""
+    times = [0.0] + [sweeps.SPACING * (index + 1) for index in range(len(EVENTS))]
+    time = np.arange(0, times[-1] + sweeps.SPACING, 0.5e-9)
+    pad = np.full_like(time, sweeps.LEVELS[0])
+    for index, (channel, enable, mode) in enumerate(STATES, start=1):
+        start = times[index] + sweeps.CONTROL_EDGE / 2 + delay
+        level = sweeps.LEVELS[channel] if enable else 0.0
+        moving = time >= start
+        before = np.interp(start, time, pad)
+        constant = tau if mode or slow_tau is None else slow_tau
+        pad[moving] = level + (before - level) * np.exp(-(time[moving] - start) / constant)
+    return time, pad, times
+
+
+@pytest.mark.parametrize("delay, tau", [(30e-9, 10e-9), (20e-9, 5e-9)])
+def test_change_checks_of_a_known_record(delay, tau):
+    time, pad, times = random_record(delay, tau)
+    rows, failed = sweeps.change_checks(time, pad, times, EVENTS, STATES, delay)
+    assert failed == 0
+    assert [row.split(",")[2:5] for row in rows[1:]] == [["0", "1", "fast"], ["2", "3", "fast"], ["3", "0", "slow"]]
+    for row in rows[1:]:
+        assert float(row.split(",")[9]) == pytest.approx((delay + tau * np.log(1e3)) * 1e9, rel=0.01)
+
+
+def test_change_checks_see_a_model_without_the_delay():
+    time, pad, times = random_record(1e-9, 5e-9)
+    rows, failed = sweeps.change_checks(time, pad, times, EVENTS, STATES, 30e-9)
+    assert failed == 3
+    assert all(row.endswith("FAIL") for row in rows[1:])
+
+
+def test_change_checks_see_a_late_arrival():
+    time, pad, times = random_record(30e-9, 10e-9, slow_tau=1e-6)
+    rows, failed = sweeps.change_checks(time, pad, times, EVENTS, STATES, 30e-9)
+    assert failed == 1
+    assert rows[-1].endswith("FAIL") and rows[-1].split(",")[4] == "slow"
+
+
+def test_channel_agreement_is_printed_and_required():
+    values = params.read_params(CASES / "model_typical.params")
+    summary = sweeps.agreement(values, "typical.params")
+    assert summary[2].startswith("agreement channel: model 6.1% ") and "model_channel_change)" in summary[2]
+    del values["channel_error_pct"]
+    with pytest.raises(MeasureError, match="no channel_error_pct"):
+        sweeps.agreement(values, "typical.params")

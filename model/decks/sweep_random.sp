@@ -1,6 +1,7 @@
 Daymux model under channel changes and EN and MODE toggles in random order
 @includes@
 .param vdd=@vdd@ vctl=@vctl@
+.options reltol=1e-5 vntol=1e-8
 
 * SOURCES
 Vsrc0 src0 0 0.3
@@ -24,7 +25,7 @@ Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad vdd 0 daymux
 
 .control
 set num_threads=1
-tran 20n @stop@
+tran 5n @stop@ 0 20n
 let pad = v(pad)
 set wr_singlescale
 set wr_vecnames
