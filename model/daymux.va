@@ -34,19 +34,13 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
     parameter real tau_off_slow = 10e-9 from (0:inf);
     parameter real vwind_fast = 0.02 from (0:inf);              // V, lead of n1 over n3 while the output slews up
     parameter real vwind_slow = 0.03 from (0:inf);
-    parameter real kp2_fast = 0.5;                              // p2 goes as the output capacitance to the power -kp2
-    parameter real kp2_slow = 0.5;
-    parameter real kq2_fast = 0;                                // q2 likewise
-    parameter real kq2_slow = 0;
-    parameter real kz1_fast = 0;                                // z1 likewise
-    parameter real kz1_slow = 0;
 
     // FITTED, SHARED
     parameter real rsil = 100 from (0:inf);                     // ohm, out to pad
     parameter real rpd = 300 from (0:inf);                      // ohm, powered-down pull-down
     parameter real tsel = 30e-9 from (0:inf);                   // s, SEL to the new gate
     parameter real cfit = 20e-12 from (0:inf);                  // F, tester capacitance of the fit
-    parameter real cout = 3e-12 from [0:inf);                   // F, output capacitance besides the tester's
+    parameter real cout = 0 from [0:inf);                       // F, output capacitance besides the tester's
 
     // LOAD
     parameter real cload = 20e-12 from (0:inf);                 // F, tester capacitance on the pad
@@ -65,7 +59,7 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
 
     real s0, s1, m, e, b, vin, verr, tau;
     real a0, p1, p2, q2, z1, sr_up, sr_down, swing_low, swing_high, vos, tau_wake, tau_off, vwind;
-    real kp2, kq2, kz1, load, d0, d1, d2, d3, on0, on1, on2, on3;
+    real load, d0, d1, d2, d3, on0, on1, on2, on3;
     real gm1, r1, i1, lead, wound, w2, rate, linear, lifted, drive;
 
     analog begin
@@ -89,17 +83,13 @@ module daymux(in0, in1, in2, in3, sel0, sel1, en, mode, ibias, pad, vdd, vss);
         tau_wake = m * tau_wake_fast + (1 - m) * tau_wake_slow;
         tau_off = m * tau_off_fast + (1 - m) * tau_off_slow;
         vwind = m * vwind_fast + (1 - m) * vwind_slow;
-        kp2 = m * kp2_fast + (1 - m) * kp2_slow;
-        kq2 = m * kq2_fast + (1 - m) * kq2_slow;
-        kz1 = m * kz1_fast + (1 - m) * kz1_slow;
 
         // LOAD
-        // The output's capacitance against that of the fit moves the pair and the zero, and the
-        // output source's current charges all of it.
+        // The pair's natural frequency squared and its damping term both go as the output's
+        // capacitance, and the output source's current charges all of it. The zero stays put.
         load = (cfit + cout) / (cload + cout);
-        p2 = p2 * pow(load, kp2);
-        q2 = q2 * pow(load, kq2);
-        z1 = z1 * pow(load, kz1);
+        p2 = p2 * sqrt(load);
+        q2 = q2 * sqrt(load);
         sr_up = sr_up * load;
 
         // CHANNEL SELECT

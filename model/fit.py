@@ -73,11 +73,8 @@ SEL_EDGE = 5e-9
 CHANGE_GROUP = 10e-9  # SEL crossings closer than this are one change
 DELAY_START = 1e-9
 
-# Tester capacitances of the load comparison, fast mode, and the span over which the nodal loop
-# gives the load exponents
+# Tester capacitances of the load comparison, fast mode
 LOADS = {"10pf": 10e-12, "30pf": 30e-12}
-LOAD_SPAN = (0.5, 1.5)  # of the fixture's capacitance
-NODAL_FREQUENCY = np.logspace(4, 9, 201)
 TESTER = re.compile(r"^Ctester\s+pad\s+0\s+([0-9.]+)([a-z]?)\s*$", re.M | re.I)
 
 ERROR = re.compile(r"^\s*error|simulation interrupted|no convergence|timestep too small|aborted", re.I | re.M)
@@ -567,26 +564,6 @@ def output_capacitance(network, load):
     return total - load
 
 
-def load_exponents(loops, load, extra):
-    """Exponents of p2, q2 and z1 against the output's capacitance, from loop gains at two tester loads.
-
-    loops maps each tester capacitance to its loop gain at NODAL_FREQUENCY. A parameter that goes
-    as ((load + extra) / (cload + extra)) ** k between the two loads has exponent k.
-    """
-    (low, first), (high, second) = sorted(loops.items())
-    fits = [fit_closed_loop(NODAL_FREQUENCY, gain / (1 + gain)) for gain in (first, second)]
-    span = math.log((high + extra) / (low + extra))
-    return {f"k{name}": -math.log(fits[1][name] / fits[0][name]) / span for name in ("p2", "q2", "z1")}
-
-
-def nodal_loops(network, load):
-    loops = {}
-    for share in LOAD_SPAN:
-        loop = nodal.loaded(network, load * (share - 1))
-        loops[load * share] = np.array([loop.gain(frequency) for frequency in NODAL_FREQUENCY])
-    return loops
-
-
 # COMPARISON
 
 def settle_error(transistor, model):
@@ -615,9 +592,6 @@ def figures(values):
             format_figure(f"tau_wake_{mode}_us", value["tau_wake"] * 1e6),
             format_figure(f"tau_off_{mode}_ns", value["tau_off"] * 1e9),
             format_figure(f"vwind_{mode}_mv", value["vwind"] * 1e3),
-            format_figure(f"kp2_{mode}", value["kp2"]),
-            format_figure(f"kq2_{mode}", value["kq2"]),
-            format_figure(f"kz1_{mode}", value["kz1"]),
         ]
     lines += [
         format_figure("slew_fast_vus", min(values["sr_up_fast"], values["sr_down_fast"]) / 1e6),
@@ -670,10 +644,9 @@ def fit(bench, log):
     values, targets = measure(bench, log)
 
     # starting values of the parameters that the model fits against the transistors; the delay and
-    # the load's exponents are fitted after the rest, and no run before then moves SEL or the load
+    # the output capacitance are set after the rest, and no run before then moves SEL or the load
     values.update(tsel=DELAY_START, cfit=fixture_load(), cout=0.0)
     for mode in MODES:
-        values.update({f"kp2_{mode}": 0.0, f"kq2_{mode}": 0.0, f"kz1_{mode}": 0.0})
         values[f"vwind_{mode}"] = 1.5 * values[f"sr_up_{mode}"] / (2 * math.pi * values[f"p2_{mode}"])
         values[f"tau_wake_{mode}"] = targets[f"wake_{mode}"] / 4
         values[f"tau_off_{mode}"] = targets[f"off_{mode}"] / 4
@@ -818,18 +791,15 @@ def main(argv):
         raise MeasureError(f"the fit left out {', '.join(missing)}")
 
     # small-signal values of the extracted core, for the split-length equations
-    # and the nodal loop from the same operating point, which gives the load's exponents
+    # and the nodal loop from the same operating point, which gives the output's capacitance
     small, loops = {}, []
     for mode, level in MODES.items():
         for quantity, value in smallsignal.run(bench.header, bench.netlist, bench.folder, level).items():
             small[f"{quantity}_{mode}"] = value
         analysis = nodal.run(bench.header, bench.netlist, bench.folder, level)
         loops += nodal.figures(analysis, mode)
-        network = analysis["network"]
         if mode == "fast":
-            values["cout"] = output_capacitance(network, values["cfit"])
-        exponents = load_exponents(nodal_loops(network, values["cfit"]), values["cfit"], values["cout"])
-        values.update({f"{name}_{mode}": value for name, value in exponents.items()})
+            values["cout"] = output_capacitance(analysis["network"], values["cfit"])
 
     # SEL-to-gate delay, from the transistors' channel changes
     channels = {mode: channel_changes(bench.channel(mode, bench.transistors(), mode)) for mode in MODES}

@@ -235,15 +235,6 @@ class Loop:
         return pencil_roots(first, second)
 
 
-def loaded(network, change):
-    """The loop with change added to the capacitance at the pad."""
-    copy = Network(network.nodes)
-    copy.conductance = network.conductance.copy()
-    copy.capacitance = network.capacitance.copy()
-    copy.stamp(copy.capacitance, PAD, PAD, change)
-    return Loop(copy)
-
-
 def pencil_roots(constant, slope):
     """Finite s with det(constant + s slope) = 0, in rad/s."""
     try:

@@ -11,7 +11,7 @@ NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 
 # Parameters of model/daymux.va that a fit sets, in SI units
 MODE_PARAMETERS = ("a0", "p1", "p2", "q2", "z1", "sr_up", "sr_down", "swing_low", "swing_high", "vos", "tau_wake",
-                   "tau_off", "vwind", "kp2", "kq2", "kz1")
+                   "tau_off", "vwind")
 SHARED_PARAMETERS = ("rsil", "rpd", "tsel", "cfit", "cout")
 MODEL_PARAMETERS = tuple(f"{name}_{mode}" for name in MODE_PARAMETERS for mode in ("fast", "slow")) + SHARED_PARAMETERS
 

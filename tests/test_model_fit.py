@@ -466,20 +466,6 @@ def test_mean_settling_needs_every_change():
 
 # LOAD
 
-@pytest.mark.parametrize("kp2, kq2, kz1", [(0.5, 0.3, -0.2), (-0.2, -0.4, 0.6)])
-def test_load_exponents_of_known_laws(kp2, kq2, kz1):
-    extra, fitted = 2.5e-12, 20e-12
-    loops = {}
-    for load in (30e-12, 10e-12):                          # the larger load first
-        ratio = (fitted + extra) / (load + extra)
-        loops[load] = fit.loop_response(fit.NODAL_FREQUENCY, 2000, 8e3, 120e6 * ratio**kp2, 0.7 * ratio**kq2,
-                                        150e6 * ratio**kz1)
-    exponents = fit.load_exponents(loops, fitted, extra)
-    assert exponents["kp2"] == pytest.approx(kp2, abs=0.01)
-    assert exponents["kq2"] == pytest.approx(kq2, abs=0.01)
-    assert exponents["kz1"] == pytest.approx(kz1, abs=0.01)
-
-
 def test_fixture_load_reads_the_tester_capacitor(monkeypatch, tmp_path):
     assert fit.fixture_load() == pytest.approx(20e-12)
     fixture = tmp_path / "fixture.spice"

@@ -79,7 +79,7 @@ def test_model_card_carries_the_load_when_given():
     assert "cload" not in params.model_card(values)
     card = params.model_card(values, 30e-12).splitlines()
     assert card[-1] == "+ cload=3e-11"
-    assert "+ tsel=2.9e-08" in card and "+ kp2_fast=0.21" in card
+    assert "+ tsel=2.9e-08" in card and "+ cout=2.58e-12" in card
     for load in (0.0, -1e-12):
         with pytest.raises(MeasureError, match="not a capacitance"):
             params.model_card(values, load)
