@@ -63,12 +63,13 @@ OVERSHOOT_WEIGHT = 0.5  # % of the step
 
 # Channel changes from channel 0, each with its segment in seconds, and 5 ns SEL edges. The delay
 # is fitted on the 0.8 V change to channel 2 and back, and the 0.4 and 1.2 V changes are compared.
-CHANNEL_START = 0.3e-6
+CHANNEL_START = 0.2e-6
 CHANNEL_SEQUENCE = {
-    "fast": tuple((channel, 0.3e-6) for channel in (1, 2, 3, 0, 3, 2, 1, 0, 2, 0)),
-    "slow": ((3, 1.3e-6), (2, 0.7e-6), (1, 0.7e-6), (2, 0.7e-6), (3, 0.7e-6), (0, 0.7e-6)),
+    "fast": tuple((channel, 0.25e-6) for channel in (1, 2, 3, 0, 3, 2, 1, 0, 2, 0)),
+    "slow": ((3, 1.3e-6), (2, 0.7e-6), (3, 0.7e-6), (0, 0.7e-6)),
 }
 DELAY_CHANGES = ((0, 2), (2, 0))
+DELAY_SEQUENCE = ((2, 0.25e-6), (0, 0.25e-6))  # the model's trials, fast mode
 SEL_EDGE = 5e-9
 CHANGE_GROUP = 10e-9  # SEL crossings closer than this are one change
 DELAY_START = 1e-9
@@ -148,8 +149,8 @@ class Bench:
         return self.run("wake.sp", tag, dut, mode=MODES[mode], level=WAKE_LEVEL, fall=f"{fall:g}",
                         stop=f"{fall + WAKE_AFTER:g}")
 
-    def channel(self, mode, dut, tag):
-        sequence = CHANNEL_SEQUENCE[mode]
+    def channel(self, mode, dut, tag, sequence=None):
+        sequence = sequence or CHANNEL_SEQUENCE[mode]
         sel0, sel1 = select_points(sequence)
         return self.run("channel.sp", tag, dut, mode=MODES[mode], sel0_points=sel0, sel1_points=sel1,
                         stop=f"{CHANNEL_START + sum(segment for _, segment in sequence):.9g}")
@@ -536,8 +537,8 @@ def fit_delay(bench, values, transistor, log):
 
     def evaluate(delay):
         dut = bench.model(dict(values, tsel=delay), "model_channel")
-        return unsettled_as_slow(lambda: mean_settling(channel_changes(bench.channel("fast", dut, "fast_model")),
-                                                       DELAY_CHANGES))
+        record = bench.channel("fast", dut, "delay_model", DELAY_SEQUENCE)
+        return unsettled_as_slow(lambda: mean_settling(channel_changes(record), DELAY_CHANGES))
 
     first = evaluate(DELAY_START)
     delay = search(evaluate, target, max(target - first + DELAY_START, DELAY_START))

@@ -396,6 +396,8 @@ def test_every_change_of_the_channel_decks_is_known():
         assert {abs(new - old) for old, new in compared} == {1, 3}
         assert {(new, old) for old, new in compared} == compared
         assert mode == "slow" or pairs >= set(fit.DELAY_CHANGES)
+    channels = [0] + [channel for channel, _ in fit.DELAY_SEQUENCE]
+    assert list(zip(channels[:-1], channels[1:])) == list(fit.DELAY_CHANGES)
 
 
 @pytest.mark.parametrize("delay, tau", [(30e-9, 8e-9), (15e-9, 16e-9)])
