@@ -223,11 +223,10 @@ def random_run(sweeps):
     missing = 24 - len(changes) + 4 - len(toggles)
     summary = [f"random: {len(rows) - 1 - failed} of {len(rows) - 1} checkpoints met over {times[-1] * 1e3 + SPACING * 1e3:.2f} ms, "
                f"{len(changes)} of 24 channel changes and {len(toggles)} of 4 toggles made (seed {SEED})",
-               f"channel changes: {len(change_rows) - 1 - change_failed} of {len(change_rows) - 1} held the old level "
-               f"{sweeps.delay * 0.5e9:.3g} ns after SEL and reached the new one within {TRACKING * 1e3:g} mV "
-               f"{CHANGE_CHECK[1] * 1e9:g} ns (fast) or {CHANGE_CHECK[0] * 1e6:g} us (slow) after it; "
-               + ", ".join(f"0.1% settling {min(values):.1f} to {max(values):.1f} ns {mode}"
-                           for mode, values in settles.items() if values)]
+               f"channel changes: {len(change_rows) - 1 - change_failed} of {len(change_rows) - 1} within "
+               f"{TRACKING * 1e3:g} mV of the old level {sweeps.delay * 0.5e9:.3g} ns after SEL and of the new one "
+               f"{CHANGE_CHECK[1] * 1e9:g} ns (fast) or {CHANGE_CHECK[0] * 1e6:g} us (slow) after it, 0.1% settling "
+               + " and ".join(f"{min(values):.1f} to {max(values):.1f} ns {mode}" for mode, values in settles.items() if values)]
     return summary, failed + missing + change_failed
 
 
@@ -311,7 +310,7 @@ def main():
     except MeasureError as error:
         print(f"sweeps.py: {error}", file=sys.stderr)
         return 1
-    closing = [f"parameters: {args.params}", f"results: {sweeps.folder}/dc.csv, random.csv, steps.csv",
+    closing = [f"parameters: {args.params}", f"results: {sweeps.folder}/dc.csv, random.csv, changes.csv, steps.csv",
                f"{failed} failed" if failed else "every result passed"]
     (sweeps.folder / "summary.txt").write_text("\n".join(summary + closing) + "\n")
     print("\n".join(closing))
