@@ -298,6 +298,7 @@ def analyse(port, log):
     result["zeros"] = describe(loop.zeros())
     result["node_capacitance"] = {node: network.capacitance[position, position]
                                   for node, position in network.index.items()}
+    result["network"] = network
     gate = network.index["g"]
     result["g_pole_hz"] = network.conductance[gate, gate] / (2 * math.pi * network.capacitance[gate, gate])
     return result
