@@ -41,19 +41,41 @@ XPA out a mid vdd sg13_hv_pmos w=2.4u l=0.4u  $ two in series
 XPB mid b vdd vdd sg13_hv_pmos w=2.4u l=0.4u
 .ends decoder_nor2
 
+* Slow driver. Small switches at the rails and stacks of four devices with their gates on the
+* rails between them and the output, so the output slews at the stack's current. A long device
+* whose gate takes a fast edge couples that edge into its drain through its channel charge, and
+* a long limiter at the rail dumps its charge into the output when the switch closes, so neither
+* is used.
+.subckt decoder_slow_driver in out vdd vss fall_w=0.3u fall_l=1.5u rise_w=1.2u rise_l=1.5u
+XNS low3 in vss vss sg13_hv_nmos w=0.6u l=0.45u  $ switch, small for little coupling
+XNL3 low2 vdd low3 vss sg13_hv_nmos w={fall_w} l={fall_l}  $ falling current, one of four in series
+XNL2 low1 vdd low2 vss sg13_hv_nmos w={fall_w} l={fall_l}
+XNL1 low0 vdd low1 vss sg13_hv_nmos w={fall_w} l={fall_l}
+XNL0 out vdd low0 vss sg13_hv_nmos w={fall_w} l={fall_l}
+XPS high3 in vdd vdd sg13_hv_pmos w=1.2u l=0.4u  $ switch, small for little coupling
+XPL3 high2 vss high3 vdd sg13_hv_pmos w={rise_w} l={rise_l}  $ rising current, one of four in series
+XPL2 high1 vss high2 vdd sg13_hv_pmos w={rise_w} l={rise_l}
+XPL1 high0 vss high1 vdd sg13_hv_pmos w={rise_w} l={rise_l}
+XPL0 out vss high0 vdd sg13_hv_pmos w={rise_w} l={rise_l}
+.ends decoder_slow_driver
+
 * Rising-edge hold. The output follows a fall of the input at once and a rise only after the
-* input has stayed high for two slow inverter delays, which sets the break-before-make gap and
-* swallows a decode glitch shorter than that.
+* input has stayed high for two slow stages, which sets the break-before-make gap and swallows
+* a decode glitch shorter than that.
 .subckt decoder_hold in out_n vdd vss
-Xslow1 in late_n vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ L 12u, swallows the 12 ns decode glitch of 50 ns pin edges 4 ns apart at ss_3v0_m40C
-Xslow2 late_n late vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u
+Xslow1 in late_n vdd vss decoder_slow_driver fall_l=4u rise_w=0.6u rise_l=4u  $ stacks of 4u: a hold of 23 ns at ff_3v6_m40C and 32 ns at ss_3v0_m40C, over the 15 ns glitch of 50 ns pin edges 4 ns apart
+Xslow2 late_n late vdd vss decoder_slow_driver fall_l=4u rise_w=0.6u rise_l=4u
 Xboth in late out_n vdd vss decoder_nand2
 .ends decoder_hold
 
-* Pin input with its threshold near 1.65 V: 1.68 V at ff_3v6_m40C, 1.39 V at ss_3v0_85C.
+
+* Pin input with its threshold near 1.65 V: 1.68 V at ff_3v6_m40C, 1.39 V at ss_3v0_85C. The
+* weak stage's gates take about 36 fF, and a 1 ns pin edge fed straight to them pushed its output
+* to -2.6 V and 6.2 V at ff_3v6_m40C, so the pin reaches them through a series resistor.
 .subckt decoder_input in out vdd vss
-XN out in vss vss sg13_hv_nmos w=0.3u l=16u  $ as weak as the PMOS, for the threshold
-XP out in vdd vdd sg13_hv_pmos w=0.3u l=8u  $ 7.5 nA with the pin at 3.0 V and vdd at 3.6 V, ff_3v6_85C
+XR in gate vss rhigh w=0.5u l=136u  $ about 400 kohm, with the gates an RC of about 14 ns, keeps out within 0.4 V of the rails
+XN out gate vss vss sg13_hv_nmos w=0.3u l=16u  $ as weak as the PMOS, for the threshold
+XP out gate vdd vdd sg13_hv_pmos w=0.3u l=8u  $ 7.5 nA with the pin at 3.0 V and vdd at 3.6 V, ff_3v6_85C
 .ends decoder_input
 
 
@@ -97,7 +119,7 @@ Xhold3 request3 close3_n vdd vss decoder_hold
 Xhold_park en_n park_n vdd vss decoder_hold
 
 * GATE DRIVERS
-* Both edges of each select pair come from long devices. A slow turn-off lets the channel drain
+* Both edges of each select pair are slow. A slow turn-off lets the channel drain
 * back through its own input while the gate still conducts, and a slow turn-on lets muxout share
 * its charge with the new input gradually rather than kick it. s_kb is driven from close_k rather
 * than from s_k, so both edges of a pair start together.
@@ -105,14 +127,14 @@ Xclose0 close0_n close0 vdd vss decoder_inverter
 Xclose1 close1_n close1 vdd vss decoder_inverter
 Xclose2 close2_n close2 vdd vss decoder_inverter
 Xclose3 close3_n close3 vdd vss decoder_inverter
-Xs0 close0_n s0 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ L 12u both ways: turn-off 2.8 ns, turn-on 1.9 ns (10 to 90%) at ff_3v6_m40C
-Xs1 close1_n s1 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0
-Xs2 close2_n s2 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0
-Xs3 close3_n s3 vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0
-Xs0b close0 s0b vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0, so the pair's edges match
-Xs1b close1 s1b vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0b
-Xs2b close2 s2b vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0b
-Xs3b close3 s3b vdd vss decoder_inverter nmos_w=0.3u nmos_l=12u pmos_w=0.6u pmos_l=12u  $ as s0b
+Xs0 close0_n s0 vdd vss decoder_slow_driver rise_l=3u  $ turn-off 3.6 ns, turn-on 7.7 ns (10 to 90%) at ff_3v6_m40C
+Xs1 close1_n s1 vdd vss decoder_slow_driver rise_l=3u  $ as s0
+Xs2 close2_n s2 vdd vss decoder_slow_driver rise_l=3u  $ as s0
+Xs3 close3_n s3 vdd vss decoder_slow_driver rise_l=3u  $ as s0
+Xs0b close0 s0b vdd vss decoder_slow_driver fall_l=3u  $ as s0, the slow stack on the fall
+Xs1b close1 s1b vdd vss decoder_slow_driver fall_l=3u  $ as s0b
+Xs2b close2 s2b vdd vss decoder_slow_driver fall_l=3u  $ as s0b
+Xs3b close3 s3b vdd vss decoder_slow_driver fall_l=3u  $ as s0b
 Xpark park_n park vdd vss decoder_inverter
 
 * BIAS SWITCH DRIVE

@@ -65,6 +65,7 @@ Xdecoder_low_high low_high low_high 0 low_high low_s0 low_s0b low_s1 low_s1b low
 set num_threads=1
 save s0 s0b s1 s1b s2 s2b s3 s3b park on onb fast fastb en control vdd_decoder vdd_decoder#branch
 + vdd_low_high#branch xdecoder.request0 xdecoder.request1 xdecoder.request2 xdecoder.request3
++ xdecoder.sel0_w xdecoder.sel1_w xdecoder.en_w xdecoder.mode_w xdecoder.xhold0.late_n xdecoder.xhold0.late
 tran 10p 9.4u 0 0.2n
 linearize
 let step = 10p
@@ -262,6 +263,21 @@ end
 let idd_off_na = -mean(i(vdd_decoder)[floor(0.5u/step),floor(0.99u/step)])*1e9
 let idd_off_low_high_na = -mean(i(vdd_low_high)[floor(0.5u/step),floor(0.99u/step)])*1e9
 
+* RAIL EXCURSION
+* Largest departure beyond vss or vdd of the select lines, the input stages and one hold.
+let excursion = 0
+foreach node s0 s0b s1 s1b s2 s2b s3 s3b park xdecoder.sel0_w xdecoder.sel1_w xdecoder.en_w xdecoder.mode_w xdecoder.xhold0.late_n xdecoder.xhold0.late
+  let above = vecmax(v($node) - v(vdd_decoder))
+  let below = -vecmin(v($node))
+  if above > excursion
+    let excursion = above
+  end
+  if below > excursion
+    let excursion = below
+  end
+end
+let rail_excursion_mv = excursion*1e3
+
 * FIGURES
 let finished = 0
 let finished = time[length(time) - 1] gt 9.39u
@@ -279,6 +295,7 @@ else
   echo "stray_conduct_ns = $&stray_conduct_ns"
   echo "on_delay_ns = $&on_delay_ns"
   echo "decode_errors = $&decode_errors"
+  echo "rail_excursion_mv = $&rail_excursion_mv"
   echo "idd_off_na = $&idd_off_na"
   echo "idd_off_low_high_na = $&idd_off_low_high_na"
 end

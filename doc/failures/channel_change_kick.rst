@@ -78,7 +78,7 @@ and the input kick:
      - 138
      - 9.0
      - 42.0
-   * - slow turn-on, without dummies (the design)
+   * - slow turn-on, without dummies (first cut)
      - 0.089
      - 134
      - 48.7
@@ -100,7 +100,7 @@ at L 9.5 um, 48.7 mV at 12 um). A turn-off through L 24 um returned more of the 
 charge to the input (37.3 mV), but park then closed while s2 was still above vdd/2 at the EN
 fall, which the port bench counts as an overlap, so it was not kept.
 
-With the design at every corner (``signoff sim signoff/daymux.toml port --corner CORNER``):
+With that first cut at every corner (``signoff sim signoff/daymux.toml port --corner CORNER``):
 
 .. list-table::
    :header-rows: 1
@@ -138,3 +138,61 @@ With the design at every corner (``signoff sim signoff/daymux.toml port --corner
 
 The worst input kick is on the channel 3 to 0 change at every corner, and the largest dip below
 the span on the change from channel 2 to 3, where the opening gate is at 1.1 V.
+
+Select lines beyond the rails
+-----------------------------
+
+The first cut drove each select line from an inverter of L 12 um devices whose gates took the
+fast edge of the hold's output. Through their channel charge that edge reached the line: at the
+turn-on of channel 2 at ff_3v6_m40C, s2 went to -1.27 V and s2b to 5.0 V before they moved the
+right way, so the line's drain junctions were forward biased and the switch gates saw 1.4 V
+above vdd. The same happened inside the hold, whose L 12 um inverters swung their middle node
+from -1.8 to 5.5 V. Part of the slow turn-on of the first cut was this undershoot. A single long
+limiter between the rail and a small switch, the first repair tried, dumped its own channel
+charge into the line when the switch closed, which took s from 0.5 to 1.5 V in 70 ps.
+
+Each select line and each stage of the hold is now a small switch at the rail with a stack of
+four devices between it and the line, their gates on the rails (decoder_slow_driver). The stack
+of 4 by 1.5 um gives the turn-off edge, 4 by 3 um the slower turn-on, and 4 by 4 um the hold. In
+the decoder bench the largest departure of the select lines, the input stages and a hold from
+the rails (rail_excursion_mv) is then 333 mV at ff_3v6_m40C and 559 mV at ff_3v6_85C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - kick_charge_pc
+     - kick_in_mv
+     - kick_pad_below_mv
+     - kick_pad_above_mv
+   * - tt_3v3_27C
+     - 0.086
+     - 106.1
+     - 48.7
+     - 23.5
+   * - ss_3v0_m40C
+     - 0.086
+     - 102.8
+     - 44.0
+     - 24.5
+   * - ss_3v0_85C
+     - 0.087
+     - 74.5
+     - 45.1
+     - 9.3
+   * - ff_3v6_m40C
+     - 0.086
+     - 148.4
+     - 50.8
+     - 36.9
+   * - ff_3v6_85C
+     - 0.087
+     - 108.0
+     - 51.8
+     - 25.7
+
+These are the port bench with the core extracted (``signoff sim signoff/daymux.toml port
+--corner CORNER``). The input kick stays under 200 mV at every corner, and the pad still dips
+44 to 52 mV below the span on a rising change while muxout floats. A shared half-size dummy pair
+that conducts only in the gap would take up that charge, but it needs a gap signal from the
+decoder and a port more on mux4, and it was not tried.

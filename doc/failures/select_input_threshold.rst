@@ -87,7 +87,7 @@ A Schmitt input was not needed. With the threshold near mid-swing the glitch of 
 stays well inside the hold at every edge tried, and the hold also swallows any chatter of a slow
 edge that is shorter than the hold.
 
-The decoder bench (``signoff sim benches/design.toml decoder --corner CORNER``) with the design:
+The decoder bench (``signoff sim benches/design.toml decoder --corner CORNER``) with this first cut:
 
 .. list-table::
    :header-rows: 1
@@ -151,3 +151,70 @@ The hold runs from a request's rise to its gate at vdd/2, so it includes the slo
 of the note on the channel-change kick. At ff_3v6_85C the powerdown bench reads 0.0059 uA with
 3.3 V highs and 0.028 uA with 3.0 V highs (``idd_low_high_ua``), of which the decoder takes
 25.4 nA. The row supply_off_low_high holds the second below 0.2 uA.
+
+Input stage beyond the rails
+----------------------------
+
+The weak input stage has about 36 fF of gate on the pin and drives only a few femtofarads, so a
+1 ns pin edge coupled through its channel charge pushed its output to -2.6 V and 6.2 V at
+ff_3v6_m40C (-2.9 and 6.4 V at ff_3v6_85C), where the old stage of short devices stayed within
+0.3 V of the rails. A stack of shorter devices with the same ratio still left it 1.2 V beyond
+the rails. The pin now reaches the stage through rhigh of 0.5 by 136 um, about 400 kohm, which
+with the gates is a low-pass of about 14 ns. It delays a rising and a falling pin alike, so the
+decode glitch of a two-bit change grows only a little, and it also filters pin glitches shorter
+than that. With it, and with the select-line drivers of the note on the channel-change kick, the
+decoder bench reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - stray_conduct_ns
+     - skew_ns (5 ns edges)
+     - slow_skew_ns
+     - hold_ns
+     - bbm_gap_ns
+     - on_delay_ns
+     - rail_excursion_mv
+     - idd_off_low_high_na
+   * - ss_3v0_m40C
+     - 0
+     - 10.6
+     - 14.9
+     - 32.3
+     - 19.9
+     - 22.2
+     - not run
+     - 2.31
+   * - ss_3v0_85C
+     - 0
+     - 10.5
+     - 15.8
+     - 47.2
+     - 28.0
+     - 21.1
+     - not run
+     - 2.41
+   * - ff_3v6_m40C
+     - 0
+     - 2.05
+     - 6.07
+     - 23.2
+     - 14.1
+     - 17.2
+     - 333
+     - 4.48
+   * - ff_3v6_85C
+     - 0
+     - 3.00
+     - 7.02
+     - 35.7
+     - 21.8
+     - 16.5
+     - 559
+     - 27.2
+
+Every run has no overlap, no glitch and no decode error. The EN to on delay grew from about 5
+to 17 to 22 ns, which the wake rows do not notice (0.131 us fast and 0.781 us slow at
+ff_3v6_85C). The powerdown bench at ff_3v6_85C reads 0.0079 uA with 3.3 V highs and 0.030 uA
+with 3.0 V highs (``signoff sim signoff/daymux.toml powerdown wake --corner ff_3v6_85C``).
