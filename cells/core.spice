@@ -4,7 +4,7 @@
 .subckt core inp inn out vbp x g a vdd vss
 
 * TAIL
-XMT cs vbp vdd vdd sg13_hv_pmos w=42u l=1u ng=6      $ 6 units of 7u/1u, 60 uA fast, 3:1 to the vbp diode for the bandwidth
+XMT cs vbp vdd vdd sg13_hv_pmos w=28u l=1u ng=4      $ 4 units of 7u/1u, 40 uA fast, 2:1 to the vbp diode
 
 * INPUT PAIR
 * Own n-well tied to cs. W/L 12 keeps the pair out of weak inversion in slow mode, so the

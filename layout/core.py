@@ -7,7 +7,7 @@ import pya
 PAIR = dict(w=24, l=2, ng=4)  # M1, M2
 MIRROR = dict(w=64, l=1, ng=4)  # M3A, M3B, M4A, M4B
 OUTPUT = dict(w=40, l=0.45, ng=4)  # M6
-TAIL = dict(w=42, l=1, ng=6)  # MT
+TAIL = dict(w=28, l=1, ng=4)  # MT
 SOURCE = dict(w=224, l=1, ng=32)  # M7
 CC_SIDE = 34  # Cc, square
 

@@ -72,6 +72,7 @@ DELAY_CHANGES = ((0, 2), (2, 0))
 DELAY_SEQUENCE = ((2, 0.25e-6), (0, 0.25e-6))  # the model's trials, fast mode
 SEL_EDGE = 5e-9
 CHANGE_GROUP = 10e-9  # SEL crossings closer than this are one change
+ARRIVAL = 20e-3  # V, largest distance of the pad from the new source at the end of a change's segment
 DELAY_START = 1e-9
 
 # Tester capacitances of the load comparison, fast mode
@@ -502,6 +503,10 @@ def channel_changes(table):
         height = abs(wrdata.sample(time, sources[new], end) - wrdata.sample(time, sources[old], end))
         if height <= 0:
             raise MeasureError(f"channels {old} and {new} have the same source level")
+        left = abs(wrdata.sample(time, pad, end) - wrdata.sample(time, sources[new], end))
+        if left > ARRIVAL:
+            raise MeasureError(f"pad {left * 1e3:.1f} mV from channel {new}'s source at {end * 1e9:.1f} ns,"
+                               f" after the change from channel {old}")
         settle = settling.settling_time(time, pad, reference, end, settling.STEP_BAND * height)
         result.append({"old": old, "new": new, "reference": reference, "settle": settle})
     return result

@@ -428,6 +428,17 @@ def test_channel_change_that_never_settles_fails(tmp_path):
         fit.channel_changes(table)
 
 
+def test_channel_change_whose_pad_never_moves_fails(tmp_path):
+    table = channel_record(tmp_path / "channel.dat", (3,), 30e-9, 8e-9)
+    time = table["time"]
+    columns = {"sel0": table["sel0"], "sel1": table["sel1"], "pad": np.full_like(time, LEVELS[0])}
+    columns.update({f"src{k}": np.full_like(time, LEVELS[k]) for k in range(4)})
+    write_wrdata(tmp_path / "stuck.dat", "time", time, columns)
+    with pytest.raises(MeasureError, match="^pad .* from channel 3's source"):
+        fit.channel_changes(wrdata.read(tmp_path / "stuck.dat"))
+    assert fit.unsettled_as_slow(lambda: fit.channel_changes(wrdata.read(tmp_path / "stuck.dat"))) == math.inf
+
+
 def changes(*times):
     pairs = [(0, 1), (1, 0), (0, 3), (3, 0)]
     return [{"old": old, "new": new, "reference": 0.0, "settle": settle} for (old, new), settle in zip(pairs, times)]

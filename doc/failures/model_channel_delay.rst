@@ -63,3 +63,34 @@ from 0.3 to 0.7 V in 65.0 ns against 44.2 ns. The row's 0.6 to 1.1 V step rises 
 overshoot on the transistors and passes the band early, so the model agrees there. The model's
 recovery after a small rise is therefore the open part, and model_channel_change stands in the
 pending list until the loop carries it.
+
+With the decoder of slow select-line stacks and filtered pins, whose SEL-to-gate delay is about
+three times longer, the delay search first ran away at ss_3v0_85C: a trial delay long enough that
+the model never switched within its segment read as settled at once, so the search kept
+lengthening it to 20 us and stopped. A change whose pad ends more than 20 mV from the new
+channel's source now counts as unsettled, which the search reads as too slow. The bench then
+reads, with this decoder (``signoff sim signoff/daymux.toml model --corner
+ss_3v0_85C,ff_3v6_m40C,tt_3v3_27C``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - channel_error_pct
+     - worst fast change
+     - worst slow change
+   * - tt_3v3_27C
+     - 13.1
+     - 4.3% (0 to 1)
+     - 13.1% (2 to 3)
+   * - ss_3v0_85C
+     - 15.3
+     - 15.3% (1 to 2)
+     - 9.3% (2 to 3)
+   * - ff_3v6_m40C
+     - 13.3
+     - 3.7% (1 to 2)
+     - 13.3% (2 to 3)
+
+The miss at ss_3v0_85C shrank with the longer, gentler change but is still there, and the row
+stays pending.
