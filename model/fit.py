@@ -471,8 +471,11 @@ def select_points(sequence, start=CHANNEL_START):
     return result
 
 
-def channel_changes(table):
+def channel_changes(table, arrival=False):
     """Each SEL change: old and new channel, reference at the first SEL mid-crossing, and 0.1% settling time.
+
+    With arrival, a change whose pad ends more than ARRIVAL from the new source raises as unsettled,
+    so that a trial model too slow to switch within its segment does not read as settled at once.
 
     The band is 0.1% of the difference between the two channels' sources, and the segment ends
     CHANGE_GROUP ahead of the next change.
@@ -504,7 +507,7 @@ def channel_changes(table):
         if height <= 0:
             raise MeasureError(f"channels {old} and {new} have the same source level")
         left = abs(wrdata.sample(time, pad, end) - wrdata.sample(time, sources[new], end))
-        if left > ARRIVAL:
+        if arrival and left > ARRIVAL:
             raise MeasureError(f"pad {left * 1e3:.1f} mV from channel {new}'s source at {end * 1e9:.1f} ns,"
                                f" after the change from channel {old}")
         settle = settling.settling_time(time, pad, reference, end, settling.STEP_BAND * height)
@@ -543,7 +546,7 @@ def fit_delay(bench, values, transistor, log):
     def evaluate(delay):
         dut = bench.model(dict(values, tsel=delay), "model_channel")
         record = bench.channel("fast", dut, "delay_model", DELAY_SEQUENCE)
-        return unsettled_as_slow(lambda: mean_settling(channel_changes(record), DELAY_CHANGES))
+        return unsettled_as_slow(lambda: mean_settling(channel_changes(record, arrival=True), DELAY_CHANGES))
 
     first = evaluate(DELAY_START)
     delay = search(evaluate, target, max(target - first + DELAY_START, DELAY_START))

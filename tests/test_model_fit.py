@@ -435,8 +435,9 @@ def test_channel_change_whose_pad_never_moves_fails(tmp_path):
     columns.update({f"src{k}": np.full_like(time, LEVELS[k]) for k in range(4)})
     write_wrdata(tmp_path / "stuck.dat", "time", time, columns)
     with pytest.raises(MeasureError, match="^pad .* from channel 3's source"):
-        fit.channel_changes(wrdata.read(tmp_path / "stuck.dat"))
-    assert fit.unsettled_as_slow(lambda: fit.channel_changes(wrdata.read(tmp_path / "stuck.dat"))) == math.inf
+        fit.channel_changes(wrdata.read(tmp_path / "stuck.dat"), arrival=True)
+    assert fit.unsettled_as_slow(lambda: fit.channel_changes(wrdata.read(tmp_path / "stuck.dat"), arrival=True)) == math.inf
+    assert fit.channel_changes(wrdata.read(tmp_path / "stuck.dat"))[0]["settle"] == 0
 
 
 def changes(*times):
