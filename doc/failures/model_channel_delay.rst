@@ -94,3 +94,17 @@ ss_3v0_85C,ff_3v6_m40C,tt_3v3_27C``):
 
 The miss at ss_3v0_85C shrank with the longer, gentler change but is still there, and the row
 stays pending.
+
+The first sign-off run with this decoder stopped the planted fault fast_leg_on_fastb_model: with
+the fast leg switched by fastb, fast mode runs on the slow bias, its channel changes did not
+settle within the 0.25 us segments of the fast record, and the bench stopped before printing
+model_slew_fast, which is the row that the fault must fail. The fast segments are now as long as
+the slow ones (0.7 us, and 1.3 us for the changes of 0.8 V and more), and the delay trials use
+1.3 us. The fault then reads 1.49 V/us against 5 at tt_3v3_27C, and the longer record settles
+the transistors' changes fully: at ss_3v0_85C channel_error_pct falls from 15.3 to 11.1%
+(``signoff sim signoff/daymux.toml model --corner ss_3v0_85C``). The bench takes about 340 CPU
+seconds a corner.
+With the longer records the row is met at every corner: 13.5% at tt_3v3_27C, 12.1% at
+ss_3v0_m40C, 11.1% at ss_3v0_85C, 13.5% at ff_3v6_m40C and 12.8% at ff_3v6_85C (``signoff sim
+signoff/daymux.toml model --corner CORNER``), the worst now the slow rising 0.4 V change, and it
+left the pending list.

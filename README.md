@@ -22,8 +22,8 @@ port wakes from power-down within about 1 us. It runs from one 3.0 to 3.6 V supp
 
 | cell | file | contents |
 |---|---|---|
-| decoder | cells/decoder.spice | input inverters, 2-to-4 decode gated by en, break-before-make by a rising-edge hold, gate drivers with a slow turn-off edge, drivers for on and fast |
-| mux4 | cells/mux4.spice | four transmission gates, half-size dummy switches in antiphase on muxout, a park NMOS on muxout, coupling and wire loads |
+| decoder | cells/decoder.spice | pin inputs behind series resistors with their thresholds near half the pin swing, 2-to-4 decode gated by en, break-before-make by a rising-edge hold, select-line drivers with slow turn-off and slower turn-on edges, drivers for on and fast |
+| mux4 | cells/mux4.spice | four transmission gates, a park NMOS on muxout, coupling and wire loads |
 | bias | cells/bias.spice | ibias diode (kept conducting), mode legs into the vbp diode, park switches, out pull-down, a clamp on x referred to a copy of M6 in slow mode |
 | core | cells/core.spice | PMOS pair, split-length NMOS mirror, PMOS tail, NMOS common-source output with PMOS source, Cc 1.73 pF; drawn in layout/core.py |
 | padnet | cells/padnet.spice | rsil of about 100 ohm to the pad, gate-off clamps on out |
@@ -145,11 +145,12 @@ value blended by a smooth MODE level.
 
 | part | model |
 |---|---|
-| channel select | each input weighted by a logistic step of its decode from the SEL levels at 1.65 V |
+| channel select | each channel's decode from the SEL levels at 1.65 V passed through a first-order lag, the channel's weight switching where the lag crosses one half, tsel after the decode |
 | enable | a bias state that follows EN through a lag whose time constant moves smoothly from the power-down time (EN low) to the wake time (EN high) of the mode |
 | first stage | gm1 into n1 with the dominant pole, limited by tanh at the falling slew current, input offset added at the input |
 | windup | a bound on how far n1 may lead the output stage while the output slews up |
 | second stage | a pole pair (p2, q2) from n1 to the output, the rising slope limited to the output source's current into the load, and the left-half-plane zero z1, which adds the output's slope over its frequency |
+| load | the tester's capacitance cload: the rising slew scales with (cfit + cout) / (cload + cout), and p2 and q2 with its square root, where cfit is the fixture's 20 pF and cout the rest of the output's capacitance from the nodal model |
 | output | a node clamped smoothly to the fitted swing, fed back ahead of rsil, and a pull-down to vss when the bias state falls |
 
 The model bench (`model`, a command bench of signoff/daymux.toml) simulates the port with the
@@ -165,6 +166,8 @@ extracted core at the corner and fits every parameter from those runs:
 | vos, rsil | the settled levels before EN falls, at 1.0 V |
 | rpd | the pad at 0.3 V while it discharges |
 | tau_wake, tau_off | searched until the model's wake and power-down at 1.0 V meet the transistors' within 0.5%, or at the nearer side where the model's wake time jumps |
+| tsel | searched until the model's fast 0.8 V channel change (channel 0 to 2 and back) settles as the transistors' does on average |
+| cout | the fb and pad capacitance of the nodal model at the operating point, less the tester's |
 
 It writes build/model/PLACE.params (the corner's name at the temperature it ran at) with the
 small-signal values of the core at its operating point, builds the nodal model of the loop from
@@ -261,13 +264,16 @@ configuration of kind analog only when it reads the extracted netlist.
 | `make model CORNER=ss TEMP=-40` | fits the Verilog-A model at one corner and temperature and prints its parameters and the agreement |
 | `make sweeps CORNER=ss TEMP=-40` | runs the long records on the model alone from that fit and logs every result to build/sweeps/ |
 | `make datasheet` | writes doc/datasheet.md from the last sign-off records, refusing a missing, failed or partial one |
+| `make rtl` | runs the control RTL's self-checking bench and reset test in Icarus (`sh rtl/check.sh`) |
+| `make flow` | puts the control RTL through the kit's OpenROAD flow and prints its slack and route violations (`sh flow/run.sh`, about a minute) |
 | `make test` | runs the tests, builds the core and the model, runs `signoff run` on each configuration, writes the datasheet |
 
 CI (`.ci/run`) checks the tools, installs the Python packages and calls `make test`, which ends
 by printing the pending list. CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V), TEMP runs from -40
 to 85 C, and MODE is fast or slow, with tt, 27 and fast as defaults. A CORNER and TEMP that name
 a locked corner (ss and -40 is ss_3v0_m40C) run that corner; any other TEMP moves the process's
-85 C corner with `--at temp=`. make sim, model, blocks, rsil-shorted and crossings draw the core
+85 C corner with `--at temp=`. Without TEMP, make sweeps takes the one fitted locked corner of
+CORNER's process and says which, and it refuses when none or more than one has been fitted. make sim, model, blocks, rsil-shorted and crossings draw the core
 first if its GDS is missing or older than layout/core.py.
 
 Three more targets serve the design work: `make blocks` runs the amplifier, decoder and mux4
