@@ -1126,8 +1126,8 @@ def kick_section(sheet, image):
     return [
         "## Channel change",
         "",
-        "At a SEL change the decoder opens the old gate before the new one closes, so muxout floats for a "
-        "few nanoseconds, and when the new gate closes muxout shares its charge with the newly selected "
+        "At a SEL change the decoder opens the old gate before the new one closes, so muxout floats through "
+        "the break-before-make gap (tens of nanoseconds), and when the new gate closes muxout shares its charge with the newly selected "
         "input. The charge injection is the charge that a change moves through an input's 1 kohm source, "
         "as the integral of its current over the change, given for the input that moved the most. The kick "
         "at an input is its largest departure from its own source, and the kick at the pad is how far the pad "

@@ -6,7 +6,7 @@ at the worst corner. A second review of the plan added three cases (C1 to C3). T
 was then reviewed from its netlists and waveforms (L1 to L5), the plan's layout, model, logic
 and datasheet sections by reading (P1 to P7), and the landings of the drawn core, the model, the
 logic and the datasheet from their netlists, layout, waveforms and documents (D1 to D6, N1 to
-N5). Each finding is kept below with the run that now covers it. Unless a row says otherwise, the figures come from ``make test`` (``signoff run
+N5), and the repaired port likewise (E1 to E3, N6 to N11). Each finding is kept below with the run that now covers it. Unless a row says otherwise, the figures come from ``make test`` (``signoff run
 signoff/daymux.toml`` and ``signoff run signoff/core.toml``) in a clean clone on 2026-12-25,
 with the core extracted from its layout and the other blocks on their schematics with estimated
 wire loads.
@@ -362,6 +362,103 @@ Review of the drawn core, the model and the logic
      - The flow runs the platform's own scripts with only the design's settings.
      - ``flow``: 15.17 ns of setup slack, 0.116 ns of hold slack, 0 route violations, 53
        cells, 15 of them flip-flops.
+
+Review of the repaired port
+---------------------------
+
+Unless a row says otherwise, the figures come from ``make test`` in a clean clone on 2026-12-25
+(both configurations SIGNOFF PASS), with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, with its figure
+   * - E1
+     - serious
+     - The select inputs switched at 0.72 to 0.84 V, so with 20 and 50 ns pin edges the decode
+       of a change between channels 1 and 2 passed through channel 3 for longer than the hold,
+       and in3, never selected, was kicked by up to 350 mV.
+     - Each pin reaches a weak input stage (NMOS 0.3u by 16u, PMOS 0.3u by 8u) through about
+       400 kohm of rhigh. The stage switches at 1.39 to 1.68 V, and the resistor keeps its
+       output within a junction drop of the rails with 1 ns pin edges. The hold and the select
+       lines are driven through stacked current limits, so no node of the decoder swings far
+       beyond the rails (failure notes on the select input thresholds and on the
+       channel-change kick).
+     - ``stray_conduction`` (own row, 0.5 ns): 0 ns at every corner, with 20 and 50 ns pin
+       edges together and 4 ns apart, and stray_kick_mv 2.3 to 3.8 mV. The first decoder read
+       28.1 ns and 353 mV at ff_3v6_m40C. ``supply_off_low_high`` (own row, SEL and MODE high at
+       3.0 V at vdd 3.6 V): 0.030 uA (0.2 uA). The decoder bench (``signoff sim
+       benches/design.toml decoder``) with 1, 20 and 50 ns edges: no overlap, glitch or decode
+       error at ff_3v6_m40C, ff_3v6_85C, ss_3v0_m40C and ss_3v0_85C, and rail_excursion_mv 333
+       and 559 at the ff corners against 2924 and 2958 with the decoder before.
+   * - E2
+     - moderate
+     - The half-size dummies raised the charge of a change from 0.078 to 0.134 pC and did not
+       lower the 473 to 733 mV input kick.
+     - Both edges of each select pair are slow, the turn-on slower than the turn-off, and the
+       dummies are gone.
+     - ``port``: kick_in_mv 74 to 146 mV and kick_charge_pc 0.086 to 0.087 pC at every corner.
+       Without the dummies the pad dips 42 to 48 mV below the old level on a rising change
+       (kick_pad_mv), against 5.5 to 10.9 mV with them; no row bounds it, and the README says so.
+   * - E3
+     - low
+     - The fast step overshoots up to 7.7% while x is held near ground and M6 is off.
+     - Accepted for an observation port.
+     - The datasheet gives the fast step's overshoot at every corner with its cause: 0.84%
+       (ss_3v0_85C) to 7.75% (ff_3v6_m40C).
+   * - N6
+     - serious
+     - The model switched channel about 25 ns early, so a 0.4 V channel change settled 45 to
+       50% sooner on the model at ss_3v0_85C.
+     - Each decoded weight of the model passes a lag, tsel, fitted at the corner on the
+       transistors' fast 0.8 V change. A trial whose pad never reaches the new channel counts
+       as unsettled, and the records' segments are long enough for a port whose fast mode has
+       lost its bias (failure note on the model of a channel change).
+     - ``model_channel_change`` (own row, 15%): 10.9 to 13.5% at every corner, tsel 42 to 78
+       ns. make sweeps checks each channel change halfway through the delay and after it.
+   * - N7
+     - moderate
+     - The model's output was a stiff source ahead of rsil, so a 30 pF step settled 42% sooner
+       on the model at ss_3v0_85C.
+     - A parameter cload: the rising slew follows the output's capacitance, and p2 and q2 its
+       square root (failure note on the model's pad load).
+     - Model bench: load_error_30pf_pct 2.0 to 6.1% at every corner, load_error_10pf_pct 2.5 to
+       4.7% at tt and ss and 11.7 and 19.3% at the ff corners. The README gives the load range.
+   * - N8
+     - low
+     - One zero could mark several poles as doublets in the datasheet.
+     - Each zero pairs with at most its nearest pole, within 5%.
+     - tests/test_datasheet.py (test_doublet_pairs, both orders), and ``make datasheet``.
+   * - N9
+     - low
+     - Rows that run at no corner were given as at tt_3v3_27C.
+     - The datasheet gives the flow corner that the flow reports for the slack rows, and no
+       corner for the others.
+     - tests/test_datasheet.py, and ``make datasheet``: setup at the slow corner of the flow,
+       hold at the fast corner.
+   * - N10
+     - low
+     - The core's picture was 600 by 424 pixels.
+     - 2000 pixels wide, every finger of the pair and unit of the mirror named, the gate-off
+       fingers marked and the x net outlined.
+     - ``make layout``: doc/core_layout.png, 2000 by 1390 pixels.
+   * - N11
+     - low
+     - make sweeps CORNER=ss asked for a fit at 27 C, and make rtl did nothing.
+     - Without TEMP, make sweeps takes the one fitted locked corner of the process and says
+       which; phony rtl and flow targets.
+     - make sweeps with one, none and two fits of a process (each case checked with dummy fit
+       files), ``make rtl`` (0 failures, 0 unknowns) and ``make flow``.
+
+The third attempt at the fast bandwidth stretch row, a tail of six units, reached 17.4 MHz at
+ss_3v0_85C with every locked row met on the transistors, but the model bench could then fit no
+fast-mode zero at tt_3v3_27C and ff_3v6_m40C, so the tail went back to four units and the row
+stays pending (failure note on the stretch rows).
 
 Left open by the reviewers
 --------------------------

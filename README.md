@@ -58,16 +58,16 @@ written from the same run by `make datasheet` and gives every figure with its so
 | phase_margin_slow (worst 0 dB crossing) | at least 55 deg | 85.6 deg | ff_3v6_85C | extracted core |
 | settle_rise (0.1%) | at most 300 ns | 67.5 ns | tt_3v3_27C | extracted core |
 | settle_fall (0.1%) | at most 300 ns | 79.0 ns | ss_3v0_85C | extracted core |
-| wake_fast | at most 1.5 us | 0.122 us | ss_3v0_m40C | extracted core |
-| wake_slow | at most 8 us | 0.896 us | ss_3v0_85C | extracted core |
+| wake_fast | at most 1.5 us | 0.143 us | ss_3v0_m40C | extracted core |
+| wake_slow | at most 8 us | 0.916 us | ss_3v0_85C | extracted core |
 | supply_fast | at most 0.75 mA | 0.403 mA | tt_3v3_27C | extracted core |
 | supply_slow | at most 0.1 mA | 0.0525 mA | tt_3v3_27C | extracted core |
-| supply_off | at most 0.2 uA | 0.0064 uA | ff_3v6_85C | extracted core |
-| offset (mean plus or minus 3 sigma, 30 samples) | -15 to 15 mV | 9.26 mV | ss_3v0_85C, fast | extracted core |
-| channel_rejection at 10 MHz | at least 50 dB | 59.6 dB | ss_3v0_85C | extracted core |
+| supply_off | at most 0.2 uA | 0.0078 uA | ff_3v6_85C | extracted core |
+| offset (mean plus or minus 3 sigma, 30 samples) | -15 to 15 mV | 7.87 mV | ss_3v0_85C, fast | extracted core |
+| channel_rejection at 10 MHz | at least 50 dB | 59.8 dB | ss_3v0_85C | extracted core |
 | bandwidth_fast_stretch (stretch) | at least 15 MHz | 14.1 MHz, missed | ss_3v0_85C | extracted core |
 | loop_gain_stretch (stretch) | at least 70 dB | 51.3 dB, missed | ss_3v0_85C, 0.3 V, fast | extracted core |
-| model_agreement: 0.1% settling of the fast 0.6 to 1.1 V step, model against transistors | at most 15% | 9.79% | ss_3v0_85C | model against extracted core |
+| model_agreement: 0.1% settling of the fast 0.6 to 1.1 V step, model against transistors | at most 15% | 10.2% | ss_3v0_85C | model against extracted core |
 | logic_bench: failed checks of the RTL bench | at most 0 | 0 | no corner | RTL in Icarus |
 | logic_reset: outputs unknown in the reset test | at most 0 | 0 | no corner | RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 15.17 ns | slow corner of the flow | routed layout |
@@ -80,17 +80,21 @@ Our own configuration adds these rows, from the same run:
 |---|---|---|---|
 | ibias_held_powered_down: ibias pin while powered down | at least 0.5 V | 0.737 V | ff_3v6_85C |
 | loop_shelf_margin: least phase margin where the loop gain is above -6 dB | at least 45 deg | 61.7 deg | ff_3v6_m40C, slow |
-| step_overshoot_slow: overshoot of the 0.6 to 1.1 V step, slow mode | at most 5% | 0.00001% | ss_3v0_85C |
+| step_overshoot_slow: overshoot of the 0.6 to 1.1 V step, slow mode | at most 5% | 0.00003% | ff_3v6_85C |
 | model_slew_fast: fitted fast-mode slew rate, lesser of rising and falling | at least 5 V/us | 14.1 V/us | ss_3v0_85C |
-| model_agreement_slow: 0.1% settling of the slow 0.6 to 1.1 V step, model against transistors | at most 15% | 2.37% | ff_3v6_m40C |
+| model_agreement_slow: 0.1% settling of the slow 0.6 to 1.1 V step, model against transistors | at most 15% | 2.45% | ff_3v6_m40C |
 | lu_b: farthest point of an N+ area outside a well from a substrate tie | at most 20 um | 9 um | drawn core |
+| stray_conduction: time that a channel other than the old and the new one conducts during a change | at most 0.5 ns | 0 ns | every corner |
+| supply_off_low_high: powered down with SEL and MODE high at 3.0 V | at most 0.2 uA | 0.030 uA | ff_3v6_85C |
+| model_channel_change: 0.1% settling of the 0.4 and 1.2 V channel changes, model against transistors | at most 15% | 13.5% | tt_3v3_27C |
 
 The bound of model_slew_fast comes from the settling row: a 0.5 V step that slews at 5 V/us
 takes 100 ns, which leaves two thirds of the 300 ns to linear settling. In slow mode a clamp in
 bias holds x at the gate voltage of a copy of M6 while the pad slews, so M6 is at its threshold
 when the pad arrives and the slow step no longer overshoots. The clamp's leakage at rest lowers
 the slow-mode DC loop gain (55.0 dB at worst, ff_3v6_m40C). In fast mode the clamp is open, and
-the fast step overshoots 0.85 to 7.74% (ff_3v6_m40C), which no row bounds.
+the fast step overshoots 0.84 to 7.75% (ff_3v6_m40C), which no row bounds and the datasheet
+gives at every corner with its cause.
 
 The drawn core has its own configuration, signoff/core.toml, which ends SIGNOFF PASS: DRC with
 the kit's main and maximal decks finds no error, LVS (Magic and netgen) matches 10 devices and 9
@@ -109,30 +113,37 @@ The sign-off plants five faults in copies of the project, and each is caught:
 
 ### Channel change
 
-At a SEL change the decoder opens the old gate before the new one closes. Each select pair
-turns off through a long device in 3.4 to 7.3 ns (10 to 90%), so the opening gate's channel
-charge returns through its own input while the gate still conducts, and half-size dummy
-switches in antiphase on muxout take up most of the rest. The new gate closes after a hold that
-leaves a gap of 5.9 ns at ff_3v6_m40C, above the decoder's 5.2 ns decode skew. When it closes,
-muxout shares its charge with the newly selected input. The port bench prints the charge that a
-change moves through an input's 1 kohm source (kick_charge_pc), the input's largest departure
-from its source (kick_in_mv) and how far the pad leaves the span between its settled levels
-(kick_pad_mv). No limit bounds them.
+At a SEL change the decoder opens the old gate before the new one closes. Each pin reaches a
+weak input stage through about 400 kohm of rhigh, and the stage switches near half the 3.3 V pin
+swing (1.39 V at ss_3v0_85C to 1.68 V at ff_3v6_m40C), so a rising and a falling pin are seen at
+the same point of their edges and the decode glitch of a two-bit change stays inside the hold
+with pin edges from 1 to 50 ns. Each select line is driven through stacked current limits: it
+turns off in 3.6 to 6.6 ns and on in 7.7 to 15 ns (10 to 90%, ff_3v6_m40C to ss_3v0_85C), so
+the opening gate's channel charge returns through its own input and the new gate shares
+muxout's charge with its input gradually. The new gate closes after a hold of 23 to 47 ns, which
+leaves muxout floating for 14 to 28 ns. mux4 has no dummy switches.
 
-| corner | charge injection (channel 3 to 0) | input kick | pad below the span | pad above the span |
-|---|---|---|---|---|
-| tt_3v3_27C | 0.134 pC | 599 mV | 7.3 mV | 20.9 mV |
-| ss_3v0_m40C | 0.134 pC | 575 mV | 10.9 mV | 23.0 mV |
-| ss_3v0_85C | 0.136 pC | 473 mV | 8.0 mV | 0.1 mV |
-| ff_3v6_m40C | 0.134 pC | 733 mV | 8.7 mV | 39.1 mV |
-| ff_3v6_85C | 0.136 pC | 606 mV | 5.5 mV | 23.3 mV |
+The port bench prints the charge that a change moves through an input's 1 kohm source
+(kick_charge_pc), the input's largest departure from its source (kick_in_mv), how far the pad
+leaves the span between its settled levels (kick_pad_mv), and, on changes between channels 1
+and 2 with pin edges of 20 and 50 ns, together and 4 ns apart, the time that a channel other
+than the old and the new one conducts (stray_conduct_ns, held under 0.5 ns by our own row) and
+the largest kick on such a channel's input (stray_kick_mv). From the run above:
 
-The charge is mostly muxout's own, shared with the new input, so the change from channel 3
-(1.5 V) to channel 0 (0.3 V) is the worst. The dummies add about 39 fF to muxout and a third of
-that charge, and in return they cut the pad's dip below the span, which read 24 to 29 mV in
-runs without them. The input kicks last a few nanoseconds. The side above the span is the
-buffer's overshoot of the new level. The runs before and after each change are in the failure
-note on the channel-change kick.
+| corner | charge injection | input kick | pad below the span | other channel conducting | kick on another channel's input |
+|---|---|---|---|---|---|
+| tt_3v3_27C | 0.086 pC | 105 mV | 46 mV | 0 ns | 3.0 mV |
+| ss_3v0_m40C | 0.086 pC | 102 mV | 42 mV | 0 ns | 3.4 mV |
+| ss_3v0_85C | 0.086 pC | 74 mV | 43 mV | 0 ns | 2.3 mV |
+| ff_3v6_m40C | 0.086 pC | 146 mV | 48 mV | 0 ns | 3.8 mV |
+| ff_3v6_85C | 0.087 pC | 107 mV | 48 mV | 0 ns | 2.6 mV |
+
+The worst charge and input kick are on the change from channel 3 (1.5 V) to channel 0 (0.3 V),
+whose input takes most of muxout's own charge. On a rising change the pad first dips 42 to 48 mV
+below the old level, because the opening gate leaves part of its channel charge on muxout while
+it floats. A shared dummy pair that conducts only in the gap would take that up, but it needs a
+gap signal and a port more on mux4, and it was not tried. The runs before and after each change
+are in the failure notes on the channel-change kick and on the select input thresholds.
 
 The design review and its runs are in doc/design_review.rst, and the design failures met so far
 in doc/failures/.
@@ -173,12 +184,27 @@ It writes build/model/PLACE.params (the corner's name at the temperature it ran 
 small-signal values of the core at its operating point, builds the nodal model of the loop from
 the same operating point (model/nodal.py, whose poles and zeros the datasheet gives), then runs
 the model and the transistors on the 0.6 to 1.1 V step in each mode, on the step row's own deck,
-and prints settle_error_pct and settle_error_slow_pct. It takes about 90 CPU seconds a corner.
+and prints settle_error_pct and settle_error_slow_pct. It then runs a record of channel changes
+on both views in each mode, fits tsel on the fast 0.8 V change, and compares the 0.4 V changes
+and the 1.2 V changes between channels 0 and 3, each way, from the SEL edge's mid-crossing to
+the 0.1% band (channel_error_pct, held to 15% by our own row model_channel_change). Last it runs
+the step row's deck with 10 and 30 pF in place of the tester's 20 pF on both views
+(load_error_10pf_pct and load_error_30pf_pct, printed only). It takes about 340 CPU seconds a
+corner, most of it in the channel records, whose fast segments are as long as the slow ones so
+that the planted fault fast_leg_on_fastb_model still settles in them.
 
-- The fast step agrees within 2.4 to 9.8% (worst ss_3v0_85C) and the slow step within 1.7 to
+- The fast step agrees within 2.3 to 10.2% (worst ss_3v0_85C) and the slow step within 1.7 to
   2.4% over the five corners.
+- The channel changes agree within 10.9 to 13.5%, the worst at every corner the slow rising
+  0.4 V change, which the model makes early. The fitted delay is 42 to 78 ns.
+- Against the transistors the fast step agrees within 2.0 to 6.1% at 30 pF at every corner, and
+  within 2.5 to 4.7% at 10 pF at the tt and ss corners. At 10 pF the ff corners miss by 11.7%
+  (ff_3v6_85C) and 19.3% (ff_3v6_m40C), so the model holds from 20 to 30 pF at every corner
+  and down to 10 pF at the tt and ss corners, with the tester's 100 kohm.
 - The wake at 1.5 V input, which the fit does not use, is compared and printed as well. The
-  model wakes 5.0 to 9.8% early in fast mode and 2.0 to 2.7% early in slow mode.
+  model wakes 14.1 to 17.2% early in fast mode and 1.8 to 2.5% early in slow mode. The fast
+  figure grew from 5 to 10% when the EN pin gained its input filter, whose delay of about 15 ns
+  the model's lag takes up only at the 1.0 V of the fit.
 - The zero lies at 89 to 181 MHz in fast mode (851 MHz at ff_3v6_85C) and 13 to 29 MHz in slow
   mode. The pair lies at 124 to 199 MHz with a Q of 0.69 to 0.81 in fast mode, and at 19 to
   27 MHz with a Q of 0.94 to 1.06 in slow mode.
@@ -191,13 +217,16 @@ it is given (fixed seed 1) and refuses a missing file with the command that make
 the clean clone after `make test`, every record passed:
 
 - the fit's agreement with the transistors, printed beside the records (the sign-off's rows judge
-  it): 4.70% fast and 1.84% slow
+  it): 4.7% fast, 1.92% slow and 13.5% on the channel changes
 - the DC transfer from 0.3 to 1.5 V in 1 mV steps in each mode: 1201 of 1201 points within
   20 mV, worst 1.93 mV
 - 200 random SEL, EN and MODE events over 2 ms: 201 of 201 checkpoints met, 24 of 24 channel
   changes and 4 of 4 toggles made
+- each channel change of that record checked halfway through the fitted delay (still within
+  20 mV of the old level, 28.1 ns after SEL) and after it: 61 of 61, settling 116 to 164 ns
+  fast and 293 to 949 ns slow
 - every step between the levels of a 0.1 V grid: 156 of 156 in each mode, slowest fast-mode
-  settling 111.7 ns against 300 ns
+  settling 111.6 ns against 300 ns
 
 ## Control logic
 
@@ -269,7 +298,9 @@ configuration of kind analog only when it reads the extracted netlist.
 | `make test` | runs the tests, builds the core and the model, runs `signoff run` on each configuration, writes the datasheet |
 
 CI (`.ci/run`) checks the tools, installs the Python packages and calls `make test`, which ends
-by printing the pending list. CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V), TEMP runs from -40
+by printing the pending list. In the clean clone above it took 41 minutes on 8 cores, above the 30
+minutes aimed at: the model bench's channel records take about 340 CPU seconds a corner, and
+the fault fast_leg_on_fastb_model runs that bench at every corner again. CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V), TEMP runs from -40
 to 85 C, and MODE is fast or slow, with tt, 27 and fast as defaults. A CORNER and TEMP that name
 a locked corner (ss and -40 is ss_3v0_m40C) run that corner; any other TEMP moves the process's
 85 C corner with `--at temp=`. Without TEMP, make sweeps takes the one fitted locked corner of
@@ -302,7 +333,8 @@ simulations run at once.
 The pending list (signoff/pending) names everything open, and CI prints it:
 
 - the two stretch rows: the DC loop gain at 0.3 V input, missed on the third attempt because the
-  output NMOS leaves saturation there, and the fast bandwidth at ss_3v0_85C
+  output NMOS leaves saturation there, and the fast bandwidth at ss_3v0_85C, whose third attempt
+  (a larger tail) met it but left the model bench unable to fit a fast-mode zero
 - the slow-mode shelf margin with rsil shorted, 31.4 degrees, which shows that part of the
   slow-mode damping rests on the zero of rsil and the load (see the design review, R3)
 - the 1.2 V port (rnic, decoder12, mux12, bias12, daymux12 with its configuration and rows, and

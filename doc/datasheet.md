@@ -57,33 +57,36 @@ Each row gives its worst value over every corner, mode and sample of the run, an
 |---|---|---|---|---|---|
 | `function_typical` whole port on transistors (channels, input steps, EN and MODE toggled): checkpoints missed, typical corner | at most 0 | 0 | tt_3v3_27C | extracted | met |
 | `function` whole port on transistors (channels, input steps, EN and MODE toggled): checkpoints missed, every corner | at most 0 | 0 | tt_3v3_27C | extracted | met |
-| `bandwidth_fast` closed-loop -3 dB bandwidth, input to pad, fast mode | at least 8 MHz | 14.12 MHz | ss_3v0_85C mode=1 | extracted | met |
+| `bandwidth_fast` closed-loop -3 dB bandwidth, input to pad, fast mode | at least 8 MHz | 14.13 MHz | ss_3v0_85C mode=1 | extracted | met |
 | `bandwidth_slow` closed-loop -3 dB bandwidth, input to pad, slow mode | at least 1 MHz | 4.312 MHz | ss_3v0_85C mode=0 | extracted | met |
-| `phase_margin_fast` phase margin of the buffer's loop gain, fast mode | at least 55 deg | 84.32 deg | ff_3v6_85C mode=1 | extracted | met |
+| `phase_margin_fast` phase margin of the buffer's loop gain, fast mode | at least 55 deg | 84.31 deg | ff_3v6_85C mode=1 | extracted | met |
 | `phase_margin_slow` phase margin of the buffer's loop gain, slow mode | at least 55 deg | 85.59 deg | ff_3v6_85C mode=0 | extracted | met |
-| `settle_rise` 0.6 to 1.1 V step, time to stay within 0.1% of the final value, rising, fast mode | at most 300 ns | 67.53 ns | tt_3v3_27C mode=1 | extracted | met |
-| `settle_fall` 1.1 to 0.6 V step, time to stay within 0.1% of the final value, falling, fast mode | at most 300 ns | 79.02 ns | ss_3v0_85C mode=1 | extracted | met |
-| `wake_fast` EN rising to the pad within 1 mV of its final value, 1.0 V input, fast mode | at most 1.5 us | 0.122 us | ss_3v0_m40C mode=1 | extracted | met |
-| `wake_slow` EN rising to the pad within 1 mV of its final value, 1.0 V input, slow mode | at most 8 us | 0.8958 us | ss_3v0_85C mode=0 | extracted | met |
+| `settle_rise` 0.6 to 1.1 V step, time to stay within 0.1% of the final value, rising, fast mode | at most 300 ns | 67.51 ns | tt_3v3_27C mode=1 | extracted | met |
+| `settle_fall` 1.1 to 0.6 V step, time to stay within 0.1% of the final value, falling, fast mode | at most 300 ns | 78.96 ns | ss_3v0_85C mode=1 | extracted | met |
+| `wake_fast` EN rising to the pad within 1 mV of its final value, 1.0 V input, fast mode | at most 1.5 us | 0.1432 us | ss_3v0_m40C mode=1 | extracted | met |
+| `wake_slow` EN rising to the pad within 1 mV of its final value, 1.0 V input, slow mode | at most 8 us | 0.9155 us | ss_3v0_85C mode=0 | extracted | met |
 | `supply_fast` supply current, enabled, fast mode, 1.0 V input | at most 0.75 mA | 0.4033 mA | tt_3v3_27C mode=1 | extracted | met |
 | `supply_slow` supply current, enabled, slow mode, 1.0 V input | at most 0.1 mA | 0.05248 mA | tt_3v3_27C mode=0 | extracted | met |
-| `supply_off` supply current powered down (EN low, SEL and MODE high), fast corner at 85 C | at most 0.2 uA | 0.006396 uA | ff_3v6_85C | extracted | met |
-| `offset` untrimmed input offset (pad minus input at 1.0 V), mean -3 sigma and mean +3 sigma of fixed-seed mismatch, each mode | -15 to 15 mV | 9.261 mV | ss_3v0_85C mode=1, 3sigma of 30 samples | extracted | met |
-| `channel_rejection` selected channel's gain over that of the three unselected channels driven together in phase, at 10 MHz, each mode | at least 50 dB | 59.6 dB | ss_3v0_85C mode=0 | extracted | met |
-| `bandwidth_fast_stretch` closed-loop -3 dB bandwidth, fast mode (stretch) | at least 15 MHz | 14.12 MHz | ss_3v0_85C mode=1 | extracted | missed, stretch |
+| `supply_off` supply current powered down (EN low, SEL and MODE high), fast corner at 85 C | at most 0.2 uA | 0.007764 uA | ff_3v6_85C | extracted | met |
+| `offset` untrimmed input offset (pad minus input at 1.0 V), mean -3 sigma and mean +3 sigma of fixed-seed mismatch, each mode | -15 to 15 mV | 7.87 mV | ss_3v0_85C mode=1, 3sigma of 30 samples | extracted | met |
+| `channel_rejection` selected channel's gain over that of the three unselected channels driven together in phase, at 10 MHz, each mode | at least 50 dB | 59.76 dB | ss_3v0_85C mode=0 | extracted | met |
+| `bandwidth_fast_stretch` closed-loop -3 dB bandwidth, fast mode (stretch) | at least 15 MHz | 14.13 MHz | ss_3v0_85C mode=1 | extracted | missed, stretch |
 | `loop_gain_stretch` DC loop gain, each mode (stretch) | at least 70 dB | 51.26 dB | ss_3v0_85C mode=1 | extracted | missed, stretch |
-| `model_agreement` model against transistors on the 0.1% settling time of the 0.6 to 1.1 V step, fast mode, larger of rise and fall; parameters fitted at the same corner | at most 15 % | 9.794 % | ss_3v0_85C | model against extracted | met |
-| `logic_bench` self-checking bench around the control RTL: failed checks | at most 0 | 0 | tt_3v3_27C | RTL | met |
-| `logic_reset` Icarus reset test: outputs unknown after reset (EN low) | at most 0 | 0 | tt_3v3_27C | RTL | met |
-| `flow_setup_slack` worst setup slack of the routed control logic over the slow and fast corners, 5% derate | at least 0 ns | 15.17 ns | tt_3v3_27C | routed layout | met |
-| `flow_hold_slack` worst hold slack of the routed control logic over the slow and fast corners, 5% derate | at least 0 ns | 0.1155 ns | tt_3v3_27C | routed layout | met |
-| `flow_route_violations` violations left by the detailed router in the routed control logic | at most 0 | 0 | tt_3v3_27C | routed layout | met |
-| `lu_b` largest distance from any point of an N+ area outside an n-well of the drawn core to a substrate tie | at most 20 um | 9 um | tt_3v3_27C | drawn layout | met |
+| `model_agreement` model against transistors on the 0.1% settling time of the 0.6 to 1.1 V step, fast mode, larger of rise and fall; parameters fitted at the same corner | at most 15 % | 10.2 % | ss_3v0_85C | model against extracted | met |
+| `logic_bench` self-checking bench around the control RTL: failed checks | at most 0 | 0 | no corner | RTL | met |
+| `logic_reset` Icarus reset test: outputs unknown after reset (EN low) | at most 0 | 0 | no corner | RTL | met |
+| `flow_setup_slack` worst setup slack of the routed control logic over the slow and fast corners, 5% derate | at least 0 ns | 15.17 ns | slow corner of the flow | routed layout | met |
+| `flow_hold_slack` worst hold slack of the routed control logic over the slow and fast corners, 5% derate | at least 0 ns | 0.1155 ns | fast corner of the flow | routed layout | met |
+| `flow_route_violations` violations left by the detailed router in the routed control logic | at most 0 | 0 | no corner | routed layout | met |
+| `lu_b` largest distance from any point of an N+ area outside an n-well of the drawn core to a substrate tie | at most 20 um | 9 um | no corner | drawn layout | met |
 | `ibias_held_powered_down` ibias pin powered down, with 100 pF of pad and cable on it: the bias diode stays conducting | at least 0.5 V | 0.7369 V | ff_3v6_85C | extracted | met |
-| `loop_shelf_margin` least phase margin of the loop gain wherever it is above -6 dB, each mode | at least 45 deg | 61.69 deg | ff_3v6_m40C mode=0 | extracted | met |
-| `step_overshoot_slow` overshoot of the 0.6 to 1.1 V step and back, slow mode, in percent of the step | at most 5 % | 1.262e-05 % | ss_3v0_85C mode=0 | extracted | met |
+| `loop_shelf_margin` least phase margin of the loop gain wherever it is above -6 dB, each mode | at least 45 deg | 61.68 deg | ff_3v6_m40C mode=0 | extracted | met |
+| `step_overshoot_slow` overshoot of the 0.6 to 1.1 V step and back, slow mode, in percent of the step | at most 5 % | 2.64e-05 % | ff_3v6_85C mode=0 | extracted | met |
 | `model_slew_fast` fitted slew rate of the pad in fast mode, lesser of rising and falling, from the 0.3 to 1.5 V step | at least 5 V/us | 14.06 V/us | ss_3v0_85C | model against extracted | met |
-| `model_agreement_slow` model against transistors on the 0.1% settling time of the 0.6 to 1.1 V step, slow mode, larger of rise and fall; parameters fitted at the same corner | at most 15 % | 2.374 % | ff_3v6_m40C | model against extracted | met |
+| `model_agreement_slow` model against transistors on the 0.1% settling time of the 0.6 to 1.1 V step, slow mode, larger of rise and fall; parameters fitted at the same corner | at most 15 % | 2.449 % | ff_3v6_m40C | model against extracted | met |
+| `stray_conduction` time that any channel other than the old and the new one conducts during a channel change | at most 0.5 ns | 0 ns | tt_3v3_27C | extracted | met |
+| `supply_off_low_high` supply current powered down (EN low, SEL and MODE high at 3.0 V), fast corner at 85 C | at most 0.2 uA | 0.03014 uA | ff_3v6_85C | extracted | met |
+| `model_channel_change` model against transistors on the 0.1% settling time of a channel change from the SEL edge's mid-crossing, worst of the 0.4 V changes and the 1.2 V changes between channels 0 and 3, each way, in each mode; delay fitted on the 0.8 V change at the same corner | at most 15 % | 13.48 % | tt_3v3_27C | model against extracted | met |
 
 ### Drawn core (signoff/core.toml)
 
@@ -96,7 +99,7 @@ The other checks of both records:
 | check | status | items |
 |---|---|---|
 | daymux: lock | pass | files: 0 of 1 locked files are missing or changed; limits: 0 locked limits files of this name are not included |
-| daymux: faults | pass | park_x_at_vdd: caught by spec:supply_off: 195.654 uA (at most 0.2) at ff_3v6_85C; fast_leg_on_fastb: caught by spec:supply_slow: 0.413977 mA (at most 0.1) at tt_3v3_27C mode=0; break_before_make_dropped: caught by spec:logic_bench: 427475 (at most 0) at tt_3v3_27C; fast_leg_on_fastb_model: caught by spec:model_slew_fast: 1.43635 V/us (at least 5) at ss_3v0_85C; 5 values from 1.4364 to 1.5593, 5 outside |
+| daymux: faults | pass | park_x_at_vdd: caught by spec:supply_off: 195.655 uA (at most 0.2) at ff_3v6_85C; fast_leg_on_fastb: caught by spec:supply_slow: 0.413978 mA (at most 0.1) at tt_3v3_27C mode=0; break_before_make_dropped: caught by spec:logic_bench: 427475 (at most 0) at tt_3v3_27C; fast_leg_on_fastb_model: caught by spec:model_slew_fast: 1.43635 V/us (at least 5) at ss_3v0_85C; 5 values from 1.4364 to 1.5593, 5 outside |
 | core: lock | pass | files: 0 of 1 locked files are missing or changed |
 | core: drc | pass | core: no violation |
 | core: lvs | pass | core: 10 devices and 9 ports match |
@@ -106,7 +109,7 @@ The other checks of both records:
 
 Rows not met in this record, with their reasons from the pending list:
 
-- `bandwidth_fast_stretch` (missed, stretch): stretch row, missed at ss_3v0_85C: 14.1 MHz with the core extracted (second attempt; 19.1 MHz on the schematic with Cc at 30 um, not kept for the slow-mode damping)
+- `bandwidth_fast_stretch` (missed, stretch): stretch row, missed at ss_3v0_85C: 14.1 MHz with the core extracted (third attempt, a tail of six units, reached 17.4 MHz but was not kept, because the model bench could no longer fit a fast-mode zero at tt_3v3_27C and ff_3v6_m40C; see the failure note on the stretch rows)
 - `loop_gain_stretch` (missed, stretch): stretch row, missed at 0.3 V input where the output NMOS leaves saturation: 51.3 dB at ss_3v0_85C fast with the core extracted (third attempt, M6 at 80u by 1u, not kept for the phase margin; see the failure note on the stretch rows)
 
 Other open items on the pending list:
@@ -132,12 +135,12 @@ The loop gain is formed from the loop bench's two probe runs at the inn cut (Tia
 
 | corner | mode | DC gain | unity-gain frequency | phase margin | gain margin | least margin above -6 dB |
 |---|---|---|---|---|---|---|
-| tt_3v3_27C | fast | 68.3 dB | 19.6 MHz | 88.6 deg | 30.0 dB | 85.1 deg |
-| tt_3v3_27C | slow | 62.7 dB | 6.14 MHz | 91.5 deg | 44.7 dB | 69.3 deg |
-| ss_3v0_85C | fast | 68.1 dB | 15.5 MHz | 90.6 deg | 30.1 dB | 89.3 deg |
-| ss_3v0_85C | slow | 63.2 dB | 4.8 MHz | 94.2 deg | 46.0 dB | 76.2 deg |
-| ff_3v6_m40C | fast | 68.5 dB | 25.7 MHz | 85.8 deg | 30.3 dB | 78.9 deg |
-| ff_3v6_m40C | slow | 61.1 dB | 8.11 MHz | 87.7 deg | 41.5 dB | 62.0 deg |
+| tt_3v3_27C | fast | 68.3 dB | 19.6 MHz | 88.6 deg | 29.0 dB | 85.1 deg |
+| tt_3v3_27C | slow | 62.7 dB | 6.14 MHz | 91.5 deg | 44.3 dB | 69.3 deg |
+| ss_3v0_85C | fast | 68.1 dB | 15.5 MHz | 90.6 deg | 28.9 dB | 89.3 deg |
+| ss_3v0_85C | slow | 63.2 dB | 4.8 MHz | 94.2 deg | 45.5 dB | 76.2 deg |
+| ff_3v6_m40C | fast | 68.5 dB | 25.7 MHz | 85.8 deg | 29.3 dB | 78.9 deg |
+| ff_3v6_m40C | slow | 61.1 dB | 8.11 MHz | 87.7 deg | 41.2 dB | 62.0 deg |
 
 ## Step and wake-up
 
@@ -145,8 +148,8 @@ Channel 0 steps from 0.6 to 1.1 V and back with 1 ns edges. The settling time ru
 
 | mode | rise | fall | overshoot | wake-up |
 |---|---|---|---|---|
-| fast | 67.5 ns | 61.2 ns | 4.51 % | 0.120 us |
-| slow | 444.3 ns | 246.1 ns | 0.00 % | 0.837 us |
+| fast | 67.5 ns | 61.2 ns | 4.53 % | 0.139 us |
+| slow | 444.3 ns | 246.1 ns | 0.00 % | 0.855 us |
 
 *Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench step and bench wake, tt_3v3_27C, mode=1 and mode=0.*
 
@@ -157,6 +160,20 @@ Channel 0 steps from 0.6 to 1.1 V and back with 1 ns edges. The settling time ru
 ![Wake-up in fast and slow mode](datasheet_wake.png)
 
 *Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench wake, tt_3v3_27C, mode=1 and mode=0.*
+
+The step's overshoot at every corner, in percent of the step:
+
+| corner | fast mode | slow mode |
+|---|---|---|
+| tt_3v3_27C | 4.53 % | 0.00 % |
+| ss_3v0_m40C | 4.76 % | 0.00 % |
+| ss_3v0_85C | 0.84 % | 0.00 % |
+| ff_3v6_m40C | 7.75 % | 0.00 % |
+| ff_3v6_85C | 5.02 % | 0.00 % |
+
+*Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench step, every corner, mode=1 and mode=0.*
+
+In fast mode the step overshoots by 0.84% (ss_3v0_85C) to 7.75% (ff_3v6_m40C). On a fast rise the pair steers its whole tail current to one side, so x falls to near ground and M6 stays off while the pad slews on M7's current. The clamp that holds x in slow mode is open in fast mode. No row bounds the fast-mode overshoot, which is accepted for an observation port.
 
 ## DC transfer error
 
@@ -181,21 +198,23 @@ The pad minus the input over the input range, from the transistor sweeps of the 
 
 ## Channel change
 
-At a SEL change the decoder opens the old gate before the new one closes, so muxout floats for a few nanoseconds. Each select pair turns off through a long device, so the opening gate's channel charge returns mostly through its own input while the gate still conducts, and half-size dummy switches in antiphase on muxout take up part of the rest. When the new gate closes, muxout shares its charge with the newly selected input. The charge injection is the charge that a change moves through an input's 1 kohm source, as the integral of its current over the change, given for the input that moved the most. The kick at an input is its largest departure from its own source, and the kick at the pad is how far the pad leaves the span between its settled levels before and after the change. No row of the specification bounds any of them.
+At a SEL change the decoder opens the old gate before the new one closes, so muxout floats through the break-before-make gap (tens of nanoseconds), and when the new gate closes muxout shares its charge with the newly selected input. The charge injection is the charge that a change moves through an input's 1 kohm source, as the integral of its current over the change, given for the input that moved the most. The kick at an input is its largest departure from its own source, and the kick at the pad is how far the pad leaves the span between its settled levels before and after the change. The port bench also times how long a channel other than the old and the new one conducts during a change, and gives the largest kick on such a channel's input. Our own row stray_conduction bounds that time (at most 0.5 ns), and no row bounds the charge or the kicks.
 
 ![Channel change](datasheet_kick.png)
 
-*Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench port, tt_3v3_27C, fast mode, channel 2 to 3 at 20.003 us.*
+*Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench port, tt_3v3_27C, fast mode, channel 1 to 2 at 73.525 us.*
 
-| corner | charge injection | worst input kick | worst pad kick | source |
-|---|---|---|---|---|
-| tt_3v3_27C | 0.134 pC into in0, channel 3 to 0, fast mode | +599 mV on in0, channel 3 to 0, fast mode | 21 mV above 1.50 V, channel 2 to 3, fast mode | extracted |
-| ss_3v0_m40C | 0.134 pC into in0, channel 3 to 0, fast mode | +575 mV on in0, channel 3 to 0, fast mode | 23 mV above 1.50 V, channel 2 to 3, fast mode | extracted |
-| ss_3v0_85C | 0.136 pC into in0, channel 3 to 0, fast mode | +473 mV on in0, channel 3 to 0, fast mode | 8 mV below 1.10 V, channel 2 to 3, fast mode | extracted |
-| ff_3v6_m40C | 0.134 pC into in0, channel 3 to 0, fast mode | +733 mV on in0, channel 3 to 0, fast mode | 39 mV above 0.70 V, channel 0 to 1, fast mode | extracted |
-| ff_3v6_85C | 0.136 pC into in0, channel 3 to 0, fast mode | +606 mV on in0, channel 3 to 0, fast mode | 23 mV above 0.70 V, channel 0 to 1, fast mode | extracted |
+| corner | charge injection | worst input kick | worst pad kick | other channel conducting | kick on another channel's input | source |
+|---|---|---|---|---|---|---|
+| tt_3v3_27C | 0.086 pC into in0, channel 3 to 0, fast mode | +105 mV on in0, channel 3 to 0, fast mode | 46 mV below 0.70 V, channel 1 to 2, fast mode | 0 ns | 3.03 mV | extracted |
+| ss_3v0_m40C | 0.086 pC into in0, channel 3 to 0, fast mode | +102 mV on in0, channel 3 to 0, fast mode | 42 mV below 0.70 V, channel 1 to 2, fast mode | 0 ns | 3.41 mV | extracted |
+| ss_3v0_85C | 0.086 pC into in0, channel 3 to 0, fast mode | +74 mV on in0, channel 3 to 0, fast mode | 43 mV below 0.70 V, channel 1 to 2, fast mode | 0 ns | 2.33 mV | extracted |
+| ff_3v6_m40C | 0.086 pC into in0, channel 3 to 0, fast mode | +146 mV on in0, channel 3 to 0, fast mode | 48 mV below 0.70 V, channel 1 to 2, fast mode | 0 ns | 3.84 mV | extracted |
+| ff_3v6_85C | 0.087 pC into in0, channel 3 to 0, fast mode | +107 mV on in0, channel 3 to 0, fast mode | 48 mV below 1.10 V, channel 2 to 3, fast mode | 0 ns | 2.63 mV | extracted |
 
 *Run: signoff/daymux.toml (SIGNOFF PASS), bench port, every corner.*
+
+No channel other than the old and the new one conducts during any change at any corner. The largest kick on the input of such a channel is 3.84 mV (ff_3v6_m40C). At every corner the worst input kick is on the newly selected input. The pad leaves the span of its settled levels by at most 48 mV, below 1.10 V (ff_3v6_85C).
 
 ## Core layout
 
@@ -252,20 +271,20 @@ Over these runs the nodal model's f_u lies within 0.1% of the loop bench's and i
 
 *Sources: nodal model from the extracted operating point, loop bench on the extracted netlist. Runs: signoff/daymux.toml (SIGNOFF PASS), bench model, every corner, 1.0 V input, and signoff/daymux.toml (SIGNOFF PASS), bench loop, every corner, 1.0 V input.*
 
-Poles and zeros of the nodal model up to 1 GHz. A complex pair is given once, by its natural frequency and Q, a zero in the right half-plane is marked RHP, and a real pole and a real zero in the left half-plane within 5% of each other, which nearly cancel in the loop gain, are each marked (d). The comparisons below leave such doublets out:
+Poles and zeros of the nodal model up to 1 GHz. A complex pair is given once, by its natural frequency and Q, and a zero in the right half-plane is marked RHP. A real zero in the left half-plane and the real left-half-plane pole nearest to it, within 5% of each other, nearly cancel in the loop gain and are each marked (d). A pole that is the nearest of several zeros pairs with the nearest of them only. The comparisons below leave such doublets out:
 
 | corner | mode | poles | zeros |
 |---|---|---|---|
-| tt_3v3_27C | fast | 97.1 Hz (d), 7.26 kHz, 23.2 MHz (d), 81.9 MHz (Q 0.50), 131 MHz (Q 0.53), 588 MHz, 708 MHz (d), 868 MHz (d) | 97.1 Hz (d), 23 MHz (d), 66 MHz, 77.4 MHz, 124 MHz, 212 MHz, 544 MHz RHP, 714 MHz (d), 868 MHz (d) |
-| tt_3v3_27C | slow | 3.98 kHz, 35.6 kHz (d), 7.62 MHz (d), 22.9 MHz, 23.2 MHz (Q 0.96), 41.2 MHz (d), 42.9 MHz (d), 229 MHz (d), 263 MHz (d), 557 MHz (d), 622 MHz, 789 MHz (d) | 35.6 kHz (d), 7.55 MHz (d), 14.1 MHz, 34.4 MHz, 43 MHz (d), 66.9 MHz, 77.4 MHz, 232 MHz (d), 238 MHz RHP, 263 MHz (d), 557 MHz (d), 789 MHz (d) |
-| ss_3v0_m40C | fast | 0.0414 Hz (d), 6.97 kHz, 26.2 MHz (d), 98.7 MHz (Q 0.50), 134 MHz (Q 0.54), 595 MHz, 734 MHz (d), 967 MHz (d) | 0.0414 Hz (d), 26 MHz (d), 64.7 MHz, 85.8 MHz, 138 MHz, 237 MHz, 635 MHz RHP, 740 MHz (d), 967 MHz (d) |
-| ss_3v0_m40C | slow | 4.05 kHz, 56.7 kHz (d), 8.7 MHz (d), 26.6 MHz (Q 1.02), 26.8 MHz, 47.5 MHz, 52 MHz (d), 225 MHz (d), 239 MHz (d), 614 MHz (d), 625 MHz (d) | 56.7 kHz (d), 8.65 MHz (d), 14.6 MHz, 39.8 MHz, 52 MHz (d), 79.2 MHz, 85.8 MHz, 225 MHz (d), 243 MHz (d), 259 MHz RHP, 614 MHz (d) |
-| ss_3v0_85C | fast | 968 Hz (d), 5.89 kHz, 20.7 MHz (d), 58.6 MHz (d), 70.2 MHz, 130 MHz (Q 0.53), 511 MHz, 648 MHz (d), 767 MHz (d) | 968 Hz (d), 20.6 MHz (d), 53.2 MHz, 57.7 MHz (d), 109 MHz, 191 MHz, 516 MHz RHP, 652 MHz (d), 767 MHz (d) |
-| ss_3v0_85C | slow | 2.83 kHz, 94.4 kHz (d), 6.71 MHz (d), 19.7 MHz, 19.9 MHz (Q 0.96), 33.4 MHz (d), 34.9 MHz (d), 194 MHz (d), 205 MHz (d), 504 MHz (d), 542 MHz, 946 MHz (d) | 94.4 kHz (d), 6.67 MHz (d), 11 MHz, 29.4 MHz, 33.4 MHz (d), 57.7 MHz, 58.7 MHz, 194 MHz (d), 207 MHz (d), 239 MHz RHP, 504 MHz (d), 828 MHz (Q 2.05), 946 MHz (d) |
-| ff_3v6_m40C | fast | 2.11 Hz (d), 9.44 kHz, 26.6 MHz (d), 96.9 MHz, 120 MHz (Q 0.57), 143 MHz (d), 640 MHz, 762 MHz (d) | 2.11 Hz (d), 26.3 MHz (d), 83.4 MHz, 113 MHz, 142 MHz (d), 235 MHz, 596 MHz RHP, 769 MHz (d) |
-| ff_3v6_m40C | slow | 6.47 kHz, 10.9 kHz (d), 8.84 MHz (d), 26.7 MHz, 27.9 MHz (Q 0.95), 50.2 MHz, 58.3 MHz (d), 251 MHz (d), 361 MHz (d), 614 MHz (d), 674 MHz, 756 MHz (d) | 10.9 kHz (d), 8.74 MHz (d), 18.9 MHz, 40.8 MHz, 58.3 MHz (d), 78 MHz, 113 MHz, 243 MHz RHP, 255 MHz (d), 361 MHz (d), 614 MHz (d), 756 MHz (d) |
-| ff_3v6_85C | fast | 7.83 kHz, 21.5 kHz (d), 20.9 MHz (d), 74.6 MHz (Q 0.50), 118 MHz (Q 0.53), 581 MHz, 671 MHz (d), 793 MHz (d) | 21.5 kHz (d), 20.7 MHz (d), 68 MHz, 75.8 MHz, 112 MHz, 189 MHz, 477 MHz RHP, 678 MHz (d), 793 MHz (d) |
-| ff_3v6_85C | slow | 3.92 kHz, 71.4 kHz (d), 6.8 MHz (d), 19.3 MHz, 20.7 MHz (Q 0.91), 34.6 MHz (d), 36.9 MHz, 216 MHz (d), 293 MHz (d), 505 MHz (d), 589 MHz (d), 619 MHz (d) | 71.4 kHz (d), 6.71 MHz (d), 14.1 MHz, 30.1 MHz, 34.6 MHz (d), 57.5 MHz, 75.8 MHz, 218 MHz RHP, 219 MHz (d), 293 MHz (d), 505 MHz (d), 589 MHz (d), 996 MHz (Q 1.75) |
+| tt_3v3_27C | fast | 97.1 Hz (d), 7.26 kHz, 23.2 MHz (d), 81.9 MHz (Q 0.50), 131 MHz (Q 0.53), 715 MHz (Q 0.50), 868 MHz (d) | 97.1 Hz (d), 23 MHz (d), 66 MHz, 77.4 MHz, 123 MHz, 214 MHz, 557 MHz RHP, 720 MHz, 868 MHz (d) |
+| tt_3v3_27C | slow | 3.98 kHz, 35.6 kHz (d), 7.62 MHz (d), 22.9 MHz, 23.2 MHz (Q 0.96), 41.2 MHz, 42.9 MHz (d), 229 MHz (d), 263 MHz (d), 557 MHz (d), 774 MHz, 790 MHz (d) | 35.6 kHz (d), 7.55 MHz (d), 14.1 MHz, 34.4 MHz, 43 MHz (d), 67 MHz, 77.4 MHz, 232 MHz (d), 240 MHz RHP, 263 MHz (d), 557 MHz (d), 789 MHz (d) |
+| ss_3v0_m40C | fast | 0.0414 Hz (d), 6.97 kHz, 26.2 MHz (d), 98.7 MHz (Q 0.50), 134 MHz (Q 0.54), 733 MHz (Q 0.50), 967 MHz (d) | 0.0414 Hz (d), 26 MHz (d), 64.7 MHz, 85.8 MHz, 138 MHz, 240 MHz, 654 MHz RHP, 746 MHz, 967 MHz (d) |
+| ss_3v0_m40C | slow | 4.05 kHz, 56.7 kHz (d), 8.7 MHz (d), 26.6 MHz (Q 1.02), 26.8 MHz, 47.5 MHz, 52 MHz (d), 225 MHz (d), 239 MHz (d), 614 MHz (d), 777 MHz | 56.7 kHz (d), 8.65 MHz (d), 14.6 MHz, 39.8 MHz, 52 MHz (d), 79.3 MHz, 85.8 MHz, 225 MHz (d), 243 MHz (d), 261 MHz RHP, 614 MHz (d) |
+| ss_3v0_85C | fast | 968 Hz (d), 5.89 kHz, 20.7 MHz (d), 58.6 MHz (d), 70.2 MHz, 130 MHz (Q 0.53), 640 MHz (Q 0.50), 767 MHz (d) | 968 Hz (d), 20.6 MHz (d), 53.2 MHz, 57.7 MHz (d), 109 MHz, 193 MHz, 533 MHz RHP, 657 MHz, 767 MHz (d) |
+| ss_3v0_85C | slow | 2.83 kHz, 94.4 kHz (d), 6.71 MHz (d), 19.7 MHz, 19.9 MHz (Q 0.96), 33.4 MHz (d), 34.9 MHz, 194 MHz (d), 205 MHz (d), 504 MHz (d), 679 MHz, 946 MHz (d) | 94.4 kHz (d), 6.67 MHz (d), 11 MHz, 29.4 MHz, 33.4 MHz (d), 57.7 MHz, 58.7 MHz, 194 MHz (d), 207 MHz (d), 242 MHz RHP, 504 MHz (d), 881 MHz (Q 6.52), 946 MHz (d) |
+| ff_3v6_m40C | fast | 2.11 Hz (d), 9.44 kHz, 26.6 MHz (d), 96.9 MHz, 120 MHz (Q 0.57), 143 MHz (d), 772 MHz (Q 0.50) | 2.11 Hz (d), 26.3 MHz (d), 83.4 MHz, 113 MHz, 142 MHz (d), 237 MHz, 608 MHz RHP, 776 MHz |
+| ff_3v6_m40C | slow | 6.47 kHz, 10.9 kHz (d), 8.84 MHz (d), 26.7 MHz, 27.9 MHz (Q 0.95), 50.2 MHz, 58.3 MHz (d), 251 MHz (d), 361 MHz (d), 614 MHz (d), 756 MHz (d), 834 MHz | 10.9 kHz (d), 8.74 MHz (d), 18.9 MHz, 40.8 MHz, 58.3 MHz (d), 78 MHz, 113 MHz, 245 MHz RHP, 256 MHz (d), 361 MHz (d), 614 MHz (d), 756 MHz (d) |
+| ff_3v6_85C | fast | 7.83 kHz, 21.5 kHz (d), 20.9 MHz (d), 74.6 MHz (Q 0.50), 118 MHz (Q 0.53), 680 MHz (d), 705 MHz, 793 MHz (d) | 21.5 kHz (d), 20.7 MHz (d), 68 MHz, 75.8 MHz, 111 MHz, 190 MHz, 486 MHz RHP, 682 MHz (d), 793 MHz (d) |
+| ff_3v6_85C | slow | 3.92 kHz, 71.4 kHz (d), 6.8 MHz (d), 19.3 MHz, 20.7 MHz (Q 0.91), 34.6 MHz (d), 36.9 MHz, 216 MHz (d), 293 MHz (d), 505 MHz (d), 589 MHz (d), 771 MHz | 71.4 kHz (d), 6.71 MHz (d), 14.1 MHz, 30.1 MHz, 34.6 MHz (d), 57.5 MHz, 75.8 MHz, 219 MHz (d), 220 MHz RHP, 293 MHz (d), 505 MHz (d), 589 MHz (d) |
 
 The gate line g of the split mirror carries the gates of all four mirror halves and the diode side's drain. Its capacitance, and the pole that g would have alone (its own conductance over its own capacitance), set the mirror's pole-zero doublet, so both are given with the nodal model's pole and zero nearest to that frequency:
 
@@ -301,15 +320,15 @@ The equations against the nodal model and the loop bench:
 
 ## Model
 
-The Verilog-A model is fitted at each corner from block runs of the port and compared with the transistors on the 0.1% settling time of the 0.6 to 1.1 V step in each mode. The error is the larger of the rise and fall errors. The fast mode's is the specification's row model_agreement, and the slow mode's is held by our own row model_agreement_slow, both at 15%.
+The Verilog-A model is fitted at each corner from block runs of the port and compared with the transistors on the 0.1% settling time of the 0.6 to 1.1 V step in each mode. The error is the larger of the rise and fall errors. The fast mode's is the specification's row model_agreement, and the slow mode's is held by our own row model_agreement_slow, both at 15%. The bench also compares the settling of a channel change, held by our own row model_channel_change (at most 15 %), and the step with 10 pF and with 30 pF at the pad in place of the tester's 20 pF, which no row bounds.
 
-| corner | fast mode | slow mode | transistor runs |
-|---|---|---|---|
-| tt_3v3_27C | 4.7 % | 1.84 % | extracted |
-| ss_3v0_m40C | 5.83 % | 1.81 % | extracted |
-| ss_3v0_85C | 9.79 % | 1.67 % | extracted |
-| ff_3v6_m40C | 2.45 % | 2.37 % | extracted |
-| ff_3v6_85C | 4.74 % | 1.9 % | extracted |
+| corner | fast mode | slow mode | channel change | 10 pF load | 30 pF load | transistor runs |
+|---|---|---|---|---|---|---|
+| tt_3v3_27C | 4.7 % | 1.92 % | 13.5 % | 2.54 % | 3.27 % | extracted |
+| ss_3v0_m40C | 6.1 % | 1.88 % | 12.1 % | 4.66 % | 3.4 % | extracted |
+| ss_3v0_85C | 10.2 % | 1.74 % | 10.9 % | 2.96 % | 1.99 % | extracted |
+| ff_3v6_m40C | 2.29 % | 2.45 % | 13.5 % | 19.3 % | 2.34 % | extracted |
+| ff_3v6_85C | 4.6 % | 1.97 % | 12.8 % | 11.7 % | 6.07 % | extracted |
 
 ![Model against transistors](datasheet_model.png)
 
@@ -319,15 +338,15 @@ Fitted parameters (source: model). p2 and q2 are the natural frequency and Q of 
 
 | corner | mode | a0 (dB) | p1 (kHz) | p2 (MHz) | q2 | z1 (MHz) | slew up (V/us) | slew down (V/us) | swing low (V) | swing high (V) | vos (mV) | tau_wake (ns) | tau_off (ns) | rsil (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_3v3_27C | fast | 66.3 | 9.19 | 142 | 0.74 | 133 | 14.5 | 42.3 | 0.091 | 3.285 | 2.38 | 12.2 | 3.45 | 100.4 |
-| tt_3v3_27C | slow | 62.7 | 4.09 | 22.2 | 0.99 | 18.7 | 1.49 | 5.6 | 0.042 | 2.711 | 0.88 | 38.6 | 4.29 | 100.4 |
-| ss_3v0_m40C | fast | 66.9 | 8.55 | 135 | 0.69 | 88.9 | 14.1 | 38.5 | 0.077 | 2.988 | 2.25 | 12.5 | 3.38 | 90.5 |
-| ss_3v0_m40C | slow | 62.7 | 4.16 | 25.2 | 1.06 | 19 | 1.45 | 4.9 | 0.032 | 2.281 | 0.96 | 42.2 | 4.43 | 90.5 |
-| ss_3v0_85C | fast | 64.9 | 8.55 | 124 | 0.71 | 89.5 | 14.1 | 36.5 | 0.122 | 2.984 | 3.20 | 9.44 | 4.37 | 134.6 |
-| ss_3v0_85C | slow | 63.2 | 3.01 | 18.9 | 0.96 | 13.3 | 1.43 | 5.08 | 0.070 | 2.495 | 1.18 | 36.3 | 4.97 | 134.6 |
-| ff_3v6_m40C | fast | 67.4 | 10.6 | 152 | 0.74 | 181 | 15 | 48.4 | 0.065 | 3.587 | 1.61 | 12.2 | 2.76 | 68.8 |
-| ff_3v6_m40C | slow | 61.1 | 6.49 | 27.1 | 1.03 | 29.4 | 1.55 | 6.22 | 0.023 | 2.932 | 0.67 | 40.9 | 4.44 | 68.8 |
-| ff_3v6_85C | fast | 65.6 | 10.2 | 199 | 0.81 | 851 | 14.8 | 46.2 | 0.106 | 3.583 | 2.54 | 12 | 3.45 | 102.4 |
-| ff_3v6_85C | slow | 63.0 | 4.03 | 19.9 | 0.94 | 20 | 1.52 | 6.33 | 0.052 | 3.130 | 0.83 | 35 | 4.14 | 102.4 |
+| tt_3v3_27C | fast | 66.3 | 9.24 | 142 | 0.72 | 122 | 14.5 | 42.3 | 0.091 | 3.285 | 2.38 | 13.9 | 4.95 | 100.4 |
+| tt_3v3_27C | slow | 62.7 | 4.1 | 22.2 | 0.99 | 18.5 | 1.49 | 5.6 | 0.042 | 2.711 | 0.88 | 44.9 | 5.95 | 100.4 |
+| ss_3v0_m40C | fast | 66.9 | 8.59 | 137 | 0.67 | 84.9 | 14.1 | 38.5 | 0.077 | 2.988 | 2.25 | 14.4 | 5.91 | 90.5 |
+| ss_3v0_m40C | slow | 62.7 | 4.16 | 25.2 | 1.06 | 18.7 | 1.45 | 4.9 | 0.032 | 2.281 | 0.96 | 51.3 | 7.49 | 90.5 |
+| ss_3v0_85C | fast | 64.9 | 8.6 | 126 | 0.69 | 85.3 | 14.1 | 36.5 | 0.122 | 2.984 | 3.20 | 11.4 | 5.97 | 134.6 |
+| ss_3v0_85C | slow | 63.2 | 3.02 | 18.9 | 0.96 | 13.2 | 1.43 | 5.08 | 0.070 | 2.495 | 1.18 | 44.1 | 6.66 | 134.6 |
+| ff_3v6_m40C | fast | 67.4 | 10.7 | 154 | 0.73 | 172 | 15 | 48.4 | 0.065 | 3.587 | 1.61 | 13.8 | 4.06 | 68.8 |
+| ff_3v6_m40C | slow | 61.1 | 6.5 | 27 | 1.02 | 28.9 | 1.55 | 6.22 | 0.023 | 2.932 | 0.67 | 47.6 | 6.26 | 68.8 |
+| ff_3v6_85C | fast | 65.6 | 10.2 | 197 | 0.81 | 656 | 14.8 | 46.2 | 0.106 | 3.583 | 2.54 | 13.4 | 4.25 | 102.4 |
+| ff_3v6_85C | slow | 63.0 | 4.03 | 19.9 | 0.94 | 19.7 | 1.52 | 6.33 | 0.052 | 3.130 | 0.83 | 42.4 | 4.99 | 102.4 |
 
 *Run: signoff/daymux.toml (SIGNOFF PASS), bench model, every corner.*
