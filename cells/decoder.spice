@@ -73,7 +73,7 @@ Xboth in late out_n vdd vss decoder_nand2
 * weak stage's gates take about 36 fF, and a 1 ns pin edge fed straight to them pushed its output
 * to -2.6 V and 6.2 V at ff_3v6_m40C, so the pin reaches them through a series resistor.
 .subckt decoder_input in out vdd vss
-XR in gate vss rhigh w=0.5u l=136u  $ about 400 kohm, with the gates an RC of about 14 ns, keeps out within 0.4 V of the rails
+XR in gate vss rhigh w=0.5u l=136u  $ about 400 kohm, with the gates an RC of about 14 ns, keeps out within about 0.6 V of the rails with 1 ns pin edges
 XN out gate vss vss sg13_hv_nmos w=0.3u l=16u  $ as weak as the PMOS, for the threshold
 XP out gate vdd vdd sg13_hv_pmos w=0.3u l=8u  $ 7.5 nA with the pin at 3.0 V and vdd at 3.6 V, ff_3v6_85C
 .ends decoder_input
