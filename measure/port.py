@@ -165,6 +165,16 @@ def change_windows(table):
     return result
 
 
+def change_channels(table, before, after):
+    """The channels selected at the settled times before and after a change."""
+    time = table["time"]
+    channels = selected_channel(
+        [wrdata.sample(time, table["sel0"], moment) for moment in (before, after)],
+        [wrdata.sample(time, table["sel1"], moment) for moment in (before, after)],
+    )
+    return int(channels[0]), int(channels[1])
+
+
 def kicks(table):
     """Per channel change, the worst input kick and the pad's excursion.
 
@@ -192,11 +202,8 @@ def kicks(table):
         else:
             pad_kick = (max(above, 0.0), "above", high)
 
-        channels = selected_channel(
-            [wrdata.sample(time, table["sel0"], moment) for moment in (before, after)],
-            [wrdata.sample(time, table["sel1"], moment) for moment in (before, after)],
-        )
-        result.append((start, int(channels[0]), int(channels[1]), worst_input, pad_kick))
+        old, new = change_channels(table, before, after)
+        result.append((start, old, new, worst_input, pad_kick))
     return result
 
 
@@ -248,10 +255,7 @@ def strays(table):
     result = []
     for start, before, after, window in change_windows(table):
         window = window | ((time >= before) & (time <= start))
-        old, new = selected_channel(
-            [wrdata.sample(time, table["sel0"], moment) for moment in (before, after)],
-            [wrdata.sample(time, table["sel1"], moment) for moment in (before, after)],
-        )
+        old, new = change_channels(table, before, after)
         joined = {f"s{old}", f"s{new}"}
         span = time[window]
         conducted = 0.0
