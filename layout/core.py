@@ -1,6 +1,10 @@
 import os
+import sys
 
-import pya
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import (FAR_TRACK, GAP, GATE_TRACK, NEAR_TRACK, LayoutError, Picture, Row, alternate, boxes,  # noqa: E402
+                  column, finger_width, label, pcell, place, rect, ring_side, stack, start, strip_width, tie,
+                  write)
 
 # DEVICE SIZES
 # As in cells/core.spice: total width over all fingers and length, in um.
@@ -15,230 +19,7 @@ CC_SIDE = 34  # Cc, square
 GDS = globals().get("gds", "build/layout/core.gds")
 PNG = globals().get("png", "doc/core_layout.png")
 
-LAYERS = {
-    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0),
-    "metal2": (10, 0), "via2": (29, 0), "metal3": (30, 0), "metal5": (67, 0),
-    "topmetal1": (126, 0), "nwell": (31, 0), "tgo": (44, 0), "psd": (14, 0),
-}
-LABEL_PURPOSE = 25
-
-GRID = 0.005
-CUT = 0.19  # Via1 to Via4
-CUT_PITCH = 0.48  # space 0.29, so long rows of vias also pass V1.b1
-GAP = 0.8  # between diffusions of one row
-CONTACT_ROOM = 0.38  # one finger pitch is L plus this
-
-# GATE SIDE
-# Offsets outward from the diffusion edge.
-POLY_BAR = (0.18, 0.68)
-GATE_CONT = (0.35, 0.51)
-GATE_METAL1 = (0.28, 0.58)
-GATE_TRACK = (0.28, 0.70)
-NEAR_TRACK = (1.0, 1.5)
-FAR_TRACK = (1.9, 2.4)
-
-class LayoutError(RuntimeError):
-    """Stops klayout with a non-zero status, which SystemExit with a message does not."""
-
-
-layout = pya.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("core")
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
-pcells = {}
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(name, x1, y1, x2, y2):
-    x1, x2 = sorted((snap(x1), snap(x2)))
-    y1, y2 = sorted((snap(y1), snap(y2)))
-    top.shapes(layer[name]).insert(pya.DBox(x1, y1, x2, y2))
-    return (x1, y1, x2, y2)
-
-
-def label(name, text, box):
-    index = layout.layer(LAYERS[name][0], LABEL_PURPOSE)
-    x, y = snap((box[0] + box[2]) / 2), snap((box[1] + box[3]) / 2)
-    top.shapes(index).insert(pya.DText(text, pya.DTrans(x, y)))
-
-
-def pcell(device, **params):
-    key = (device, tuple(sorted(params.items())))
-    if key not in pcells:
-        values = {}
-        for name, value in params.items():
-            values[name] = f"{value:g}u" if name in ("w", "l") else (str(value) if name == "ng" else value)
-        cell = layout.create_cell(device, "SG13_dev", values)
-        if cell is None:
-            raise LayoutError(f"the kit's PCell {device} did not load (KLAYOUT_PATH must name the kit's klayout folder)")
-        pcells[key] = cell
-    return pcells[key]
-
-
-def place(cell, x, y, flip=False):
-    rotation = pya.DTrans.M0 if flip else pya.DTrans.R0
-    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(rotation, pya.DVector(snap(x), snap(y)))))
-
-
-def boxes(cell, name):
-    region = pya.Region(cell.begin_shapes_rec(layer[name])).merged()
-    found = [polygon.bbox() for polygon in region.each()]
-    return sorted((box.left * layout.dbu, box.bottom * layout.dbu, box.right * layout.dbu, box.top * layout.dbu)
-                  for box in found)
-
-
-def cuts(name, x1, y1, x2, y2, margin=0.05):
-    """A centred array of square cuts inside a rectangle."""
-    starts = []
-    for low, high in ((x1, x2), (y1, y2)):
-        room = high - low - 2 * margin
-        if room < CUT - 1e-6:
-            raise LayoutError(f"{name} at ({x1:.3f}, {y1:.3f}): {high - low:.3f} um holds no cut")
-        count = int((room - CUT) / CUT_PITCH + 1e-6) + 1
-        first = snap((low + high) / 2 - ((count - 1) * CUT_PITCH + CUT) / 2)
-        starts.append([first + index * CUT_PITCH for index in range(count)])
-    for x in starts[0]:
-        for y in starts[1]:
-            rect(name, x, y, x + CUT, y + CUT)
-
-
-def finger_width(size):
-    width = size["w"] / size["ng"]
-    if abs(width * 100 - round(width * 100)) > 1e-6 or width < 0.3:
-        raise LayoutError(f"a finger of {width:g} um is under 0.3 um or no multiple of 10 nm")
-    return round(width, 2)
-
-
-def strip_width(size):
-    return size["ng"] * (size["l"] + CONTACT_ROOM) + 0.3
-
-
-def alternate(first, second, fingers):
-    return [first if index % 2 == 0 else second for index in range(fingers + 1)]
-
-
-class Row:
-    """Strips on one diffusion edge, the gate side down or, flipped, up."""
-
-    def __init__(self, y, flip=False):
-        self.y = y
-        self.flip = flip
-        self.contacts = []  # (x, net)
-        self.groups = []  # [x1, x2, net, finger centres]
-        self.left = self.right = None
-
-    def at(self, offset):
-        return self.y - offset if self.flip else self.y + offset
-
-    def span(self, low, high):
-        return tuple(sorted((self.at(low), self.at(high))))
-
-    def strip(self, x, device, size, contacts, gates):
-        cell = pcell(device, w=finger_width(size) * len(gates), l=size["l"], ng=len(gates))
-        place(cell, x, self.y, self.flip)
-        metal = boxes(cell, "metal1")
-        poly = boxes(cell, "poly")
-        if len(metal) != len(contacts) or len(poly) != len(gates):
-            raise LayoutError(f"{device}: {len(metal)} contacts and {len(poly)} gates drawn, "
-                             f"{len(contacts)} and {len(gates)} wanted")
-        right = x + boxes(cell, "activ")[-1][2]
-        if abs(right - x - strip_width(size)) > 1e-3:
-            raise LayoutError(f"{device}: the strip is {right - x:.3f} um wide, {strip_width(size):.3f} um expected")
-        for box, net in zip(metal, contacts):
-            self.contacts.append((x + (box[0] + box[2]) / 2, net))
-        fingers = [(x + box[0], x + box[2]) for box in poly]
-        start = 0
-        for index in range(1, len(gates) + 1):
-            if index == len(gates) or gates[index] != gates[start]:
-                group = fingers[start:index]
-                self.groups.append([group[0][0], group[-1][1], gates[start], [(a + b) / 2 for a, b in group]])
-                start = index
-        self.left = x if self.left is None else self.left
-        self.right = right
-        self.height = finger_width(size)
-        return right + GAP
-
-    def gates(self, tracks, outer=()):
-        """Poly bars with their contacts, each strip of the gate's own net tied to its bar.
-
-        A net in outer is tied only where no other gate group is near, so a dummy finger at the
-        end of a strip takes its end contact and leaves the one it shares with the next device.
-        """
-        spans = [(group[0], group[1]) for group in self.groups]
-        for index, group in enumerate(self.groups):
-            x1, x2, net, centres = group
-            others = spans[:index] + spans[index + 1:]
-            for x, contact_net in self.contacts:
-                if net in outer and any(low - 0.5 < x < high + 0.5 for low, high in others):
-                    continue
-                if contact_net == net and x1 - 0.5 < x < x2 + 0.5:
-                    rect("metal1", x - 0.08, self.at(0), x + 0.08, self.at(-GATE_METAL1[0]))
-                    group[0], group[1] = min(group[0], x - 0.08), max(group[1], x + 0.08)
-            rect("poly", x1, self.at(-POLY_BAR[0]), x2, self.at(-POLY_BAR[1]))
-            for x in centres:
-                rect("cont", x - 0.08, self.at(-GATE_CONT[0]), x + 0.08, self.at(-GATE_CONT[1]))
-            rect("metal1", group[0], self.at(-GATE_METAL1[0]), group[1], self.at(-GATE_METAL1[1]))
-            if net not in tracks:
-                continue
-            reach = tracks[net]
-            if reach == GATE_TRACK:
-                low, high = self.span(-GATE_METAL1[0], -GATE_METAL1[1])
-                for x in centres:
-                    cuts("via1", x - 0.15, low, x + 0.15, high, margin=0.01)
-            else:
-                middle = (x1 + x2) / 2
-                rect("metal1", middle - 0.3, self.at(-GATE_METAL1[0]), middle + 0.3, self.at(-reach[1]))
-                low, high = self.span(-reach[0], -reach[1])
-                cuts("via1", middle - 0.3, low, middle + 0.3, high)
-
-    def gate_track(self, net, reach, left=None, right=None):
-        groups = [group for group in self.groups if group[2] == net]
-        x1 = min([group[0] for group in groups] + ([left] if left is not None else []))
-        x2 = max([group[1] for group in groups] + ([right] if right is not None else []))
-        low, high = self.span(-reach[0], -reach[1])
-        return rect("metal2", x1, low, x2, high)
-
-    def track(self, net, low, high, left=None, right=None, widen=None):
-        """A Metal2 strap over the diffusion, with vias down to every contact of its net."""
-        xs = [x for x, contact_net in self.contacts if contact_net == net]
-        y1, y2 = self.span(low, high)
-        for x in xs:
-            if widen:
-                rect("metal1", x - widen / 2, self.at(0), x + widen / 2, self.at(self.height))
-            rect("metal1", x - 0.145, y1, x + 0.145, y2)
-            cuts("via1", x - 0.145, y1, x + 0.145, y2)
-        x1 = min(xs + ([left] if left is not None else [])) - 0.3
-        x2 = max(xs + ([right] if right is not None else [])) + 0.3
-        return rect("metal2", x1, y1, x2, y2)
-
-
-def tie(device, x1, x2, y, right=None):
-    """A tie strip 1 um wide (NBL.a for ntap1), with its Metal2 strap."""
-    place(pcell(device, w=round(x2 - x1, 2), l=1), x1, y)
-    x = x1 + 0.6
-    while x + 0.6 < x2:
-        cuts("via1", x, y + 0.2, x + 0.4, y + 0.8, margin=0.0)
-        x += 2.0
-    return rect("metal2", x1, y + 0.1, x2 if right is None else right, y + 0.9)
-
-
-def column(x, width, spans):
-    """A vertical Metal3 strap with vias onto the Metal2 straps of its net."""
-    x1, x2 = x - width / 2, x + width / 2
-    y1 = min(span[1] for span in spans)
-    y2 = max(span[3] for span in spans)
-    box = rect("metal3", x1, y1, x2, y2)
-    for span in spans:
-        cuts("via2", max(x1, span[0]), span[1], min(x2, span[2]), span[3])
-    return box
-
-
-def stack(bottom, upper, x, y, columns=3, rows=3):
-    names = ("vt1_columns", "vt1_rows") if upper == "TopMetal1" else ("vn_columns", "vn_rows")
-    place(pcell("via_stack", b_layer=bottom, t_layer=upper, **{names[0]: columns, names[1]: rows}), x, y)
+top = start("core")
 
 
 # STRIPS
@@ -344,20 +125,6 @@ RING_TOP = UPPER + 2.8  # above the far gate track of the upper half
 CC_Y = TIE1
 if ROW2 - output_height < TIE1 + 2.0:
     raise LayoutError("M6 is taller than the mirror's row leaves room for")
-
-
-def ring_side(x, y1, y2):
-    """A vertical tie from the top of one horizontal tie to the bottom of the next.
-
-    The PCell puts its end contacts 0.08 um from its ends, too close to the contacts of the tie
-    it meets, so it stops 0.1 um short of each, and bare diffusion and Metal1 close the gaps.
-    """
-    place(pcell("ptap1", w=1, l=round(y2 - y1 - 0.2, 2)), x, y1 + 0.1)
-    for low, high in ((y1, y1 + 0.1), (y2 - 0.1, y2)):
-        rect("activ", x, low, x + 1.0, high)
-        rect("psd", x - 0.03, low, x + 1.03, high)
-    rect("metal1", x + 0.08, y1 - 0.1, x + 0.92, y1 + 0.4)
-    rect("metal1", x + 0.08, y2 - 0.4, x + 0.92, y2 + 0.1)
 
 
 # ROW 1: SPLIT MIRROR
@@ -478,45 +245,18 @@ label("metal2", "a", a_row1)
 label("metal3", "vdd", vdd_net)
 label("metal3", "vss", vss_net)
 
-os.makedirs(os.path.dirname(GDS) or ".", exist_ok=True)
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-layout.write(GDS, options)
-area = top.dbbox()
-print(f"core: {area.width():.2f} um by {area.height():.2f} um, {area.width() * area.height():.0f} um2, written to {GDS}")
+write(GDS)
 
 # PICTURE
-# The whole core 2000 pixels wide, with names drawn over the devices and the x net outlined. The
-# names and the outline go into the picture's copy of the layout only, never into the GDS.
+# The whole core 2000 pixels wide, with names drawn over the devices and the x net outlined.
 PICTURE_WIDTH = 2000
-NOTE_LAYER, OUTLINE_LAYER = (1000, 0), (1001, 0)
 NOTE_SIZE = 1.2  # um, and half that on the pair's fingers
-LABEL_SIZE = 0.5  # um, the port labels
 
 if PNG:
-    view = pya.LayoutView()
-    view.load_layout(GDS, False)
-    technology = os.path.join(os.environ.get("KLAYOUT_PATH", "").split(":")[0], "tech", "sg13g2.lyp")
-    if os.path.exists(technology):
-        view.load_layer_props(technology)
-    shown = {(1, 0), (5, 0), (8, 0), (10, 0), (30, 0), (67, 0), (126, 0), (31, 0), (36, 0), (10, 25), (30, 25)}
-    entry = view.begin_layers()
-    while not entry.at_end():
-        properties = entry.current()
-        source = (properties.source_layer, properties.source_datatype)
-        properties.visible = source in shown
-        view.set_layer_properties(entry, properties)
-        entry.next()
-
-    picture = view.cellview(0).layout()
-    picture_top = picture.top_cell()
-    notes = picture.layer(*NOTE_LAYER)
-    outline = picture.layer(*OUTLINE_LAYER)
+    picture = Picture(GDS)
 
     def note(text, x, y, size=NOTE_SIZE):
-        text = pya.DText(text, pya.DTrans(snap(x), snap(y)), size, -1)
-        text.halign, text.valign = pya.DText.HAlignCenter, pya.DText.VAlignCenter
-        picture_top.shapes(notes).insert(text)
+        picture.note(text, x, y, size)
 
     # pair: A is M1 (inp, x), B is M2 (inn, g)
     first_finger = pair_centre - pair_width / 2 + strip_width(pair_dummy) + GAP
@@ -549,31 +289,12 @@ if PNG:
 
     # x from the mirror's top track to both halves of the pair and M6's gate
     for box in (x_net, x_row1, pair["lower"]["x"], pair["upper"]["x"]):
-        picture_top.shapes(outline).insert(pya.DBox(*box))
+        picture.outline(box)
 
     # key, beside the output source and below Cc
     key = ("M1: pair, inp, drain x", "M2: pair, inn, drain g", "M3: mirror, diode side",
            "M4: mirror, output side", "off: gate-off finger", "magenta: the x net")
     for line, text in enumerate(key):
-        item = pya.DText(text, pya.DTrans(snap(SUPPLY_COLUMN + 2.5), snap(CC_Y - 1.5 - 1.3 * line)), 0.7, -1)
-        item.halign, item.valign = pya.DText.HAlignLeft, pya.DText.VAlignCenter
-        picture_top.shapes(notes).insert(item)
+        picture.note(text, SUPPLY_COLUMN + 2.5, CC_Y - 1.5 - 1.3 * line, 0.7, left=True)
 
-    for layer_number, colour, width in ((NOTE_LAYER, 0xffffff, 1), (OUTLINE_LAYER, 0xff40ff, 3)):
-        properties = pya.LayerPropertiesNode()
-        properties.source = f"{layer_number[0]}/{layer_number[1]}@1"
-        properties.frame_color = colour
-        properties.fill_color = colour
-        properties.dither_pattern = 1  # hollow
-        properties.width = width
-        view.insert_layer(view.end_layers(), properties)
-
-    view.set_config("text-font", "2")
-    view.set_config("text-visible", "true")
-    view.set_config("apply-text-trans", "true")
-    view.set_config("default-text-size", str(LABEL_SIZE))
-    view.set_config("grid-visible", "false")
-    view.max_hier()
-    view.zoom_fit()
-    view.save_image(PNG, PICTURE_WIDTH, int(PICTURE_WIDTH * area.height() / area.width()))
-    print(f"picture written to {PNG}")
+    picture.save(PNG, PICTURE_WIDTH)
