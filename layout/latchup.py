@@ -186,27 +186,47 @@ def upper_bound(piece, edges):
     return float(distances(centre[None, :], candidates(corners, edges))[0] + radius)
 
 
-def main(argv):
-    parser = argparse.ArgumentParser(description="Largest distance from any point of an N+ area outside an n-well to a substrate tie.")
-    parser.add_argument("gds", nargs="?", default="build/layout/core.gds")
-    parser.add_argument("cell", nargs="?", default="core")
-    args = parser.parse_args(argv)
-
-    dbu, nplus, ties = load(args.gds, args.cell)
+def measure(gds, cell):
+    dbu, nplus, ties = load(gds, cell)
     if nplus.is_empty():
-        raise MeasureError(f"{Path(args.gds).name}: cell '{args.cell}' holds no N+ area outside an n-well")
+        raise MeasureError(f"{Path(gds).name}: cell '{cell}' holds no N+ area outside an n-well")
     if ties.is_empty():
-        raise MeasureError(f"{Path(args.gds).name}: cell '{args.cell}' holds no substrate tie")
+        raise MeasureError(f"{Path(gds).name}: cell '{cell}' holds no substrate tie")
     edges = tie_edges(ties, dbu)
 
     distance, point, box, count = worst_area(nplus, edges, dbu)
-    return [
-        f"# {args.gds}, cell {args.cell}: {count} N+ areas, {len(list(ties.each()))} substrate ties",
+    details = [
+        f"# {gds}, cell {cell}: {count} N+ areas, {len(list(ties.each()))} substrate ties",
         f"# worst N+ area from ({box.left * dbu:.3f}, {box.bottom * dbu:.3f}) to ({box.right * dbu:.3f},"
         f" {box.top * dbu:.3f}) um, farthest at ({point[0]:.3f}, {point[1]:.3f}) um",
-        f"# the largest distance lies between the figure and {TOLERANCE:g} um more",
-        wrdata.format_figure("lu_b_max_um", distance),
     ]
+    return distance, details
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(
+        description="Largest distance from any point of an N+ area outside an n-well to a substrate tie, "
+                    "in each drawn block and over all of them.")
+    parser.add_argument("blocks", nargs="*", metavar="GDS CELL", default=["build/layout/core.gds", "core"],
+                        help="pairs of a GDS file and its top cell")
+    args = parser.parse_args(argv)
+    if len(args.blocks) % 2:
+        raise MeasureError("give each GDS file with its cell: GDS CELL [GDS CELL ...]")
+    pairs = list(zip(args.blocks[0::2], args.blocks[1::2]))
+    cells = [cell for _, cell in pairs]
+    if len(set(cells)) != len(cells):
+        raise MeasureError(f"a cell is named twice: {' '.join(cells)}")
+
+    lines, worst = [], 0.0
+    for gds, cell in pairs:
+        distance, details = measure(gds, cell)
+        lines += details
+        if len(pairs) > 1:
+            lines.append(wrdata.format_figure(f"lu_b_{cell}_um", distance))
+        worst = max(worst, distance)
+    lines.append(f"# the largest distance lies between the figure and {TOLERANCE:g} um more")
+    lines.append(wrdata.format_figure("lu_b_max_um", worst))
+    return lines
 
 
 if __name__ == "__main__":

@@ -178,3 +178,30 @@ def test_garbled_file(tmp_path):
     path = tmp_path / "test.gds"
     path.write_bytes(b"\x00\x06\x00\x02\x00\x03garbage")
     assert_fails(run_latchup(path, "core"), "test.gds")
+
+
+# SEVERAL BLOCKS
+
+def test_each_block_and_the_largest(tmp_path):
+    near = write_layout(tmp_path / "near.gds", tie(0, 0, 1, 10) + nplus(5, 4, 7, 6), cell="near")
+    far = write_layout(tmp_path / "far.gds", tie(0, 0, 1, 10) + nplus(15, 4, 17, 6), cell="far")
+    result = run_latchup(near, "near", far, "far")
+    assert result.returncode == 0, result.stderr
+    assert result.figures["lu_b_near_um"] == pytest.approx(6.0, abs=0.002)
+    assert result.figures["lu_b_far_um"] == pytest.approx(16.0, abs=0.002)
+    assert result.figures["lu_b_max_um"] == pytest.approx(16.0, abs=0.002)
+
+
+def test_block_without_its_cell(tmp_path):
+    path = write_layout(tmp_path / "test.gds", tie(0, 0, 1, 10) + nplus(15, 4, 17, 6))
+    assert_fails(run_latchup(path, "core", path), "GDS CELL")
+
+
+def test_block_named_twice(tmp_path):
+    path = write_layout(tmp_path / "test.gds", tie(0, 0, 1, 10) + nplus(15, 4, 17, 6))
+    assert_fails(run_latchup(path, "core", path, "core"), "named twice")
+
+
+def test_one_block_failing_fails_all(tmp_path):
+    good = write_layout(tmp_path / "good.gds", tie(0, 0, 1, 10) + nplus(5, 4, 7, 6), cell="good")
+    assert_fails(run_latchup(good, "good", tmp_path / "none.gds", "none"), "none.gds: file not found")
