@@ -19,13 +19,17 @@ import settling  # noqa: E402
 import wrdata  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
-CONFIGURATIONS = {"daymux": "signoff/daymux.toml", "core": "signoff/core.toml"}
+BLOCKS = ("core", "mux4", "bias", "padnet")  # the drawn blocks, each with a configuration of its own
+CONFIGURATIONS = {"daymux": "signoff/daymux.toml", **{block: f"signoff/{block}.toml" for block in BLOCKS}}
+TEMPLATE = Path(__file__).resolve().parent / "datasheet.md.in"
+PLACEHOLDER = re.compile(r"\{([a-z][a-z0-9_]*)\}")
 TYPICAL = "tt_3v3_27C"
 PLOT_CORNERS = ("tt_3v3_27C", "ss_3v0_85C", "ff_3v6_m40C")
 MODES = (("fast", 1), ("slow", 0))
 LEVEL = "1p0"
 INPUT_RANGE = (0.3, 1.5)  # V
 EXTRACTED = re.compile(r"^\* (\w+), extracted by Magic$")
+CELL_HEADER = re.compile(r"^\* (\w+)$")
 NUMBER = r"[-+]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^([a-z][a-z0-9_]*) = ({NUMBER})$")
 LOGGED = re.compile(rf"^([a-z][a-z0-9_]*)\s*=\s*({NUMBER})(?:\s|$)")  # ngspice's measures add at= or from= to=
@@ -214,16 +218,24 @@ def read_pending(path):
 # SOURCES
 
 def netlist_source(folder):
-    """extracted or schematic, from the cells that the run simulated."""
+    """extracted, partly extracted or schematic, from the cells that the run simulated.
+
+    A run is extracted when every drawn block among its cells ran from its extraction.
+    """
     path = folder / "cells.spice"
     if not path.is_file():
         raise Refusal(f"{path}: missing, so the run's netlist is unknown")
     lines = [line.strip() for line in path.read_text(errors="replace").splitlines()]
-    if any(EXTRACTED.match(line) for line in lines):
+    if not any(line.lower().startswith(".subckt") for line in lines):
+        raise Refusal(f"{path}: no subcircuit, so the run's netlist is unknown")
+    extracted = {match.group(1) for line in lines if (match := EXTRACTED.match(line))}
+    schematic = {match.group(1) for line in lines if (match := CELL_HEADER.match(line))}
+    drawn_schematic = schematic & set(BLOCKS)
+    if extracted and not drawn_schematic:
         return "extracted"
-    if any(line.lower().startswith(".subckt") for line in lines):
-        return "schematic"
-    raise Refusal(f"{path}: no subcircuit, so the run's netlist is unknown")
+    if extracted:
+        return "partly extracted"
+    return "schematic"
 
 
 def row_folders(record, bench, line):
@@ -679,27 +691,30 @@ def collect(records, project=ROOT):
     if records.resolve() == design_runs or design_runs in records.resolve().parents:
         raise Refusal(f"{records}: a design run under build/sim, not a sign-off record")
     daymux = load_record(records, "daymux", project)
-    core = load_record(records, "core", project)
+    blocks = {block: load_record(records, block, project) for block in BLOCKS}
     pending = read_pending(project / "signoff" / "pending")
     corners = configuration_corners(daymux)
     names = [corner["name"] for corner in corners]
-    layout = ROOT / "doc" / "core_layout.png"
-    if not layout.is_file():
-        raise Refusal(f"{layout}: missing, run make layout")
+    pictures = {}
+    for block in BLOCKS:
+        pictures[block] = ROOT / "doc" / f"{block}_layout.png"
+        if not pictures[block].is_file():
+            raise Refusal(f"{pictures[block]}: missing, run make layout")
+    every = {"daymux": daymux, **blocks}
     return {
         "daymux": daymux,
-        "core": core,
+        "blocks": blocks,
         "corners": corners,
-        "results": {"daymux": results(daymux, pending), "core": results(core, pending)},
-        "checks": {"daymux": other_checks(daymux), "core": other_checks(core)},
+        "results": {name: results(record, pending) for name, record in every.items()},
+        "checks": {name: other_checks(record) for name, record in every.items()},
         "loop": loop_runs(daymux, names),
         "step": transient_runs(daymux, "step", "step.dat", ("src", "pad")),
         "wake": transient_runs(daymux, "wake", "wake.dat", ("en", "pad")),
         "port": port_runs(daymux, names),
         "overshoot": overshoot_runs(daymux, names),
         "model": model_runs(daymux, names),
-        "layout": layout,
-        "open_items": open_items(pending, daymux, core),
+        "pictures": pictures,
+        "open_items": open_items(pending, *every.values()),
     }
 
 
@@ -864,6 +879,8 @@ def plot_model_step(run, path):
 
 
 # TEXT
+# Each part gives the values of its placeholders in the template: a table or a list as lines, a
+# figure or a run as text.
 
 def table_lines(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
@@ -883,57 +900,22 @@ def sources_of(runs):
     return " and ".join(sorted({run["source"] for run in runs}))
 
 
-def description():
-    return [
-        "Daymux is an analog observation port for IHP SG13G2 radio chips. A 4:1 transmission-gate mux "
-        "selects one of four on-chip nodes, and a unity-gain two-stage buffer drives it to a bond pad "
-        "through a series rsil resistor into the tester's 20 pF in parallel with 100 kohm.",
-        "",
-        "The buffer uses split-length indirect compensation. A PMOS input pair drives a split-length NMOS "
-        "current-mirror load, and Cc (cap_cmim) returns from the output to the low-impedance node between "
-        "the split devices on the output side. This gives a left-half-plane zero in place of the Miller "
-        "zero and lifts the output pole. The feedback is sensed at the buffer output, ahead of rsil.",
-        "",
-        "MODE selects the fast or the slow mode, whose currents differ about eight to one in every bias branch. With EN "
-        "low the port is powered down: every mux gate opens, every internal node is parked, and the pad is "
-        "pulled low through rsil. All currents are mirrored from the 10 uA bench current at ibias.",
-    ]
+def listed(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
 
 
-def pins():
-    return table_lines(
-        ("pin", "direction", "level", "function"),
-        [
-            ("in0 to in3", "analog input", "0.3 to 1.5 V", "observed nodes, each driven through 1 kohm in the testbenches"),
-            ("sel1, sel0", "logic input", "0 or 3.3 V", "channel number"),
-            ("en", "logic input", "0 or 3.3 V", "high enables the port, low powers it down"),
-            ("mode", "logic input", "0 or 3.3 V", "high selects the fast mode, low the slow mode"),
-            ("ibias", "analog input", "10 uA into the pin", "bias current, sunk to vss by an NMOS diode"),
-            ("pad", "analog output", "0.3 to 1.5 V", "to the bond pad"),
-            ("vdd, vss", "supply", "3.0 to 3.6 V", "port supply and ground"),
-        ],
-    )
+def bullets(entries):
+    return entries or ["- none"]
 
 
-def conditions(sheet):
-    lines = table_lines(
-        ("quantity", "range"),
-        [
-            ("supply vdd", "3.0 to 3.6 V"),
-            ("temperature", "-40 to 85 C"),
-            ("input and output", "0.3 to 1.5 V"),
-            ("control pins sel1, sel0, en, mode", "0 or 3.3 V at every supply"),
-            ("bias current into ibias", "10 uA, excluded from the supply current"),
-            ("load at the pad", "20 pF in parallel with 100 kohm, with 0.5 pF of bond capacitance and the kit's ESD diodes"),
-            ("source of each input", "1 kohm, 1 ns edges"),
-        ],
-    )
-    lines += ["", "Every row is simulated at these corners of the specification:", ""]
+def conditions_values(sheet):
     rows = []
     for corner in sheet["corners"]:
         passives = ", ".join(f"{key} {corner[key]}" for key in ("res", "cap", "hbt") if key in corner) or "typical"
         rows.append((corner["name"], corner["process"], f"{corner['vdd']:g} V", f"{corner['temp']:g} C", passives))
-    return lines + table_lines(("corner", "process", "vdd", "temperature", "resistors, capacitors, HBT"), rows)
+    return {"corners_table": table_lines(("corner", "process", "vdd", "temperature", "resistors, capacitors, HBT"),
+                                         rows)}
 
 
 def result_rows(entries):
@@ -944,68 +926,40 @@ def result_rows(entries):
     return rows
 
 
-def results_section(sheet):
-    daymux, core = sheet["daymux"], sheet["core"]
-    lines = ["## Results", ""]
-    lines += table_lines(
-        ("configuration", "contents", "verdict"),
-        [
-            (f"`{daymux.configuration}`", "the whole port, every row at every corner", f"SIGNOFF {daymux.verdict}"),
-            (f"`{core.configuration}`", "the drawn core: DRC, LVS, extraction and one row on the core alone",
-             f"SIGNOFF {core.verdict}"),
-        ],
-    )
-    lines += [""]
-    for record in (daymux, core):
-        if record.verdict == "OPEN":
-            lines += [
-                f"The record of {record.configuration} is SIGNOFF OPEN: every item that failed stands on "
-                "the pending list, and each such row is printed below as unmet or not built, with its reason.",
-                "",
-            ]
-    lines += [
-        "Each row gives its worst value over every corner, mode and sample of the run, and where it "
-        "was found. Note that the sign-off writes schematic in the netlist column of values.csv even "
-        "where the core is its extraction, so the source given here is read from each run folder's "
-        "cells.spice, which marks a core extracted by Magic. A source of extracted means that the core "
-        "ran from its extraction and the other blocks from their schematics.",
-        "",
-        f"### Port ({daymux.configuration})",
-        "",
-    ]
-    lines += table_lines(("row", "limit", "worst", "at", "source", "status"), result_rows(sheet["results"]["daymux"]))
-    lines += ["", f"### Drawn core ({core.configuration})", ""]
-    lines += table_lines(("row", "limit", "worst", "at", "source", "status"), result_rows(sheet["results"]["core"]))
-    lines += ["", "The other checks of both records:", ""]
-    checks = [(f"{record.name}: {name}", status, text) for record in (daymux, core)
+def results_values(sheet):
+    daymux, blocks = sheet["daymux"], sheet["blocks"]
+    every = {"daymux": daymux, **blocks}
+    contents = [(f"`{daymux.configuration}`", "the whole port, every row at every corner", f"SIGNOFF {daymux.verdict}")]
+    contents += [(f"`{record.configuration}`", f"the drawn {name}: DRC, LVS, extraction and one row on it alone",
+                  f"SIGNOFF {record.verdict}") for name, record in blocks.items()]
+
+    corner_sets = {tuple(corner["name"] for corner in record.corners) for record in blocks.values()}
+    if len(corner_sets) != 1:
+        raise Refusal("the drawn blocks' configurations do not share their corners")
+    block_rows = [(name, f"`{record.configuration}`") + row for name, record in blocks.items()
+                  for row in result_rows(sheet["results"][name])]
+
+    checks = [(f"{record.name}: {name}", status, text) for record in every.values()
               for name, status, text in sheet["checks"][record.name]]
-    lines += table_lines(("check", "status", "items"), checks)
+    open_rows = [entry for name in every for entry in sheet["results"][name] if entry["reason"]]
+    return {
+        "configurations_table": table_lines(("configuration", "contents", "verdict"), contents),
+        "drawn_blocks": listed(blocks),
+        "port_configuration": daymux.configuration,
+        "port_results": table_lines(("row", "limit", "worst", "at", "source", "status"),
+                                    result_rows(sheet["results"]["daymux"])),
+        "block_corners": listed(corner_sets.pop()),
+        "block_results": table_lines(("block", "configuration", "row", "limit", "worst", "at", "source", "status"),
+                                     block_rows),
+        "checks_table": table_lines(("check", "status", "items"), checks),
+        "open_rows": bullets([f"- `{entry['name']}` ({entry['status']}): {entry['reason']}" for entry in open_rows]),
+        "open_items": bullets([f"- `{key}`: {reason}" for key, reason in sheet["open_items"]]),
+    }
 
-    open_rows = [entry for name in ("daymux", "core") for entry in sheet["results"][name] if entry["reason"]]
-    if open_rows:
-        lines += ["", "Rows not met in this record, with their reasons from the pending list:", ""]
-        lines += [f"- `{entry['name']}` ({entry['status']}): {entry['reason']}" for entry in open_rows]
-    if sheet["open_items"]:
-        lines += ["", "Other open items on the pending list:", ""]
-        lines += [f"- `{key}`: {reason}" for key, reason in sheet["open_items"]]
-    return lines
 
-
-def loop_section(sheet, image):
+def loop_values(sheet, image):
     daymux = sheet["daymux"]
     runs = [sheet["loop"][corner, mode] for corner in PLOT_CORNERS for mode, _ in MODES]
-    lines = [
-        "## Loop gain",
-        "",
-        "The loop gain is formed from the loop bench's two probe runs at the inn cut (Tian's method) "
-        "with a 1.0 V input, rsil and the pad load in place.",
-        "",
-        f"![Loop gain and phase]({image})",
-        "",
-        f"*Source: {sources_of(runs)}. "
-        f"Run: {daymux.run(', '.join(PLOT_CORNERS) + ', modes fast and slow, 1.0 V input', 'loop')}.*",
-        "",
-    ]
     rows = []
     for corner in PLOT_CORNERS:
         for mode, _ in MODES:
@@ -1013,65 +967,51 @@ def loop_section(sheet, image):
             rows.append((corner, mode, f"{found.dc_gain:.1f} dB", f"{found.unity / 1e6:.3g} MHz", f"{found.phase:.1f} deg",
                          f"{found.gain:.1f} dB", f"{found.shelf:.1f} deg"))
     header = ("corner", "mode", "DC gain", "unity-gain frequency", "phase margin", "gain margin", "least margin above -6 dB")
-    lines += table_lines(header, rows)
-    return lines
+    return {
+        "loop_image": image,
+        "loop_source": sources_of(runs),
+        "loop_run": daymux.run(", ".join(PLOT_CORNERS) + ", modes fast and slow, 1.0 V input", "loop"),
+        "loop_table": table_lines(header, rows),
+    }
 
 
-def transient_section(sheet, step_image, wake_image):
+def transient_values(sheet, step_image, wake_image):
     daymux = sheet["daymux"]
     rows = []
     for mode, _ in MODES:
         step, wake = sheet["step"][mode]["figures"], sheet["wake"][mode]["figures"]
         rows.append((mode, f"{step['rise_ns']:.1f} ns", f"{step['fall_ns']:.1f} ns", f"{step['overshoot_pct']:.2f} %",
                      f"{wake['wake_us']:.3f} us"))
-    lines = [
-        "## Step and wake-up",
-        "",
-        "Channel 0 steps from 0.6 to 1.1 V and back with 1 ns edges. The settling time runs from the "
-        "input's mid-level crossing to the pad's last exit from a band of 0.1% of the step around its "
-        "final value. For the wake-up, EN rises after a parked start with 1.0 V on channel 0, and the "
-        "band is 1 mV.",
-        "",
-    ]
-    lines += table_lines(("mode", "rise", "fall", "overshoot", "wake-up"), rows)
-    lines += [
-        "",
-        f"*Source: {sources_of(list(sheet['step'].values()) + list(sheet['wake'].values()))}. "
-        f"Run: {daymux.run(TYPICAL + ', mode=1 and mode=0', 'step and bench wake')}.*",
-        "",
-        f"![Steps in fast and slow mode]({step_image})",
-        "",
-        f"*Source: {sources_of(sheet['step'].values())}. Run: {daymux.run(TYPICAL + ', mode=1 and mode=0', 'step')}.*",
-        "",
-        f"![Wake-up in fast and slow mode]({wake_image})",
-        "",
-        f"*Source: {sources_of(sheet['wake'].values())}. Run: {daymux.run(TYPICAL + ', mode=1 and mode=0', 'wake')}.*",
-        "",
-    ]
-    return lines + overshoot_lines(sheet)
+    typical = TYPICAL + ", mode=1 and mode=0"
+    return {
+        "transient_table": table_lines(("mode", "rise", "fall", "overshoot", "wake-up"), rows),
+        "transient_source": sources_of(list(sheet["step"].values()) + list(sheet["wake"].values())),
+        "transient_run": daymux.run(typical, "step and bench wake"),
+        "step_image": step_image,
+        "step_source": sources_of(sheet["step"].values()),
+        "step_run": daymux.run(typical, "step"),
+        "wake_image": wake_image,
+        "wake_source": sources_of(sheet["wake"].values()),
+        "wake_run": daymux.run(typical, "wake"),
+    } | overshoot_values(sheet)
 
 
-def overshoot_lines(sheet):
+def overshoot_values(sheet):
     runs = sheet["overshoot"]
     corners = [corner["name"] for corner in sheet["corners"]]
     rows = [(corner, *(f"{runs[corner, mode]['overshoot_pct']:.2f} %" for mode, _ in MODES)) for corner in corners]
     fast = {corner: runs[corner, "fast"]["overshoot_pct"] for corner in corners}
     least, most = min(fast, key=fast.get), max(fast, key=fast.get)
-    return [
-        "The step's overshoot at every corner, in percent of the step:",
-        "",
-    ] + table_lines(("corner", "fast mode", "slow mode"), rows) + [
-        "",
-        f"*Source: {sources_of(runs.values())}. Run: {sheet['daymux'].run('every corner, mode=1 and mode=0', 'step')}.*",
-        "",
-        f"In fast mode the step overshoots by {fast[least]:.2f}% ({least}) to {fast[most]:.2f}% ({most}). On a "
-        "fast rise the pair steers its whole tail current to one side, so x falls to near ground and M6 stays "
-        "off while the pad slews on M7's current. The clamp that holds x in slow mode is open in fast mode. "
-        "No row bounds the fast-mode overshoot, which is accepted for an observation port.",
-    ]
+    return {
+        "overshoot_table": table_lines(("corner", "fast mode", "slow mode"), rows),
+        "overshoot_source": sources_of(runs.values()),
+        "overshoot_run": sheet["daymux"].run("every corner, mode=1 and mode=0", "step"),
+        "overshoot_least": f"{fast[least]:.2f}% ({least})",
+        "overshoot_most": f"{fast[most]:.2f}% ({most})",
+    }
 
 
-def dc_section(sheet, image):
+def dc_values(sheet, image):
     daymux = sheet["daymux"]
     runs = [sheet["model"][corner["name"]] for corner in sheet["corners"]]
     rows = []
@@ -1083,20 +1023,15 @@ def dc_section(sheet, image):
             error = (table["pad"] - vin)[inside]
             at_one_volt = np.interp(1.0, vin, table["pad"] - vin)
             rows.append((corner["name"], mode, millivolts(at_one_volt), millivolts(error.min()), millivolts(error.max())))
-    return [
-        "## DC transfer error",
-        "",
-        "The pad minus the input over the input range, from the transistor sweeps of the model bench. "
-        "These runs draw no mismatch sample, so the error shown is the systematic part of the offset.",
-        "",
-        f"![DC transfer error]({image})",
-        "",
-        f"*Source: {sources_of(runs)}. Run: {daymux.run('every corner, mode=1 and mode=0', 'model (transistor sweeps)')}.*",
-        "",
-    ] + table_lines(("corner", "mode", "at 1.0 V", "least", "greatest"), rows)
+    return {
+        "dc_image": image,
+        "dc_source": sources_of(runs),
+        "dc_run": daymux.run("every corner, mode=1 and mode=0", "model (transistor sweeps)"),
+        "dc_table": table_lines(("corner", "mode", "at 1.0 V", "least", "greatest"), rows),
+    }
 
 
-def kick_section(sheet, image):
+def kick_values(sheet, image):
     daymux = sheet["daymux"]
     typical = sheet["port"][TYPICAL]
     start, old, new, _, _ = worst_pad_change(typical)
@@ -1122,77 +1057,56 @@ def kick_section(sheet, image):
             f"{run['stray_kick_mv']:.3g} mV",
             run["source"],
         ))
-    stray_row = daymux.rows[STRAY_ROW]
-    return [
-        "## Channel change",
-        "",
-        "At a SEL change the decoder opens the old gate before the new one closes, so muxout floats through "
-        "the break-before-make gap (tens of nanoseconds), and when the new gate closes muxout shares its charge with the newly selected "
-        "input. The charge injection is the charge that a change moves through an input's 1 kohm source, "
-        "as the integral of its current over the change, given for the input that moved the most. The kick "
-        "at an input is its largest departure from its own source, and the kick at the pad is how far the pad "
-        "leaves the span between its settled levels before and after the change. The port bench also times "
-        "how long a channel other than the old and the new one conducts during a change, and gives the "
-        f"largest kick on such a channel's input. Our own row {STRAY_ROW} bounds that time "
-        f"({limit_text(stray_row, 'ns')}), and no row bounds the charge or the kicks.",
-        "",
-        f"![Channel change]({image})",
-        "",
-        f"*Source: {typical['source']}. Run: {daymux.run(where, 'port')}.*",
-        "",
-    ] + table_lines(("corner", "charge injection", "worst input kick", "worst pad kick", "other channel conducting",
-                     "kick on another channel's input", "source"), rows) + [
-        "",
-        f"*Run: {daymux.run('every corner', 'port')}.*",
-        "",
-    ] + kick_findings(sheet, worst_inputs, worst_pads)
+    header = ("corner", "charge injection", "worst input kick", "worst pad kick", "other channel conducting",
+              "kick on another channel's input", "source")
+    return {
+        "stray_limit": limit_text(daymux.rows[STRAY_ROW], "ns"),
+        "kick_image": image,
+        "kick_source": typical["source"],
+        "kick_run": daymux.run(where, "port"),
+        "kick_table": table_lines(header, rows),
+        "kick_table_run": daymux.run("every corner", "port"),
+    } | kick_findings(sheet, worst_inputs, worst_pads)
 
 
 def kick_findings(sheet, worst_inputs, worst_pads):
-    """What the channel-change table shows, in words that follow from its figures."""
+    """The channel-change table's extremes."""
     port_runs = sheet["port"]
     stray_corner = max(port_runs, key=lambda corner: port_runs[corner]["stray_ns"])
     kick_corner = max(port_runs, key=lambda corner: port_runs[corner]["stray_kick_mv"])
-    stray = port_runs[stray_corner]["stray_ns"]
-    if stray > 0:
-        text = (f"A channel other than the old and the new one conducts for up to {stray:.3g} ns "
-                f"({stray_corner}).")
-    else:
-        text = "No channel other than the old and the new one conducts during any change at any corner."
-    text += (f" The largest kick on the input of such a channel is {port_runs[kick_corner]['stray_kick_mv']:.3g} mV "
-             f"({kick_corner}).")
-
     on_new = [corner for corner, change in worst_inputs.items() if change[3][0] == change[2]]
     if len(on_new) == len(worst_inputs):
-        text += " At every corner the worst input kick is on the newly selected input."
+        corners = "every corner"
     elif on_new:
-        text += (f" The worst input kick is on the newly selected input at {', '.join(on_new)}, and on another "
-                 "input elsewhere.")
+        corners = f"{listed(on_new)} of the {len(worst_inputs)} corners"
     else:
-        text += " At no corner is the worst input kick on the newly selected input."
-
+        corners = f"none of the {len(worst_inputs)} corners"
     pad_corner = max(worst_pads, key=lambda corner: worst_pads[corner][4][0])
     excursion, side, level = worst_pads[pad_corner][4]
-    text += (f" The pad leaves the span of its settled levels by at most {excursion * 1e3:.0f} mV, {side} "
-             f"{level:.2f} V ({pad_corner}).")
-    return [text]
+    return {
+        "stray_longest": f"{port_runs[stray_corner]['stray_ns']:.3g} ns ({stray_corner})",
+        "stray_kick": f"{port_runs[kick_corner]['stray_kick_mv']:.3g} mV ({kick_corner})",
+        "new_input_corners": corners,
+        "pad_excursion": f"{excursion * 1e3:.0f} mV, {side} {level:.2f} V ({pad_corner})",
+    }
 
 
-def layout_section(sheet, image):
-    core = sheet["core"]
-    figures = core.report["figures"]
-    lines = ["## Core layout", "", f"![The drawn core]({image})", ""]
-    facts = []
-    if "core.area_um2" in figures:
-        facts.append(f"an area of {figures['core.area_um2']:.0f} um2")
-    if "core.wiring_fF" in figures:
-        facts.append(f"{figures['core.wiring_fF']:.0f} fF of extracted wiring capacitance")
-    text = "The core is drawn in KLayout from the kit's PCells, with a common-centroid input pair"
-    if facts:
-        text += ", and has " + " and ".join(facts)
-    lines += [f"{text}.", "", "*Source: layout (the picture from make layout), area and wiring extracted. "
-              f"Run: {core.run()}.*"]
-    return lines
+def layout_values(sheet, out):
+    rows, runs, values = [], [], {}
+    for name, record in sheet["blocks"].items():
+        figures = record.report["figures"]
+        area = figures.get(f"{name}.area_um2")
+        wiring = figures.get(f"{name}.wiring_fF")
+        if area is None:
+            raise Refusal(f"{record.folder / 'report.json'}: no figure {name}.area_um2")
+        if wiring is None:
+            raise Refusal(f"{record.folder / 'report.json'}: no figure {name}.wiring_fF")
+        rows.append((name, f"{area:.0f} um2", f"{wiring:.0f} fF", f"`{record.configuration}`"))
+        runs.append(record.run())
+        values[f"{name}_picture"] = Path(os.path.relpath(sheet["pictures"][name], out.resolve())).as_posix()
+    values["layout_table"] = table_lines(("block", "area", "extracted wiring capacitance", "configuration"), rows)
+    values["layout_runs"] = "; ".join(runs)
+    return values
 
 
 def engineering(value, unit):
@@ -1268,36 +1182,10 @@ def uncancelled(roots, kind):
     return kept or roots[kind]
 
 
-def poles_section(sheet):
+def poles_values(sheet):
     daymux = sheet["daymux"]
     corners = [TYPICAL] + [corner["name"] for corner in sheet["corners"] if corner["name"] != TYPICAL]
     model = sheet["model"]
-    lines = [
-        "## Poles and zeros",
-        "",
-        "Saxena and Baker (Indirect Compensation Technique for Low-Voltage CMOS Op-amps, section III.A) "
-        "give these equations for the split-length current-mirror load, written here as magnitudes in Hz:",
-        "",
-        "- (1) f_un = gm1 / (2 pi 2 Cc)",
-        "- (2) p1 = 1 / (2 pi 2 gm2 R2 R1 Cc)",
-        "- (3) z1 = 4 gmp / (2 pi 3 (Cc + CA))",
-        "- (4) p2 = gm2 Cc / (2 pi 2 C1 CL)",
-        "",
-        "Our own unity-gain frequency is f_u = gm1 / (pi Cc), four times (1). The current that Cc returns "
-        "into the node between the split devices divides between the triode device below it and the "
-        "source of the saturated device above it, so only about half of it reaches the first-stage "
-        "output and the Miller capacitance there is Cc / 2. Our p1 is then f_u over the DC gain "
-        "gm1 R1 gm2 R2. Because the feedback is sensed ahead of rsil, the loop drives rsil in series with "
-        "CL, which lowers p2 by 1 + gm2 Cc rsil / (2 C1) and adds a zero at 1 / (2 pi rsil CL).",
-        "",
-        "The symbols are the reference's: R1 and C1 belong to the first-stage output, R2 to the output, "
-        "CA to the node between the split devices, and CL is the load. gm1 is the transconductance of the "
-        "pair's side on the first-stage output, gmp that of the saturated split device above the node "
-        "between the split devices, and gm2 that of the output NMOS. The small-signal values are taken at "
-        "1.0 V input from an operating point of the port, with the capacitance of every device terminal on "
-        "a node and the extracted wiring on it (model/smallsignal.py):",
-        "",
-    ]
     rows = []
     for corner in corners:
         parameters = model[corner]["parameters"]
@@ -1307,10 +1195,14 @@ def poles_section(sheet):
                          engineering(value["gmp"], "S"), engineering(value["r1"], "ohm"), engineering(value["r2"], "ohm"),
                          engineering(value["c1"], "F"), engineering(value["ca"], "F"), engineering(value["cl"], "F"),
                          engineering(value["cc"], "F"), engineering(parameters["rsil"], "ohm")))
-    lines += table_lines(("corner", "mode", "gm1", "gm2", "gmp", "R1", "R2", "C1", "CA", "CL", "Cc", "rsil"), rows)
-    operating_sources = sources_of([model[corner] for corner in corners])
-    model_run = daymux.run("every corner, 1.0 V input", "model")
-    lines += ["", f"*Source: {operating_sources}. Run: {model_run}.*", ""]
+    values = {
+        "small_signal_table": table_lines(("corner", "mode", "gm1", "gm2", "gmp", "R1", "R2", "C1", "CA", "CL", "Cc",
+                                           "rsil"), rows),
+        "operating_source": sources_of([model[corner] for corner in corners]),
+        "model_run": daymux.run("every corner, 1.0 V input", "model"),
+        "loop_run_all": daymux.run("every corner, 1.0 V input", "loop"),
+        "doublet_pct": f"{DOUBLET * 100:.0f}",
+    }
 
     # nodal model against the loop bench
     agreement, worst_fu, worst_pm = [], 0.0, 0.0
@@ -1323,47 +1215,18 @@ def poles_section(sheet):
             agreement.append((corner, mode, f"{nodal['dc_gain_db']:.1f} dB", f"{loop.dc_gain:.1f} dB",
                               hertz(nodal["ugf_mhz"] * 1e6), hertz(loop.unity),
                               f"{nodal['pm_deg']:.1f} deg", f"{loop.phase:.1f} deg"))
-    loop_sources = sources_of([sheet["loop"][corner, mode] for corner in corners for mode, _ in MODES])
-    lines += [
-        "The poles and zeros come from a nodal model of the loop built from the same operating point "
-        "(model/nodal.py). It holds every device of the core, bias, mux4 and padnet with its "
-        "transconductances and its whole capacitance matrix, overlap and junction capacitances included, "
-        "the extracted wiring of the core, the estimated wire loads between the blocks, Cc, rsil from its "
-        "DC drop and the 20.5 pF || 100 kohm load. The supplies, the decoder's outputs and the ibias pin are "
-        "held at AC ground, and the loop is cut at inn as the loop bench cuts it. Its loop gain against the "
-        "loop bench's at 1.0 V input:",
-        "",
-    ]
-    lines += table_lines(("corner", "mode", "DC gain, nodal", "DC gain, loop bench", "f_u, nodal", "f_u, loop bench",
-                          "phase margin, nodal", "phase margin, loop bench"), agreement)
-    lines += [
-        "",
-        f"Over these runs the nodal model's f_u lies within {worst_fu * 100:.1f}% of the loop bench's and its "
-        f"phase margin within {worst_pm:.1f} degrees.",
-        "",
-        f"*Sources: nodal model from the {operating_sources} operating point, loop bench on the "
-        f"{loop_sources} netlist. Runs: {model_run}, and {daymux.run('every corner, 1.0 V input', 'loop')}.*",
-        "",
-        "Poles and zeros of the nodal model up to 1 GHz. A complex pair is given once, by its natural "
-        "frequency and Q, and a zero in the right half-plane is marked RHP. A real zero in the left half-plane "
-        f"and the real left-half-plane pole nearest to it, within {DOUBLET * 100:.0f}% of each other, nearly "
-        "cancel in the loop gain and are each marked (d). A pole that is the nearest of several zeros pairs "
-        "with the nearest of them only. The comparisons below leave such doublets out:",
-        "",
-    ]
+    values["nodal_table"] = table_lines(("corner", "mode", "DC gain, nodal", "DC gain, loop bench", "f_u, nodal",
+                                         "f_u, loop bench", "phase margin, nodal", "phase margin, loop bench"), agreement)
+    values["worst_fu_pct"] = f"{worst_fu * 100:.1f}"
+    values["worst_pm_deg"] = f"{worst_pm:.1f}"
+    values["loop_sources"] = sources_of([sheet["loop"][corner, mode] for corner in corners for mode, _ in MODES])
+
     rows = []
     for corner in corners:
         for mode, _ in MODES:
             rows.append((corner, mode) + doublets(model[corner]["nodal"][mode]["roots"]))
-    lines += table_lines(("corner", "mode", "poles", "zeros"), rows)
-    lines += [
-        "",
-        "The gate line g of the split mirror carries the gates of all four mirror halves and the diode "
-        "side's drain. Its capacitance, and the pole that g would have alone (its own conductance over its "
-        "own capacitance), set the mirror's pole-zero doublet, so both are given with the nodal model's "
-        "pole and zero nearest to that frequency:",
-        "",
-    ]
+    values["roots_table"] = table_lines(("corner", "mode", "poles", "zeros"), rows)
+
     rows = []
     for corner in corners:
         for mode, _ in MODES:
@@ -1372,10 +1235,9 @@ def poles_section(sheet):
             rows.append((corner, mode, f"{nodal['cg_ff'] / 1e3:.3g} pF", hertz(own),
                          root_text(*nearest(uncancelled(nodal["roots"], "pole"), own)),
                          root_text(*nearest(uncancelled(nodal["roots"], "zero"), own))))
-    lines += table_lines(("corner", "mode", "capacitance on g", "pole of g alone", "nearest pole", "nearest zero"),
-                         rows)
+    values["gate_line_table"] = table_lines(("corner", "mode", "capacitance on g", "pole of g alone", "nearest pole",
+                                             "nearest zero"), rows)
 
-    lines += ["", "The equations against the nodal model and the loop bench:", ""]
     first = []
     for corner in corners:
         parameters = model[corner]["parameters"]
@@ -1392,96 +1254,89 @@ def poles_section(sheet):
                           hertz(found["p2_reference"]), hertz(found["p2_ours"]),
                           root_text(*nearest(uncancelled(roots, "pole")[1:] or roots["pole"], found["p2_ours"])),
                           hertz(found["rsil_zero"])))
-    lines += table_lines(("corner", "mode", "f_un (1)", "f_u ours", "f_u nodal", "f_u loop bench", "p1 (2)",
-                          "p1 ours", "p1 nodal", "z1 (3)", "nodal zero nearest (3)", "p2 (4)", "p2 ours, with rsil",
-                          "nodal pole nearest p2 ours", "rsil zero"), first)
-    lines += [
-        "",
-        f"*Sources: equations from the {operating_sources} operating point, nodal model from the same. "
-        f"Runs: {model_run}, and {daymux.run('every corner, 1.0 V input', 'loop')}.*",
-    ]
-    return lines
+    values["equations_table"] = table_lines(("corner", "mode", "f_un (1)", "f_u ours", "f_u nodal", "f_u loop bench",
+                                             "p1 (2)", "p1 ours", "p1 nodal", "z1 (3)", "nodal zero nearest (3)", "p2 (4)",
+                                             "p2 ours, with rsil", "nodal pole nearest p2 ours", "rsil zero"), first)
+    return values
 
 
-def model_section(sheet, image):
+def model_values(sheet, image):
     daymux = sheet["daymux"]
     corners = [corner["name"] for corner in sheet["corners"]]
     model = sheet["model"]
-    lines = [
-        "## Model",
-        "",
-        "The Verilog-A model is fitted at each corner from block runs of the port and compared with the "
-        "transistors on the 0.1% settling time of the 0.6 to 1.1 V step in each mode. The error is the "
-        "larger of the rise and fall errors. The fast mode's is the specification's row model_agreement, and "
-        "the slow mode's is held by our own row model_agreement_slow, both at 15%. The bench also compares "
-        "the settling of a channel change, held by our own row model_channel_change "
-        f"({limit_text(daymux.rows['model_channel_change'], '%')}), and the step with 10 pF and with 30 pF at the "
-        "pad in place of the tester's 20 pF, which no row bounds.",
-        "",
-    ]
     rows = [(corner, *(f"{model[corner]['printed'][name]:.3g} %" for name in MODEL_FIGURES), model[corner]["source"])
             for corner in corners]
-    lines += table_lines(("corner", "fast mode", "slow mode", "channel change", "10 pF load", "30 pF load",
-                          "transistor runs"), rows)
-    lines += [
-        "",
-        f"![Model against transistors]({image})",
-        "",
-        f"*Source: model against {model[TYPICAL]['source']}. Run: {daymux.run(TYPICAL + ', fast mode', 'model')}.*",
-        "",
-        "Fitted parameters (source: model). p2 and q2 are the natural frequency and Q of the pole pair "
-        "above f_u, two real poles where q2 is below 0.5, and z1 is the left-half-plane zero. All three are "
-        "fitted with f_u to the loop gain that the closed-loop response gives, within bounds that none of "
-        "them reaches:",
-        "",
-    ]
-    rows = []
+    parameters_rows = []
     for corner in corners:
         parameters = model[corner]["parameters"]
         for mode, _ in MODES:
             value = mode_values(parameters, mode)
-            rows.append((corner, mode, f"{20 * math.log10(value['a0']):.1f}", scaled(value["p1"], 1e-3),
-                         scaled(value["p2"], 1e-6), f"{value['q2']:.2f}", scaled(value["z1"], 1e-6),
-                         scaled(value["sr_up"], 1e-6), scaled(value["sr_down"], 1e-6), f"{value['swing_low']:.3f}",
-                         f"{value['swing_high']:.3f}", f"{value['vos'] * 1e3:.2f}", scaled(value["tau_wake"], 1e9),
-                         scaled(value["tau_off"], 1e9), f"{parameters['rsil']:.1f}"))
-    lines += table_lines(("corner", "mode", "a0 (dB)", "p1 (kHz)", "p2 (MHz)", "q2", "z1 (MHz)", "slew up (V/us)",
-                          "slew down (V/us)", "swing low (V)", "swing high (V)", "vos (mV)", "tau_wake (ns)",
-                          "tau_off (ns)", "rsil (ohm)"), rows)
-    lines += ["", f"*Run: {daymux.run('every corner', 'model')}.*"]
-    return lines
+            parameters_rows.append((corner, mode, f"{20 * math.log10(value['a0']):.1f}", scaled(value["p1"], 1e-3),
+                                    scaled(value["p2"], 1e-6), f"{value['q2']:.2f}", scaled(value["z1"], 1e-6),
+                                    scaled(value["sr_up"], 1e-6), scaled(value["sr_down"], 1e-6),
+                                    f"{value['swing_low']:.3f}", f"{value['swing_high']:.3f}",
+                                    f"{value['vos'] * 1e3:.2f}", scaled(value["tau_wake"], 1e9),
+                                    scaled(value["tau_off"], 1e9), f"{parameters['rsil']:.1f}"))
+    return {
+        "channel_limit": limit_text(daymux.rows["model_channel_change"], "%"),
+        "model_table": table_lines(("corner", "fast mode", "slow mode", "channel change", "10 pF load", "30 pF load",
+                                    "transistor runs"), rows),
+        "model_image": image,
+        "model_source": f"model against {model[TYPICAL]['source']}",
+        "model_run_typical": daymux.run(TYPICAL + ", fast mode", "model"),
+        "parameters_table": table_lines(("corner", "mode", "a0 (dB)", "p1 (kHz)", "p2 (MHz)", "q2", "z1 (MHz)",
+                                         "slew up (V/us)", "slew down (V/us)", "swing low (V)", "swing high (V)",
+                                         "vos (mV)", "tau_wake (ns)", "tau_off (ns)", "rsil (ohm)"), parameters_rows),
+        "model_run_all": daymux.run("every corner", "model"),
+    }
+
+
+def fill(template, values):
+    """The template with its first line, the note on where the datasheet comes from, dropped and
+    every placeholder filled. A placeholder with no value, or a value with no placeholder, is refused."""
+    lines = template.splitlines()
+    if not lines or not lines[0].startswith("<!--"):
+        raise Refusal(f"{TEMPLATE}: the first line is not the note that the datasheet is generated from it")
+    used = set()
+
+    def value(match):
+        name = match.group(1)
+        if name not in values:
+            raise Refusal(f"{TEMPLATE}: no value for {{{name}}}")
+        used.add(name)
+        found = values[name]
+        return "\n".join(found) if isinstance(found, list) else str(found)
+
+    text = PLACEHOLDER.sub(value, "\n".join(lines[1:]) + "\n")
+    unused = sorted(set(values) - used)
+    if unused:
+        raise Refusal(f"{TEMPLATE}: no placeholder for {', '.join(unused)}")
+    return text
 
 
 def render(sheet, out):
+    if not TEMPLATE.is_file():
+        raise Refusal(f"{TEMPLATE}: missing")
     out.mkdir(parents=True, exist_ok=True)
     images = {name: f"datasheet_{name}.png" for name in ("loop", "step", "wake", "dc", "kick", "model")}
+    values = conditions_values(sheet)
+    values |= results_values(sheet)
+    values |= loop_values(sheet, images["loop"])
+    values |= transient_values(sheet, images["step"], images["wake"])
+    values |= dc_values(sheet, images["dc"])
+    values |= kick_values(sheet, images["kick"])
+    values |= layout_values(sheet, out)
+    values |= poles_values(sheet)
+    values |= model_values(sheet, images["model"])
+    text = fill(TEMPLATE.read_text(), values)
+
     plot_loop(sheet, out / images["loop"])
     plot_step(sheet["step"], out / images["step"])
     plot_wake(sheet["wake"], out / images["wake"])
     plot_dc(sheet, out / images["dc"])
     plot_kick(sheet["port"][TYPICAL], out / images["kick"])
     plot_model_step(sheet["model"][TYPICAL], out / images["model"])
-    layout = Path(os.path.relpath(sheet["layout"], out.resolve())).as_posix()
-
-    lines = [
-        "*Generated by `make datasheet` (doc/datasheet.py) from the last sign-off record of each "
-        "configuration and the fitted model. Do not edit.*",
-        "",
-        "# Daymux analog observation port",
-        "",
-    ]
-    lines += description()
-    lines += ["", "## Pins", ""] + pins()
-    lines += ["", "## Operating conditions", ""] + conditions(sheet)
-    lines += [""] + results_section(sheet)
-    lines += [""] + loop_section(sheet, images["loop"])
-    lines += [""] + transient_section(sheet, images["step"], images["wake"])
-    lines += [""] + dc_section(sheet, images["dc"])
-    lines += [""] + kick_section(sheet, images["kick"])
-    lines += [""] + layout_section(sheet, layout)
-    lines += [""] + poles_section(sheet)
-    lines += [""] + model_section(sheet, images["model"])
-    (out / "datasheet.md").write_text("\n".join(lines) + "\n")
+    (out / "datasheet.md").write_text(text)
 
 
 def main(argv):
@@ -1492,10 +1347,10 @@ def main(argv):
     args = parser.parse_args(argv)
     try:
         sheet = collect(Path(args.records), Path(args.project).resolve())
+        render(sheet, Path(args.out))
     except Refusal as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
-    render(sheet, Path(args.out))
     print(f"datasheet: wrote {Path(args.out) / 'datasheet.md'}")
     return 0
 

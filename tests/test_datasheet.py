@@ -31,7 +31,11 @@ BENCHES = {
     "flow_hold_slack": "flow",
     "flow_route_violations": "flow",
     "lu_b": "latchup",
+    "mux4_isolation": "mux4",
+    "bias_current_ratio": "bias",
+    "padnet_resistance": "padnet",
 }
+RECORDS = ("daymux", "core", "mux4", "bias", "padnet")
 EXTRACTED = "* The cells of bench {bench}\n* core, extracted by Magic\n.subckt core inp inn out vbp x g a vdd vss\n.ends\n"
 SCHEMATIC = "* The cells of bench {bench}\n* core\n.subckt core inp inn out vbp x g a vdd vss\n.ends\n"
 SETTLE_ERROR = {"tt_3v3_27C": "4.2", "ss_3v0_m40C": "6.1", "ss_3v0_85C": "8.7", "ff_3v6_m40C": "3.3", "ff_3v6_85C": "5"}
@@ -96,7 +100,7 @@ def wake_record(path):
 
 def build_record(root, reverse=False):
     records = root / "records"
-    for name in ("daymux", "core"):
+    for name in RECORDS:
         (records / name / "spec").mkdir(parents=True)
         shutil.copy(SHEET / f"{name}_report.json", records / name / "report.json")
         lines = (SHEET / f"{name}_values.csv").read_text().splitlines()
@@ -104,7 +108,7 @@ def build_record(root, reverse=False):
         (records / name / "spec" / "values.csv").write_text("\n".join([lines[0]] + body) + "\n")
 
     # row folders, with the closed-loop runs on the schematic
-    for name in ("daymux", "core"):
+    for name in RECORDS:
         for line in csv.DictReader((SHEET / f"{name}_values.csv").open()):
             bench = BENCHES[line["row"]]
             head, _, tail = line["where"].partition(",")
@@ -191,9 +195,22 @@ EXPECTED = [
     "| tt_3v3_27C | 0.100 pC out of in1, channel 0 to 1, fast mode | -50 mV on in1, channel 0 to 1, fast mode"
     " | 30 mV below 0.30 V, channel 0 to 1, fast mode | 0 ns | 41.2 mV | extracted |",
     " | 0.31 ns | 63.5 mV | extracted |",
-    "A channel other than the old and the new one conducts for up to 0.31 ns (ff_3v6_m40C). The largest kick on"
-    " the input of such a channel is 63.5 mV (ff_3v6_m40C). At every corner the worst input kick is on the newly"
-    " selected input. The pad leaves the span of its settled levels by at most 30 mV, below 0.30 V (tt_3v3_27C).",
+    "The longest time that a channel other than the old and the new one conducts during a change is 0.31 ns"
+    " (ff_3v6_m40C), and the largest kick on the input of such a channel is 63.5 mV (ff_3v6_m40C). The worst input"
+    " kick is on the newly selected input at every corner. The pad leaves the span of its settled levels by at most"
+    " 30 mV, below 0.30 V (tt_3v3_27C).",
+    # the drawn blocks, each row with its block and configuration, and each block's area and wiring
+    "| core | `signoff/core.toml` | `amp_phase_margin` phase margin of the extracted core",
+    "| mux4 | `signoff/mux4.toml` | `mux4_isolation` isolation of the three off channels driven in phase, 10 MHz,"
+    " into the pair gate's load | at least 55 dB | 60.4 dB | ss_3v0_85C | extracted | met |",
+    "| bias | `signoff/bias.toml` | `bias_current_ratio` fast to slow current ratio of the vbp diode | 7 to 9"
+    " | 8.11 | ff_3v6_m40C | extracted | met |",
+    "| padnet | `signoff/padnet.toml` | `padnet_resistance` DC resistance from out to pad with the clamps in place"
+    " | 60 to 140 ohm | 85.6 ohm | ff_3v6_m40C | extracted | met |",
+    "| mux4 | 812 um2 | 42 fF | `signoff/mux4.toml` |",
+    "| padnet | 402 um2 | 36 fF | `signoff/padnet.toml` |",
+    "A source of extracted means that every drawn block in the run (core, mux4, bias and padnet) ran from its"
+    " extraction",
     # nodal model: 50 and 50.5 Hz and 24 and 24.5 MHz lie within 5% and are doublets, a pole at
     # 40 MHz and a zero at 41 MHz in the right half-plane are not, and 5 GHz lies above the band;
     # p1 is the first pole outside a doublet
@@ -311,14 +328,14 @@ def test_worst_over_corners(reverse):
         "overshoot": {(corner, mode): {"overshoot_pct": {"tt_3v3_27C": 4.5, "ff_3v6_m40C": 7.7}[corner] * (mode == "fast"),
                                        "source": "extracted"} for corner in corners for mode in ("fast", "slow")},
     }
-    text = " ".join(datasheet.kick_findings(sheet, {corner: change[corner] for corner in corners},
-                                            {corner: change[corner] for corner in corners}))
-    assert "conducts for up to 0.2 ns (tt_3v3_27C)" in text
-    assert "such a channel is 30 mV (ff_3v6_m40C)" in text
-    assert "newly selected input at tt_3v3_27C, and on another input elsewhere" in text
-    assert "by at most 40 mV, above 1.10 V (ff_3v6_m40C)" in text
-    text = "\n".join(datasheet.overshoot_lines(sheet))
-    assert "overshoots by 4.50% (tt_3v3_27C) to 7.70% (ff_3v6_m40C)" in text
+    found = datasheet.kick_findings(sheet, {corner: change[corner] for corner in corners},
+                                    {corner: change[corner] for corner in corners})
+    assert found["stray_longest"] == "0.2 ns (tt_3v3_27C)"
+    assert found["stray_kick"] == "30 mV (ff_3v6_m40C)"
+    assert found["new_input_corners"] == "tt_3v3_27C of the 2 corners"
+    assert found["pad_excursion"] == "40 mV, above 1.10 V (ff_3v6_m40C)"
+    found = datasheet.overshoot_values(sheet)
+    assert (found["overshoot_least"], found["overshoot_most"]) == ("4.50% (tt_3v3_27C)", "7.70% (ff_3v6_m40C)")
 
 
 @pytest.mark.parametrize("reverse", [False, True], ids=["csv order", "reversed"])
@@ -344,6 +361,11 @@ def test_source_from_cells(tmp_path):
     assert datasheet.netlist_source(extracted) == "extracted"
     assert datasheet.netlist_source(schematic) == "schematic"
     assert datasheet.netlist_source(mentioned) == "schematic"
+    every = "".join(f"* {block}, extracted by Magic\n.subckt {block} a\n.ends\n" for block in ("core", "mux4", "bias", "padnet"))
+    decoder = "* decoder\n.subckt decoder a\n.ends\n"
+    assert datasheet.netlist_source(place(tmp_path / "every", "port", every + decoder)) == "extracted"
+    partly = every.replace("* bias, extracted by Magic", "* bias")
+    assert datasheet.netlist_source(place(tmp_path / "partly", "port", partly + decoder)) == "partly extracted"
     with pytest.raises(datasheet.Refusal, match="netlist is unknown"):
         datasheet.netlist_source(tmp_path)
 
@@ -445,6 +467,10 @@ REFUSALS = {
     "flow corner differs": (replace("worst hold at fast", "worst hold at slow", *FLOW_LOG),
                             "hold slack 0.2738 ns at slow, flow_hold_slack reads 0.1155 ns"),
     "flow log missing": (remove(*FLOW_LOG), "the flow's corner is unknown"),
+    "missing block record": (remove("padnet", "report.json"), "no sign-off record of signoff/padnet.toml"),
+    "block without wiring": (lambda records: edit_json(records / "mux4" / "report.json",
+                                                       lambda data: data["figures"].pop("mux4.wiring_fF")),
+                             "no figure mux4.wiring_fF"),
 }
 
 
@@ -478,3 +504,30 @@ def test_refuses_design_run(tmp_path):
     assert result.returncode != 0
     assert "a design run under build/sim" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+# TEMPLATE
+
+TEMPLATE_NOTE = "<!-- doc/datasheet.md is generated from this template. -->\n"
+
+
+def test_fill_template():
+    module = load_datasheet()
+    text = module.fill(TEMPLATE_NOTE + "Rise {rise}.\n\n{table}\n", {"rise": "60 ns", "table": ["| a |", "|---|"]})
+    assert text == "Rise 60 ns.\n\n| a |\n|---|\n"
+
+
+@pytest.mark.parametrize("template, values, message", [
+    (TEMPLATE_NOTE + "Rise {rise} and fall {fall}.\n", {"rise": "60 ns"}, "no value for {fall}"),
+    (TEMPLATE_NOTE + "Rise {rise}.\n", {"rise": "60 ns", "fall": "70 ns"}, "no placeholder for fall"),
+    ("Rise {rise}.\n", {"rise": "60 ns"}, "the first line is not the note"),
+], ids=["placeholder without value", "value without placeholder", "no note"])
+def test_fill_refuses(template, values, message):
+    module = load_datasheet()
+    with pytest.raises(module.Refusal, match=message):
+        module.fill(template, values)
+
+
+def test_template_names_its_generator():
+    first = (ROOT / "doc" / "datasheet.md.in").read_text().splitlines()[0]
+    assert first.startswith("<!--") and "generated from this template" in first and "doc/datasheet.py" in first

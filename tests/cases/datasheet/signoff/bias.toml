@@ -1,0 +1,42 @@
+# A stand-in for the drawn bias's configuration, with its one row.
+kind = "analog"
+kit = "ihp-sg13g2"
+
+[[corner]]
+name = "tt_3v3_27C"
+process = "tt"
+vdd = 3.3
+temp = 27
+params = {vctl = 3.3}
+
+[[corner]]
+name = "ss_3v0_85C"
+process = "ss"
+vdd = 3.0
+temp = 85
+res = "wcs"
+cap = "wcs"
+hbt = "wcs"
+params = {vctl = 3.3}
+
+[[corner]]
+name = "ff_3v6_m40C"
+process = "ff"
+vdd = 3.6
+temp = -40
+res = "bcs"
+cap = "bcs"
+hbt = "bcs"
+params = {vctl = 3.3}
+
+[[bench]]
+name = "bias"
+deck = "benches/blocks/bias.sp"
+
+[[spec]]
+name = "bias_current_ratio"
+figure = "bias.current_ratio"
+min = 7
+max = 9
+cell = "bias"
+about = "fast to slow current ratio of the vbp diode"
