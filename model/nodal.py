@@ -84,15 +84,21 @@ def device_path(device):
 
 
 def wire_loads(text, name, block=None):
-    """The estimated wire loads of a schematic, on the nets of daymux_open."""
+    """The wire loads of a block, on the nets of daymux_open: estimated in a schematic, or the
+    wiring capacitors of an extraction."""
     loads = []
     for line in smallsignal.subcircuit(text, name):
         if match := WIRE_LOAD.match(line):
-            suffix = match[5].lower()
-            if suffix not in smallsignal.SUFFIX:
-                raise MeasureError(f"unread wire load: {line}")
-            first, second = (match[2], match[3]) if block is None else (net(block, match[2]), net(block, match[3]))
-            loads.append((first, second, float(match[4]) * smallsignal.SUFFIX[suffix]))
+            first, second, value, suffix = match[2], match[3], match[4], match[5].lower()
+        elif block is not None and (match := smallsignal.WIRE.match(line)):
+            first, second, value, suffix = match[2], match[3], match[4], match[5].lower()
+        else:
+            continue
+        if suffix not in smallsignal.SUFFIX:
+            raise MeasureError(f"unread wire load: {line}")
+        if block is not None:
+            first, second = net(block, first), net(block, second)
+        loads.append((first, second, float(value) * smallsignal.SUFFIX[suffix]))
     return loads
 
 
