@@ -15,15 +15,4 @@ XP3 in3 s3b muxout vdd sg13_hv_pmos w=5u l=0.4u  $ as XP0
 * PARK
 XNpark muxout park vss vss sg13_hv_nmos w=1u l=0.45u  $ holds muxout at vss, small to load muxout little
 
-* WIRE LOADS
-Xcouple0 in0 muxout cparasitic c=3f  $ in0 route running beside muxout
-Xcouple1 in1 muxout cparasitic c=3f  $ in1 route running beside muxout
-Xcouple2 in2 muxout cparasitic c=3f  $ in2 route running beside muxout
-Xcouple3 in3 muxout cparasitic c=3f  $ in3 route running beside muxout
-Xwire0 in0 vss cparasitic c=10f  $ in0 route from the observed node, about 100 um
-Xwire1 in1 vss cparasitic c=10f  $ in1 route from the observed node, about 100 um
-Xwire2 in2 vss cparasitic c=10f  $ in2 route from the observed node, about 100 um
-Xwire3 in3 vss cparasitic c=10f  $ in3 route from the observed node, about 100 um
-Xwire_out muxout vss cparasitic c=5f  $ muxout bus joining the four gates and park
-
 .ends mux4
