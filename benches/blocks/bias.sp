@@ -14,7 +14,8 @@ Ibias_slow bench ibias_slow dc 10u
 Cibias_slow ibias_slow 0 100p
 
 * CORE NODES
-* Held at the core's operating point at 1.0 V in each mode; the park switches are off.
+* Held at the core's operating point with 1.0 V at the input, in each mode. The park switches
+* are off.
 Vx_fast x_fast 0 0.85
 Vg_fast g_fast 0 0.71
 Va_fast a_fast 0 0.04
@@ -36,8 +37,8 @@ XMT_slow cs_slow vbp_slow vdd vdd sg13_hv_pmos w=28u l=1u ng=4
 XM7_slow out_slow vbp_slow vdd vdd sg13_hv_pmos w=224u l=1u ng=32
 
 * DIODE CURRENT
-* The clamp leg also hangs on vbp in slow mode, so the diode's current is read from a copy of it:
-* same size and gate, its drain held at v(vbp) by a controlled source, so it carries that current.
+* The clamp leg also hangs on vbp in slow mode, and the diode's current is read from a copy of it,
+* of the same size and gate, whose drain a controlled source holds at v(vbp).
 XMcopy_fast copy_fast vbp_fast vdd vdd sg13_hv_pmos w=14u l=1u ng=2
 Vcopy_fast sense_fast copy_fast 0
 Ecopy_fast sense_fast 0 vbp_fast 0 1
