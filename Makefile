@@ -26,7 +26,8 @@ RUN := $(PLACE)_$(MODE)
 SIM := signoff sim -j $(JOBS)
 AT := $(if $(filter $(PLACE),$(LOCKED)),--corner $(PLACE),--corner $(HOT_$(CORNER)) --at temp=$(TEMP))
 CROSSINGS := ss_3v0_m40C,ff_3v0_85C,ss_3v0_85C_bcs,ff_3v6_m40C_wcs
-LAYOUT := build/layout/core.gds
+BLOCKS := core mux4 bias padnet
+LAYOUT := $(BLOCKS:%=build/layout/%.gds)
 
 define conditions
 @case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner: choose tt, ss or ff" >&2; exit 2;; esac
@@ -128,34 +129,44 @@ rtl:
 flow:
 	sh flow/run.sh
 
-# CORE LAYOUT
-# The kit's PCells load only inside klayout, with KLAYOUT_PATH on the kit's klayout folder.
+# LAYOUT
+# Every analog block is drawn by its own script on the helpers of layout/draw.py. The kit's PCells
+# load only inside klayout, with KLAYOUT_PATH on the kit's klayout folder.
 .PHONY: layout extract
+
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
 	@mkdir -p build/layout doc
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	@for block in $(BLOCKS); do \
+		echo "klayout -zz -r layout/$$block.py"; \
+		$(KLAYOUT) -r layout/$$block.py || exit 1; \
+	done
 
-$(LAYOUT): layout/core.py
+build/layout/%.gds: layout/%.py layout/draw.py
 	@mkdir -p build/layout doc
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+	$(KLAYOUT) -r layout/$*.py
 
-# A coupling capacitor counts on both of its nets, to ground only once in the total.
+# Each block's wiring capacitance by net, its ports first. A coupling capacitor counts on both of
+# its nets, to ground only once in the total.
 extract: layout
-	signoff extract signoff/core.toml core
-	@awk '/^C/ { \
-		if ($$4 !~ /^[0-9.]+([eE][-+]?[0-9]+)?$$/) { print "unread capacitor line: " $$0 > "/dev/stderr"; bad = 1; exit 1 } \
-		value = $$4 * 1e15; total += value; net[$$2] += value; net[$$3] += value; count++ } \
-		END { if (bad) exit 1; \
-			if (!count) { print "no wiring capacitor in build/extracted/core.spice" > "/dev/stderr"; exit 1 } \
-			printf "wiring capacitance, fF:"; \
-			count = split("a x g out inn inp cs d3 vbp vdd vss", names, " "); \
-			for (i = 1; i <= count; i++) if (names[i] in net) { printf " %s %.1f", names[i], net[names[i]]; delete net[names[i]] } \
-			for (name in net) printf " %s %.1f", name, net[name]; \
-			printf "\ncore.wiring_fF = %.1f\n", total }' build/extracted/core.spice
+	@for block in $(BLOCKS); do \
+		signoff extract signoff/$$block.toml $$block || exit 1; \
+		awk -v block=$$block '/^\.subckt/ { for (i = 3; i <= NF; i++) ports[++count_ports] = $$i } \
+			/^C/ { \
+			if ($$4 !~ /^[0-9.]+([eE][-+]?[0-9]+)?$$/) { print "unread capacitor line: " $$0 > "/dev/stderr"; bad = 1; exit 1 } \
+			value = $$4 * 1e15; total += value; net[$$2] += value; net[$$3] += value; count++ } \
+			END { if (bad) exit 1; \
+				if (!count) { print "no wiring capacitor in build/extracted/" block ".spice" > "/dev/stderr"; exit 1 } \
+				printf "%s wiring capacitance, fF:", block; \
+				for (i = 1; i <= count_ports; i++) if (ports[i] in net) { printf " %s %.1f", ports[i], net[ports[i]]; delete net[ports[i]] } \
+				for (name in net) printf " %s %.1f", name, net[name]; \
+				printf "\n%s.wiring_fF = %.1f\n", block, total }' build/extracted/$$block.spice || exit 1; \
+	done
 
 # DATASHEET
-# Reads only the sign-off records under build/signoff/ (from make test) and doc/core_layout.png.
+# Reads only the sign-off records under build/signoff/ (from make test), doc/datasheet.md.in and the
+# layout pictures doc/BLOCK_layout.png.
 .PHONY: datasheet
 
 datasheet:

@@ -18,7 +18,12 @@ XRVC vdd vdd_core Rparasitic r=0.2                 $ wider strap for the 0.4 mA 
 XRVP vdd vdd_padnet Rparasitic r=0.5
 
 * WIRE LOADS
-* Estimates for the routes between blocks; the wires inside a block are in its own cell.
+* Estimates for the routes between blocks. The wires inside each drawn block come from its
+* extraction.
+XWI0 in0 vss cparasitic c=10f               $ input routes from the observed nodes, about 100 um each
+XWI1 in1 vss cparasitic c=10f
+XWI2 in2 vss cparasitic c=10f
+XWI3 in3 vss cparasitic c=10f
 XWS0 s0 vss cparasitic c=8f                 $ select lines, decoder to mux, about 60 um each
 XWS0B s0b vss cparasitic c=8f
 XWS1 s1 vss cparasitic c=8f

@@ -71,9 +71,6 @@ def to_tie(row, net, tie_y):
             rect("metal1", x - 0.145, row.at(0), x + 0.145, tie_y + 0.5)
 
 
-def contact_x(row, net, index=0):
-    return [x for x, contact_net in row.contacts if contact_net == net][index]
-
 
 # STRIPS
 # Every unit on its own diffusion, source on the left, so all units see the same edges and
@@ -207,10 +204,10 @@ strap(park_row, "r6", LEVEL_A)
 vbp_upper = strap(pmos_row, "vbp", LEVEL_A, right=VBP_COLUMN + 0.4)
 g_net = strap(park_row, "g", LEVEL_B, left=PORT_EDGE)
 strap(pmos_row, "rp", LEVEL_B)
-strap(park_row, "r", LEVEL_C, right=contact_x(pmos_row, "r"))
+strap(park_row, "r", LEVEL_C, right=pmos_row.contact("r"))
 strap(pmos_row, "r", LEVEL_C)
 a_net = strap(park_row, "a", LEVEL_D, left=PORT_EDGE)
-strap(park_row, "vdd", LEVEL_D, right=contact_x(pmos_row, "vdd"))
+strap(park_row, "vdd", LEVEL_D, right=pmos_row.contact("vdd"))
 strap(pmos_row, "vdd", LEVEL_D)
 out_net = strap(park_row, "out", LEVEL_E, left=PORT_EDGE)
 

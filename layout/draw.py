@@ -208,6 +208,13 @@ class Row:
         low, high = self.span(-reach[0], -reach[1])
         return rect("metal2", x1, low, x2, high)
 
+    def contact(self, net, index=0):
+        """The centre of a contact of net, counted from the left."""
+        found = [x for x, contact_net in self.contacts if contact_net == net]
+        if not found:
+            raise LayoutError(f"no contact of {net} in the row at {self.y:g}")
+        return found[index]
+
     def track(self, net, low, high, left=None, right=None, widen=None):
         """A Metal2 strap over the diffusion, with vias down to every contact of its net."""
         xs = [x for x, contact_net in self.contacts if contact_net == net]

@@ -105,9 +105,6 @@ for row, tie_y in ((nmos, PTAP + 0.5), (pmos, NTAP + 0.5)):
 # CONTACTS ACROSS THE GAP
 # Every input and muxout contact of the NMOS row runs straight up in Metal1 to its PMOS
 # contact, so each gate is one pair of Metal1 lines and the four are alike.
-def contact(row, net, index=0):
-    return [x for x, contact_net in row.contacts if contact_net == net][index]
-
 
 def via_pad(x, y1, y2):
     rect("metal1", x - 0.145, y1, x + 0.145, y2)
@@ -117,7 +114,7 @@ def via_pad(x, y1, y2):
 for net in [f"in{index}" for index in range(4)] + ["muxout"]:
     count = sum(1 for _, contact_net in pmos.contacts if contact_net == net)
     for index in range(count):
-        low, high = sorted((contact(nmos, net, index), contact(pmos, net, index)))
+        low, high = sorted((nmos.contact(net, index), pmos.contact(net, index)))
         rect("metal1", low - 0.08, GAP_BOTTOM - 0.1, high + 0.08, GAP_TOP + 0.1)
 
 # MUXOUT AND ITS SHIELDS
@@ -133,7 +130,7 @@ for x, net in nmos.contacts:
         via_pad(x, *MUXOUT)
 
 # park: muxout up to the strap, its source up to the lower shield
-park_muxout, park_source = contact(nmos, "muxout", -1), contact(nmos, "vss", -3)
+park_muxout, park_source = nmos.contact("muxout", -1), nmos.contact("vss", -3)
 rect("metal1", park_muxout - 0.08, ROW_N + PARK["w"] - 0.1, park_muxout + 0.08, MUXOUT[1])
 rect("metal1", park_source - 0.08, ROW_N + PARK["w"] - 0.1, park_source + 0.08, LOWER_SHIELD[1])
 via_pad(park_source, *LOWER_SHIELD)
@@ -166,7 +163,7 @@ ports["park"] = (end[0], BOTTOM, end[2], BOTTOM + 0.8)
 
 # inputs: each lands on its PMOS contact, all four lines alike
 for index in range(4):
-    x = contact(pmos, f"in{index}")
+    x = pmos.contact(f"in{index}")
     via_pad(x, *INPUT_LANDING)
     pad = rect("metal2", x - 0.25, INPUT_LANDING[0], x + 0.25, INPUT_LANDING[1])
     end = column(x, INPUT_LANDING[0], TOP, pad)

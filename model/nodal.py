@@ -149,6 +149,26 @@ class Network:
         for row, column, sign in ((first, first, 1), (second, second, 1), (first, second, -1), (second, first, -1)):
             self.stamp(matrix, row, column, sign * value)
 
+    def reduce_floating(self, keep=()):
+        """Removes each node that conducts to nothing, such as the body of an extracted resistor,
+        which holds only wiring capacitance. Its voltage is then its capacitive divider's, so
+        G' = G - G[:, k] C[k, :] / C[k, k] and C' = C - C[:, k] C[k, :] / C[k, k] hold exactly."""
+        while True:
+            floating = [position for position, node in enumerate(self.nodes)
+                        if node not in keep and not np.any(self.conductance[position])]
+            if not floating:
+                return
+            k = floating[0]
+            if self.capacitance[k, k] > 0:
+                row = self.capacitance[k] / self.capacitance[k, k]
+                self.conductance -= np.outer(self.conductance[:, k], row)
+                self.capacitance -= np.outer(self.capacitance[:, k], row)
+            kept = [position for position in range(len(self.nodes)) if position != k]
+            self.conductance = self.conductance[np.ix_(kept, kept)]
+            self.capacitance = self.capacitance[np.ix_(kept, kept)]
+            self.nodes = [self.nodes[position] for position in kept]
+            self.index = {node: position for position, node in enumerate(self.nodes)}
+
     def add_device(self, terminals, values):
         """terminals maps d, g, s, b to nodes in the device's forward orientation."""
         gm, gmb, gds = values["gm"], values["gmb"], values["gds"]
@@ -207,6 +227,7 @@ def build(port, values, voltages, rsil):
     network.branch(network.conductance, OUTPUT, PAD, 1 / rsil)
     network.stamp(network.conductance, PAD, PAD, 1 / smallsignal.TESTER_RESISTANCE)
     network.stamp(network.capacitance, PAD, PAD, smallsignal.TESTER_CAPACITANCE)
+    network.reduce_floating(keep=(INPUT, OUTPUT, PAD))
     return network
 
 

@@ -138,3 +138,31 @@ def test_missing_value_fails():
     assert f"{DEVICE}[gm]" in values
     garbled = CASE.read_text().replace("[cgdol] =", "[cgdol] :")
     assert f"{DEVICE}[cgdol]" not in smallsignal.read_values(garbled)
+
+
+def test_floating_node_is_its_capacitive_divider():
+    # a node between two capacitors, conducting to nothing, leaves their series value
+    network = nodal.Network(["a", "body", "b"])
+    network.branch(network.conductance, "a", "b", 1e-3)
+    network.stamp(network.conductance, "b", "b", 1e-3)
+    network.branch(network.capacitance, "a", "body", 2e-15)
+    network.branch(network.capacitance, "body", "b", 2e-15)
+    network.stamp(network.capacitance, "body", "body", 1e-15)
+    network.reduce_floating(keep=("a",))
+    assert network.nodes == ["a", "b"]
+    # 2 fF in series with the 3 fF that body sees in all, and the share of b through it
+    assert network.capacitance[0, 0] == pytest.approx(2e-15 - 4e-30 / 5e-15)
+    assert network.capacitance[0, 1] == pytest.approx(-4e-30 / 5e-15)
+    assert network.conductance[0, 0] == pytest.approx(1e-3)
+
+
+def test_floating_gate_keeps_its_transconductance():
+    # a gate held only by capacitors: gm acts through the divider that sets its voltage
+    network = nodal.Network(["in", "gate", "drain"])
+    network.branch(network.capacitance, "in", "gate", 1e-15)
+    network.stamp(network.capacitance, "gate", "gate", 1e-15)
+    network.stamp(network.conductance, "drain", "gate", 1e-3)
+    network.stamp(network.conductance, "drain", "drain", 1e-4)
+    network.reduce_floating(keep=("in",))
+    assert network.nodes == ["in", "drain"]
+    assert network.conductance[1, 0] == pytest.approx(0.5e-3)
