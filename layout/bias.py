@@ -86,8 +86,8 @@ pull_down = fingers(PULL_DOWN, 2)
 # The mirror row is at the bottom, its gates below it and the leg straps above, with the mode and
 # enable switches at its right end. Above it the park switches and the clamp devices share one
 # NMOS row, beside the PMOS row in its own well, and both upper rows have their gates towards the
-# mirror. on, fast and vbp come down over the switches on Metal3, and x, g, a, out, onb and ibias
-# leave at the left edge on Metal2.
+# mirror. on, fast and vbp come down over the switches on Metal3, x is reached from above on
+# Metal3, and g, a, out, onb and ibias leave at the left edge on Metal2.
 LEVEL_A = (0.15, 0.55)  # straps above the gate edge, Metal2
 LEVEL_B = (0.8, 1.2)
 LEVEL_C = (1.45, 1.85)
@@ -199,7 +199,7 @@ on_upper = pmos_row.gate_track("on", FAR_TRACK, right=ON_COLUMN + 0.4)
 # STRAPS OF THE UPPER ROWS
 # Level A: x, r6, vbp. B: g, rp. C: r from the park switches to XMRS. D: a, and vdd from XCL's
 # drain into the PMOS row. E: out.
-x_net = strap(park_row, "x", LEVEL_A, left=PORT_EDGE)
+x_strap = strap(park_row, "x", LEVEL_A)
 strap(park_row, "r6", LEVEL_A)
 vbp_upper = strap(pmos_row, "vbp", LEVEL_A, right=VBP_COLUMN + 0.4)
 g_net = strap(park_row, "g", LEVEL_B, left=PORT_EDGE)
@@ -232,6 +232,12 @@ vss_net = column(VSS_COLUMN, 2.0, spans)
 vbp_net = column(VBP_COLUMN, 0.8, [vbp_mirror, vbp_upper])
 on_net = column(ON_COLUMN, 0.8, [on_mirror, on_upper])
 fast_net = column(FAST_COLUMN, 0.8, [fast_mirror, fast_upper])
+# x ends on a Metal3 landing over its short strap above XPX and XCL, where the route from the
+# core comes down from above, so x runs beside no other net of the block. A few fF more on x
+# delay the output NMOS's turn-on after a fast rising slew and raise the overshoot.
+X_LANDING = (x_strap[0] + x_strap[2]) / 2
+x_net = rect("metal3", X_LANDING - 0.3, x_strap[1], X_LANDING + 0.3, x_strap[3])
+cuts("via2", *x_net)
 # fastb reaches no device, so it has a labelled piece of Metal3 beside fast and on.
 fastb_net = rect("metal3", FASTB_COLUMN - 0.4, fast_mirror[1], FASTB_COLUMN + 0.4, on_upper[3])
 
@@ -239,7 +245,7 @@ fastb_net = rect("metal3", FASTB_COLUMN - 0.4, fast_mirror[1], FASTB_COLUMN + 0.
 for name, layer_name, box in (("ibias", "metal2", ibias_mirror), ("on", "metal3", on_net),
                               ("onb", "metal2", onb_park), ("fast", "metal3", fast_net),
                               ("fastb", "metal3", fastb_net), ("vbp", "metal3", vbp_net),
-                              ("x", "metal2", x_net), ("g", "metal2", g_net), ("a", "metal2", a_net),
+                              ("x", "metal3", x_net), ("g", "metal2", g_net), ("a", "metal2", a_net),
                               ("out", "metal2", out_net), ("vdd", "metal2", vdd_net),
                               ("vss", "metal3", vss_net)):
     label(layer_name, name, box)
