@@ -211,6 +211,13 @@ strap(park_row, "vdd", LEVEL_D, right=pmos_row.contact("vdd"))
 strap(pmos_row, "vdd", LEVEL_D)
 out_net = strap(park_row, "out", LEVEL_E, left=PORT_EDGE)
 
+# x ends on a Metal3 landing over its short strap above XPX and XCL, where the route from the
+# core comes down from above, so x runs beside no other net of the block. A few fF more on x
+# delay the output NMOS's turn-on after a fast rising slew and raise the overshoot.
+X_LANDING = (x_strap[0] + x_strap[2]) / 2
+x_net = rect("metal3", X_LANDING - 0.3, x_strap[1], X_LANDING + 0.3, x_strap[3])
+cuts("via2", *x_net)
+
 # SUBSTRATE TIES AND WELL
 # Under and over the mirror row, over the upper NMOS row, and between that row and the well.
 tie0 = tie("ptap1", TIE_LEFT, switch_right + 0.4, TIE0)
@@ -232,12 +239,6 @@ vss_net = column(VSS_COLUMN, 2.0, spans)
 vbp_net = column(VBP_COLUMN, 0.8, [vbp_mirror, vbp_upper])
 on_net = column(ON_COLUMN, 0.8, [on_mirror, on_upper])
 fast_net = column(FAST_COLUMN, 0.8, [fast_mirror, fast_upper])
-# x ends on a Metal3 landing over its short strap above XPX and XCL, where the route from the
-# core comes down from above, so x runs beside no other net of the block. A few fF more on x
-# delay the output NMOS's turn-on after a fast rising slew and raise the overshoot.
-X_LANDING = (x_strap[0] + x_strap[2]) / 2
-x_net = rect("metal3", X_LANDING - 0.3, x_strap[1], X_LANDING + 0.3, x_strap[3])
-cuts("via2", *x_net)
 # fastb reaches no device, so it has a labelled piece of Metal3 beside fast and on.
 fastb_net = rect("metal3", FASTB_COLUMN - 0.4, fast_mirror[1], FASTB_COLUMN + 0.4, on_upper[3])
 
