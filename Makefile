@@ -131,20 +131,23 @@ flow:
 
 # LAYOUT
 # Every analog block is drawn by its own script on the helpers of layout/draw.py. The kit's PCells
-# load only inside klayout, with KLAYOUT_PATH on the kit's klayout folder.
+# load only inside klayout, with KLAYOUT_PATH on the kit's klayout folder. The PCell library
+# writes and deletes a file of fixed name in the temporary folder as it loads, so two klayouts
+# sharing /tmp (a fault's copy of the project beside this one) can stop each other: each
+# project gets its own.
 .PHONY: layout extract
 
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+KLAYOUT := TMPDIR=$(CURDIR)/build/klayout KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
-	@mkdir -p build/layout doc
+	@mkdir -p build/layout build/klayout doc
 	@for block in $(BLOCKS); do \
 		echo "klayout -zz -r layout/$$block.py"; \
 		$(KLAYOUT) -r layout/$$block.py || exit 1; \
 	done
 
 build/layout/%.gds: layout/%.py layout/draw.py
-	@mkdir -p build/layout doc
+	@mkdir -p build/layout build/klayout doc
 	$(KLAYOUT) -r layout/$*.py
 
 # Each block's wiring capacitance by net, its ports first. A coupling capacitor counts on both of
