@@ -1083,8 +1083,13 @@ def kick_findings(sheet, worst_inputs, worst_pads):
         corners = f"none of the {len(worst_inputs)} corners"
     pad_corner = max(worst_pads, key=lambda corner: worst_pads[corner][4][0])
     excursion, side, level = worst_pads[pad_corner][4]
+    longest = port_runs[stray_corner]["stray_ns"]
+    if all(run["stray_ns"] == longest for run in port_runs.values()):
+        stray_longest = f"{longest:.3g} ns at every corner"
+    else:
+        stray_longest = f"{longest:.3g} ns ({stray_corner})"
     return {
-        "stray_longest": f"{port_runs[stray_corner]['stray_ns']:.3g} ns ({stray_corner})",
+        "stray_longest": stray_longest,
         "stray_kick": f"{port_runs[kick_corner]['stray_kick_mv']:.3g} mV ({kick_corner})",
         "new_input_corners": corners,
         "pad_excursion": f"{excursion * 1e3:.0f} mV, {side} {level:.2f} V ({pad_corner})",

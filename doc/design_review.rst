@@ -6,10 +6,13 @@ at the worst corner. A second review of the plan added three cases (C1 to C3). T
 was then reviewed from its netlists and waveforms (L1 to L5), the plan's layout, model, logic
 and datasheet sections by reading (P1 to P7), and the landings of the drawn core, the model, the
 logic and the datasheet from their netlists, layout, waveforms and documents (D1 to D6, N1 to
-N5), and the repaired port likewise (E1 to E3, N6 to N11). Each finding is kept below with the run that now covers it. Unless a row says otherwise, the figures come from ``make test`` (``signoff run
-signoff/daymux.toml`` and ``signoff run signoff/core.toml``) in a clean clone on 2026-12-25,
-with the core extracted from its layout and the other blocks on their schematics with estimated
-wire loads.
+N5), and the repaired port likewise (E1 to E3, N6 to N11). The review of the plan's drawn
+blocks added V3, kept with the drawn blocks below. Each finding is kept with the run that now
+covers it. Unless a row says otherwise, the figures of the first sections come from ``make
+test`` (``signoff run signoff/daymux.toml`` and ``signoff run signoff/core.toml``) in a clean
+clone on 2026-12-25, with the core extracted from its layout and the other blocks on their
+schematics with estimated wire loads; the section on the drawn blocks gives the run with every
+analog block extracted.
 
 Findings
 --------
@@ -101,11 +104,13 @@ Findings
      - moderate
      - mux4 had no coupling from the inputs to muxout, so the rejection row would read far
        above the 55 dB budget whatever the layout.
-     - mux4 carries 3 fF from each input to muxout and wire loads of 10 fF on each input and
-       5 fF on muxout.
+     - mux4 carried 3 fF from each input to muxout and wire loads of 10 fF on each input and
+       5 fF on muxout. mux4 is now drawn, and the port simulates its extraction, with the
+       input routes of 10 fF kept in cells/daymux.spice.
      - ``rejection`` at tt_3v3_27C in a copy: 139 dB with no coupling, 56.0 dB with 6 fF a
-       channel, so the case held. With the 3 fF now in mux4, 59.6 to 63.8 dB over every
-       corner and mode.
+       channel, so the case held. With the 3 fF in the schematic, 59.6 to 63.8 dB over every
+       corner and mode; with mux4 extracted (0.75 to 0.76 fF from each input to muxout), 72.0
+       to 74.2 dB.
    * - L1
      - serious
      - Slow mode had a lightly damped pole pair near 30 MHz. Its loop gain crossed 0 dB near
@@ -459,6 +464,45 @@ The third attempt at the fast bandwidth stretch row, a tail of six units, reache
 ss_3v0_85C with every locked row met on the transistors, but the model bench could then fit no
 fast-mode zero at tt_3v3_27C and ff_3v6_m40C, so the tail went back to four units and the row
 stays pending (failure note on the stretch rows).
+
+Drawn blocks beyond the core
+----------------------------
+
+mux4, bias and padnet are drawn by layout/mux4.py, bias.py and padnet.py on the helpers of
+layout/draw.py, each with a configuration of kind analog (signoff/mux4.toml, bias.toml and
+padnet.toml) at tt_3v3_27C, ss_3v0_85C and ff_3v6_m40C with one row on the block alone. Every row
+of signoff/daymux.toml now runs the core, mux4, bias and padnet from their extractions, and only
+the decoder's static gates from their schematic. The figures come from ``make test`` in a clean
+clone on 2026-12-25, all five configurations SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, with its figure
+   * - V3
+     - moderate
+     - The drawn mux4's own row asked for 60 dB of isolation, which 3 fF of coupling a channel
+       and 2.1 kohm of source and on-resistance would miss (58.5 dB).
+     - The row is 55 dB, and the drawing keeps each input's coupling to muxout under 3 fF:
+       muxout runs between two vss shields, no select line runs beside it, and the inputs
+       cross it once each.
+     - ``mux4_isolation`` of signoff/mux4.toml (55 dB): 69.7 dB at ss_3v0_85C, 71.9 dB at tt_3v3_27C and 73.2 dB at ff_3v6_m40C. The extraction
+       gives 0.75 to 0.76 fF from each input to muxout.
+
+Two failures met on the way have notes of their own. The first drawing of bias ran x along the
+park row beside g and onb and added 3.1 fF to x, which raised the fast step's overshoot at
+ss_3v0_85C and moved model_agreement there from 10.2 to 16.7%; x now ends on a short strap
+reached from above, adds 0.6 fF, and the row reads 10.5% (failure note on x in the drawn bias
+block). Three faults now redraw the blocks in copies of the project at the same time, and the
+kit's PCell library clashed in the shared temporary folder until each project got its own
+(failure note on drawing two projects at once). The nodal model reads the wiring of every drawn
+block, and removes the body of the extracted rsil, which conducts to nothing (failure note on the
+nodal model on the extracted pad network).
 
 Left open by the reviewers
 --------------------------

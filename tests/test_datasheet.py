@@ -331,6 +331,10 @@ def test_worst_over_corners(reverse):
     found = datasheet.kick_findings(sheet, {corner: change[corner] for corner in corners},
                                     {corner: change[corner] for corner in corners})
     assert found["stray_longest"] == "0.2 ns (tt_3v3_27C)"
+    for corner in corners:
+        sheet["port"][corner]["stray_ns"] = 0.0
+    assert datasheet.kick_findings(sheet, {corner: change[corner] for corner in corners},
+                                   {corner: change[corner] for corner in corners})["stray_longest"] == "0 ns at every corner"
     assert found["stray_kick"] == "30 mV (ff_3v6_m40C)"
     assert found["new_input_corners"] == "tt_3v3_27C of the 2 corners"
     assert found["pad_excursion"] == "40 mV, above 1.10 V (ff_3v6_m40C)"

@@ -23,11 +23,11 @@ port wakes from power-down within about 1 us. It runs from one 3.0 to 3.6 V supp
 | cell | file | contents |
 |---|---|---|
 | decoder | cells/decoder.spice | pin inputs behind series resistors with their thresholds near half the pin swing, 2-to-4 decode gated by en, break-before-make by a rising-edge hold, select-line drivers with slow turn-off and slower turn-on edges, drivers for on and fast |
-| mux4 | cells/mux4.spice | four transmission gates, a park NMOS on muxout, coupling and wire loads |
-| bias | cells/bias.spice | ibias diode (kept conducting), mode legs into the vbp diode, park switches, out pull-down, a clamp on x referred to a copy of M6 in slow mode |
+| mux4 | cells/mux4.spice | four transmission gates and a park NMOS on muxout; drawn in layout/mux4.py |
+| bias | cells/bias.spice | ibias diode (kept conducting), mode legs into the vbp diode, park switches, out pull-down, a clamp on x referred to a copy of M6 in slow mode; drawn in layout/bias.py |
 | core | cells/core.spice | PMOS pair, split-length NMOS mirror, PMOS tail, NMOS common-source output with PMOS source, Cc 1.73 pF; drawn in layout/core.py |
-| padnet | cells/padnet.spice | rsil of about 100 ohm to the pad, gate-off clamps on out |
-| daymux | cells/daymux.spice | daymux_open (loop cut at fb and inn, for the loop bench) and daymux, with supply straps and wire loads |
+| padnet | cells/padnet.spice | rsil of about 100 ohm to the pad, gate-off clamps on out; drawn in layout/padnet.py |
+| daymux | cells/daymux.spice | daymux_open (loop cut at fb and inn, for the loop bench) and daymux, with supply straps and the estimated wire loads of the routes between blocks |
 
 | view | file | contents |
 |---|---|---|
@@ -37,37 +37,37 @@ port wakes from power-down within about 1 us. It runs from one 3.0 to 3.6 V supp
 
 ## Results
 
-Figures from `make test` in a clean clone on 2026-12-25 (`signoff run signoff/daymux.toml` and
-`signoff run signoff/core.toml`, both SIGNOFF PASS), worst over the five corners (typical, slow
-at -40 and 85 C, fast at -40 and 85 C) and, where a row has them, both modes, the three input
-levels and 30 mismatch samples. Every row runs the core from its extraction (Magic, capacitance
-only) and the decoder, mux4, bias and padnet from their schematics with estimated wire loads, so
-the from column reads "extracted core". The sign-off's own table labels these rows "on the
-schematic", since four of the five blocks stay schematic; its notes name the blocks simulated
-from SPICE, and the core is not among them. The estimated wire loads in cells/daymux.spice are
-for the routes between blocks, outside the drawn core. The datasheet, doc/datasheet.md, is
-written from the same run by `make datasheet` and gives every figure with its source.
+Figures from `make test` in a clean clone on 2026-12-25 (`signoff run` on signoff/daymux.toml
+and on the four configurations of the drawn blocks, all SIGNOFF PASS), worst over the five
+corners (typical, slow at -40 and 85 C, fast at -40 and 85 C) and, where a row has them, both
+modes, the three input levels and 30 mismatch samples. Every row runs the core, mux4, bias and
+padnet from their extractions (Magic, capacitance only) and only the decoder's static gates from
+their schematic, so the from column reads "extracted blocks". The sign-off's own table labels
+these rows "on the schematic", since the decoder stays schematic; its notes name the decoder
+alone as simulated from SPICE. The estimated wire loads in cells/daymux.spice are for the
+routes between blocks. The datasheet, doc/datasheet.md, is written from the same run by `make
+datasheet` and gives every figure with its source.
 
 | row | limit | figure | worst at | from |
 |---|---|---|---|---|
-| function_typical: port checkpoints missed | at most 0 | 0 | tt_3v3_27C | extracted core |
-| function: port checkpoints missed, every corner | at most 0 | 0 | every corner | extracted core |
-| bandwidth_fast | at least 8 MHz | 14.1 MHz | ss_3v0_85C | extracted core |
-| bandwidth_slow | at least 1 MHz | 4.31 MHz | ss_3v0_85C | extracted core |
-| phase_margin_fast (worst 0 dB crossing) | at least 55 deg | 84.3 deg | ff_3v6_85C | extracted core |
-| phase_margin_slow (worst 0 dB crossing) | at least 55 deg | 85.6 deg | ff_3v6_85C | extracted core |
-| settle_rise (0.1%) | at most 300 ns | 67.5 ns | tt_3v3_27C | extracted core |
-| settle_fall (0.1%) | at most 300 ns | 79.0 ns | ss_3v0_85C | extracted core |
-| wake_fast | at most 1.5 us | 0.143 us | ss_3v0_m40C | extracted core |
-| wake_slow | at most 8 us | 0.916 us | ss_3v0_85C | extracted core |
-| supply_fast | at most 0.75 mA | 0.403 mA | tt_3v3_27C | extracted core |
-| supply_slow | at most 0.1 mA | 0.0525 mA | tt_3v3_27C | extracted core |
-| supply_off | at most 0.2 uA | 0.0078 uA | ff_3v6_85C | extracted core |
-| offset (mean plus or minus 3 sigma, 30 samples) | -15 to 15 mV | 7.87 mV | ss_3v0_85C, fast | extracted core |
-| channel_rejection at 10 MHz | at least 50 dB | 59.8 dB | ss_3v0_85C | extracted core |
-| bandwidth_fast_stretch (stretch) | at least 15 MHz | 14.1 MHz, missed | ss_3v0_85C | extracted core |
-| loop_gain_stretch (stretch) | at least 70 dB | 51.3 dB, missed | ss_3v0_85C, 0.3 V, fast | extracted core |
-| model_agreement: 0.1% settling of the fast 0.6 to 1.1 V step, model against transistors | at most 15% | 10.2% | ss_3v0_85C | model against extracted core |
+| function_typical: port checkpoints missed | at most 0 | 0 | tt_3v3_27C | extracted blocks |
+| function: port checkpoints missed, every corner | at most 0 | 0 | every corner | extracted blocks |
+| bandwidth_fast | at least 8 MHz | 14.1 MHz | ss_3v0_85C | extracted blocks |
+| bandwidth_slow | at least 1 MHz | 4.31 MHz | ss_3v0_85C | extracted blocks |
+| phase_margin_fast (worst 0 dB crossing) | at least 55 deg | 84.3 deg | ff_3v6_85C | extracted blocks |
+| phase_margin_slow (worst 0 dB crossing) | at least 55 deg | 85.6 deg | ff_3v6_85C | extracted blocks |
+| settle_rise (0.1%) | at most 300 ns | 67.5 ns | tt_3v3_27C | extracted blocks |
+| settle_fall (0.1%) | at most 300 ns | 78.9 ns | ss_3v0_85C | extracted blocks |
+| wake_fast | at most 1.5 us | 0.143 us | ss_3v0_m40C | extracted blocks |
+| wake_slow | at most 8 us | 0.911 us | ss_3v0_85C | extracted blocks |
+| supply_fast | at most 0.75 mA | 0.403 mA | tt_3v3_27C | extracted blocks |
+| supply_slow | at most 0.1 mA | 0.0525 mA | tt_3v3_27C | extracted blocks |
+| supply_off | at most 0.2 uA | 0.0076 uA | ff_3v6_85C | extracted blocks |
+| offset (mean plus or minus 3 sigma, 30 samples) | -15 to 15 mV | 8.59 mV | ss_3v0_85C, fast | extracted blocks |
+| channel_rejection at 10 MHz | at least 50 dB | 72.0 dB | ss_3v0_85C | extracted blocks |
+| bandwidth_fast_stretch (stretch) | at least 15 MHz | 14.1 MHz, missed | ss_3v0_85C | extracted blocks |
+| loop_gain_stretch (stretch) | at least 70 dB | 51.3 dB, missed | ss_3v0_85C, 0.3 V, fast | extracted blocks |
+| model_agreement: 0.1% settling of the fast 0.6 to 1.1 V step, model against transistors | at most 15% | 10.5% | ss_3v0_85C | model against extracted blocks |
 | logic_bench: failed checks of the RTL bench | at most 0 | 0 | no corner | RTL in Icarus |
 | logic_reset: outputs unknown in the reset test | at most 0 | 0 | no corner | RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 15.17 ns | slow corner of the flow | routed layout |
@@ -79,33 +79,41 @@ Our own configuration adds these rows, from the same run:
 | row | limit | figure | worst at |
 |---|---|---|---|
 | ibias_held_powered_down: ibias pin while powered down | at least 0.5 V | 0.737 V | ff_3v6_85C |
-| loop_shelf_margin: least phase margin where the loop gain is above -6 dB | at least 45 deg | 61.7 deg | ff_3v6_m40C, slow |
-| step_overshoot_slow: overshoot of the 0.6 to 1.1 V step, slow mode | at most 5% | 0.00003% | ff_3v6_85C |
+| loop_shelf_margin: least phase margin where the loop gain is above -6 dB | at least 45 deg | 61.6 deg | ff_3v6_m40C, slow |
+| step_overshoot_slow: overshoot of the 0.6 to 1.1 V step, slow mode | at most 5% | 0.00001% | tt_3v3_27C |
 | model_slew_fast: fitted fast-mode slew rate, lesser of rising and falling | at least 5 V/us | 14.1 V/us | ss_3v0_85C |
-| model_agreement_slow: 0.1% settling of the slow 0.6 to 1.1 V step, model against transistors | at most 15% | 2.45% | ff_3v6_m40C |
-| lu_b: farthest point of an N+ area outside a well from a substrate tie | at most 20 um | 9 um | drawn core |
+| model_agreement_slow: 0.1% settling of the slow 0.6 to 1.1 V step, model against transistors | at most 15% | 2.47% | ff_3v6_m40C |
+| lu_b: farthest point of an N+ area outside a well from a substrate tie, every drawn block | at most 20 um | 9 um | drawn core (mux4 6, bias 6.9, padnet 1.8 um) |
 | stray_conduction: time that a channel other than the old and the new one conducts during a change | at most 0.5 ns | 0 ns | every corner |
 | supply_off_low_high: powered down with SEL and MODE high at 3.0 V | at most 0.2 uA | 0.030 uA | ff_3v6_85C |
-| model_channel_change: 0.1% settling of the 0.4 and 1.2 V channel changes, model against transistors | at most 15% | 13.5% | tt_3v3_27C |
+| model_channel_change: 0.1% settling of the 0.4 and 1.2 V channel changes, model against transistors | at most 15% | 13.3% | tt_3v3_27C |
 
 The bound of model_slew_fast comes from the settling row: a 0.5 V step that slews at 5 V/us
 takes 100 ns, which leaves two thirds of the 300 ns to linear settling. In slow mode a clamp in
 bias holds x at the gate voltage of a copy of M6 while the pad slews, so M6 is at its threshold
 when the pad arrives and the slow step no longer overshoots. The clamp's leakage at rest lowers
 the slow-mode DC loop gain (55.0 dB at worst, ff_3v6_m40C). In fast mode the clamp is open, and
-the fast step overshoots 0.84 to 7.75% (ff_3v6_m40C), which no row bounds and the datasheet
+the fast step overshoots 0.87 to 7.77% (ff_3v6_m40C), which no row bounds and the datasheet
 gives at every corner with its cause.
 
-The drawn core has its own configuration, signoff/core.toml, which ends SIGNOFF PASS: DRC with
-the kit's main and maximal decks finds no error, LVS (Magic and netgen) matches 10 devices and 9
-ports, the extraction adds 224 fF of wiring, and the amplifier block bench with the extracted
-core reads 86.3 degrees of phase margin at worst (ff_3v6_m40C, fast; limit 55).
+Each drawn block has its own configuration of kind analog, at tt_3v3_27C, ss_3v0_85C and
+ff_3v6_m40C, with one row on the block alone. Each ends SIGNOFF PASS in the run above: DRC with
+the kit's main and maximal decks finds no error, and LVS (Magic and netgen) matches.
 
-The sign-off plants five faults in copies of the project, and each is caught:
+| block | configuration | area | LVS | extracted wiring | own row | figure, worst |
+|---|---|---|---|---|---|---|
+| core | signoff/core.toml | 4539 um2 | 10 devices, 9 ports | 224 fF | phase margin in unity gain with bias and padnet, each mode, at least 55 deg | 86.2 deg (ff_3v6_m40C, fast) |
+| mux4 | signoff/mux4.toml | 335 um2 | 9 devices, 16 ports | 24.3 fF | isolation of the three off channels in phase at 10 MHz into the pair gate's load, at least 55 dB | 69.7 dB (ss_3v0_85C); 71.9 at tt_3v3_27C, 73.2 at ff_3v6_m40C |
+| bias | signoff/bias.toml | 1640 um2 | 19 devices, 12 ports | 96.2 fF | fast to slow current ratio of the vbp diode, 7 to 9 | 7.96 (7.956 to 7.965) |
+| padnet | signoff/padnet.toml | 714 um2 | 3 devices, 4 ports | 24.2 fF | DC resistance from out to pad with the clamps in place, 60 to 140 ohm | 134.6 ohm (ss_3v0_85C); 100.4 at tt_3v3_27C, 68.8 at ff_3v6_m40C |
+
+The sign-off plants five faults in copies of the project, and each is caught. The two bias
+faults patch layout/bias.py and cells/bias.spice alike and redraw the blocks, so the rows see
+them through the extraction:
 
 | fault | slip | caught by |
 |---|---|---|
-| park_x_at_vdd | bias parks x at vdd | supply_off, 196 uA |
+| park_x_at_vdd | the park switch of x has its source on vdd | supply_off, 120 uA |
 | fast_leg_on_fastb | the fast bias leg switched by fastb | supply_slow, 0.414 mA |
 | fast_leg_on_fastb_model | the same patch, seen through the fitted model | model_slew_fast, 1.44 to 1.56 V/us at every corner |
 | break_before_make_dropped | the RTL closes the new gate on the edge that opens the old one | logic_bench, 427475 failed checks |
@@ -132,14 +140,14 @@ the largest kick on such a channel's input (stray_kick_mv). From the run above:
 
 | corner | charge injection | input kick | pad below the span | other channel conducting | kick on another channel's input |
 |---|---|---|---|---|---|
-| tt_3v3_27C | 0.086 pC | 105 mV | 46 mV | 0 ns | 3.0 mV |
-| ss_3v0_m40C | 0.086 pC | 102 mV | 42 mV | 0 ns | 3.4 mV |
-| ss_3v0_85C | 0.086 pC | 74 mV | 43 mV | 0 ns | 2.3 mV |
-| ff_3v6_m40C | 0.086 pC | 146 mV | 48 mV | 0 ns | 3.8 mV |
-| ff_3v6_85C | 0.087 pC | 107 mV | 48 mV | 0 ns | 2.6 mV |
+| tt_3v3_27C | 0.063 pC | 101 mV | 44 mV | 0 ns | 0.89 mV |
+| ss_3v0_m40C | 0.061 pC | 98 mV | 44 mV | 0 ns | 0.92 mV |
+| ss_3v0_85C | 0.061 pC | 71 mV | 42 mV | 0 ns | 0.63 mV |
+| ff_3v6_m40C | 0.065 pC | 142 mV | 46 mV | 0 ns | 1.23 mV |
+| ff_3v6_85C | 0.066 pC | 104 mV | 44 mV | 0 ns | 0.85 mV |
 
 The worst charge and input kick are on the change from channel 3 (1.5 V) to channel 0 (0.3 V),
-whose input takes most of muxout's own charge. On a rising change the pad first dips 42 to 48 mV
+whose input takes most of muxout's own charge. On a rising change the pad first dips 42 to 46 mV
 below the old level, because the opening gate leaves part of its channel charge on muxout while
 it floats. A shared dummy pair that conducts only in the gap would take that up, but it needs a
 gap signal and a port more on mux4, and it was not tried. The runs before and after each change
@@ -165,7 +173,7 @@ value blended by a smooth MODE level.
 | output | a node clamped smoothly to the fitted swing, fed back ahead of rsil, and a pull-down to vss when the bias state falls |
 
 The model bench (`model`, a command bench of signoff/daymux.toml) simulates the port with the
-extracted core at the corner and fits every parameter from those runs:
+extracted blocks at the corner and fits every parameter from those runs:
 
 | parameter | from |
 |---|---|
@@ -193,21 +201,22 @@ the step row's deck with 10 and 30 pF in place of the tester's 20 pF on both vie
 corner, most of it in the channel records, whose fast segments are as long as the slow ones so
 that the planted fault fast_leg_on_fastb_model still settles in them.
 
-- The fast step agrees within 2.3 to 10.2% (worst ss_3v0_85C) and the slow step within 1.7 to
-  2.4% over the five corners.
-- The channel changes agree within 10.9 to 13.5%, the worst at every corner the slow rising
+- The fast step agrees within 2.4 to 10.5% (worst ss_3v0_85C) and the slow step within 1.8 to
+  2.5% over the five corners. The fast figure at ss_3v0_85C rests on a few fF of x (failure note
+  on x in the drawn bias block).
+- The channel changes agree within 10.7 to 13.3%, the worst at every corner the slow rising
   0.4 V change, which the model makes early. The fitted delay is 42 to 78 ns.
-- Against the transistors the fast step agrees within 2.0 to 6.1% at 30 pF at every corner, and
-  within 2.5 to 4.7% at 10 pF at the tt and ss corners. At 10 pF the ff corners miss by 11.7%
-  (ff_3v6_85C) and 19.3% (ff_3v6_m40C), so the model holds from 20 to 30 pF at every corner
+- Against the transistors the fast step agrees within 1.9 to 6.0% at 30 pF at every corner, and
+  within 2.7 to 4.8% at 10 pF at the tt and ss corners. At 10 pF the ff corners miss by 11.7%
+  (ff_3v6_85C) and 19.4% (ff_3v6_m40C), so the model holds from 20 to 30 pF at every corner
   and down to 10 pF at the tt and ss corners, with the tester's 100 kohm.
 - The wake at 1.5 V input, which the fit does not use, is compared and printed as well. The
-  model wakes 14.1 to 17.2% early in fast mode and 1.8 to 2.5% early in slow mode. The fast
+  model wakes 13.5 to 16.9% early in fast mode and 1.7 to 2.5% early in slow mode. The fast
   figure grew from 5 to 10% when the EN pin gained its input filter, whose delay of about 15 ns
   the model's lag takes up only at the 1.0 V of the fit.
-- The zero lies at 89 to 181 MHz in fast mode (851 MHz at ff_3v6_85C) and 13 to 29 MHz in slow
-  mode. The pair lies at 124 to 199 MHz with a Q of 0.69 to 0.81 in fast mode, and at 19 to
-  27 MHz with a Q of 0.94 to 1.06 in slow mode.
+- The zero lies at 83 to 163 MHz in fast mode (587 MHz at ff_3v6_85C) and 13 to 29 MHz in slow
+  mode. The pair lies at 127 to 196 MHz with a Q of 0.66 to 0.81 in fast mode, and at 19 to
+  27 MHz with a Q of 0.93 to 1.06 in slow mode.
 - The compact core arrives at the end of a fast rising step with less overshoot than before,
   and fitted from 0.3 to 10 the model missed the fast step by 30% at ss_3v0_85C. The band was
   widened to 0.2 (failure note on the model fit on the compact core).
@@ -217,16 +226,16 @@ it is given (fixed seed 1) and refuses a missing file with the command that make
 the clean clone after `make test`, every record passed:
 
 - the fit's agreement with the transistors, printed beside the records (the sign-off's rows judge
-  it): 4.7% fast, 1.92% slow and 13.5% on the channel changes
+  it): 4.76% fast, 1.94% slow and 13.3% on the channel changes
 - the DC transfer from 0.3 to 1.5 V in 1 mV steps in each mode: 1201 of 1201 points within
   20 mV, worst 1.93 mV
 - 200 random SEL, EN and MODE events over 2 ms: 201 of 201 checkpoints met, 24 of 24 channel
   changes and 4 of 4 toggles made
 - each channel change of that record checked halfway through the fitted delay (still within
-  20 mV of the old level, 28.1 ns after SEL) and after it: 61 of 61, settling 116 to 164 ns
+  20 mV of the old level, 28 ns after SEL) and after it: 61 of 61, settling 116 to 164 ns
   fast and 293 to 949 ns slow
 - every step between the levels of a 0.1 V grid: 156 of 156 in each mode, slowest fast-mode
-  settling 111.6 ns against 300 ns
+  settling 111.7 ns against 300 ns
 
 ## Control logic
 
@@ -260,19 +269,50 @@ SDC sets a false path from sel, en and mode, whose first flops are the synchroni
 145 by 145 um with a core of 105 by 102 um (the power ring needs 100 um), holding 53 cells, 15 of
 them flip-flops. The run takes about a minute.
 
-## Core layout
+## Layout
+
+Every analog block is drawn from the kit's PCells by a short script of its own (layout/core.py,
+mux4.py, bias.py and padnet.py). The scripts share layout/draw.py, which places a PCell where a
+script says and draws straight straps, and routes nothing by itself. Only the decoder's static
+gates stay schematic. `make layout` draws all four and writes the pictures below.
 
 ![The drawn core](doc/core_layout.png)
 
-The core (80.1 by 56.7 um, 4539 um2) is drawn by layout/core.py from the kit's PCells. The output
-source and the tail share the bottom row, with the tail at the centre of the output source's
-fingers. The split mirror lies above them, with M6 in a ring of substrate ties at its left end,
-and the pair sits directly over the mirror in a two-row common centroid in its own n-well, inside
-a ring of ties, so x and g run only from the mirror to the pair. Cc stands beside the mirror and
-the pair. The mirror's two sides are interdigitated in units of two stacked finger pairs, and a
-gate-off finger at each end of its diffusion keeps the end units away from the diffusion's edge.
-The extraction puts 17.2 fF of wiring on x (33 fF in the first floorplan, 15 fF aimed at). Every other dummy
-sits on its own diffusion with its terminals on its supply.
+The core (80.1 by 56.7 um, 4539 um2) has the output source and the tail in the bottom row, with
+the tail at the centre of the output source's fingers. The split mirror lies above them, with M6
+in a ring of substrate ties at its left end, and the pair sits directly over the mirror in a
+two-row common centroid in its own n-well, inside a ring of ties, so x and g run only from the
+mirror to the pair. Cc stands beside the mirror and the pair. The mirror's two sides are
+interdigitated in units of two stacked finger pairs, and a gate-off finger at each end of its
+diffusion keeps the end units away from the diffusion's edge. The extraction puts 17.2 fF of
+wiring on x (33 fF in the first floorplan, 15 fF aimed at). Every other dummy sits on its own
+diffusion with its terminals on its supply.
+
+![The drawn mux4](doc/mux4_layout.png)
+
+mux4 (16.7 by 20.0 um) has its NMOS switches in one row, two to a diffusion around a shared
+muxout contact, with the park switch at the end and a dummy at each end, and the PMOS switches
+in the row above. muxout runs on one Metal2 strap between two vss shields in the gap between the
+rows, and the select lines leave at the outer edges only (s and park at the bottom, sb at the
+top). The four inputs enter from the top on alike Metal3 lines. The extraction gives 0.75 to 0.76 fF
+from each input to muxout, against the 3 fF that the isolation row allows.
+
+![The drawn bias](doc/bias_layout.png)
+
+bias (63.3 by 25.9 um) has the ibias diode and its legs in one row of 2u by 2u units in the order
+BBBDDABDDBBB (D the diode, A the slow leg, B the fast leg), so the diode and the eight leg units
+share the row's centre, with a dummy at each end and the mode and enable switches beyond. The
+park switches and the clamp devices share the NMOS row above, and the vbp diode's two units sit
+in the PMOS row in their own well with the clamp leg's source between them. x is reached from
+above on a short strap over its two devices, so the block adds 0.6 fF to x (failure note on x in
+the drawn bias block).
+
+![The drawn padnet](doc/padnet_layout.png)
+
+padnet (63.2 by 11.3 um) has rsil as one straight body from pad to out, its heads as the PCell
+draws them, on landings of 7 by 7 cuts a via layer. A Metal2 strap 4 um wide runs from the out
+landing over the drains of both clamps. The NMOS clamp sits in a full ring of substrate ties and
+the PMOS clamp in its own n-well.
 
 The kit's DRC deck, which the sign-off runs with recommended rules on, holds the specification's
 wide-line spacing rules (M1.e, M1.f, Mn.e, Mn.f and TM2.bR) at the specification's values, so
@@ -280,32 +320,33 @@ we write no second checker for them. The deck's LU.b is weaker than the specific
 flags an N+ area only when no part of it lies within 20 um of a substrate tie, so a long area
 with a tie at one end passes. layout/latchup.py therefore measures the distance from every point
 of every N+ area outside a well to the nearest tie, and the row lu_b holds it to 20 um. The
-bench stands in signoff/daymux.toml, because the sign-off takes a command bench in a
-configuration of kind analog only when it reads the extracted netlist.
+bench stands in signoff/daymux.toml and measures all four blocks, because the sign-off takes a
+command bench in a configuration of kind analog only when it reads the extracted netlist.
 
 ## Commands
 
 | command | what it does |
 |---|---|
 | `make sim CORNER=ss TEMP=-40 MODE=fast` | runs the whole port on transistors at one corner and plots the pad and inputs |
-| `make layout` | draws the core into build/layout/core.gds and writes doc/core_layout.png |
-| `make extract` | extracts the drawn core (`signoff extract`) and prints its wiring capacitance by net |
+| `make layout` | draws the core, mux4, bias and padnet into build/layout/, prints each one's area and writes doc/BLOCK_layout.png |
+| `make extract` | extracts each drawn block (`signoff extract`) and prints its wiring capacitance by net |
 | `make model CORNER=ss TEMP=-40` | fits the Verilog-A model at one corner and temperature and prints its parameters and the agreement |
 | `make sweeps CORNER=ss TEMP=-40` | runs the long records on the model alone from that fit and logs every result to build/sweeps/ |
 | `make datasheet` | writes doc/datasheet.md from the last sign-off records, refusing a missing, failed or partial one |
 | `make rtl` | runs the control RTL's self-checking bench and reset test in Icarus (`sh rtl/check.sh`) |
 | `make flow` | puts the control RTL through the kit's OpenROAD flow and prints its slack and route violations (`sh flow/run.sh`, about a minute) |
-| `make test` | runs the tests, builds the core and the model, runs `signoff run` on each configuration, writes the datasheet |
+| `make test` | runs the tests, draws the blocks and builds the model, runs `signoff run` on each configuration, writes the datasheet |
 
 CI (`.ci/run`) checks the tools, installs the Python packages and calls `make test`, which ends
-by printing the pending list. In the clean clone above it took 41 minutes on 8 cores, above the 30
+by printing the pending list. In the clean clone above it took 37 minutes on 8 cores, above the 30
 minutes aimed at: the model bench's channel records take about 340 CPU seconds a corner, and
-the fault fast_leg_on_fastb_model runs that bench at every corner again. CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V), TEMP runs from -40
+the fault fast_leg_on_fastb_model redraws the blocks and runs that bench at every corner again.
+CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V), TEMP runs from -40
 to 85 C, and MODE is fast or slow, with tt, 27 and fast as defaults. A CORNER and TEMP that name
 a locked corner (ss and -40 is ss_3v0_m40C) run that corner; any other TEMP moves the process's
 85 C corner with `--at temp=`. Without TEMP, make sweeps takes the one fitted locked corner of
-CORNER's process and says which, and it refuses when none or more than one has been fitted. make sim, model, blocks, rsil-shorted and crossings draw the core
-first if its GDS is missing or older than layout/core.py.
+CORNER's process and says which, and it refuses when none or more than one has been fitted. make sim, model, blocks, rsil-shorted and crossings draw a block
+first if its GDS is missing or older than its script or layout/draw.py.
 
 Three more targets serve the design work: `make blocks` runs the amplifier, decoder and mux4
 benches of benches/design.toml, `make rsil-shorted` runs the loop bench with rsil shorted, and
@@ -335,7 +376,7 @@ The pending list (signoff/pending) names everything open, and CI prints it:
 - the two stretch rows: the DC loop gain at 0.3 V input, missed on the third attempt because the
   output NMOS leaves saturation there, and the fast bandwidth at ss_3v0_85C, whose third attempt
   (a larger tail) met it but left the model bench unable to fit a fast-mode zero
-- the slow-mode shelf margin with rsil shorted, 31.4 degrees, which shows that part of the
+- the slow-mode shelf margin with rsil shorted, 31.3 degrees, which shows that part of the
   slow-mode damping rests on the zero of rsil and the load (see the design review, R3)
 - the 1.2 V port (rnic, decoder12, mux12, bias12, daymux12 with its configuration and rows, and
-  its planted fault), and the layouts of mux4, bias and padnet, which are not built yet
+  its planted fault), which is not built yet
