@@ -17,7 +17,7 @@ XM2 mg inn cs1 cs1 sg13_lv_pmos w=40u l=1u ng=4        $ matched to XM1, takes t
 * SPLIT-LENGTH MIRROR
 XM3A mg mg fbl vss sg13_lv_nmos w=40u l=2u ng=4        $ diode side, upper half; 2 um long for the output resistance at n1
 XM3B fbl mg vss vss sg13_lv_nmos w=40u l=1u ng=4       $ diode side, lower half, holds fbl near 35 mV
-XM4A n1 mg fbr vss sg13_lv_nmos w=40u l=2u ng=4        $ output side, upper half; gA near 3.5 gm1 at 24 uA
+XM4A n1 mg fbr vss sg13_lv_nmos w=40u l=2u ng=4        $ output side, upper half; gA 3.1 to 3.5 times gm1 at 26 uA
 XM4B fbr mg vss vss sg13_lv_nmos w=40u l=1u ng=4       $ output side, lower half below fbr
 
 * STAGE 2
@@ -33,7 +33,7 @@ XM8 n2 d2 vss vss sg13_lv_nmos w=12u l=1u ng=4         $ load, 1 um long for sta
 * together while the quiescent current stays a ratio of stage 2's tail.
 XM9 pg d2 vss vss sg13_lv_nmos w=2u l=0.5u             $ 5 uA, a quarter of XM7; narrow, since it stands across the supply powered down
 XM10 pg pg vdd vdd sg13_lv_pmos w=2u l=0.5u            $ diode of the output PMOS
-XMN out n2 vss vss sg13_lv_nmos w=60u l=0.5u ng=12     $ sinks what XMP sources, n2 settling where it must; short to keep n2 light
+XMN out n2 vss vss sg13_lv_nmos w=90u l=0.75u ng=12     $ sinks what XMP sources, n2 settling where it must; 0.75 um for gain at 0.2 V out
 XMP out pg vdd vdd sg13_lv_pmos w=60u l=0.5u ng=12     $ 30 times XM10, 150 uA; 0.5 um long for its off current
 
 * COMPENSATION

@@ -9,7 +9,13 @@ output resistance at n1 was near 76 kohm, and the 0.5 um load of stage 2 held it
 
 A 2 um pair (80u by 2u) raised the gain by only 0.5 dB and took the phase margin from 77 to
 66 degrees, since its drain capacitance sits on n1 and the mirror's gate line, so it was dropped.
-The upper split halves are now 2 um long and the stage 2 output load 1 um long (12u by 1u, as
-the longer device carries more current at one gate voltage). The same bench gives 71.2 dB at
-0.2 V at tt_1v2_27C fast and 72.5 dB slow, and 73.3 and 74.9 dB fast at ff_1v32_m40C and
-ss_1v08_m40C.
+The upper split halves are now 2 um long, the stage 2 output load 1 um long (12u by 1u, as the
+longer device carries more current at one gate voltage) and the output NMOS 0.75 um long. The
+same bench gives 72.3 dB at 0.2 V at tt_1v2_27C fast and 73.5 dB slow, and at least 74.3 dB at
+ff_1v32_m40C and 75.8 dB at ss_1v08_m40C.
+
+A narrower mirror (20 um) would lift n1 and give 70.3 to 74 dB at every corner, but it drops gA
+to 2.5 times gm1, so it was not taken. At 85 C the gain still falls short: 69.7 and 70.3 dB at
+ss_1v08_85C and 63.8 and 68.6 dB at ff_1v32_85C (slow and fast). There the upper half on the
+output side has only its own gate-source voltage (near 0.15 V in slow mode) across it, and its
+gds per unit of current rises to 1.6 /V.
