@@ -140,10 +140,10 @@ Rows not met in these records, with their reasons from the pending list:
 Other open items on the pending list:
 
 - `rsil_shorted_shelf`: with rsil shorted (make rsil-shorted), the slow-mode shelf margin falls to 31.3 degrees at ff_3v6_m40C with every analog block extracted, with 10.5 dB of gain margin (31.4 with only the core extracted, and 32.2 at tt_3v3_27C), so part of the slow-mode damping rests on the zero of rsil and the load; every real corner keeps rsil at 68 ohm or more and reads 61.6 degrees or more
-- `rnic`: the 1.2 V port's three-stage amplifier with reversed nested indirect compensation, not built yet
-- `decoder12`: the 1.2 V port's decoder, the 3.3 V logic in sg13_hv resized for 1.08 V, not built yet
-- `mux12`: the 1.2 V port's sg13_lv transmission gates and park, not built yet
-- `bias12`: the 1.2 V port's bias mirror with its MODE legs and park switches, not built yet
+- `rnic`: the 1.2 V port's three-stage amplifier, first cut in cells/rnic.spice with its unity-gain loop bench in benches/design12.toml (outside sign-off): at tt_1v2_27C, ff_1v32_m40C and ss_1v08_m40C in both modes the phase margin reads 64.8 to 71.8 degrees, the shelf margin 63.8 or more and the DC loop gain 72.3 to 80.1 dB; at 85 C the DC loop gain misses 70 dB (63.8 dB at ff_1v32_85C slow, failure note on the RNIC DC loop gain), f_u is 16 MHz at tt fast, and the cell is in no configuration of signoff/ yet
+- `decoder12`: the 1.2 V port's decoder, first cut in cells/decoder12.spice (the 3.3 V logic in sg13_hv, hold and inputs resized for 1.08 V) with its block bench in benches/design12_logic.toml (outside sign-off): no decode error, overlap or stray conduction with 1, 20 and 50 ns pin edges at ss_1v08_m40C, tt_1v2_27C, ff_1v32_m40C and ff_1v32_85C, 3.13 nA powered down at ff_1v32_85C; in no configuration of signoff/ yet
+- `mux12`: the 1.2 V port's sg13_lv transmission gates and park, first cut in cells/mux12.spice with its block bench in benches/design12_logic.toml: 3.5 kohm at 0.5 V and 55.0 dB of rejection at ss_1v08_m40C with 3 fF of assumed coupling a channel (the schematic has none), to be replaced by a drawing or the port's wire loads; in no configuration of signoff/ yet
+- `bias12`: the 1.2 V port's bias block, first cut in cells/bias12.spice beside rnic (one bias line vbp, sg13_hv switches, mode ratio 7 to 7.7 to 1); its sg13_lv ibias diode holds the pin at only 0.21 V powered down at ff_1v32_85C against the 0.5 V that the 3.3 V port's own row asks, and it is in no configuration of signoff/ yet
 - `daymux12`: the 1.2 V port's top level with daymux12_open, its configuration signoff/daymux12.toml and its rows, not built yet
 - `cc2_to_fbr`: the 1.2 V port's planted fault (Cc2 returned to fbr), not built yet
 
