@@ -9,55 +9,78 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: sim test measure-tests signoff pending blocks rsil-shorted crossings clean
 
 # DESIGN RUNS
-# A process runs at its locked supply and at TEMP. Where that is one of the locked corners it runs
-# by that corner's name, elsewhere from the process's hot corner moved to TEMP. Runs go under
-# build/sim/ so that they never empty a sign-off record under build/signoff/.
-SUPPLY_tt := 3v3
-SUPPLY_ss := 3v0
-SUPPLY_ff := 3v6
-HOT_tt := tt_3v3_27C
-HOT_ss := ss_3v0_85C
-HOT_ff := ff_3v6_85C
+# PORT chooses the port: 33, the default, is the 3.3 V port; 12 is the 1.2 V port on sg13_lv.
+# A process runs at its port's supply and at TEMP. Where that is one of the port's corners it
+# runs by that corner's name, elsewhere from the process's hot corner moved to TEMP. Runs go
+# under build/sim/ so that they never empty a sign-off record under build/signoff/.
+PORT ?= 33
+SUPPLY_33_tt := 3v3
+SUPPLY_33_ss := 3v0
+SUPPLY_33_ff := 3v6
+SUPPLY_12_tt := 1v2
+SUPPLY_12_ss := 1v08
+SUPPLY_12_ff := 1v32
 LOCKED := tt_3v3_27C ss_3v0_m40C ss_3v0_85C ff_3v6_m40C ff_3v6_85C
+PORT_CORNERS_33 := $(LOCKED)
+PORT_CORNERS_12 := tt_1v2_27C ss_1v08_m40C ss_1v08_85C ff_1v32_m40C ff_1v32_85C
+TOP_33 := daymux
+TOP_12 := daymux12
+VCTL_33 := 3.3
+VCTL_12 := 1.2
+PORT_RUNS_33 := port
+PORT_RUNS_12 := port12
+RSIL_RUNS_33 := loop_rsil_shorted
+RSIL_RUNS_12 := loop_rsil_shorted12
+HOT = $(if $(filter tt,$(CORNER)),$(CORNER)_$(SUPPLY_$(PORT)_$(CORNER))_27C,$(CORNER)_$(SUPPLY_$(PORT)_$(CORNER))_85C)
 MODE_fast := 1
 MODE_slow := 0
-PLACE := $(CORNER)_$(SUPPLY_$(CORNER))_$(subst -,m,$(TEMP))C
+PLACE := $(CORNER)_$(SUPPLY_$(PORT)_$(CORNER))_$(subst -,m,$(TEMP))C
 RUN := $(PLACE)_$(MODE)
 SIM := signoff sim -j $(JOBS)
-AT := $(if $(filter $(PLACE),$(LOCKED)),--corner $(PLACE),--corner $(HOT_$(CORNER)) --at temp=$(TEMP))
+AT := $(if $(filter $(PLACE),$(PORT_CORNERS_$(PORT))),--corner $(PLACE),--corner $(HOT) --at temp=$(TEMP))
 CROSSINGS := ss_3v0_m40C,ff_3v0_85C,ss_3v0_85C_bcs,ff_3v6_m40C_wcs
 BLOCKS := core mux4 bias padnet
 LAYOUT := $(BLOCKS:%=build/layout/%.gds)
 
 define conditions
+@case "$(PORT)" in 33|12) ;; *) echo "PORT=$(PORT) is not a port: choose 33 (the 3.3 V port, the default) or 12 (the 1.2 V port)" >&2; exit 2;; esac
 @case "$(CORNER)" in tt|ss|ff) ;; *) echo "CORNER=$(CORNER) is not a corner: choose tt, ss or ff" >&2; exit 2;; esac
 @case "$(MODE)" in fast|slow) ;; *) echo "MODE=$(MODE) is not a mode: choose fast or slow" >&2; exit 2;; esac
 @awk -v temp="$(TEMP)" 'BEGIN { exit !(temp ~ /^-?[0-9]+(\.[0-9]+)?$$/ && temp >= -40 && temp <= 85) }' || \
 	{ echo "TEMP=$(TEMP) is not a temperature from -40 to 85 C" >&2; exit 2; }
 endef
 
-# The plot is drawn even when a row is missed, since that is when it is needed.
-sim: $(LAYOUT)
+# The 3.3 V port only, for the targets that run its drawn blocks or its model.
+define port33
+@test "$(PORT)" = 33 || { echo "PORT=$(PORT): $@ runs the 3.3 V port only (PORT=33)" >&2; exit 2; }
+endef
+
+# The plot is drawn even when a row is missed, since that is when it is needed. The 1.2 V port's
+# blocks are all schematic, so it needs no layout.
+sim: $(if $(filter 12,$(PORT)),,$(LAYOUT))
 	$(conditions)
-	@echo "signoff sim signoff/daymux.toml port $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/port/$(RUN)"
-	@$(SIM) signoff/daymux.toml port $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/port/$(RUN); status=$$?; \
-	for folder in build/sim/port/$(RUN)/spec/port/*; do \
+	@echo "signoff sim signoff/$(TOP_$(PORT)).toml port $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/$(PORT_RUNS_$(PORT))/$(RUN)"
+	@$(SIM) signoff/$(TOP_$(PORT)).toml port $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/$(PORT_RUNS_$(PORT))/$(RUN); status=$$?; \
+	for folder in build/sim/$(PORT_RUNS_$(PORT))/$(RUN)/spec/port/*; do \
 		test -f $$folder/port.dat || continue; \
-		$(PYTHON) measure/port.py --dir $$folder --plot build/sim/port/$(RUN).png || status=1; \
-		echo "waveform plot: build/sim/port/$(RUN).png"; \
+		$(PYTHON) measure/port.py --vctl $(VCTL_$(PORT)) --dir $$folder --plot build/sim/$(PORT_RUNS_$(PORT))/$(RUN).png || status=1; \
+		echo "waveform plot: build/sim/$(PORT_RUNS_$(PORT))/$(RUN).png"; \
 	done; \
 	exit $$status
 
 blocks: $(LAYOUT)
 	$(conditions)
+	$(port33)
 	$(SIM) benches/design.toml amp $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/amp/$(RUN)
 	$(SIM) benches/design.toml decoder $(AT) --out build/sim/decoder/$(PLACE)
 	$(SIM) benches/design.toml mux4 $(AT) --out build/sim/mux4/$(PLACE)
 
 # The loop bench once more with rsil shorted (fb tied to the pad), kept outside sign-off.
-rsil-shorted: $(LAYOUT)
+RSIL_CONFIG_33 := benches/design.toml
+RSIL_CONFIG_12 := benches/design12.toml
+rsil-shorted: $(if $(filter 12,$(PORT)),,$(LAYOUT))
 	$(conditions)
-	$(SIM) benches/design.toml loop_rsil_shorted $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/loop_rsil_shorted/$(RUN)
+	$(SIM) $(RSIL_CONFIG_$(PORT)) loop_rsil_shorted $(AT) --at mode=$(MODE_$(MODE)) --out build/sim/$(RSIL_RUNS_$(PORT))/$(RUN)
 
 # Each block's shortest bench, and the whole port, at every crossing corner. Every run is
 # made before the summary, and a failed run or a missed row fails the target.
@@ -93,6 +116,7 @@ build/model/daymux.osdi: model/daymux.va
 
 model: build/model/daymux.osdi $(LAYOUT)
 	$(conditions)
+	$(port33)
 	@echo "signoff sim signoff/daymux.toml model $(AT) --out build/sim/model/$(PLACE) (about 90 CPU seconds)"
 	@signoff sim signoff/daymux.toml model $(AT) --out build/sim/model/$(PLACE); status=$$?; \
 	if test -f build/model/$(PLACE).params; then \
@@ -101,6 +125,7 @@ model: build/model/daymux.osdi $(LAYOUT)
 
 sweeps: build/model/daymux.osdi
 	$(conditions)
+	$(port33)
 	@if test "$(origin TEMP)" = file; then \
 		found=""; \
 		for place in $(OWN_LOCKED); do test -f build/model/$$place.params && found="$$found $$place"; done; \

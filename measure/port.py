@@ -5,7 +5,8 @@ from wrdata import MeasureError
 
 CHANNELS = 4
 CONTROLS = ("sel0", "sel1", "en", "mode")
-LOGIC_THRESHOLD = 1.65  # volts, half of the 3.3 V control swing
+LOGIC_HIGH = 3.3  # volts, the control pins' high level; --vctl sets another port's
+LOGIC_THRESHOLD = LOGIC_HIGH / 2
 SOURCE_STEP = 1e-3  # volts
 SETTLE = 10e-9  # checkpoint ahead of the next event, seconds
 LIMIT = 20e-3  # volts
@@ -341,7 +342,13 @@ def plot(table, path):
 def main(argv):
     parser = wrdata.parser("Checkpoints, gate overlaps and channel-change kicks of the whole port in transient.")
     parser.add_argument("--plot", metavar="PNG", help="write pad, selected source and en against time")
+    parser.add_argument("--vctl", type=float, default=LOGIC_HIGH,
+                        help="high level of the control pins in volts; a pin counts as high above half of it")
     args = parser.parse_args(argv)
+    if not args.vctl > 0:
+        raise MeasureError(f"--vctl {args.vctl} is not a positive voltage")
+    global LOGIC_THRESHOLD
+    LOGIC_THRESHOLD = args.vctl / 2
     table = wrdata.read(wrdata.run_folder(args) / "port.dat")
     result, details = figures(table)
     if args.plot:

@@ -1,0 +1,27 @@
+Daymux12 settling of the 0.25 to 0.45 V step and back, channel 0
+.include cells/daymux12.spice
+.include benches/daymux12/fixture.spice
+
+* SOURCES
+Vsrc0 src0 0 pwl(0 0.25 1u 0.25 1.001u 0.45 2.5u 0.45 2.501u 0.25)
+Vsrc1 src1 0 0.3
+Vsrc2 src2 0 0.4
+Vsrc3 src3 0 0.5
+Vsel0 sel0 0 0
+Vsel1 sel1 0 0
+Ven en 0 {vctl}
+Vmode mode 0 {vctl*mode}
+
+.param mode=1
+Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad vdd 0 daymux12
+
+.control
+save v(src0) v(pad)
+tran 0.5n 4u
+let src = v(src0)
+let pad = v(pad)
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat src pad
+.endc
+.end
