@@ -25,7 +25,7 @@ XWI0 in0 vss cparasitic c=10f               $ input routes from the observed nod
 XWI1 in1 vss cparasitic c=10f
 XWI2 in2 vss cparasitic c=10f
 XWI3 in3 vss cparasitic c=10f
-XWC0 in0 muxout cparasitic c=3f             $ each input route beside muxout inside mux12, as drawn in mux4
+XWC0 in0 muxout cparasitic c=3f             $ each input beside muxout inside mux12, the bound that the drawn mux4 keeps under
 XWC1 in1 muxout cparasitic c=3f
 XWC2 in2 muxout cparasitic c=3f
 XWC3 in3 muxout cparasitic c=3f

@@ -1,4 +1,4 @@
-Daymux12 supply current, enabled, 0.35 V on channel 0
+Daymux12 supply current and the settled pad, enabled, 0.35 V on channel 0
 .include cells/daymux12.spice
 .include benches/daymux12/fixture.spice
 
@@ -20,7 +20,10 @@ save i(vdd) v(pad)
 tran 2n 3u
 meas tran idd_avg avg i(vdd) from=2u to=3u
 meas tran pad_v find v(pad) at=3u
+meas tran pad_pp pp v(pad) from=2u to=3u
 let idd_ma = -idd_avg*1e3
+let pad_ripple_mv = pad_pp*1e3
 echo "idd_ma = $&idd_ma"
+echo "pad_ripple_mv = $&pad_ripple_mv"
 .endc
 .end
