@@ -17,12 +17,13 @@ Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad vdd 0 daymux
 
 * The port starts powered down, where every node is parked, and wakes at 1 us. An operating
 * point taken directly with EN high fails in some mismatch samples, since the solver's Newton
-* iteration, gmin and source stepping lose the decoder's logic levels inside the loop.
+* iteration, gmin and source stepping lose the decoder's logic levels inside the loop. The pad is
+* read over the fifth microsecond, three microseconds after the slowest wake.
 .control
 save v(pad) v(src0)
-tran 10n 12u 0 50n
-meas tran pad_settled avg v(pad) from=11u to=12u
-meas tran src_settled avg v(src0) from=11u to=12u
+tran 10n 5u 0 50n
+meas tran pad_settled avg v(pad) from=4u to=5u
+meas tran src_settled avg v(src0) from=4u to=5u
 let offset_mv = (pad_settled - src_settled)*1e3
 echo "offset_mv = $&offset_mv"
 .endc

@@ -16,12 +16,13 @@ Vmode mode 0 {vctl*mode}
 Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad vdd 0 daymux12
 
 * The port starts powered down, where every node is parked, and wakes at 1 us, as the 3.3 V
-* port's offset bench does, so that no operating point has to find the decoder's levels.
+* port's offset bench does, so that no operating point has to find the decoder's levels. The
+* pad is read over the fifth microsecond.
 .control
 save v(pad) v(src0)
-tran 10n 12u 0 50n
-meas tran pad_settled avg v(pad) from=11u to=12u
-meas tran src_settled avg v(src0) from=11u to=12u
+tran 10n 5u 0 50n
+meas tran pad_settled avg v(pad) from=4u to=5u
+meas tran src_settled avg v(src0) from=4u to=5u
 let offset_mv = (pad_settled - src_settled)*1e3
 echo "offset_mv = $&offset_mv"
 .endc

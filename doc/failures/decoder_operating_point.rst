@@ -34,3 +34,8 @@ clean start settles. The offset bench therefore no longer takes an operating poi
 high. It starts powered down, where every node is parked and the solver converges, wakes the
 port at 1 us, and reads the offset from 11 to 12 us. In the samples that both methods solve the
 two agree to 0.1 uV, and all 300 samples now give a value.
+
+The offset runs were then the largest share of CI's time (300 runs of 12 us). The bench now
+stops at 5 us and reads the offset from 4 to 5 us, three microseconds after the slowest wake
+(0.91 us, ss_3v0_85C slow). Both readings were taken in one run of three samples in each mode at
+ss_3v0_m40C, and they differ by at most 0.3 uV.
