@@ -19,10 +19,16 @@ Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad fb inn vdd 0 daymux12_open
 Vprobe fb inn dc 0 ac 1
 Iprobe 0 inn dc 0 ac 0
 
+* Each analysis starts from a freshly parsed circuit (reset, then its alters), so that its
+* operating point does not start from what the analysis before it left. At ff_1v32_m40C, slow
+* mode, the sixth operating point, started from the fifth's, failed gmin stepping, source
+* stepping and the transient operating point at 0.5 V, while the same point solves from a clean
+* start (doc/failures/loop_operating_point_chain.rst).
 .control
 set wr_singlescale
 set wr_vecnames
 * input at 0.2 V
+reset
 alter vsrc0 dc = 0.2
 alter vprobe acmag = 1
 alter iprobe acmag = 0
@@ -30,6 +36,8 @@ ac dec 20 1 1g
 let vinn = v(inn)
 let iprobe = i(vprobe)
 wrdata loop_v_0p2.dat vinn iprobe
+reset
+alter vsrc0 dc = 0.2
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 20 1 1g
@@ -38,6 +46,7 @@ let iprobe = i(vprobe)
 wrdata loop_i_0p2.dat vinn iprobe
 
 * input at 0.35 V
+reset
 alter vsrc0 dc = 0.35
 alter vprobe acmag = 1
 alter iprobe acmag = 0
@@ -45,6 +54,8 @@ ac dec 20 1 1g
 let vinn = v(inn)
 let iprobe = i(vprobe)
 wrdata loop_v_0p35.dat vinn iprobe
+reset
+alter vsrc0 dc = 0.35
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 20 1 1g
@@ -53,6 +64,7 @@ let iprobe = i(vprobe)
 wrdata loop_i_0p35.dat vinn iprobe
 
 * input at 0.5 V
+reset
 alter vsrc0 dc = 0.5
 alter vprobe acmag = 1
 alter iprobe acmag = 0
@@ -60,6 +72,8 @@ ac dec 20 1 1g
 let vinn = v(inn)
 let iprobe = i(vprobe)
 wrdata loop_v_0p5.dat vinn iprobe
+reset
+alter vsrc0 dc = 0.5
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 20 1 1g
