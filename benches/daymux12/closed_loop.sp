@@ -15,10 +15,12 @@ Vmode mode 0 {vctl*mode}
 .param mode=1
 Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad vdd 0 daymux12
 
+* Each analysis starts from a freshly parsed circuit, as in the loop bench.
 .control
 set wr_singlescale
 set wr_vecnames
 * input at 0.2 V
+reset
 alter vsrc0 dc = 0.2
 ac dec 20 10k 1g
 let pad = v(pad)
@@ -26,6 +28,7 @@ let src = v(src0)
 wrdata closed_loop_0p2.dat pad src
 
 * input at 0.35 V
+reset
 alter vsrc0 dc = 0.35
 ac dec 20 10k 1g
 let pad = v(pad)
@@ -33,6 +36,7 @@ let src = v(src0)
 wrdata closed_loop_0p35.dat pad src
 
 * input at 0.5 V
+reset
 alter vsrc0 dc = 0.5
 ac dec 20 10k 1g
 let pad = v(pad)

@@ -19,11 +19,9 @@ Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad fb inn vdd 0 daymux12_open
 Vprobe fb inn dc 0 ac 1
 Iprobe 0 inn dc 0 ac 0
 
-* Each analysis starts from a freshly parsed circuit (reset, then its alters), so that its
-* operating point does not start from what the analysis before it left. At ff_1v32_m40C, slow
-* mode, the sixth operating point, started from the fifth's, failed gmin stepping, source
-* stepping and the transient operating point at 0.5 V, while the same point solves from a clean
-* start (doc/failures/loop_operating_point_chain.rst).
+* Each analysis starts from a freshly parsed circuit (reset, then its alters). An operating
+* point that starts from the state of the analysis before it can fail where a clean start
+* solves, as at ff_1v32_m40C in slow mode at 0.5 V.
 .control
 set wr_singlescale
 set wr_vecnames

@@ -16,10 +16,12 @@ Vmode mode 0 {vctl*mode}
 Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad vdd 0 daymux12
 
 * Each level is one pair of runs: the selected channel alone, then the other three in phase. The
-* transmission gate is weakest at 0.5 V, so the least of the three is the figure.
+* transmission gate is weakest at 0.5 V, so the least of the three is the figure. Each analysis
+* starts from a freshly parsed circuit, as in the loop bench.
 .control
 set worst = 1000
 foreach level 0.2 0.35 0.5
+  reset
   alter vsrc0 dc = $level
   alter vsrc0 acmag = 1
   alter vsrc1 acmag = 0
@@ -28,6 +30,8 @@ foreach level 0.2 0.35 0.5
   ac lin 1 10meg 10meg
   let gain = mag(v(pad))
   set gain_selected = "$&gain"
+  reset
+  alter vsrc0 dc = $level
   alter vsrc0 acmag = 0
   alter vsrc1 acmag = 1
   alter vsrc2 acmag = 1
