@@ -1,3 +1,4 @@
+import argparse
 import math
 import os
 import re
@@ -793,8 +794,23 @@ def place(corner, temperature):
     return name
 
 
+def slew_only(bench):
+    """The fast-mode slew rates of the transistors, as measure() takes them for the model."""
+    step = bench.run("slew.sp", "fast", bench.transistors(), mode=MODES["fast"])
+    up, down = slew_rates(*step.require("time", "src", "pad"))
+    return [format_figure("slew_up_fast_vus", up / 1e6),
+            format_figure("slew_down_fast_vus", down / 1e6),
+            format_figure("slew_fast_vus", min(up, down) / 1e6)]
+
+
 def main(argv):
+    parser = argparse.ArgumentParser(description="Fit the Daymux model at the sign-off's corner and compare it with the transistors.")
+    parser.add_argument("--slew", action="store_true",
+                        help="only the fast-mode slew rate that the fit takes from the transistors")
+    args = parser.parse_args(argv)
     corner, bench = environment()
+    if args.slew:
+        return wrdata.conditions() + slew_only(bench)
     label = place(corner, os.environ.get("SIGNOFF_TEMP", ""))
     bench.compile()
     log = wrdata.conditions()

@@ -108,6 +108,33 @@ def test_clean_port(folder):
     ]
 
 
+def scale_controls(level):
+    """Control pins driven to level in place of 3.3 V."""
+    def scale(time, columns):
+        for name in ("sel0", "sel1", "en", "mode"):
+            columns[name] = columns[name] * level / 3.3
+    return scale
+
+
+def test_port_with_1v2_controls(folder):
+    write_port(folder, after=scale_controls(1.2))
+    result = run_script("port.py", "--vctl", "1.2", folder=folder)
+    assert result.returncode == 0, result.stderr
+    assert result.figures["errors"] == 0
+    assert result.figures["checkpoints"] == 7
+
+
+def test_1v2_controls_read_against_3v3_are_low(folder):
+    write_port(folder, after=scale_controls(1.2))
+    assert_fails(run_script("port.py", folder=folder), "no SEL change while EN is high")
+
+
+@pytest.mark.parametrize("level", ["0", "-1.2"])
+def test_control_level_must_be_positive(folder, level):
+    write_port(folder)
+    assert_fails(run_script("port.py", "--vctl", level, folder=folder), "not a positive voltage")
+
+
 def test_checkpoint_times(folder):
     write_port(folder)
     table = wrdata.read(folder / "port.dat")
