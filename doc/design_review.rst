@@ -7,7 +7,8 @@ was then reviewed from its netlists and waveforms (L1 to L5), the plan's layout,
 and datasheet sections by reading (P1 to P7), and the landings of the drawn core, the model, the
 logic and the datasheet from their netlists, layout, waveforms and documents (D1 to D6, N1 to
 N5), and the repaired port likewise (E1 to E3, N6 to N11). The review of the plan's drawn
-blocks added V3, kept with the drawn blocks below. Each finding is kept with the run that now
+blocks added V3, kept with the drawn blocks below, and the review of the 1.2 V port's plan added
+V1, V2 and W1 to W4, kept with the 1.2 V port. Each finding is kept with the run that now
 covers it. Unless a row says otherwise, the figures of the first sections come from ``make
 test`` (``signoff run signoff/daymux.toml`` and ``signoff run signoff/core.toml``) in a clean
 clone on 2026-12-25, with the core extracted from its layout and the other blocks on their
@@ -199,7 +200,9 @@ Findings
        fitted fast slew rate (at least 5 V/us, from the settling row's 300 ns).
      - ``signoff run signoff/daymux.toml``, faults: ``fast_leg_on_fastb_model`` reads 1.44 to
        1.56 V/us at the five corners, so the row is missed everywhere. Without the fault the
-       row reads 14.1 V/us at worst (ss_3v0_85C).
+       row reads 14.1 V/us at worst (ss_3v0_85C). The row now reads the bench model_slew, which
+       runs only the fit's measurement of the slew rate, so the fault no longer reruns the
+       whole fit at every corner.
    * - P3
      - moderate
      - A bias state that followed EN through the wake time both ways would power the model
@@ -503,6 +506,77 @@ kit's PCell library clashed in the shared temporary folder until each project go
 (failure note on drawing two projects at once). The nodal model reads the wiring of every drawn
 block, and removes the body of the extracted rsil, which conducts to nothing (failure note on the
 nodal model on the extracted pad network).
+
+The 1.2 V port
+--------------
+
+The review of the plan's 1.2 V port (V1, V2, W2 to W4) is kept here with the runs that now cover
+each finding; W1 concerns the drawn RNIC core, which is not drawn yet. Every block of the 1.2 V
+port is simulated from its schematic. The figures come from ``signoff sim`` runs of the benches
+of signoff/daymux12.toml, one bench at one corner, on 2026-12-26.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 25 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, with its figure
+   * - V1
+     - serious
+     - The 3.3 V decoder redrawn in sg13_lv leaks 524 nA powered down at ff_1v32_85C against
+       200 nA for the whole port, and kept in sg13_hv it closes a select line at only 2 of 10
+       checkpoints at ss_1v08_m40C, since its hold inverters barely conduct.
+     - decoder12 keeps the 3.3 V logic in sg13_hv with its hold, inputs and drivers resized for
+       1.08 V. The bias block's enable switches and every park switch are sg13_hv as well.
+     - ``powerdown`` at ff_1v32_85C: 0.0647 uA for the port, 3.10 nA of it in the decoder.
+       ``port`` at ss_1v08_m40C, the first corner for channel changes: no checkpoint missed, no
+       stray conduction with 20 and 50 ns pin edges, and likewise at the other four corners.
+   * - V2
+     - moderate
+     - With Cc1 returned to fbr, f_u is gm1 / (pi Cc1), far above the plan's first budget, and
+       the margin with rsil shorted falls to 42 to 57 degrees in a linear model.
+     - Stage 1 at 16 uA with Cc1 at 2.52 pF, and f_u and the margins taken from the loop
+       bench.
+     - ``loop``: f_u 16.0 MHz at tt_1v2_27C in fast mode, phase margin 66.1 degrees or more in
+       fast mode and 62.1 in slow mode at every corner. ``loop_rsil_shorted`` of
+       benches/design12.toml at ff_1v32_m40C (``make rsil-shorted PORT=12``): phase margin 61.0 degrees, shelf margin 48.5 degrees and gain margin 7.85 dB in fast mode, 69.1, 68.0 degrees and 12.4 dB in slow mode.
+   * - W2
+     - serious
+     - With the pair and the split mirror in weak inversion at one current, the upper split
+       half's source transconductance is only 1.15 to 1.3 times gm1, and the loop levels off
+       near -1.2 dB instead of falling.
+     - Two matched PMOS sources at n1 and at the diode side pass about 18 uA more through the
+       upper halves, for a source transconductance of 3.1 to 3.5 times gm1.
+     - ``loop``: the shelf margin within 6 dB reads 62.0 degrees or more at every corner (62.0 at
+       ss_1v08_m40C, slow), the row loop_shelf_margin asks 45.
+   * - W3
+     - moderate
+     - mux12's gates nearly open at the top of the range at ss_1v08_m40C, so three off channels
+       in phase give about 46 dB with 3 fF of coupling each, and a rejection bench that selects
+       the middle of the range does not see it.
+     - NMOS 16u and PMOS 32u at minimum length, and a rejection bench that selects 0.2, 0.35
+       and 0.5 V and keeps the least.
+     - ``rejection`` with 3 fF from each input to muxout in cells/daymux12.spice: 54.7 dB at
+       ss_1v08_m40C (at 0.5 V), 63.4 dB at tt_1v2_27C.
+   * - W4
+     - low
+     - Stage 3's PMOS stands across the supply powered down, and at minimum length 48 um of it
+       would take the whole 200 nA.
+     - The output PMOS is 60u by 0.5u, and every sg13_lv device across the supply is listed
+       with its off current in the README.
+     - ``powerdown_devices`` of benches/design12.toml at ff_1v32_85C: output PMOS 14.8 nA, the
+       largest XM9 29.1 nA; ``powerdown`` shares: decoder 3.10, mux 2.11, bias 30.3, amplifier
+       29.2 and padnet 0.03 nA.
+
+The planted fault cc2_to_fbr of signoff/daymux12.toml returns Cc2 to fbr in a copy of
+cells/rnic.spice. The port then oscillates near 18 MHz with 0.19 to 0.27 V peak to peak at
+tt_1v2_27C, and the row pad_ripple (at most 1 mV) reads 192 and 271 mV in slow and fast mode
+against under 0.000001 mV at every corner without the fault. The loop bench finds no -180 degree crossing on the
+faulty loop and gives no margin, so the phase margin rows could not catch it, and the port bench
+did not finish within its ten minutes.
 
 Left open by the reviewers
 --------------------------

@@ -323,11 +323,110 @@ of every N+ area outside a well to the nearest tie, and the row lu_b holds it to
 bench stands in signoff/daymux.toml and measures all four blocks, because the sign-off takes a
 command bench in a configuration of kind analog only when it reads the extracted netlist.
 
+## The 1.2 V port
+
+The 1.2 V port is Daymux for chips without a 3.3 V rail. It runs from 1.08 to 1.32 V on sg13_lv
+devices, with its control pins in a 1.2 V domain that stays at 1.2 V while vdd moves, and it
+keeps the pins of daymux. At 1.2 V a cascode does not fit, so the buffer, rnic, is a
+three-stage amplifier with reversed nested indirect compensation (Saxena and Baker, Indirect
+Compensation Technique for Low-Voltage CMOS Op-amps, section IV). Both compensation currents
+return into the split-length load of the first stage: Cc1 from out to fbr, the output side of the
+split mirror, and Cc2 from n2 to fbl, its diode side.
+
+```
+ in0..in3 --1k-- mux12 --muxout--> rnic (+)                                    pad
+                  ^                stage 1 --n1--> stage 2 --n2--> stage 3 --out--+-- padnet (rsil) --o
+ sel1, sel0 --> decoder12          Cc2: n2 --> fbl      Cc1: out --> fbr          |
+ en, mode   --> decoder12          rnic (-) <-------------------------------------+
+                  +--on, fast--> bias12 --> vbp to every stage, park switches, out pull-down
+```
+
+| cell | file | contents |
+|---|---|---|
+| decoder12 | cells/decoder12.spice | the 3.3 V decoder's logic and break-before-make in sg13_hv, its hold, inputs and drivers resized for 1.08 V |
+| mux12 | cells/mux12.spice | four sg13_lv transmission gates (NMOS 16u, PMOS 32u, both 0.13 um long) and an sg13_hv park NMOS |
+| bias12 | cells/bias12.spice | ibias diode, mode legs 8:1 into the vbp diode, sg13_hv enable and park switches, out pull-down |
+| rnic | cells/rnic.spice | PMOS pair into a split-length NMOS mirror with extra sources through the upper halves, PMOS differential stage 2, class-AB stage 3, Cc1 and Cc2 of 2.52 pF |
+| padnet | cells/padnet.spice | the 3.3 V port's cell, unchanged |
+| daymux12 | cells/daymux12.spice | daymux12_open (loop cut at fb and inn) and daymux12, with supply straps and estimated wire loads |
+
+Input and output span 0.2 to 0.5 V. The top is set by the first stage: an sg13_lv PMOS pair needs
+a source-gate voltage near 0.45 V at ss and -40 C, and its tail 0.1 V more, so at 1.08 V the pair's
+gates can go no higher than about 0.53 V. At the bottom the output NMOS has only 0.2 V across it,
+and the DC loop gain is lowest there (72.3 dB at tt_1v2_27C in fast mode, 74.0 dB at 0.35 V). The port uses the static decoder12, like the 3.3 V port's
+transistor decoder; the control RTL serves a chip that drives the 3.3 V port from its own clock.
+
+signoff/daymux12.toml holds the port's rows, our own, at its five corners (tt_1v2_27C,
+ss_1v08_m40C, ss_1v08_85C, ff_1v32_m40C and ff_1v32_85C) beside the locked configuration of the
+3.3 V port. Its benches are the decks of benches/daymux12/ on a fixture of their own (the kit's
+ESD diodes on a 1.2 V pad ring, 0.5 pF of bond, 20 pF || 100 kohm, 1 kohm sources, 10 uA into
+ibias with 100 pF on it), read by the scripts of measure/. Every block is simulated from its
+schematic, and the routes between blocks carry the estimated wire loads of cells/daymux12.spice,
+3 fF from each input to muxout among them.
+
+The figures below come from `signoff sim` runs of the benches of signoff/daymux12.toml on
+2026-12-26, one bench at one corner, every block on its schematic. They are the worst over
+both modes and the three input levels where a row has them.
+
+| row | limit | tt_1v2_27C | worst of the five corners | at |
+|---|---|---|---|---|
+| function_typical, function: port checkpoints missed | at most 0 | 0 | 0 | every corner |
+| stray_conduction | at most 0.5 ns | 0 ns | 0 ns | every corner |
+| bandwidth_fast | at least 8 MHz | 20.7 MHz | 14.5 MHz | ss_1v08_85C |
+| bandwidth_slow | at least 1 MHz | 3.58 MHz | 2.46 MHz | ss_1v08_85C |
+| phase_margin_fast (every 0 dB crossing) | at least 55 deg | 68.3 deg | 66.1 deg | ff_1v32_m40C |
+| phase_margin_slow (every 0 dB crossing) | at least 55 deg | 70.7 deg | 62.1 deg | ss_1v08_m40C |
+| loop_shelf_margin (within 6 dB), each mode | at least 45 deg | 67.7 deg | 62.0 deg | ss_1v08_m40C, slow |
+| settle_rise, 0.25 to 0.45 V (0.1%), fast | at most 300 ns | 115 ns | 157 ns | ss_1v08_85C |
+| settle_fall, 0.45 to 0.25 V (0.1%), fast | at most 300 ns | 96.1 ns | 134 ns | ss_1v08_85C |
+| wake_fast, to 1 mV at 0.35 V | at most 1.5 us | 0.192 us | 0.256 us | ss_1v08_m40C |
+| wake_slow, to 1 mV at 0.35 V | at most 8 us | 0.960 us | 1.53 us | ss_1v08_m40C |
+| supply_fast | at most 0.75 mA | 0.259 mA | typical only | |
+| supply_slow | at most 0.1 mA | 0.0370 mA | typical only | |
+| supply_off | at most 0.2 uA | | 0.0647 uA | ff_1v32_85C |
+| offset at 0.35 V (mean plus or minus 3 sigma, 30 samples) | -15 to 15 mV | 6.08 mV, slow | typical only | |
+| channel_rejection at 10 MHz, 0.2, 0.35 and 0.5 V | at least 50 dB | 63.4 dB | 54.7 dB | ss_1v08_m40C, 0.5 V |
+| loop_gain, DC, 0.2 to 0.5 V, each mode | at least 70 dB | 72.3 dB | 64.1 dB, missed | ff_1v32_85C, slow |
+| pad_ripple, peak to peak with the input held | at most 1 mV | under 0.000001 mV | under 0.000001 mV | every corner |
+
+The DC loop gain misses 70 dB at 85 C: 69.6 dB in slow mode at ss_1v08_85C, and 64.1 and
+68.6 dB in slow and fast mode at ff_1v32_85C. There the output-side upper half of the split
+mirror has little more than its own gate-source voltage across it, and its output conductance
+per unit of current rises (failure note on the RNIC DC loop gain). The row stands in the pending
+list. The offset is run with mismatch at the typical corner only, and the rows of supply current
+are bounded there.
+
+Powered down at ff_1v32_85C the port draws 0.0647 uA. These sg13_lv devices stand across the
+supply there, with their drain currents from `signoff sim benches/design12.toml powerdown_devices
+--corner ff_1v32_85C`:
+
+| device | where | off current |
+|---|---|---|
+| XM9 (NMOS 2u by 0.5u) | rnic, drain on pg at vdd, gate on the parked stage 2 load | 29.1 nA |
+| XMP (PMOS 60u by 0.5u) | rnic output, gate pg at vdd, out pulled low | 14.8 nA |
+| XMT2 (PMOS 40u by 1u) | rnic stage 2 tail, gate vbp at vdd | 5.6 nA |
+| XMSL, XMSR (PMOS 32u by 2u) | rnic split-half sources, gate vbp at vdd | 2.3 nA each |
+| XMT (PMOS 16u by 1u) | rnic stage 1 tail, gate vbp at vdd | 2.2 nA |
+| XP0 to XP3 (PMOS 32u by 0.13u) | mux12, wells at vdd over inputs of 0.2 to 0.5 V | 2.1 nA for the four (the mux share) |
+
+The powerdown bench reads each block's share from its supply strap: decoder 3.10 nA, mux 2.11 nA, bias 30.3 nA, amplifier 29.2 nA and padnet 0.03 nA. XM9's current
+enters through the park switch of pg, so it counts in the bias share.
+
+The planted fault cc2_to_fbr returns Cc2 to fbr in a copy of cells/rnic.spice. The inner loop
+then has positive feedback, and the port oscillates near 18 MHz with 0.19 to 0.27 V peak to peak
+at tt_1v2_27C. The loop bench finds no -180 degree crossing there, so it reads no margin, and
+the port bench does not finish within its ten minutes. The row pad_ripple, the peak-to-peak pad
+voltage with the input held, catches it.
+
+`make sim PORT=12 CORNER=ss TEMP=-40 MODE=fast` runs the 1.2 V port's port bench at
+ss_1v08_m40C and plots it, and `make rsil-shorted PORT=12` runs its loop bench with rsil shorted
+(benches/design12.toml). CORNER is then tt, ss or ff at 1.2, 1.08 or 1.32 V.
+
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make sim CORNER=ss TEMP=-40 MODE=fast` | runs the whole port on transistors at one corner and plots the pad and inputs |
+| `make sim CORNER=ss TEMP=-40 MODE=fast` | runs the whole port on transistors at one corner and plots the pad and inputs; `PORT=12` runs the 1.2 V port |
 | `make layout` | draws the core, mux4, bias and padnet into build/layout/, prints each one's area and writes doc/BLOCK_layout.png |
 | `make extract` | extracts each drawn block (`signoff extract`) and prints its wiring capacitance by net |
 | `make model CORNER=ss TEMP=-40` | fits the Verilog-A model at one corner and temperature and prints its parameters and the agreement |
@@ -338,15 +437,18 @@ command bench in a configuration of kind analog only when it reads the extracted
 | `make test` | runs the tests, draws the blocks and builds the model, runs `signoff run` on each configuration, writes the datasheet |
 
 CI (`.ci/run`) checks the tools, installs the Python packages and calls `make test`, which ends
-by printing the pending list. In the clean clone above it took 37 minutes on 8 cores, above the 30
-minutes aimed at: the model bench's channel records take about 340 CPU seconds a corner, and
-the fault fast_leg_on_fastb_model redraws the blocks and runs that bench at every corner again.
-CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V), TEMP runs from -40
+by printing the pending list. CI aims at 30 minutes on 8 cores. The sign-off starts a
+configuration's runs in the order that it lists them, so signoff/daymux.toml lists the model's
+fits, the longest runs, first. The fault fast_leg_on_fastb_model reruns only the fit's fast slew
+rate (the bench model_slew) at every corner, not the whole fit.
+CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V, or with PORT=12 at 1.2, 1.08 or 1.32 V), TEMP runs from -40
 to 85 C, and MODE is fast or slow, with tt, 27 and fast as defaults. A CORNER and TEMP that name
-a locked corner (ss and -40 is ss_3v0_m40C) run that corner; any other TEMP moves the process's
-85 C corner with `--at temp=`. Without TEMP, make sweeps takes the one fitted locked corner of
-CORNER's process and says which, and it refuses when none or more than one has been fitted. make sim, model, blocks, rsil-shorted and crossings draw a block
-first if its GDS is missing or older than its script or layout/draw.py.
+a corner of the port (ss and -40 is ss_3v0_m40C, or ss_1v08_m40C with PORT=12) run that corner;
+any other TEMP moves the process's 85 C corner with `--at temp=`. PORT is 33, the default, or 12;
+make model, sweeps and blocks run the 3.3 V port only. Without TEMP, make sweeps takes the one fitted locked corner of
+CORNER's process and says which, and it refuses when none or more than one has been fitted. make
+sim, model, blocks, rsil-shorted and crossings of the 3.3 V port draw a block first if its GDS is
+missing or older than its script or layout/draw.py.
 
 Three more targets serve the design work: `make blocks` runs the amplifier, decoder and mux4
 benches of benches/design.toml, `make rsil-shorted` runs the loop bench with rsil shorted, and
