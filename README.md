@@ -467,7 +467,8 @@ simulations run at once.
 - Icarus Verilog for the RTL bench and reset test, and OpenROAD-flow-scripts under `FLOW_HOME`
   (default /opt/orfs/flow) with its Yosys and OpenROAD for the flow.
 - `signoff`, the project's sign-off command. It runs every bench at every corner and judges the
-  figures against the locked limits in signoff/daymux.limits.toml. Its last line is the verdict,
+  figures against the locked limits in signoff/daymux.limits.toml, and the 1.2 V port's against
+  its own rows in signoff/daymux12.toml. Its last line is the verdict,
   and only SIGNOFF PASS is signed off. While items stand in signoff/pending the verdict is
   SIGNOFF OPEN.
 
