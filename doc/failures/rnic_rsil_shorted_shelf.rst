@@ -16,3 +16,8 @@ of phase margin, 51.4 degrees of shelf margin and 9.7 dB of gain margin. Cc2 is 
 lowers f_u at tt_1v2_27C fast from 20.8 to 15.9 MHz. With the longer output NMOS of the final
 sizing the case reads 61.7 degrees of phase margin, 50.1 degrees of shelf margin and 7.8 dB of
 gain margin.
+
+The later gain work (RNIC DC loop gain at 0.2 V) lifted n1 and lengthened the stage 2 load, which
+raised the loop gain near 90 MHz with rsil shorted. Cc2 went to 4.5 pF to hold the shelf margin.
+In the whole port's loop bench with rsil shorted at ff_1v32_m40C fast the case now reads 56.9
+degrees of phase margin, 48.7 degrees of shelf margin and 10.1 dB of gain margin.

@@ -381,7 +381,7 @@ The pending list (signoff/pending) names everything open, and CI prints it:
 - the 1.2 V port. Its amplifier rnic (three stages with reversed nested indirect compensation,
   sg13_lv) and its bias block bias12 are a first cut in cells/, with a unity-gain loop bench in
   benches/design12.toml, a design configuration outside sign-off (`signoff sim
-  benches/design12.toml rnic --corner tt_1v2_27C --at mode=0,1`); its DC loop gain misses 70 dB
-  at 85 C. Its decoder12 (the 3.3 V logic in sg13_hv, resized for 1.08 V) and mux12
+  benches/design12.toml rnic --corner tt_1v2_27C --at mode=0,1`); its DC loop gain in the whole
+  port's loop bench is 70.8 dB at worst (ff_1v32_85C, slow mode). Its decoder12 (the 3.3 V logic in sg13_hv, resized for 1.08 V) and mux12
   (sg13_lv transmission gates) are a first cut with block benches in benches/design12_logic.toml. The top level daymux12 with its configuration, rows and planted fault is
   not built yet.
