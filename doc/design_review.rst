@@ -531,7 +531,7 @@ of signoff/daymux12.toml, one bench at one corner, on 2026-12-26.
        checkpoints at ss_1v08_m40C, since its hold inverters barely conduct.
      - decoder12 keeps the 3.3 V logic in sg13_hv with its hold, inputs and drivers resized for
        1.08 V. The bias block's enable switches and every park switch are sg13_hv as well.
-     - ``powerdown`` at ff_1v32_85C: 0.0647 uA for the port, 3.10 nA of it in the decoder.
+     - ``powerdown`` at ff_1v32_85C: 0.0619 uA for the port, 3.10 nA of it in the decoder.
        ``port`` at ss_1v08_m40C, the first corner for channel changes: no checkpoint missed, no
        stray conduction with 20 and 50 ns pin edges, and likewise at the other four corners.
    * - V2
@@ -540,9 +540,11 @@ of signoff/daymux12.toml, one bench at one corner, on 2026-12-26.
        the margin with rsil shorted falls to 42 to 57 degrees in a linear model.
      - Stage 1 at 16 uA with Cc1 at 2.52 pF, and f_u and the margins taken from the loop
        bench.
-     - ``loop``: f_u 16.0 MHz at tt_1v2_27C in fast mode, phase margin 66.1 degrees or more in
-       fast mode and 62.1 in slow mode at every corner. ``loop_rsil_shorted`` of
-       benches/design12.toml at ff_1v32_m40C (``make rsil-shorted PORT=12``): phase margin 61.0 degrees, shelf margin 48.5 degrees and gain margin 7.85 dB in fast mode, 69.1, 68.0 degrees and 12.4 dB in slow mode.
+     - ``loop``: f_u 12.6 MHz at tt_1v2_27C in fast mode, phase margin 61.7 degrees or more in
+       fast mode and 61.2 in slow mode at every corner. ``loop_rsil_shorted`` of
+       benches/design12.toml at ff_1v32_m40C (``make rsil-shorted PORT=12``): phase margin
+       56.9 degrees, shelf margin 48.7 degrees and gain margin 10.1 dB in fast mode, 65.2 and
+       65.0 degrees and 13.7 dB in slow mode.
    * - W2
      - serious
      - With the pair and the split mirror in weak inversion at one current, the upper split
@@ -550,8 +552,8 @@ of signoff/daymux12.toml, one bench at one corner, on 2026-12-26.
        near -1.2 dB instead of falling.
      - Two matched PMOS sources at n1 and at the diode side pass about 18 uA more through the
        upper halves, for a source transconductance of 3.1 to 3.5 times gm1.
-     - ``loop``: the shelf margin within 6 dB reads 62.0 degrees or more at every corner (62.0 at
-       ss_1v08_m40C, slow), the row loop_shelf_margin asks 45.
+     - ``loop``: the shelf margin within 6 dB reads 59.7 degrees or more at every corner (59.7 at
+       ff_1v32_m40C, fast), where the row loop_shelf_margin asks 45.
    * - W3
      - moderate
      - mux12's gates nearly open at the top of the range at ss_1v08_m40C, so three off channels
@@ -567,14 +569,14 @@ of signoff/daymux12.toml, one bench at one corner, on 2026-12-26.
        would take the whole 200 nA.
      - The output PMOS is 60u by 0.5u, and every sg13_lv device across the supply is listed
        with its off current in the README.
-     - ``powerdown_devices`` of benches/design12.toml at ff_1v32_85C: output PMOS 14.8 nA, the
-       largest XM9 29.1 nA; ``powerdown`` shares: decoder 3.10, mux 2.11, bias 30.3, amplifier
+     - ``powerdown_devices`` of benches/design12.toml at ff_1v32_85C: output PMOS 14.7 nA, the
+       largest XM9 26.4 nA; ``powerdown`` shares: decoder 3.10, mux 2.11, bias 27.5, amplifier
        29.2 and padnet 0.03 nA.
 
 The planted fault cc2_to_fbr of signoff/daymux12.toml returns Cc2 to fbr in a copy of
-cells/rnic.spice. The port then oscillates near 18 MHz with 0.19 to 0.27 V peak to peak at
-tt_1v2_27C, and the row pad_ripple (at most 1 mV) reads 192 and 271 mV in slow and fast mode
-against under 0.000001 mV at every corner without the fault. The loop bench finds no -180 degree crossing on the
+cells/rnic.spice. The port then oscillates near 12 MHz with 0.25 to 0.36 V peak to peak at
+tt_1v2_27C, and the row pad_ripple (at most 1 mV) reads 248 and 360 mV in slow and fast mode
+against under 0.00001 mV at every corner without the fault. The loop bench finds no -180 degree crossing on the
 faulty loop and gives no margin, so the phase margin rows could not catch it, and the port bench
 did not finish within its ten minutes.
 

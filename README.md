@@ -346,14 +346,14 @@ split mirror, and Cc2 from n2 to fbl, its diode side.
 | decoder12 | cells/decoder12.spice | the 3.3 V decoder's logic and break-before-make in sg13_hv, its hold, inputs and drivers resized for 1.08 V |
 | mux12 | cells/mux12.spice | four sg13_lv transmission gates (NMOS 16u, PMOS 32u, both 0.13 um long) and an sg13_hv park NMOS |
 | bias12 | cells/bias12.spice | ibias diode, mode legs 8:1 into the vbp diode, sg13_hv enable and park switches, out pull-down |
-| rnic | cells/rnic.spice | PMOS pair into a split-length NMOS mirror with extra sources through the upper halves, PMOS differential stage 2, class-AB stage 3, Cc1 and Cc2 of 2.52 pF |
+| rnic | cells/rnic.spice | PMOS pair into a split-length NMOS mirror with extra sources through the upper halves, PMOS differential stage 2, class-AB stage 3, Cc1 of 2.52 pF and Cc2 of 4.5 pF |
 | padnet | cells/padnet.spice | the 3.3 V port's cell, unchanged |
 | daymux12 | cells/daymux12.spice | daymux12_open (loop cut at fb and inn) and daymux12, with supply straps and estimated wire loads |
 
 Input and output span 0.2 to 0.5 V. The top is set by the first stage: an sg13_lv PMOS pair needs
 a source-gate voltage near 0.45 V at ss and -40 C, and its tail 0.1 V more, so at 1.08 V the pair's
 gates can go no higher than about 0.53 V. At the bottom the output NMOS has only 0.2 V across it,
-and the DC loop gain is lowest there (72.3 dB at tt_1v2_27C in fast mode, 74.0 dB at 0.35 V). The port uses the static decoder12, like the 3.3 V port's
+which costs loop gain in fast mode (76.0 dB at 0.2 V against 78.1 dB at 0.35 V at tt_1v2_27C). The port uses the static decoder12, like the 3.3 V port's
 transistor decoder; the control RTL serves a chip that drives the 3.3 V port from its own clock.
 
 signoff/daymux12.toml holds the port's rows, our own, at its five corners (tt_1v2_27C,
@@ -372,48 +372,50 @@ both modes and the three input levels where a row has them.
 |---|---|---|---|---|
 | function_typical, function: port checkpoints missed | at most 0 | 0 | 0 | every corner |
 | stray_conduction | at most 0.5 ns | 0 ns | 0 ns | every corner |
-| bandwidth_fast | at least 8 MHz | 20.7 MHz | 14.5 MHz | ss_1v08_85C |
-| bandwidth_slow | at least 1 MHz | 3.58 MHz | 2.46 MHz | ss_1v08_85C |
-| phase_margin_fast (every 0 dB crossing) | at least 55 deg | 68.3 deg | 66.1 deg | ff_1v32_m40C |
-| phase_margin_slow (every 0 dB crossing) | at least 55 deg | 70.7 deg | 62.1 deg | ss_1v08_m40C |
-| loop_shelf_margin (within 6 dB), each mode | at least 45 deg | 67.7 deg | 62.0 deg | ss_1v08_m40C, slow |
-| settle_rise, 0.25 to 0.45 V (0.1%), fast | at most 300 ns | 115 ns | 157 ns | ss_1v08_85C |
-| settle_fall, 0.45 to 0.25 V (0.1%), fast | at most 300 ns | 96.1 ns | 134 ns | ss_1v08_85C |
-| wake_fast, to 1 mV at 0.35 V | at most 1.5 us | 0.192 us | 0.256 us | ss_1v08_m40C |
-| wake_slow, to 1 mV at 0.35 V | at most 8 us | 0.960 us | 1.53 us | ss_1v08_m40C |
-| supply_fast | at most 0.75 mA | 0.259 mA | typical only | |
-| supply_slow | at most 0.1 mA | 0.0370 mA | typical only | |
-| supply_off | at most 0.2 uA | | 0.0647 uA | ff_1v32_85C |
-| offset at 0.35 V (mean plus or minus 3 sigma, 30 samples) | -15 to 15 mV | 6.08 mV, slow | typical only | |
+| bandwidth_fast | at least 8 MHz | 17.1 MHz | 11.9 MHz | ss_1v08_85C |
+| bandwidth_slow | at least 1 MHz | 2.85 MHz | 1.93 MHz | ss_1v08_85C |
+| phase_margin_fast (every 0 dB crossing) | at least 55 deg | 64.5 deg | 61.7 deg | ff_1v32_m40C |
+| phase_margin_slow (every 0 dB crossing) | at least 55 deg | 66.9 deg | 61.2 deg | ss_1v08_m40C |
+| loop_shelf_margin (within 6 dB), each mode | at least 45 deg | 64.4 deg | 59.7 deg | ff_1v32_m40C, fast |
+| settle_rise, 0.25 to 0.45 V (0.1%), fast | at most 300 ns | 153 ns | 209 ns | ss_1v08_85C |
+| settle_fall, 0.45 to 0.25 V (0.1%), fast | at most 300 ns | 138 ns | 190 ns | ss_1v08_85C |
+| wake_fast, to 1 mV at 0.35 V | at most 1.5 us | 0.237 us | 0.317 us | ss_1v08_m40C |
+| wake_slow, to 1 mV at 0.35 V | at most 8 us | 1.25 us | 1.97 us | ss_1v08_m40C |
+| supply_fast | at most 0.75 mA | 0.243 mA | typical only | |
+| supply_slow | at most 0.1 mA | 0.0340 mA | typical only | |
+| supply_off | at most 0.2 uA | | 0.0619 uA | ff_1v32_85C |
+| offset at 0.35 V (mean plus or minus 3 sigma, 30 samples) | -15 to 15 mV | 8.70 mV, fast | typical only | |
 | channel_rejection at 10 MHz, 0.2, 0.35 and 0.5 V | at least 50 dB | 63.4 dB | 54.7 dB | ss_1v08_m40C, 0.5 V |
-| loop_gain, DC, 0.2 to 0.5 V, each mode | at least 70 dB | 72.3 dB | 64.1 dB, missed | ff_1v32_85C, slow |
-| pad_ripple, peak to peak with the input held | at most 1 mV | under 0.000001 mV | under 0.000001 mV | every corner |
+| loop_gain, DC, 0.2 to 0.5 V, each mode | at least 70 dB | 76.0 dB | 70.8 dB | ff_1v32_85C, slow |
+| pad_ripple, peak to peak with the input held | at most 1 mV | under 0.00001 mV | under 0.00001 mV | every corner |
 
-The DC loop gain misses 70 dB at 85 C: 69.6 dB in slow mode at ss_1v08_85C, and 64.1 and
-68.6 dB in slow and fast mode at ff_1v32_85C. There the output-side upper half of the split
-mirror has little more than its own gate-source voltage across it, and its output conductance
-per unit of current rises (failure note on the RNIC DC loop gain). The row stands in the pending
-list. The offset is run with mismatch at the typical corner only, and the rows of supply current
-are bounded there.
+The DC loop gain has the least margin, at 85 C on the fast process, where the output-side upper
+half of the split mirror has little voltage across it. Stage 2 is therefore unbalanced on
+purpose: its n1 device is wider and shorter than its mg device, so the loop holds n1 35 to 85 mV
+above mg, which lifts that half out of triode (failure note on the RNIC DC loop gain). The same
+imbalance leaves a systematic offset, 4.3 mV in fast mode and 2.3 mV in slow mode at tt_1v2_27C
+(the means of the 30 samples). The fast step overshoots 12 to 15%, which no row bounds. The
+offset is run with mismatch at the typical corner only, and the rows of supply current are
+bounded there.
 
-Powered down at ff_1v32_85C the port draws 0.0647 uA. These sg13_lv devices stand across the
+Powered down at ff_1v32_85C the port draws 0.0619 uA. These sg13_lv devices stand across the
 supply there, with their drain currents from `signoff sim benches/design12.toml powerdown_devices
 --corner ff_1v32_85C`:
 
 | device | where | off current |
 |---|---|---|
-| XM9 (NMOS 2u by 0.5u) | rnic, drain on pg at vdd, gate on the parked stage 2 load | 29.1 nA |
-| XMP (PMOS 60u by 0.5u) | rnic output, gate pg at vdd, out pulled low | 14.8 nA |
+| XM9 (NMOS 2u by 1u) | rnic, drain on pg at vdd, gate on the parked stage 2 load | 26.4 nA |
+| XMP (PMOS 60u by 0.5u) | rnic output, gate pg at vdd, out pulled low | 14.7 nA |
 | XMT2 (PMOS 40u by 1u) | rnic stage 2 tail, gate vbp at vdd | 5.6 nA |
 | XMSL, XMSR (PMOS 32u by 2u) | rnic split-half sources, gate vbp at vdd | 2.3 nA each |
 | XMT (PMOS 16u by 1u) | rnic stage 1 tail, gate vbp at vdd | 2.2 nA |
 | XP0 to XP3 (PMOS 32u by 0.13u) | mux12, wells at vdd over inputs of 0.2 to 0.5 V | 2.1 nA for the four (the mux share) |
 
-The powerdown bench reads each block's share from its supply strap: decoder 3.10 nA, mux 2.11 nA, bias 30.3 nA, amplifier 29.2 nA and padnet 0.03 nA. XM9's current
+The powerdown bench reads each block's share from its supply strap: decoder 3.10 nA, mux 2.11 nA, bias 27.5 nA, amplifier 29.2 nA and padnet 0.03 nA. XM9's current
 enters through the park switch of pg, so it counts in the bias share.
 
 The planted fault cc2_to_fbr returns Cc2 to fbr in a copy of cells/rnic.spice. The inner loop
-then has positive feedback, and the port oscillates near 18 MHz with 0.19 to 0.27 V peak to peak
+then has positive feedback, and the port oscillates near 12 MHz with 0.25 to 0.36 V peak to peak
 at tt_1v2_27C. The loop bench finds no -180 degree crossing there, so it reads no margin, and
 the port bench does not finish within its ten minutes. The row pad_ripple, the peak-to-peak pad
 voltage with the input held, catches it.
@@ -481,10 +483,6 @@ The pending list (signoff/pending) names everything open, and CI prints it:
   (a larger tail) met it but left the model bench unable to fit a fast-mode zero
 - the slow-mode shelf margin with rsil shorted, 31.3 degrees, which shows that part of the
   slow-mode damping rests on the zero of rsil and the load (see the design review, R3)
-- the 1.2 V port. Its amplifier rnic (three stages with reversed nested indirect compensation,
-  sg13_lv) and its bias block bias12 are a first cut in cells/, with a unity-gain loop bench in
-  benches/design12.toml, a design configuration outside sign-off (`signoff sim
-  benches/design12.toml rnic --corner tt_1v2_27C --at mode=0,1`); its DC loop gain in the whole
-  port's loop bench is 70.8 dB at worst (ff_1v32_85C, slow mode). Its decoder12 (the 3.3 V logic in sg13_hv, resized for 1.08 V) and mux12
-  (sg13_lv transmission gates) are a first cut with block benches in benches/design12_logic.toml. The top level daymux12 with its configuration, rows and planted fault is
-  not built yet.
+- the rest of the 1.2 V port: its offset with mismatch at the four corners other than the typical
+  one, its crossing corners, and the drawn RNIC core with its own configuration; every block of
+  the 1.2 V port is simulated from its schematic
