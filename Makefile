@@ -85,6 +85,7 @@ rsil-shorted: $(if $(filter 12,$(PORT)),,$(LAYOUT))
 # Each block's shortest bench, and the whole port, at every crossing corner. Every run is
 # made before the summary, and a failed run or a missed row fails the target.
 crossings: $(LAYOUT)
+	$(port33)
 	@mkdir -p build/sim/crossings
 	@status=0; \
 	for bench in amp port decoder mux4; do \
