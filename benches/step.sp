@@ -17,7 +17,9 @@ Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad vdd 0 daymux
 
 .control
 save v(src0) v(pad)
-tran 0.5n 4u
+* 2 ns is the longest time step; the truncation-error control takes shorter ones through the
+* edges and the ringing. Against 0.5 ns steps the settling times move by about 1 ns.
+tran 0.5n 4u 0 2n
 let src = v(src0)
 let pad = v(pad)
 set wr_singlescale

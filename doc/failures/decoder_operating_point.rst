@@ -39,3 +39,13 @@ The offset runs were then the largest share of CI's time (300 runs of 12 us). Th
 stops at 5 us and reads the offset from 4 to 5 us, three microseconds after the slowest wake
 (0.91 us, ss_3v0_85C slow). Both readings were taken in one run of three samples in each mode at
 ss_3v0_m40C, and they differ by at most 0.3 uV.
+
+The operating point taken directly came back once the direct Newton iteration was skipped
+(``.option noopiter`` in the offset bench): gmin stepping then starts from a clean state rather
+than from the NaN voltages of a failed iteration. All 60 runs at tt_3v3_27C (the corner of the
+two failed samples) and all 60 at ff_3v6_m40C converged by gmin stepping, within 0.7 uV of the
+readings after a wake, in 6.6 s a run against 15.7 s (``signoff sim signoff/daymux.toml offset``
+at each corner with 30 samples in both modes, 2026-12-26). The offset bench now reads the pad at
+the operating point with the port awake. The 1.2 V port's offset bench keeps the wake: taken
+directly, 1 of its 60 samples at tt_1v2_27C was found only by the simulator's transient
+operating point.

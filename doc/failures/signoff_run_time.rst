@@ -19,3 +19,33 @@ first. The row model_slew_fast reads a bench of its own, model_slew, which runs 
 measurement of the fast slew rate (``model/fit.py --slew``), so the fault reruns about 30 s of
 simulation at each corner instead of the whole fit. At ss_3v0_85C the new bench reads 14.05 V/us,
 the figure the whole fit gave.
+
+With the 1.2 V port's configuration added, the next clean-clone run (on 1b1195d, 2026-12-26) took
+51 minutes: 37 for ``signoff/daymux.toml`` (its rows 2119 s, its faults 86 s) and 11 for
+``signoff/daymux12.toml`` (rows 577 s, fault 104 s), the last 17 minutes of it beside other
+simulations on the machine. Summed over the runs, the rows of daymux.toml took 15029 s of
+simulator time: 5860 s the offset runs, 4234 s the model fits, 1834 s the port, 1296 s the wake
+and 794 s the step benches. Each model fit spent most of its time in its channel changes and
+steps on the transistors.
+
+Most of that time was spent in time steps that the benches forced and did not need. A
+transient's longest step defaults to its print step, so the step bench (0.5 ns over 4 us), the
+wake bench (1 ns over 11 us) and the model's channel changes (0.5 ns over up to 9.6 us) took a
+point every print step through long settled stretches. Each now gives a longest step of its own,
+measured alone against the old one on one run: the step bench 2 ns (81 s to 24 s at tt_3v3_27C
+fast; rise and fall within 1 ns), the wake bench 10 ns (133 s to 40 s at ss_3v0_m40C slow; wake
+within 0.3%), the model's channel deck 2 ns (259 s to 163 s at ss_3v0_85C fast; every change
+within 0.8 ns) and its wake deck 10 ns (34 s to 24 s; wake and power-down times within 0.2%).
+The 1.2 V port's step and wake benches take the same steps (its step at tt_1v2_27C reads 152.8
+and 138.2 ns, as before). The offset bench takes the operating point directly (see the note on
+the operating point at -40 C).
+
+Three more attempts were measured and not kept. A 5 ns step on the model's channel deck moved
+some settling times by 5 ns, since the sparser points missed ringing outside the 0.1% band. A
+50 ns longest step on the port bench saved only 8% (268 s to 247 s at ss_3v0_m40C), as its time
+goes into the 22 control events, about 700 points each. In the 1.2 V port, where the direct
+Newton iteration failed at every operating point seen and gmin stepping after it at a third to
+two thirds of them, going straight to source
+stepping (``gminsteps=0``) made the rejection bench three times as fast at tt_1v2_27C, but
+source stepping then failed in 9 of 60 offset samples, and the loop bench at ff_1v32_m40C slow
+gave no operating point at all.
