@@ -206,12 +206,33 @@ test: measure-tests signoff datasheet pending
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
+# The two ports' configurations run one after the other, each on every core. The blocks' own
+# configurations (DRC, LVS and a short bench each, on one or two cores) run beside the first, with
+# their output kept in build/signoff-logs/ and printed when they end. Every configuration runs;
+# the target fails if any of them fails.
+PORT_CONFIGS := $(filter signoff/daymux.toml signoff/daymux12.toml,$(CONFIGS))
+BLOCK_CONFIGS := $(filter-out $(PORT_CONFIGS),$(CONFIGS))
+
 signoff: layout build/model/daymux.osdi
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
-	@for config in $(CONFIGS); do \
+	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
+	@for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status ) & \
+	done; \
+	failed=""; \
+	for config in $(PORT_CONFIGS); do \
 		echo "signoff run $$config (each group prints its line when it ends; spec takes the longest)"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		echo "signoff run $$config (run beside the ports; its output follows)"; \
+		cat build/signoff-logs/$$name.log; \
+		test "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 || failed="$$failed $$config"; \
+	done; \
+	test -z "$$failed" || { echo "sign-off failed:$$failed" >&2; exit 1; }
 
 pending:
 	@echo "open items (signoff/pending):"

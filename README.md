@@ -442,7 +442,10 @@ CI (`.ci/run`) checks the tools, installs the Python packages and calls `make te
 by printing the pending list. CI aims at 30 minutes on 8 cores. The sign-off starts a
 configuration's runs in the order that it lists them, so signoff/daymux.toml lists the model's
 fits, the longest runs, first. The fault fast_leg_on_fastb_model reruns only the fit's fast slew
-rate (the bench model_slew) at every corner, not the whole fit.
+rate (the bench model_slew) at every corner, not the whole fit. The two ports' configurations
+run one after the other on every core; the four blocks' configurations run beside the first,
+and their output is printed when they end. Every configuration runs, and `make test` fails if
+any of them fails.
 CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V, or with PORT=12 at 1.2, 1.08 or 1.32 V), TEMP runs from -40
 to 85 C, and MODE is fast or slow, with tt, 27 and fast as defaults. A CORNER and TEMP that name
 a corner of the port (ss and -40 is ss_3v0_m40C, or ss_1v08_m40C with PORT=12) run that corner;
