@@ -201,36 +201,61 @@ extract: layout
 datasheet:
 	$(PYTHON) doc/datasheet.py
 
-test: measure-tests signoff datasheet pending
+# The tests run beside the drawing and the first minutes of the sign-off; the datasheet and the
+# pending list follow once both have passed.
+test:
+	@$(MAKE) --no-print-directory -j2 measure-tests signoff
+	@$(MAKE) --no-print-directory datasheet pending
 
 measure-tests:
 	$(PYTHON) -m pytest -q tests
 
-# The two ports' configurations run one after the other, each on every core. The blocks' own
-# configurations (DRC, LVS and a short bench each, on one or two cores) run beside the first, with
-# their output kept in build/signoff-logs/ and printed when they end. Every configuration runs;
-# the target fails if any of them fails.
-PORT_CONFIGS := $(filter signoff/daymux.toml signoff/daymux12.toml,$(CONFIGS))
+# The 1.2 V port's configuration runs first on every core. Its faults use two cores, so the
+# 3.3 V port's configuration starts as soon as the 1.2 V rows have ended (the sign-off's line for
+# the spec group, or the end of its run), and runs on every core. Their lines are printed as they
+# come, each with its configuration's name. The blocks' own configurations (DRC, LVS and a short
+# bench each, on one or two cores) run beside them from the start, and their output is printed
+# when they end. Every configuration runs; the target fails if any of them fails. The faults build
+# their copies with make of their own, outside this make's job server.
+PORT_CONFIGS := $(filter signoff/daymux12.toml,$(CONFIGS)) $(filter signoff/daymux.toml,$(CONFIGS))
 BLOCK_CONFIGS := $(filter-out $(PORT_CONFIGS),$(CONFIGS))
+LOGS := build/signoff-logs
 
+signoff: SHELL := /bin/bash
 signoff: layout build/model/daymux.osdi
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/" >&2; exit 1; }
-	@rm -rf build/signoff-logs && mkdir -p build/signoff-logs
+	@rm -rf $(LOGS) && mkdir -p $(LOGS)
 	@for config in $(BLOCK_CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.status ) & \
+		( MAKEFLAGS= MFLAGS= signoff run $$config > $(LOGS)/$$name.log 2>&1; echo $$? > $(LOGS)/$$name.status ) & \
 	done; \
-	failed=""; \
+	previous=""; \
 	for config in $(PORT_CONFIGS); do \
-		echo "signoff run $$config (each group prints its line when it ends; spec takes the longest)"; \
-		signoff run $$config || failed="$$failed $$config"; \
+		name=$$(basename $$config .toml); \
+		( if [ -n "$$previous" ]; then \
+			until [ -e $(LOGS)/$$previous.rows ]; do sleep 5; done; \
+			echo "$$name: starts beside the end of $$previous"; \
+		  fi; \
+		  set -o pipefail; \
+		  MAKEFLAGS= MFLAGS= signoff run $$config 2>&1 | while IFS= read -r line; do \
+			printf '%s: %s\n' "$$name" "$$line"; \
+			case "$$line" in [A-Z]*"  spec "*) touch $(LOGS)/$$name.rows;; esac; \
+		  done; \
+		  echo $$? > $(LOGS)/$$name.status; \
+		  touch $(LOGS)/$$name.rows ) & \
+		previous=$$name; \
 	done; \
 	wait; \
+	failed=""; \
+	for config in $(PORT_CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		test "$$(cat $(LOGS)/$$name.status 2>/dev/null)" = 0 || failed="$$failed $$config"; \
+	done; \
 	for config in $(BLOCK_CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config (run beside the ports; its output follows)"; \
-		cat build/signoff-logs/$$name.log; \
-		test "$$(cat build/signoff-logs/$$name.status 2>/dev/null)" = 0 || failed="$$failed $$config"; \
+		cat $(LOGS)/$$name.log; \
+		test "$$(cat $(LOGS)/$$name.status 2>/dev/null)" = 0 || failed="$$failed $$config"; \
 	done; \
 	test -z "$$failed" || { echo "sign-off failed:$$failed" >&2; exit 1; }
 

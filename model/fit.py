@@ -5,6 +5,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,6 +31,13 @@ MODES = {"fast": 1, "slow": 0}
 # fb, the output ahead of rsil, in the transistors and inside the model's instance
 TRANSISTOR_FB = "xdut.fb"
 MODEL_FB = "n.xdut.nport#fb"
+
+# Longest time steps of the wake and channel decks. On the transistors, against 2 ns and 0.5 ns,
+# they move the wake and power-down times by under 0.2% and the channel changes' settling by
+# under 1 ns, at a third less simulator time. The model's runs take little time and keep the
+# shorter steps: on its smooth wake a 10 ns step moved the 1 mV crossing by 3%.
+TRANSISTOR_STEPS = {"wake_tmax": "10n", "channel_tmax": "2n"}
+MODEL_STEPS = {"wake_tmax": "2n", "channel_tmax": "0.5n"}
 
 HIGH_LOOP_GAIN = 20  # DC gain and first pole fitted where the loop gain is above this
 CROSSING_BAND = (0.2, 10)  # loop gain over which f_u, p2, q2 and z1 are fitted
@@ -99,8 +107,56 @@ def fill(template, **fields):
     return text
 
 
+# The fit's runs on the transistors depend on nothing that the fit finds, so they are started
+# ahead, two at a time, in the order that the fit uses them, while the fit goes on with the
+# model's runs. The sign-off starts its command benches after the runs of its decks, so the five
+# corners' fits end the run, and one run at a time each left three of the eight cores idle.
+AHEAD_RUNS = 2
+
+
+class Ahead:
+    """Runs started ahead of their use; simulate() waits for a started run rather than running it again."""
+
+    def __init__(self):
+        self.pool = None
+        self.started = {}
+
+    def start(self, folder, name, text):
+        if self.pool is None:
+            self.pool = ThreadPoolExecutor(max_workers=AHEAD_RUNS)
+        self.started[(Path(folder), name)] = (text, self.pool.submit(run_deck, Path(folder), name, text))
+
+    def take(self, folder, name, text):
+        """The started run of this deck, or None where none was started."""
+        entry = self.started.pop((Path(folder), name), None)
+        if entry is None:
+            return None
+        started, future = entry
+        if started != text:
+            raise MeasureError(f"{name}: the deck started ahead differs from the one asked for")
+        return future
+
+    def stop(self):
+        """Drop the runs not begun yet and wait for those running."""
+        if self.pool is not None:
+            self.pool.shutdown(wait=True, cancel_futures=True)
+            self.pool = None
+        self.started.clear()
+
+
+AHEAD = Ahead()
+
+
 def simulate(folder, name, text):
-    """Run one deck with ngspice in folder; a failed run raises."""
+    """Run one deck with ngspice in folder, or wait for it where it was started ahead; a failed run raises."""
+    future = AHEAD.take(folder, name, text)
+    if future is None:
+        run_deck(Path(folder), name, text)
+    else:
+        future.result()
+
+
+def run_deck(folder, name, text):
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
@@ -126,18 +182,19 @@ class Bench:
         if count != 1:
             raise MeasureError(f"{FIXTURE.name}: expected one tester capacitor")
         path = self.folder / f"fixture_{load * 1e12:g}pf.spice"
-        path.write_text(text)
+        if not path.is_file() or path.read_text() != text:  # a run started ahead may be reading it
+            path.write_text(text)
         return path
 
     def transistors(self, load=None):
         paths = (self.header, self.netlist, ROOT / "cells" / "daymux.spice", self.fixture(load))
-        return {"includes": "\n".join(f".include {path}" for path in paths), "fb": TRANSISTOR_FB}
+        return {"includes": "\n".join(f".include {path}" for path in paths), "fb": TRANSISTOR_FB, **TRANSISTOR_STEPS}
 
     def model(self, values, name="model", load=None):
         card = self.folder / f"{name}.spice"
         card.write_text(fill("model.spice", osdi=self.osdi, parameters=model_card(values, load or values["cfit"])))
         paths = (self.header, card, self.fixture(load))
-        return {"includes": "\n".join(f".include {path}" for path in paths), "fb": MODEL_FB}
+        return {"includes": "\n".join(f".include {path}" for path in paths), "fb": MODEL_FB, **MODEL_STEPS}
 
     def compile(self):
         result = subprocess.run(["openvaf", str(SOURCE), "-o", str(self.osdi)], capture_output=True, text=True)
@@ -145,25 +202,30 @@ class Bench:
         if result.returncode != 0 or not self.osdi.is_file():
             raise MeasureError(f"openvaf failed on {SOURCE.name}, see {self.folder / 'openvaf.log'}")
 
-    def run(self, template, tag, dut, **fields):
+    def run(self, template, tag, dut, ahead=False, **fields):
+        """The run's record; with ahead, the run is only started and nothing is returned."""
         name = f"{Path(template).stem}_{tag}"
-        simulate(self.folder, name, fill(template, tag=tag, **dut, **fields))
+        text = fill(template, tag=tag, **dut, **fields)
+        if ahead:
+            AHEAD.start(self.folder, name, text)
+            return None
+        simulate(self.folder, name, text)
         return wrdata.read(self.folder / f"{name}.dat")
 
-    def wake(self, mode, dut, tag):
+    def wake(self, mode, dut, tag, ahead=False):
         fall = WAKE_FALL[mode]
-        return self.run("wake.sp", tag, dut, mode=MODES[mode], level=WAKE_LEVEL, fall=f"{fall:g}",
+        return self.run("wake.sp", tag, dut, ahead, mode=MODES[mode], level=WAKE_LEVEL, fall=f"{fall:g}",
                         stop=f"{fall + WAKE_AFTER:g}")
 
-    def channel(self, mode, dut, tag, sequence=None):
+    def channel(self, mode, dut, tag, sequence=None, ahead=False):
         sequence = sequence or CHANNEL_SEQUENCE[mode]
         sel0, sel1 = select_points(sequence)
-        return self.run("channel.sp", tag, dut, mode=MODES[mode], sel0_points=sel0, sel1_points=sel1,
+        return self.run("channel.sp", tag, dut, ahead, mode=MODES[mode], sel0_points=sel0, sel1_points=sel1,
                         stop=f"{CHANNEL_START + sum(segment for _, segment in sequence):.9g}")
 
-    def wake_high(self, mode, dut, tag):
+    def wake_high(self, mode, dut, tag, ahead=False):
         """The wake alone at the top of the input range, EN falling after the record ends."""
-        return self.run("wake.sp", tag, dut, mode=MODES[mode], level=HIGH_LEVEL, fall=f"{2 * HIGH_STOP:g}",
+        return self.run("wake.sp", tag, dut, ahead, mode=MODES[mode], level=HIGH_LEVEL, fall=f"{2 * HIGH_STOP:g}",
                         stop=f"{HIGH_STOP:g}")
 
 
@@ -711,6 +773,26 @@ def step_name(mode, tag):
     return f"step_{tag}" if mode == "fast" else f"step_{mode}_{tag}"
 
 
+def start_transistor_runs(bench):
+    """Start every run of the transistors that measure(), main() and compare() make, in their order."""
+    transistors = bench.transistors()
+    for mode, level in MODES.items():
+        bench.run("ac.sp", mode, transistors, True, mode=level)
+        bench.run("dc.sp", mode, transistors, True, mode=level, top=bench.vdd)
+        bench.run("slew.sp", mode, transistors, True, mode=level)
+        bench.wake(mode, transistors, mode, ahead=True)
+    for mode in MODES:
+        bench.channel(mode, transistors, mode, ahead=True)
+    for mode, level in MODES.items():
+        name = step_name(mode, "transistor")
+        AHEAD.start(bench.folder, name, step_deck(transistors["includes"], name, level))
+    for label, load in LOADS.items():
+        name = f"step_{label}_transistor"
+        AHEAD.start(bench.folder, name, step_deck(bench.transistors(load)["includes"], name, MODES["fast"]))
+    for mode in MODES:
+        bench.wake_high(mode, transistors, f"high_{mode}_transistor", ahead=True)
+
+
 def compare(bench, values, channels, log):
     """Settling of the 0.6 to 1.1 V step in each mode and at two more loads, channel changes, and the wake at 1.5 V."""
     duts = {"transistor": bench.transistors(), "model": bench.model(values)}
@@ -813,6 +895,14 @@ def main(argv):
         return wrdata.conditions() + slew_only(bench)
     label = place(corner, os.environ.get("SIGNOFF_TEMP", ""))
     bench.compile()
+    try:
+        return fit_and_compare(bench, label)
+    finally:
+        AHEAD.stop()
+
+
+def fit_and_compare(bench, label):
+    start_transistor_runs(bench)
     log = wrdata.conditions()
     values = fit(bench, log)
     missing = [name for name in MODEL_PARAMETERS if name not in values]
@@ -844,6 +934,9 @@ def main(argv):
     agreement["channel_error_pct"] = errors["channel"]
     write_params(PARAMS / f"{label}.params", dict(ordered, **values, **small, **agreement), comments)
     shutil.copy(PARAMS / f"{label}.params", bench.folder / f"{label}.params")
+
+    if AHEAD.started:
+        raise MeasureError(f"runs started ahead and never used: {', '.join(name for _, name in AHEAD.started)}")
 
     lines = log + compared
     for mode in MODES:

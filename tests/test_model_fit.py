@@ -271,9 +271,16 @@ def test_every_deck_fills():
         assert "@" not in text.replace("@rtester[i]", "")
     for level in (1.0, 1.5):
         text = fit.fill("wake.sp", includes="* none", tag="fast", mode=1, fb="xdut.fb", level=level, fall="2u",
-                        stop="2.3u")
+                        stop="2.3u", **fit.TRANSISTOR_STEPS)
         assert f"Vsrc0 src0 0 {level}\n" in text
         assert "@" not in text.replace("@rtester[i]", "")
+    for steps in (fit.TRANSISTOR_STEPS, fit.MODEL_STEPS):
+        text = fit.fill("wake.sp", includes="* none", tag="fast", mode=1, fb="xdut.fb", level=1.0, fall="2u",
+                        stop="2.3u", **steps)
+        assert f"tran 2n 2.3u 0 {steps['wake_tmax']}\n" in text
+        text = fit.fill("channel.sp", includes="* none", tag="fast", mode=1, sel0_points="+ 0 0", sel1_points="+ 0 0",
+                        stop="1u", **steps)
+        assert f"tran 0.5n 1u 0 {steps['channel_tmax']}\n" in text and "@" not in text
 
 
 @pytest.mark.parametrize("mode", [0, 1])

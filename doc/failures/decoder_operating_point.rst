@@ -46,6 +46,6 @@ than from the NaN voltages of a failed iteration. All 60 runs at tt_3v3_27C (the
 two failed samples) and all 60 at ff_3v6_m40C converged by gmin stepping, within 0.7 uV of the
 readings after a wake, in 6.6 s a run against 15.7 s (``signoff sim signoff/daymux.toml offset``
 at each corner with 30 samples in both modes, 2026-12-26). The offset bench now reads the pad at
-the operating point with the port awake. The 1.2 V port's offset bench keeps the wake: taken
-directly, 1 of its 60 samples at tt_1v2_27C was found only by the simulator's transient
-operating point.
+the operating point with the port awake, and so does the 1.2 V port's: of its 60 runs at
+tt_1v2_27C, 40 converged by gmin stepping, 19 by source stepping after it and one by the
+simulator's transient operating point, each within 0.1 uV of the reading after a wake.

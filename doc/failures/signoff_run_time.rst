@@ -36,9 +36,12 @@ measured alone against the old one on one run: the step bench 2 ns (81 s to 24 s
 fast; rise and fall within 1 ns), the wake bench 10 ns (133 s to 40 s at ss_3v0_m40C slow; wake
 within 0.3%), the model's channel deck 2 ns (259 s to 163 s at ss_3v0_85C fast; every change
 within 0.8 ns) and its wake deck 10 ns (34 s to 24 s; wake and power-down times within 0.2%).
+These two hold for the fit's runs on the transistors only. The model's runs take a second or
+two and keep 0.5 and 2 ns: on the model's smooth wake at 1.5 V a 10 ns step moved the 1 mV
+crossing from 0.1359 to 0.1317 us (ss_3v0_85C fast), where the transistors' moved by 0.1%.
 The 1.2 V port's step and wake benches take the same steps (its step at tt_1v2_27C reads 152.8
-and 138.2 ns, as before). The offset bench takes the operating point directly (see the note on
-the operating point at -40 C).
+and 138.2 ns, as before). The offset benches of both ports take the operating point directly (see the
+note on the operating point at -40 C).
 
 Three more attempts were measured and not kept. A 5 ns step on the model's channel deck moved
 some settling times by 5 ns, since the sparser points missed ringing outside the 0.1% band. A
@@ -49,3 +52,14 @@ two thirds of them, going straight to source
 stepping (``gminsteps=0``) made the rejection bench three times as fast at tt_1v2_27C, but
 source stepping then failed in 9 of 60 offset samples, and the loop bench at ff_1v32_m40C slow
 gave no operating point at all.
+
+The next clean-clone run (on 55b8ec2, 2026-12-26) took 34 minutes and passed, with the machine
+otherwise idle but for six test runs of about two minutes during the rows of daymux12.toml: 22.6 minutes for the rows of daymux.toml, whose simulator time fell to 9425 s, and 6.5
+for those of daymux12.toml (3017 s). Two things kept it above 30. The sign-off starts its
+command benches only after it has started every run of its decks, whatever the order of the
+configuration, so listing the model bench first had not moved it: the five model fits began
+at 700 s and ran alone from about 930 s to 1347 s, one run at a time each, on five of the eight
+cores. And the tests (80 s) ran before anything else. The fit now starts all of its runs on
+the transistors at once and runs them two at a time while it goes on with the model's runs, in
+the order it uses them (at ss_3v0_85C alone on the machine: 205 s, every figure equal to that run's),
+and the tests run beside the drawing and the sign-off.

@@ -21,8 +21,8 @@ Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad vdd 0 daymux
 .control
 set num_threads=1
 save v(sel0) v(sel1) v(src0) v(src1) v(src2) v(src3) v(pad)
-* 2 ns is the longest time step; against 0.5 ns the settling times of the changes move by under 1 ns.
-tran 0.5n @stop@ 0 2n
+* The longest time step is the view's (fit.py, TRANSISTOR_STEPS and MODEL_STEPS).
+tran 0.5n @stop@ 0 @channel_tmax@
 let sel0 = v(sel0)
 let sel1 = v(sel1)
 let src0 = v(src0)

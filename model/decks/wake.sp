@@ -18,8 +18,8 @@ Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad vdd 0 daymux
 .control
 set num_threads=1
 save v(en) v(src0) v(@fb@) v(pad) @rtester[i]
-* 10 ns is the longest time step; against 2 ns the wake and power-down times move by under 0.2%.
-tran 2n @stop@ 0 10n
+* The longest time step is the view's (fit.py, TRANSISTOR_STEPS and MODEL_STEPS).
+tran 2n @stop@ 0 @wake_tmax@
 let en = v(en)
 let src = v(src0)
 let fb = v(@fb@)

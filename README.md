@@ -436,16 +436,17 @@ ss_1v08_m40C and plots it, and `make rsil-shorted PORT=12` runs its loop bench w
 | `make datasheet` | writes doc/datasheet.md from the last sign-off records, refusing a missing, failed or partial one |
 | `make rtl` | runs the control RTL's self-checking bench and reset test in Icarus (`sh rtl/check.sh`) |
 | `make flow` | puts the control RTL through the kit's OpenROAD flow and prints its slack and route violations (`sh flow/run.sh`, about a minute) |
-| `make test` | runs the tests, draws the blocks and builds the model, runs `signoff run` on each configuration, writes the datasheet |
+| `make test` | runs the tests beside the drawing of the blocks, the model's build and `signoff run` on each configuration, then writes the datasheet |
 
 CI (`.ci/run`) checks the tools, installs the Python packages and calls `make test`, which ends
-by printing the pending list. CI aims at 30 minutes on 8 cores. The sign-off starts a
-configuration's runs in the order that it lists them, so signoff/daymux.toml lists the model's
-fits, the longest runs, first. The fault fast_leg_on_fastb_model reruns only the fit's fast slew
-rate (the bench model_slew) at every corner, not the whole fit. The two ports' configurations
-run one after the other on every core; the four blocks' configurations run beside the first,
-and their output is printed when they end. Every configuration runs, and `make test` fails if
-any of them fails.
+by printing the pending list. CI aims at 30 minutes on 8 cores. The fault fast_leg_on_fastb_model reruns only the fit's fast slew
+rate (the bench model_slew) at every corner, not the whole fit. The sign-off starts command
+benches after the runs of the decks, so the model's fit starts its runs on the transistors
+ahead, two at a time, to fill the cores at the end of the run. signoff/daymux12.toml runs first;
+signoff/daymux.toml starts as soon as its rows have ended, beside its faults, which use two
+cores. Their lines are printed as they come, each after its configuration's name. The tests
+and the four blocks' configurations run beside them from the start. Every configuration
+runs, and `make test` fails if any of them fails.
 CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V, or with PORT=12 at 1.2, 1.08 or 1.32 V), TEMP runs from -40
 to 85 C, and MODE is fast or slow, with tt, 27 and fast as defaults. A CORNER and TEMP that name
 a corner of the port (ss and -40 is ss_3v0_m40C, or ss_1v08_m40C with PORT=12) run that corner;
