@@ -501,7 +501,7 @@ Two failures met on the way have notes of their own. The first drawing of bias r
 park row beside g and onb and added 3.1 fF to x, which raised the fast step's overshoot at
 ss_3v0_85C and moved model_agreement there from 10.2 to 16.7%; x now ends on a short strap
 reached from above, adds 0.6 fF, and the row reads 10.5% (failure note on x in the drawn bias
-block). Three faults now redraw the blocks in copies of the project at the same time, and the
+block; 11.3% in the clean-clone run of 2026-12-26, whose step bench takes time steps up to 2 ns). Three faults now redraw the blocks in copies of the project at the same time, and the
 kit's PCell library clashed in the shared temporary folder until each project got its own
 (failure note on drawing two projects at once). The nodal model reads the wiring of every drawn
 block, and removes the body of the extracted rsil, which conducts to nothing (failure note on the
@@ -512,8 +512,10 @@ The 1.2 V port
 
 The review of the plan's 1.2 V port (V1, V2, W2 to W4) is kept here with the runs that now cover
 each finding; W1 concerns the drawn RNIC core, which is not drawn yet. Every block of the 1.2 V
-port is simulated from its schematic. The figures come from ``signoff sim`` runs of the benches
-of signoff/daymux12.toml, one bench at one corner, on 2026-12-26.
+port is simulated from its schematic. The figures of the rows' benches come from
+``signoff run signoff/daymux12.toml`` in the clean-clone run of ``make test`` on 2026-12-26
+(commit 9fd985b); those of benches/design12.toml (``loop_rsil_shorted``, ``powerdown_devices``)
+from ``signoff sim`` runs of that file, one bench at one corner, on the same day.
 
 .. list-table::
    :header-rows: 1
@@ -575,8 +577,9 @@ of signoff/daymux12.toml, one bench at one corner, on 2026-12-26.
 
 The planted fault cc2_to_fbr of signoff/daymux12.toml returns Cc2 to fbr in a copy of
 cells/rnic.spice. The port then oscillates near 12 MHz with 0.25 to 0.36 V peak to peak at
-tt_1v2_27C, and the row pad_ripple (at most 1 mV) reads 248 and 360 mV in slow and fast mode
-against under 0.00001 mV at every corner without the fault. The loop bench finds no -180 degree crossing on the
+tt_1v2_27C (``signoff sim`` with the patch applied). In the clean-clone run the row pad_ripple
+(at most 1 mV) catches it with 218 to 379 mV over the five corners and both modes (379 mV at
+ff_1v32_m40C, fast), against under 0.00001 mV at every corner without the fault. The loop bench finds no -180 degree crossing on the
 faulty loop and gives no margin, so the phase margin rows could not catch it, and the port bench
 did not finish within its ten minutes.
 

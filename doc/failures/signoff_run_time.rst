@@ -63,3 +63,8 @@ cores. And the tests (80 s) ran before anything else. The fit now starts all of 
 the transistors at once and runs them two at a time while it goes on with the model's runs, in
 the order it uses them (at ss_3v0_85C alone on the machine: 205 s, every figure equal to that run's),
 and the tests run beside the drawing and the sign-off.
+
+The clean-clone run on 9fd985b (2026-12-26, the machine otherwise idle) took 29.0 minutes and
+passed. The rows of daymux12.toml took 449 s beside the tests (141 s) and the four blocks'
+configurations; its fault then took 238 s beside the rows of daymux.toml, which took 1179 s,
+and daymux.toml's faults 86 s. That is under the 30 minutes aimed at, by one minute.

@@ -37,8 +37,8 @@ port wakes from power-down within about 1 us. It runs from one 3.0 to 3.6 V supp
 
 ## Results
 
-Figures from `make test` in a clean clone on 2026-12-25 (`signoff run` on signoff/daymux.toml
-and on the four configurations of the drawn blocks, all SIGNOFF PASS), worst over the five
+Figures from `make test` in a clean clone on 2026-12-26, on commit 9fd985b (`signoff run` on
+signoff/daymux.toml and on the four configurations of the drawn blocks, all SIGNOFF PASS), worst over the five
 corners (typical, slow at -40 and 85 C, fast at -40 and 85 C) and, where a row has them, both
 modes, the three input levels and 30 mismatch samples. Every row runs the core, mux4, bias and
 padnet from their extractions (Magic, capacitance only) and only the decoder's static gates from
@@ -56,10 +56,10 @@ datasheet` and gives every figure with its source.
 | bandwidth_slow | at least 1 MHz | 4.31 MHz | ss_3v0_85C | extracted blocks |
 | phase_margin_fast (worst 0 dB crossing) | at least 55 deg | 84.3 deg | ff_3v6_85C | extracted blocks |
 | phase_margin_slow (worst 0 dB crossing) | at least 55 deg | 85.6 deg | ff_3v6_85C | extracted blocks |
-| settle_rise (0.1%) | at most 300 ns | 67.5 ns | tt_3v3_27C | extracted blocks |
-| settle_fall (0.1%) | at most 300 ns | 78.9 ns | ss_3v0_85C | extracted blocks |
+| settle_rise (0.1%) | at most 300 ns | 67.0 ns | tt_3v3_27C | extracted blocks |
+| settle_fall (0.1%) | at most 300 ns | 78.2 ns | ss_3v0_85C | extracted blocks |
 | wake_fast | at most 1.5 us | 0.143 us | ss_3v0_m40C | extracted blocks |
-| wake_slow | at most 8 us | 0.911 us | ss_3v0_85C | extracted blocks |
+| wake_slow | at most 8 us | 0.910 us | ss_3v0_85C | extracted blocks |
 | supply_fast | at most 0.75 mA | 0.403 mA | tt_3v3_27C | extracted blocks |
 | supply_slow | at most 0.1 mA | 0.0525 mA | tt_3v3_27C | extracted blocks |
 | supply_off | at most 0.2 uA | 0.0076 uA | ff_3v6_85C | extracted blocks |
@@ -67,7 +67,7 @@ datasheet` and gives every figure with its source.
 | channel_rejection at 10 MHz | at least 50 dB | 72.0 dB | ss_3v0_85C | extracted blocks |
 | bandwidth_fast_stretch (stretch) | at least 15 MHz | 14.1 MHz, missed | ss_3v0_85C | extracted blocks |
 | loop_gain_stretch (stretch) | at least 70 dB | 51.3 dB, missed | ss_3v0_85C, 0.3 V, fast | extracted blocks |
-| model_agreement: 0.1% settling of the fast 0.6 to 1.1 V step, model against transistors | at most 15% | 10.5% | ss_3v0_85C | model against extracted blocks |
+| model_agreement: 0.1% settling of the fast 0.6 to 1.1 V step, model against transistors | at most 15% | 11.3% | ss_3v0_85C | model against extracted blocks |
 | logic_bench: failed checks of the RTL bench | at most 0 | 0 | no corner | RTL in Icarus |
 | logic_reset: outputs unknown in the reset test | at most 0 | 0 | no corner | RTL in Icarus |
 | flow_setup_slack | at least 0 ns | 15.17 ns | slow corner of the flow | routed layout |
@@ -80,20 +80,20 @@ Our own configuration adds these rows, from the same run:
 |---|---|---|---|
 | ibias_held_powered_down: ibias pin while powered down | at least 0.5 V | 0.737 V | ff_3v6_85C |
 | loop_shelf_margin: least phase margin where the loop gain is above -6 dB | at least 45 deg | 61.6 deg | ff_3v6_m40C, slow |
-| step_overshoot_slow: overshoot of the 0.6 to 1.1 V step, slow mode | at most 5% | 0.00001% | tt_3v3_27C |
+| step_overshoot_slow: overshoot of the 0.6 to 1.1 V step, slow mode | at most 5% | 0.00003% | ff_3v6_85C |
 | model_slew_fast: fitted fast-mode slew rate, lesser of rising and falling | at least 5 V/us | 14.1 V/us | ss_3v0_85C |
-| model_agreement_slow: 0.1% settling of the slow 0.6 to 1.1 V step, model against transistors | at most 15% | 2.47% | ff_3v6_m40C |
+| model_agreement_slow: 0.1% settling of the slow 0.6 to 1.1 V step, model against transistors | at most 15% | 2.46% | ff_3v6_m40C |
 | lu_b: farthest point of an N+ area outside a well from a substrate tie, every drawn block | at most 20 um | 9 um | drawn core (mux4 6, bias 6.9, padnet 1.8 um) |
 | stray_conduction: time that a channel other than the old and the new one conducts during a change | at most 0.5 ns | 0 ns | every corner |
 | supply_off_low_high: powered down with SEL and MODE high at 3.0 V | at most 0.2 uA | 0.030 uA | ff_3v6_85C |
-| model_channel_change: 0.1% settling of the 0.4 and 1.2 V channel changes, model against transistors | at most 15% | 13.3% | tt_3v3_27C |
+| model_channel_change: 0.1% settling of the 0.4 and 1.2 V channel changes, model against transistors | at most 15% | 13.5% | ff_3v6_m40C |
 
 The bound of model_slew_fast comes from the settling row: a 0.5 V step that slews at 5 V/us
 takes 100 ns, which leaves two thirds of the 300 ns to linear settling. In slow mode a clamp in
 bias holds x at the gate voltage of a copy of M6 while the pad slews, so M6 is at its threshold
 when the pad arrives and the slow step no longer overshoots. The clamp's leakage at rest lowers
 the slow-mode DC loop gain (55.0 dB at worst, ff_3v6_m40C). In fast mode the clamp is open, and
-the fast step overshoots 0.87 to 7.77% (ff_3v6_m40C), which no row bounds and the datasheet
+the fast step overshoots 0.88 to 7.73% (ff_3v6_m40C), which no row bounds and the datasheet
 gives at every corner with its cause.
 
 Each drawn block has its own configuration of kind analog, at tt_3v3_27C, ss_3v0_85C and
@@ -197,21 +197,26 @@ on both views in each mode, fits tsel on the fast 0.8 V change, and compares the
 and the 1.2 V changes between channels 0 and 3, each way, from the SEL edge's mid-crossing to
 the 0.1% band (channel_error_pct, held to 15% by our own row model_channel_change). Last it runs
 the step row's deck with 10 and 30 pF in place of the tester's 20 pF on both views
-(load_error_10pf_pct and load_error_30pf_pct, printed only). It takes about 340 CPU seconds a
-corner, most of it in the channel records, whose fast segments are as long as the slow ones so
-that the planted fault fast_leg_on_fastb_model still settles in them.
+(load_error_10pf_pct and load_error_30pf_pct, printed only). Its runs on the transistors depend
+on nothing that it fits, so it starts them all at once and runs two at a time while it goes on
+with the model's. At ss_3v0_85C alone on the machine it takes 3.7 minutes and 470 CPU seconds,
+most of them in the channel records, whose fast segments are as long as the slow ones, so that
+the transistors' changes settle fully (failure note on the model's channel delay).
 
-- The fast step agrees within 2.4 to 10.5% (worst ss_3v0_85C) and the slow step within 1.8 to
+The figures below are from the same clean-clone run as the results above.
+
+- The fast step agrees within 2.7 to 11.3% (worst ss_3v0_85C) and the slow step within 1.8 to
   2.5% over the five corners. The fast figure at ss_3v0_85C rests on a few fF of x (failure note
   on x in the drawn bias block).
-- The channel changes agree within 10.7 to 13.3%, the worst at every corner the slow rising
-  0.4 V change, which the model makes early. The fitted delay is 42 to 78 ns.
-- Against the transistors the fast step agrees within 1.9 to 6.0% at 30 pF at every corner, and
-  within 2.7 to 4.8% at 10 pF at the tt and ss corners. At 10 pF the ff corners miss by 11.7%
-  (ff_3v6_85C) and 19.4% (ff_3v6_m40C), so the model holds from 20 to 30 pF at every corner
+- The channel changes agree within 12.3 to 13.5%, the worst the slow rising 0.4 V change from
+  channel 2 to 3, which the model makes early, at every corner but ss_3v0_85C, where the fast
+  one from channel 1 to 2 is worst. The fitted delay is 41 to 77 ns.
+- Against the transistors the fast step agrees within 2.0 to 7.4% at 30 pF at every corner, and
+  within 2.9 to 5.0% at 10 pF at the tt and ss corners. At 10 pF the ff corners miss by 11.4%
+  (ff_3v6_85C) and 18.3% (ff_3v6_m40C), so the model holds from 20 to 30 pF at every corner
   and down to 10 pF at the tt and ss corners, with the tester's 100 kohm.
 - The wake at 1.5 V input, which the fit does not use, is compared and printed as well. The
-  model wakes 13.5 to 16.9% early in fast mode and 1.7 to 2.5% early in slow mode. The fast
+  model wakes 13.2 to 17.0% early in fast mode and 1.8 to 2.8% early in slow mode. The fast
   figure grew from 5 to 10% when the EN pin gained its input filter, whose delay of about 15 ns
   the model's lag takes up only at the 1.0 V of the fit.
 - The zero lies at 83 to 163 MHz in fast mode (587 MHz at ff_3v6_85C) and 13 to 29 MHz in slow
@@ -223,7 +228,10 @@ that the planted fault fast_leg_on_fastb_model still settles in them.
 
 `make sweeps CORNER=tt` runs the model alone from the parameters of the corner and temperature
 it is given (fixed seed 1) and refuses a missing file with the command that makes it. Run in
-the clean clone after `make test`, every record passed:
+the clean clone of 2026-12-25 after `make test`, from that run's fit at tt_3v3_27C, every record
+passed. It was not run again after the fit's runs on the transistors took longer time steps
+(failure note on the sign-off run time), which moved the fitted agreement at tt_3v3_27C to 4.85%
+fast, 1.93% slow and 13.4% on the channel changes:
 
 - the fit's agreement with the transistors, printed beside the records (the sign-off's rows judge
   it): 4.76% fast, 1.94% slow and 13.3% on the channel changes
@@ -364,9 +372,9 @@ ibias with 100 pF on it), read by the scripts of measure/. Every block is simula
 schematic, and the routes between blocks carry the estimated wire loads of cells/daymux12.spice,
 3 fF from each input to muxout among them.
 
-The figures below come from `signoff sim` runs of the benches of signoff/daymux12.toml on
-2026-12-26, one bench at one corner, every block on its schematic. They are the worst over
-both modes and the three input levels where a row has them.
+The figures below come from `signoff run signoff/daymux12.toml` in the clean-clone run of
+`make test` of the results above (2026-12-26, commit 9fd985b, SIGNOFF PASS), every block on its
+schematic. They are the worst over both modes and the three input levels where a row has them.
 
 | row | limit | tt_1v2_27C | worst of the five corners | at |
 |---|---|---|---|---|
@@ -379,7 +387,7 @@ both modes and the three input levels where a row has them.
 | loop_shelf_margin (within 6 dB), each mode | at least 45 deg | 64.4 deg | 59.7 deg | ff_1v32_m40C, fast |
 | settle_rise, 0.25 to 0.45 V (0.1%), fast | at most 300 ns | 153 ns | 209 ns | ss_1v08_85C |
 | settle_fall, 0.45 to 0.25 V (0.1%), fast | at most 300 ns | 138 ns | 190 ns | ss_1v08_85C |
-| wake_fast, to 1 mV at 0.35 V | at most 1.5 us | 0.237 us | 0.317 us | ss_1v08_m40C |
+| wake_fast, to 1 mV at 0.35 V | at most 1.5 us | 0.239 us | 0.319 us | ss_1v08_m40C |
 | wake_slow, to 1 mV at 0.35 V | at most 8 us | 1.25 us | 1.97 us | ss_1v08_m40C |
 | supply_fast | at most 0.75 mA | 0.243 mA | typical only | |
 | supply_slow | at most 0.1 mA | 0.0340 mA | typical only | |
@@ -418,7 +426,8 @@ The planted fault cc2_to_fbr returns Cc2 to fbr in a copy of cells/rnic.spice. T
 then has positive feedback, and the port oscillates near 12 MHz with 0.25 to 0.36 V peak to peak
 at tt_1v2_27C. The loop bench finds no -180 degree crossing there, so it reads no margin, and
 the port bench does not finish within its ten minutes. The row pad_ripple, the peak-to-peak pad
-voltage with the input held, catches it.
+voltage with the input held, catches it: 218 to 379 mV over the five corners and both modes in
+the clean-clone run.
 
 `make sim PORT=12 CORNER=ss TEMP=-40 MODE=fast` runs the 1.2 V port's port bench at
 ss_1v08_m40C and plots it, and `make rsil-shorted PORT=12` runs its loop bench with rsil shorted
@@ -446,7 +455,9 @@ ahead, two at a time, to fill the cores at the end of the run. signoff/daymux12.
 signoff/daymux.toml starts as soon as its rows have ended, beside its faults, which use two
 cores. Their lines are printed as they come, each after its configuration's name. The tests
 and the four blocks' configurations run beside them from the start. Every configuration
-runs, and `make test` fails if any of them fails.
+runs, and `make test` fails if any of them fails. The clean-clone run of the results above
+took 29.0 minutes on the 8 cores of the machine, otherwise idle (failure note on the sign-off
+run time).
 CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V, or with PORT=12 at 1.2, 1.08 or 1.32 V), TEMP runs from -40
 to 85 C, and MODE is fast or slow, with tt, 27 and fast as defaults. A CORNER and TEMP that name
 a corner of the port (ss and -40 is ss_3v0_m40C, or ss_1v08_m40C with PORT=12) run that corner;

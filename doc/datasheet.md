@@ -66,10 +66,10 @@ Each row gives its worst value over every corner, mode and sample of the run, an
 | `bandwidth_slow` closed-loop -3 dB bandwidth, input to pad, slow mode | at least 1 MHz | 4.312 MHz | ss_3v0_85C mode=0 | extracted | met |
 | `phase_margin_fast` phase margin of the buffer's loop gain, fast mode | at least 55 deg | 84.31 deg | ff_3v6_85C mode=1 | extracted | met |
 | `phase_margin_slow` phase margin of the buffer's loop gain, slow mode | at least 55 deg | 85.57 deg | ff_3v6_85C mode=0 | extracted | met |
-| `settle_rise` 0.6 to 1.1 V step, time to stay within 0.1% of the final value, rising, fast mode | at most 300 ns | 67.54 ns | tt_3v3_27C mode=1 | extracted | met |
-| `settle_fall` 1.1 to 0.6 V step, time to stay within 0.1% of the final value, falling, fast mode | at most 300 ns | 78.95 ns | ss_3v0_85C mode=1 | extracted | met |
-| `wake_fast` EN rising to the pad within 1 mV of its final value, 1.0 V input, fast mode | at most 1.5 us | 0.1428 us | ss_3v0_m40C mode=1 | extracted | met |
-| `wake_slow` EN rising to the pad within 1 mV of its final value, 1.0 V input, slow mode | at most 8 us | 0.9113 us | ss_3v0_85C mode=0 | extracted | met |
+| `settle_rise` 0.6 to 1.1 V step, time to stay within 0.1% of the final value, rising, fast mode | at most 300 ns | 67.01 ns | tt_3v3_27C mode=1 | extracted | met |
+| `settle_fall` 1.1 to 0.6 V step, time to stay within 0.1% of the final value, falling, fast mode | at most 300 ns | 78.19 ns | ss_3v0_85C mode=1 | extracted | met |
+| `wake_fast` EN rising to the pad within 1 mV of its final value, 1.0 V input, fast mode | at most 1.5 us | 0.1426 us | ss_3v0_m40C mode=1 | extracted | met |
+| `wake_slow` EN rising to the pad within 1 mV of its final value, 1.0 V input, slow mode | at most 8 us | 0.9099 us | ss_3v0_85C mode=0 | extracted | met |
 | `supply_fast` supply current, enabled, fast mode, 1.0 V input | at most 0.75 mA | 0.4033 mA | tt_3v3_27C mode=1 | extracted | met |
 | `supply_slow` supply current, enabled, slow mode, 1.0 V input | at most 0.1 mA | 0.05248 mA | tt_3v3_27C mode=0 | extracted | met |
 | `supply_off` supply current powered down (EN low, SEL and MODE high), fast corner at 85 C | at most 0.2 uA | 0.007601 uA | ff_3v6_85C | extracted | met |
@@ -77,7 +77,7 @@ Each row gives its worst value over every corner, mode and sample of the run, an
 | `channel_rejection` selected channel's gain over that of the three unselected channels driven together in phase, at 10 MHz, each mode | at least 50 dB | 71.95 dB | ss_3v0_85C mode=0 | extracted | met |
 | `bandwidth_fast_stretch` closed-loop -3 dB bandwidth, fast mode (stretch) | at least 15 MHz | 14.13 MHz | ss_3v0_85C mode=1 | extracted | missed, stretch |
 | `loop_gain_stretch` DC loop gain, each mode (stretch) | at least 70 dB | 51.26 dB | ss_3v0_85C mode=1 | extracted | missed, stretch |
-| `model_agreement` model against transistors on the 0.1% settling time of the 0.6 to 1.1 V step, fast mode, larger of rise and fall; parameters fitted at the same corner | at most 15 % | 10.47 % | ss_3v0_85C | model against extracted | met |
+| `model_agreement` model against transistors on the 0.1% settling time of the 0.6 to 1.1 V step, fast mode, larger of rise and fall; parameters fitted at the same corner | at most 15 % | 11.26 % | ss_3v0_85C | model against extracted | met |
 | `logic_bench` self-checking bench around the control RTL: failed checks | at most 0 | 0 | no corner | RTL | met |
 | `logic_reset` Icarus reset test: outputs unknown after reset (EN low) | at most 0 | 0 | no corner | RTL | met |
 | `flow_setup_slack` worst setup slack of the routed control logic over the slow and fast corners, 5% derate | at least 0 ns | 15.17 ns | slow corner of the flow | routed layout | met |
@@ -86,12 +86,12 @@ Each row gives its worst value over every corner, mode and sample of the run, an
 | `lu_b` largest distance from any point of an N+ area outside an n-well to a substrate tie, over every drawn block | at most 20 um | 9 um | no corner | drawn layout | met |
 | `ibias_held_powered_down` ibias pin powered down, with 100 pF of pad and cable on it: the bias diode stays conducting | at least 0.5 V | 0.7369 V | ff_3v6_85C | extracted | met |
 | `loop_shelf_margin` least phase margin of the loop gain wherever it is above -6 dB, each mode | at least 45 deg | 61.62 deg | ff_3v6_m40C mode=0 | extracted | met |
-| `step_overshoot_slow` overshoot of the 0.6 to 1.1 V step and back, slow mode, in percent of the step | at most 5 % | 1.484e-05 % | tt_3v3_27C mode=0 | extracted | met |
-| `model_slew_fast` fitted slew rate of the pad in fast mode, lesser of rising and falling, from the 0.3 to 1.5 V step | at least 5 V/us | 14.05 V/us | ss_3v0_85C | model against extracted | met |
-| `model_agreement_slow` model against transistors on the 0.1% settling time of the 0.6 to 1.1 V step, slow mode, larger of rise and fall; parameters fitted at the same corner | at most 15 % | 2.468 % | ff_3v6_m40C | model against extracted | met |
+| `step_overshoot_slow` overshoot of the 0.6 to 1.1 V step and back, slow mode, in percent of the step | at most 5 % | 2.746e-05 % | ff_3v6_85C mode=0 | extracted | met |
+| `model_slew_fast` fitted slew rate of the pad in fast mode, lesser of rising and falling, from the 0.3 to 1.5 V step | at least 5 V/us | 14.05 V/us | ss_3v0_85C | extracted | met |
+| `model_agreement_slow` model against transistors on the 0.1% settling time of the 0.6 to 1.1 V step, slow mode, larger of rise and fall; parameters fitted at the same corner | at most 15 % | 2.456 % | ff_3v6_m40C | model against extracted | met |
 | `stray_conduction` time that any channel other than the old and the new one conducts during a channel change | at most 0.5 ns | 0 ns | tt_3v3_27C | extracted | met |
 | `supply_off_low_high` supply current powered down (EN low, SEL and MODE high at 3.0 V), fast corner at 85 C | at most 0.2 uA | 0.02998 uA | ff_3v6_85C | extracted | met |
-| `model_channel_change` model against transistors on the 0.1% settling time of a channel change from the SEL edge's mid-crossing, worst of the 0.4 V changes and the 1.2 V changes between channels 0 and 3, each way, in each mode; delay fitted on the 0.8 V change at the same corner | at most 15 % | 13.3 % | tt_3v3_27C | model against extracted | met |
+| `model_channel_change` model against transistors on the 0.1% settling time of a channel change from the SEL edge's mid-crossing, worst of the 0.4 V changes and the 1.2 V changes between channels 0 and 3, each way, in each mode; delay fitted on the 0.8 V change at the same corner | at most 15 % | 13.48 % | ff_3v6_m40C | model against extracted | met |
 
 ### Drawn blocks
 
@@ -109,7 +109,7 @@ The other checks of every record:
 | check | status | items |
 |---|---|---|
 | daymux: lock | pass | files: 0 of 1 locked files are missing or changed; limits: 0 locked limits files of this name are not included |
-| daymux: faults | pass | park_x_at_vdd: caught by spec:supply_off: 119.826 uA (at most 0.2) at ff_3v6_85C; fast_leg_on_fastb: caught by spec:supply_slow: 0.413976 mA (at most 0.1) at tt_3v3_27C mode=0; break_before_make_dropped: caught by spec:logic_bench: 427475 (at most 0) at tt_3v3_27C; fast_leg_on_fastb_model: caught by spec:model_slew_fast: 1.43588 V/us (at least 5) at ss_3v0_85C; 5 values from 1.4359 to 1.5588, 5 outside |
+| daymux: faults | pass | park_x_at_vdd: caught by spec:supply_off: 119.826 uA (at most 0.2) at ff_3v6_85C; fast_leg_on_fastb: caught by spec:supply_slow: 0.413976 mA (at most 0.1) at tt_3v3_27C mode=0; fast_leg_on_fastb_model: caught by spec:model_slew_fast: 1.43588 V/us (at least 5) at ss_3v0_85C; 5 values from 1.4359 to 1.5588, 5 outside; break_before_make_dropped: caught by spec:logic_bench: 427475 (at most 0) at tt_3v3_27C |
 | core: lock | pass | files: 0 of 1 locked files are missing or changed |
 | core: drc | pass | core: no violation |
 | core: lvs | pass | core: 10 devices and 9 ports match |
@@ -140,12 +140,9 @@ Rows not met in these records, with their reasons from the pending list:
 Other open items on the pending list:
 
 - `rsil_shorted_shelf`: with rsil shorted (make rsil-shorted), the slow-mode shelf margin falls to 31.3 degrees at ff_3v6_m40C with every analog block extracted, with 10.5 dB of gain margin (31.4 with only the core extracted, and 32.2 at tt_3v3_27C), so part of the slow-mode damping rests on the zero of rsil and the load; every real corner keeps rsil at 68 ohm or more and reads 61.6 degrees or more
-- `rnic`: the 1.2 V port's three-stage amplifier, first cut in cells/rnic.spice with its unity-gain loop bench in benches/design12.toml (outside sign-off): at tt_1v2_27C, ff_1v32_m40C and ss_1v08_m40C in both modes the phase margin reads 64.8 to 71.8 degrees, the shelf margin 63.8 or more and the DC loop gain 72.3 to 80.1 dB; at 85 C the DC loop gain misses 70 dB (63.8 dB at ff_1v32_85C slow, failure note on the RNIC DC loop gain), f_u is 16 MHz at tt fast, and the cell is in no configuration of signoff/ yet
-- `decoder12`: the 1.2 V port's decoder, first cut in cells/decoder12.spice (the 3.3 V logic in sg13_hv, hold and inputs resized for 1.08 V) with its block bench in benches/design12_logic.toml (outside sign-off): no decode error, overlap or stray conduction with 1, 20 and 50 ns pin edges at ss_1v08_m40C, tt_1v2_27C, ff_1v32_m40C and ff_1v32_85C, 3.13 nA powered down at ff_1v32_85C; in no configuration of signoff/ yet
-- `mux12`: the 1.2 V port's sg13_lv transmission gates and park, first cut in cells/mux12.spice with its block bench in benches/design12_logic.toml: 3.5 kohm at 0.5 V and 55.0 dB of rejection at ss_1v08_m40C with 3 fF of assumed coupling a channel (the schematic has none), to be replaced by a drawing or the port's wire loads; in no configuration of signoff/ yet
-- `bias12`: the 1.2 V port's bias block, first cut in cells/bias12.spice beside rnic (one bias line vbp, sg13_hv switches, mode ratio 7 to 7.7 to 1); its sg13_lv ibias diode holds the pin at only 0.21 V powered down at ff_1v32_85C against the 0.5 V that the 3.3 V port's own row asks, and it is in no configuration of signoff/ yet
-- `daymux12`: the 1.2 V port's top level with daymux12_open, its configuration signoff/daymux12.toml and its rows, not built yet
-- `cc2_to_fbr`: the 1.2 V port's planted fault (Cc2 returned to fbr), not built yet
+- `daymux12_offset_corners`: not built yet: the 1.2 V port's offset with 30 mismatch samples at ss_1v08_m40C, ss_1v08_85C, ff_1v32_m40C and ff_1v32_85C (the row runs at tt_1v2_27C only)
+- `daymux12_crossings`: not built yet: the 1.2 V port's crossing corners (make crossings PORT=12)
+- `rnic_layout`: not built yet: the drawn RNIC core (layout/rnic.py, signoff/rnic.toml with DRC, LVS and its phase-margin row, its extraction in the rows of signoff/daymux12.toml, and the Cc2-to-fbr slip as a patch of the drawing)
 
 ## Loop gain
 
@@ -170,8 +167,8 @@ Channel 0 steps from 0.6 to 1.1 V and back with 1 ns edges. The settling time ru
 
 | mode | rise | fall | overshoot | wake-up |
 |---|---|---|---|---|
-| fast | 67.5 ns | 61.1 ns | 4.55 % | 0.138 us |
-| slow | 444.4 ns | 246.1 ns | 0.00 % | 0.850 us |
+| fast | 67.0 ns | 60.2 ns | 4.54 % | 0.138 us |
+| slow | 444.1 ns | 246.0 ns | 0.00 % | 0.850 us |
 
 *Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench step and bench wake, tt_3v3_27C, mode=1 and mode=0.*
 
@@ -187,15 +184,15 @@ The step's overshoot at every corner, in percent of the step:
 
 | corner | fast mode | slow mode |
 |---|---|---|
-| tt_3v3_27C | 4.55 % | 0.00 % |
+| tt_3v3_27C | 4.54 % | 0.00 % |
 | ss_3v0_m40C | 4.78 % | 0.00 % |
-| ss_3v0_85C | 0.87 % | 0.00 % |
-| ff_3v6_m40C | 7.77 % | 0.00 % |
-| ff_3v6_85C | 5.03 % | 0.00 % |
+| ss_3v0_85C | 0.88 % | 0.00 % |
+| ff_3v6_m40C | 7.73 % | 0.00 % |
+| ff_3v6_85C | 5.01 % | 0.00 % |
 
 *Source: extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench step, every corner, mode=1 and mode=0.*
 
-In fast mode the step overshoots by 0.87% (ss_3v0_85C) to 7.77% (ff_3v6_m40C). On a fast rise the pair steers its whole tail current to one side, so x falls to near ground and M6 stays off while the pad slews on M7's current. The clamp that holds x in slow mode is open in fast mode. No row bounds the fast-mode overshoot, which is accepted for an observation port.
+In fast mode the step overshoots by 0.88% (ss_3v0_85C) to 7.73% (ff_3v6_m40C). On a fast rise the pair steers its whole tail current to one side, so x falls to near ground and M6 stays off while the pad slews on M7's current. The clamp that holds x in slow mode is open in fast mode. No row bounds the fast-mode overshoot, which is accepted for an observation port.
 
 ## DC transfer error
 
@@ -367,11 +364,11 @@ The Verilog-A model is fitted at each corner from block runs of the port and com
 
 | corner | fast mode | slow mode | channel change | 10 pF load | 30 pF load | transistor runs |
 |---|---|---|---|---|---|---|
-| tt_3v3_27C | 4.76 % | 1.94 % | 13.3 % | 2.68 % | 3.27 % | extracted |
-| ss_3v0_m40C | 6.02 % | 1.91 % | 12.2 % | 4.76 % | 3.36 % | extracted |
-| ss_3v0_85C | 10.5 % | 1.78 % | 10.7 % | 3.02 % | 1.93 % | extracted |
-| ff_3v6_m40C | 2.36 % | 2.47 % | 13.3 % | 19.4 % | 2.31 % | extracted |
-| ff_3v6_85C | 4.65 % | 1.98 % | 12.4 % | 11.7 % | 5.99 % | extracted |
+| tt_3v3_27C | 4.85 % | 1.93 % | 13.4 % | 2.91 % | 3.47 % | extracted |
+| ss_3v0_m40C | 5.99 % | 1.9 % | 12.3 % | 5 % | 3.41 % | extracted |
+| ss_3v0_85C | 11.3 % | 1.77 % | 12.6 % | 3.13 % | 1.95 % | extracted |
+| ff_3v6_m40C | 2.69 % | 2.46 % | 13.5 % | 18.3 % | 2.99 % | extracted |
+| ff_3v6_85C | 4.82 % | 1.98 % | 12.6 % | 11.4 % | 7.41 % | extracted |
 
 ![Model against transistors](datasheet_model.png)
 
@@ -381,15 +378,15 @@ Fitted parameters (source: model). p2 and q2 are the natural frequency and Q of 
 
 | corner | mode | a0 (dB) | p1 (kHz) | p2 (MHz) | q2 | z1 (MHz) | slew up (V/us) | slew down (V/us) | swing low (V) | swing high (V) | vos (mV) | tau_wake (ns) | tau_off (ns) | rsil (ohm) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_3v3_27C | fast | 66.3 | 9.26 | 142 | 0.71 | 118 | 14.5 | 42.3 | 0.091 | 3.285 | 2.38 | 13.9 | 4.95 | 100.4 |
+| tt_3v3_27C | fast | 66.3 | 9.26 | 142 | 0.71 | 118 | 14.5 | 42.3 | 0.091 | 3.285 | 2.38 | 13.8 | 4.95 | 100.4 |
 | tt_3v3_27C | slow | 62.7 | 4.1 | 22.1 | 0.99 | 18.4 | 1.49 | 5.6 | 0.042 | 2.711 | 0.88 | 44.7 | 5.95 | 100.4 |
-| ss_3v0_m40C | fast | 66.9 | 8.62 | 137 | 0.66 | 82.9 | 14.1 | 38.5 | 0.077 | 2.988 | 2.25 | 14.3 | 5.91 | 90.5 |
+| ss_3v0_m40C | fast | 66.9 | 8.62 | 137 | 0.66 | 82.9 | 14.1 | 38.5 | 0.077 | 2.988 | 2.25 | 14.4 | 5.91 | 90.5 |
 | ss_3v0_m40C | slow | 62.7 | 4.16 | 25.2 | 1.06 | 18.6 | 1.45 | 4.9 | 0.032 | 2.281 | 0.96 | 48.9 | 7.49 | 90.5 |
 | ss_3v0_85C | fast | 64.9 | 8.62 | 127 | 0.68 | 83.3 | 14.1 | 36.5 | 0.122 | 2.984 | 3.20 | 11.4 | 5.98 | 134.6 |
-| ss_3v0_85C | slow | 63.2 | 3.02 | 18.9 | 0.95 | 13.1 | 1.43 | 5.08 | 0.070 | 2.495 | 1.18 | 43.9 | 6.66 | 134.6 |
-| ff_3v6_m40C | fast | 67.4 | 10.7 | 153 | 0.72 | 163 | 15 | 48.4 | 0.065 | 3.587 | 1.61 | 13.7 | 4.07 | 68.8 |
-| ff_3v6_m40C | slow | 61.1 | 6.5 | 27 | 1.02 | 28.7 | 1.55 | 6.22 | 0.023 | 2.932 | 0.67 | 45.2 | 6.27 | 68.8 |
-| ff_3v6_85C | fast | 65.6 | 10.2 | 196 | 0.81 | 587 | 14.8 | 46.2 | 0.106 | 3.583 | 2.54 | 13.3 | 4.25 | 102.4 |
-| ff_3v6_85C | slow | 63.0 | 4.03 | 19.9 | 0.93 | 19.6 | 1.52 | 6.33 | 0.052 | 3.130 | 0.83 | 38.6 | 5 | 102.4 |
+| ss_3v0_85C | slow | 63.2 | 3.02 | 18.9 | 0.95 | 13.1 | 1.43 | 5.08 | 0.070 | 2.495 | 1.18 | 42 | 6.65 | 134.6 |
+| ff_3v6_m40C | fast | 67.4 | 10.7 | 153 | 0.72 | 163 | 15 | 48.4 | 0.065 | 3.587 | 1.61 | 13.8 | 4.07 | 68.8 |
+| ff_3v6_m40C | slow | 61.1 | 6.5 | 27 | 1.02 | 28.7 | 1.55 | 6.22 | 0.023 | 2.932 | 0.67 | 45 | 6.27 | 68.8 |
+| ff_3v6_85C | fast | 65.6 | 10.2 | 196 | 0.81 | 587 | 14.8 | 46.2 | 0.106 | 3.583 | 2.54 | 13.2 | 4.25 | 102.4 |
+| ff_3v6_85C | slow | 63.0 | 4.03 | 19.9 | 0.93 | 19.6 | 1.52 | 6.33 | 0.052 | 3.130 | 0.83 | 35.1 | 5 | 102.4 |
 
 *Run: signoff/daymux.toml (SIGNOFF PASS), bench model, every corner.*
