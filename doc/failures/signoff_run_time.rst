@@ -68,3 +68,6 @@ The clean-clone run on 9fd985b (2026-12-26, the machine otherwise idle) took 29.
 passed. The rows of daymux12.toml took 449 s beside the tests (141 s) and the four blocks'
 configurations; its fault then took 238 s beside the rows of daymux.toml, which took 1179 s,
 and daymux.toml's faults 86 s. That is under the 30 minutes aimed at, by one minute.
+A second clean-clone run, on 764b330 with the figures of the first in the documents, took 28.2
+minutes and passed as well (daymux12.toml's rows 392 s, its fault 195 s; daymux.toml's rows
+1177 s, its faults 94 s).

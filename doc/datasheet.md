@@ -109,7 +109,7 @@ The other checks of every record:
 | check | status | items |
 |---|---|---|
 | daymux: lock | pass | files: 0 of 1 locked files are missing or changed; limits: 0 locked limits files of this name are not included |
-| daymux: faults | pass | park_x_at_vdd: caught by spec:supply_off: 119.826 uA (at most 0.2) at ff_3v6_85C; fast_leg_on_fastb: caught by spec:supply_slow: 0.413976 mA (at most 0.1) at tt_3v3_27C mode=0; fast_leg_on_fastb_model: caught by spec:model_slew_fast: 1.43588 V/us (at least 5) at ss_3v0_85C; 5 values from 1.4359 to 1.5588, 5 outside; break_before_make_dropped: caught by spec:logic_bench: 427475 (at most 0) at tt_3v3_27C |
+| daymux: faults | pass | park_x_at_vdd: caught by spec:supply_off: 119.826 uA (at most 0.2) at ff_3v6_85C; fast_leg_on_fastb: caught by spec:supply_slow: 0.413976 mA (at most 0.1) at tt_3v3_27C mode=0; break_before_make_dropped: caught by spec:logic_bench: 427475 (at most 0) at tt_3v3_27C; fast_leg_on_fastb_model: caught by spec:model_slew_fast: 1.43588 V/us (at least 5) at ss_3v0_85C; 5 values from 1.4359 to 1.5588, 5 outside |
 | core: lock | pass | files: 0 of 1 locked files are missing or changed |
 | core: drc | pass | core: no violation |
 | core: lvs | pass | core: 10 devices and 9 ports match |
