@@ -4,7 +4,7 @@ Loop bench operating point after the analysis before it
 The first run of the 1.2 V port's loop bench at ff_1v32_m40C (``signoff sim -j 2
 signoff/daymux12.toml loop --corner ff_1v32_m40C --at mode=0,1``) gave no value in slow mode, so
 the rows phase_margin_slow, loop_shelf_margin and loop_gain went unmeasured there. The deck runs
-six AC analyses in one ngspice session, a voltage and a current injection at each of 0.2, 0.35
+six AC analyses in one ngspice run, a voltage and a current injection at each of 0.2, 0.35
 and 0.5 V, and each takes its own operating point. The sixth (0.5 V, current injection) failed
 dynamic gmin stepping, true gmin stepping, source stepping and the transient operating point,
 with every node at NaN, while the fifth, at the same DC point one analysis earlier, had solved by
