@@ -173,18 +173,20 @@ class Bench:
         self.netlist = Path(netlist)
         self.vdd = vdd
         self.osdi = self.folder / "daymux.osdi"
+        self.fixtures = {}
 
     def fixture(self, load=None):
         """The bench fixture, or a copy in the run folder with the tester's capacitance set to load."""
         if load is None:
             return FIXTURE
-        text, count = TESTER.subn(f"Ctester pad 0 {load:.6g}", FIXTURE.read_text())
-        if count != 1:
-            raise MeasureError(f"{FIXTURE.name}: expected one tester capacitor")
-        path = self.folder / f"fixture_{load * 1e12:g}pf.spice"
-        if not path.is_file() or path.read_text() != text:  # a run started ahead may be reading it
+        if load not in self.fixtures:  # written once: a run started ahead may be reading it
+            text, count = TESTER.subn(f"Ctester pad 0 {load:.6g}", FIXTURE.read_text())
+            if count != 1:
+                raise MeasureError(f"{FIXTURE.name}: expected one tester capacitor")
+            path = self.folder / f"fixture_{load * 1e12:g}pf.spice"
             path.write_text(text)
-        return path
+            self.fixtures[load] = path
+        return self.fixtures[load]
 
     def transistors(self, load=None):
         paths = (self.header, self.netlist, ROOT / "cells" / "daymux.spice", self.fixture(load))
@@ -203,9 +205,14 @@ class Bench:
             raise MeasureError(f"openvaf failed on {SOURCE.name}, see {self.folder / 'openvaf.log'}")
 
     def run(self, template, tag, dut, ahead=False, **fields):
-        """The run's record; with ahead, the run is only started and nothing is returned."""
-        name = f"{Path(template).stem}_{tag}"
-        text = fill(template, tag=tag, **dut, **fields)
+        """The record of a deck of model/decks; with ahead, the run is only started and nothing is returned."""
+        return self.launch(f"{Path(template).stem}_{tag}", fill(template, tag=tag, **dut, **fields), ahead)
+
+    def step(self, name, dut, level, ahead=False):
+        """The record of the step row's own deck on this view, as run()."""
+        return self.launch(name, step_deck(dut["includes"], name, level), ahead)
+
+    def launch(self, name, text, ahead):
         if ahead:
             AHEAD.start(self.folder, name, text)
             return None
@@ -777,18 +784,16 @@ def start_transistor_runs(bench):
     """Start every run of the transistors that measure(), main() and compare() make, in their order."""
     transistors = bench.transistors()
     for mode, level in MODES.items():
-        bench.run("ac.sp", mode, transistors, True, mode=level)
-        bench.run("dc.sp", mode, transistors, True, mode=level, top=bench.vdd)
-        bench.run("slew.sp", mode, transistors, True, mode=level)
+        bench.run("ac.sp", mode, transistors, ahead=True, mode=level)
+        bench.run("dc.sp", mode, transistors, ahead=True, mode=level, top=bench.vdd)
+        bench.run("slew.sp", mode, transistors, ahead=True, mode=level)
         bench.wake(mode, transistors, mode, ahead=True)
     for mode in MODES:
         bench.channel(mode, transistors, mode, ahead=True)
     for mode, level in MODES.items():
-        name = step_name(mode, "transistor")
-        AHEAD.start(bench.folder, name, step_deck(transistors["includes"], name, level))
+        bench.step(step_name(mode, "transistor"), transistors, level, ahead=True)
     for label, load in LOADS.items():
-        name = f"step_{label}_transistor"
-        AHEAD.start(bench.folder, name, step_deck(bench.transistors(load)["includes"], name, MODES["fast"]))
+        bench.step(f"step_{label}_transistor", bench.transistors(load), MODES["fast"], ahead=True)
     for mode in MODES:
         bench.wake_high(mode, transistors, f"high_{mode}_transistor", ahead=True)
 
@@ -799,18 +804,14 @@ def compare(bench, values, channels, log):
     steps, errors, wakes = {}, {}, {}
     for mode, level in MODES.items():
         for tag, dut in duts.items():
-            name = step_name(mode, tag)
-            simulate(bench.folder, name, step_deck(dut["includes"], name, level))
-            steps[mode, tag], details = settling.step_figures(wrdata.read(bench.folder / f"{name}.dat"))
+            steps[mode, tag], details = settling.step_figures(bench.step(step_name(mode, tag), dut, level))
             log += [f"# {mode} step, {tag} {line[2:]}" for line in details]
         errors[mode] = settle_error(steps[mode, "transistor"], steps[mode, "model"])
 
     loaded = {}
     for label, load in LOADS.items():
         for tag, dut in (("transistor", bench.transistors(load)), ("model", bench.model(values, f"model_{label}", load))):
-            name = f"step_{label}_{tag}"
-            simulate(bench.folder, name, step_deck(dut["includes"], name, MODES["fast"]))
-            loaded[label, tag], details = settling.step_figures(wrdata.read(bench.folder / f"{name}.dat"))
+            loaded[label, tag], details = settling.step_figures(bench.step(f"step_{label}_{tag}", dut, MODES["fast"]))
             log += [f"# fast step at {label}, {tag} {line[2:]}" for line in details]
         errors[label] = settle_error(loaded[label, "transistor"], loaded[label, "model"])
 

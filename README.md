@@ -499,5 +499,5 @@ The pending list (signoff/pending) names everything open, and CI prints it:
 - the slow-mode shelf margin with rsil shorted, 31.3 degrees, which shows that part of the
   slow-mode damping rests on the zero of rsil and the load (see the design review, R3)
 - the rest of the 1.2 V port: its offset with mismatch at the four corners other than the typical
-  one, its crossing corners, and the drawn RNIC core with its own configuration; every block of
-  the 1.2 V port is simulated from its schematic
+  one, its crossing corners, the drawn RNIC core with its own configuration, and its table in the
+  datasheet; every block of the 1.2 V port is simulated from its schematic
