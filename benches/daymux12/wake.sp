@@ -18,7 +18,8 @@ Xdut in0 in1 in2 in3 sel0 sel1 en mode ibias pad vdd 0 daymux12
 .control
 save v(en) v(pad)
 * 10 ns is the longest time step; the truncation-error control takes shorter ones through the
-* wake. Against 1 ns steps the wake times move by less than 0.3%.
+* wake. Against 1 ns steps the fast wake moved by under 1% (0.237 to 0.239 us at tt_1v2_27C,
+* 0.317 to 0.319 us at ss_1v08_m40C), and the slow wake read the same to three figures.
 tran 1n 11u 0 10n
 let en = v(en)
 let pad = v(pad)
