@@ -71,3 +71,7 @@ and daymux.toml's faults 86 s. That is under the 30 minutes aimed at, by one min
 A second clean-clone run, on 764b330 with the figures of the first in the documents, took 28.2
 minutes and passed as well (daymux12.toml's rows 392 s, its fault 195 s; daymux.toml's rows
 1177 s, its faults 94 s).
+A third, on 1a96fc3 after a review of the change (the fit's step decks through the bench's one
+launch path, each load's fixture written once), took 26.3 minutes and passed, with every
+figure of the datasheet as before (daymux12.toml's rows 379 s, its fault 175 s; daymux.toml's
+rows 1090 s, its faults 86 s).

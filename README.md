@@ -456,8 +456,8 @@ signoff/daymux.toml starts as soon as its rows have ended, beside its faults, wh
 cores. Their lines are printed as they come, each after its configuration's name. The tests
 and the four blocks' configurations run beside them from the start. Every configuration
 runs, and `make test` fails if any of them fails. The clean-clone run of the results above
-took 29.0 minutes on the 8 cores of the machine, otherwise idle, and a second one 28.2 minutes
-(failure note on the sign-off run time).
+took 29.0 minutes on the 8 cores of the machine, otherwise idle; two more took 28.2 and 26.3
+minutes (failure note on the sign-off run time).
 CORNER is tt, ss or ff (at 3.3, 3.0 or 3.6 V, or with PORT=12 at 1.2, 1.08 or 1.32 V), TEMP runs from -40
 to 85 C, and MODE is fast or slow, with tt, 27 and fast as defaults. A CORNER and TEMP that name
 a corner of the port (ss and -40 is ss_3v0_m40C, or ss_1v08_m40C with PORT=12) run that corner;

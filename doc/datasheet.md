@@ -109,7 +109,7 @@ The other checks of every record:
 | check | status | items |
 |---|---|---|
 | daymux: lock | pass | files: 0 of 1 locked files are missing or changed; limits: 0 locked limits files of this name are not included |
-| daymux: faults | pass | park_x_at_vdd: caught by spec:supply_off: 119.826 uA (at most 0.2) at ff_3v6_85C; fast_leg_on_fastb: caught by spec:supply_slow: 0.413976 mA (at most 0.1) at tt_3v3_27C mode=0; break_before_make_dropped: caught by spec:logic_bench: 427475 (at most 0) at tt_3v3_27C; fast_leg_on_fastb_model: caught by spec:model_slew_fast: 1.43588 V/us (at least 5) at ss_3v0_85C; 5 values from 1.4359 to 1.5588, 5 outside |
+| daymux: faults | pass | park_x_at_vdd: caught by spec:supply_off: 119.826 uA (at most 0.2) at ff_3v6_85C; fast_leg_on_fastb: caught by spec:supply_slow: 0.413976 mA (at most 0.1) at tt_3v3_27C mode=0; fast_leg_on_fastb_model: caught by spec:model_slew_fast: 1.43588 V/us (at least 5) at ss_3v0_85C; 5 values from 1.4359 to 1.5588, 5 outside; break_before_make_dropped: caught by spec:logic_bench: 427475 (at most 0) at tt_3v3_27C |
 | core: lock | pass | files: 0 of 1 locked files are missing or changed |
 | core: drc | pass | core: no violation |
 | core: lvs | pass | core: 10 devices and 9 ports match |
@@ -142,7 +142,8 @@ Other open items on the pending list:
 - `rsil_shorted_shelf`: with rsil shorted (make rsil-shorted), the slow-mode shelf margin falls to 31.3 degrees at ff_3v6_m40C with every analog block extracted, with 10.5 dB of gain margin (31.4 with only the core extracted, and 32.2 at tt_3v3_27C), so part of the slow-mode damping rests on the zero of rsil and the load; every real corner keeps rsil at 68 ohm or more and reads 61.6 degrees or more
 - `daymux12_offset_corners`: not built yet: the 1.2 V port's offset with 30 mismatch samples at ss_1v08_m40C, ss_1v08_85C, ff_1v32_m40C and ff_1v32_85C (the row runs at tt_1v2_27C only)
 - `daymux12_crossings`: not built yet: the 1.2 V port's crossing corners (make crossings PORT=12)
-- `rnic_layout`: not built yet: the drawn RNIC core (layout/rnic.py, signoff/rnic.toml with DRC, LVS and its phase-margin row, its extraction in the rows of signoff/daymux12.toml, and the Cc2-to-fbr slip as a patch of the drawing)
+- `rnic_layout`: not built yet: the drawn RNIC core (layout/rnic.py, signoff/rnic.toml with DRC, LVS and its phase-margin row, its extraction in the rows of signoff/daymux12.toml, its measure under lu_b in layout/latchup.py, and the Cc2-to-fbr slip as a patch of the drawing)
+- `daymux12_datasheet`: not built yet: the datasheet's table of the 1.2 V port, each figure tagged as extracted or schematic (the README's section on the 1.2 V port gives its figures meanwhile)
 
 ## Loop gain
 
