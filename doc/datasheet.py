@@ -12,11 +12,13 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import loopgain  # noqa: E402
 import port  # noqa: E402
 import settling  # noqa: E402
 import wrdata  # noqa: E402
+from params import MODEL_PARAMETERS  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
 BLOCKS = ("core", "mux4", "bias", "padnet")  # the drawn blocks, each with a configuration of its own
@@ -39,9 +41,29 @@ LIMIT_TEXT = re.compile(r"\((at least (?P<min>[-+0-9.eE]+))?(, )?(at most (?P<ma
 
 MODE_PARAMETERS = (
     "a0", "p1", "p2", "q2", "z1", "sr_up", "sr_down", "swing_low", "swing_high", "vos", "tau_wake", "tau_off",
-    "gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc",
+    "vwind", "gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc",
 )
-SHARED_PARAMETERS = ("rsil",)
+SHARED_PARAMETERS = ("rsil", "rpd", "tsel", "cout", "cfit")
+FITTED_COLUMNS = (  # the fitted-parameter table: parameter, heading, value as printed
+    ("a0", "a0 (dB)", lambda value: f"{20 * math.log10(value):.1f}"),
+    ("p1", "p1 (kHz)", lambda value: scaled(value, 1e-3)),
+    ("p2", "p2 (MHz)", lambda value: scaled(value, 1e-6)),
+    ("q2", "q2", lambda value: f"{value:.2f}"),
+    ("z1", "z1 (MHz)", lambda value: scaled(value, 1e-6)),
+    ("sr_up", "slew up (V/us)", lambda value: scaled(value, 1e-6)),
+    ("sr_down", "slew down (V/us)", lambda value: scaled(value, 1e-6)),
+    ("swing_low", "swing low (V)", lambda value: f"{value:.3f}"),
+    ("swing_high", "swing high (V)", lambda value: f"{value:.3f}"),
+    ("vos", "vos (mV)", lambda value: f"{value * 1e3:.2f}"),
+    ("tau_wake", "tau_wake (ns)", lambda value: scaled(value, 1e9)),
+    ("tau_off", "tau_off (ns)", lambda value: scaled(value, 1e9)),
+    ("vwind", "vwind (mV)", lambda value: f"{value * 1e3:.1f}"),
+    ("rsil", "rsil (ohm)", lambda value: f"{value:.1f}"),
+    ("rpd", "rpd (ohm)", lambda value: f"{value:.1f}"),
+    ("tsel", "tsel (ns)", lambda value: f"{value * 1e9:.1f}"),
+    ("cout", "cout (pF)", lambda value: f"{value * 1e12:.3f}"),
+    ("cfit", "cfit (pF)", lambda value: f"{value * 1e12:.3g}"),
+)
 POSITIVE = ("a0", "p1", "p2", "q2", "z1", "gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc")
 COMMAND_SOURCES = {"rtl": "RTL", "flow": "routed layout", "latchup": "drawn layout"}  # benches that simulate no cell
 MODEL_FILES = ("command.log", "cells.spice", "dc_fast.dat", "dc_slow.dat")
@@ -1271,17 +1293,19 @@ def model_values(sheet, image):
     model = sheet["model"]
     rows = [(corner, *(f"{model[corner]['printed'][name]:.3g} %" for name in MODEL_FIGURES), model[corner]["source"])
             for corner in corners]
+    # a model card needs every parameter that the fit sets
+    printed = {f"{name}_{mode}" for name, _, _ in FITTED_COLUMNS for mode, _ in MODES} | {
+        name for name, _, _ in FITTED_COLUMNS}
+    left_out = [name for name in MODEL_PARAMETERS if name not in printed]
+    if left_out:
+        raise Refusal(f"the fitted-parameter table leaves out {', '.join(left_out)}")
+
     parameters_rows = []
     for corner in corners:
         parameters = model[corner]["parameters"]
         for mode, _ in MODES:
-            value = mode_values(parameters, mode)
-            parameters_rows.append((corner, mode, f"{20 * math.log10(value['a0']):.1f}", scaled(value["p1"], 1e-3),
-                                    scaled(value["p2"], 1e-6), f"{value['q2']:.2f}", scaled(value["z1"], 1e-6),
-                                    scaled(value["sr_up"], 1e-6), scaled(value["sr_down"], 1e-6),
-                                    f"{value['swing_low']:.3f}", f"{value['swing_high']:.3f}",
-                                    f"{value['vos'] * 1e3:.2f}", scaled(value["tau_wake"], 1e9),
-                                    scaled(value["tau_off"], 1e9), f"{parameters['rsil']:.1f}"))
+            value = mode_values(parameters, mode) | {name: parameters[name] for name in SHARED_PARAMETERS}
+            parameters_rows.append((corner, mode, *(text(value[name]) for name, _, text in FITTED_COLUMNS)))
     return {
         "channel_limit": limit_text(daymux.rows["model_channel_change"], "%"),
         "model_table": table_lines(("corner", "fast mode", "slow mode", "channel change", "10 pF load", "30 pF load",
@@ -1289,9 +1313,8 @@ def model_values(sheet, image):
         "model_image": image,
         "model_source": f"model against {model[TYPICAL]['source']}",
         "model_run_typical": daymux.run(TYPICAL + ", fast mode", "model"),
-        "parameters_table": table_lines(("corner", "mode", "a0 (dB)", "p1 (kHz)", "p2 (MHz)", "q2", "z1 (MHz)",
-                                         "slew up (V/us)", "slew down (V/us)", "swing low (V)", "swing high (V)",
-                                         "vos (mV)", "tau_wake (ns)", "tau_off (ns)", "rsil (ohm)"), parameters_rows),
+        "parameters_table": table_lines(("corner", "mode", *(heading for _, heading, _ in FITTED_COLUMNS)),
+                                        parameters_rows),
         "model_run_all": daymux.run("every corner", "model"),
     }
 

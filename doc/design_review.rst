@@ -6,7 +6,8 @@ at the worst corner. A second review of the plan added three cases (C1 to C3). T
 was then reviewed from its netlists and waveforms (L1 to L5), the plan's layout, model, logic
 and datasheet sections by reading (P1 to P7), and the landings of the drawn core, the model, the
 logic and the datasheet from their netlists, layout, waveforms and documents (D1 to D6, N1 to
-N5), and the repaired port likewise (E1 to E3, N6 to N11). The review of the plan's drawn
+N5), and the repaired port likewise (E1 to E3, N6 to N11). A check of the datasheet's
+fitted-parameter table against the fit added M1. The review of the plan's drawn
 blocks added V3, kept with the drawn blocks below, and the review of the 1.2 V port's plan added
 V1, V2 and W1 to W4, kept with the 1.2 V port. Each finding is kept with the run that now
 covers it. Unless a row says otherwise, the figures of the first sections come from ``make
@@ -462,6 +463,12 @@ Unless a row says otherwise, the figures come from ``make test`` in a clean clon
        which; phony rtl and flow targets.
      - make sweeps with one, none and two fits of a process (each case checked with dummy fit
        files), ``make rtl`` (0 failures, 0 unknowns) and ``make flow``.
+   * - M1
+     - low
+     - The fitted-parameter table lacked vwind, tsel, rpd, cout and cfit, so a model card built
+       from it took the defaults.
+     - Every model-card parameter is printed, and a table lacking one is refused.
+     - ``make datasheet``, tests/test_datasheet.py.
 
 The third attempt at the fast bandwidth stretch row, a tail of six units, reached 17.4 MHz at
 ss_3v0_85C with every locked row met on the transistors, but the model bench could then fit no

@@ -225,6 +225,12 @@ EXPECTED = [
     "| ss_3v0_85C | 8.7 % | 2.5 % | 11.4 % | 3.1 % | 6.4 % | extracted |",
     "| tt_3v3_27C | fast | 66.0 | 10 | 45 | 0.60 | 80 |",
     "| tt_3v3_27C | slow | 68.0 | 2 | 15 | 0.95 | 40 |",
+    # every parameter of a model card, so that the model can be rebuilt from the table
+    "| corner | mode | a0 (dB) | p1 (kHz) | p2 (MHz) | q2 | z1 (MHz) | slew up (V/us) | slew down (V/us) | swing low (V)"
+    " | swing high (V) | vos (mV) | tau_wake (ns) | tau_off (ns) | vwind (mV) | rsil (ohm) | rpd (ohm) | tsel (ns)"
+    " | cout (pF) | cfit (pF) |",
+    "| ff_3v6_85C | slow | 68.0 | 2 | 15 | 0.95 | 40 | 1.9 | 1.8 | 0.040 | 2.700 | 1.00 | 250 | 50 | 56.9 | 100.0"
+    " | 226.7 | 52.4 | 2.580 | 20 |",
 ]
 
 
@@ -437,6 +443,8 @@ REFUSALS = {
     "missing slow agreement": (replace("settle_error_slow_pct = 2.5\n", "", "daymux", "spec", "model", "tt_3v3_27C",
                                       "command.log"), "no settle_error_slow_pct"),
     "missing q2": (replace("q2_slow = 0.95\n", "", *params("ss_3v0_85C")), "missing q2_slow"),
+    "missing windup bound": (replace("vwind_fast = 0.1062\n", "", *params("ff_3v6_m40C")), "missing vwind_fast"),
+    "missing delay": (replace("tsel = 52.4e-9\n", "", *params("tt_3v3_27C")), "missing tsel"),
     "missing nodal roots": (remove("daymux", "spec", "model", "ff_3v6_m40C", "nodal_slow.csv"),
                             "no poles and zeros of the nodal model"),
     "garbled nodal root": (replace("pole,8e+07,0.5,left", "pole,8e+07,0.5,up", "daymux", "spec", "model",
@@ -501,6 +509,15 @@ def test_refuses_configuration_without_row(record, tmp_path):
     assert result.returncode != 0
     assert "signoff/daymux.toml: no row supply_off_low_high" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+def test_refuses_table_without_model_parameter(record, tmp_path, monkeypatch):
+    module = load_datasheet()
+    monkeypatch.setattr(module, "MODEL_PARAMETERS", module.MODEL_PARAMETERS + ("gwind",))
+    sheet = module.collect(record, SHEET)
+    with pytest.raises(module.Refusal, match="the fitted-parameter table leaves out gwind"):
+        module.render(sheet, tmp_path / "out")
+    assert not (tmp_path / "out" / "datasheet.md").exists()
 
 
 def test_refuses_design_run(tmp_path):
