@@ -109,7 +109,7 @@ The other checks of every record:
 | check | status | items |
 |---|---|---|
 | daymux: lock | pass | files: 0 of 1 locked files are missing or changed; limits: 0 locked limits files of this name are not included |
-| daymux: faults | pass | park_x_at_vdd: caught by spec:supply_off: 119.826 uA (at most 0.2) at ff_3v6_85C; fast_leg_on_fastb: caught by spec:supply_slow: 0.413976 mA (at most 0.1) at tt_3v3_27C mode=0; fast_leg_on_fastb_model: caught by spec:model_slew_fast: 1.43588 V/us (at least 5) at ss_3v0_85C; 5 values from 1.4359 to 1.5588, 5 outside; break_before_make_dropped: caught by spec:logic_bench: 427475 (at most 0) at tt_3v3_27C |
+| daymux: faults | pass | park_x_at_vdd: caught by spec:supply_off: 119.826 uA (at most 0.2) at ff_3v6_85C; fast_leg_on_fastb: caught by spec:supply_slow: 0.413976 mA (at most 0.1) at tt_3v3_27C mode=0; break_before_make_dropped: caught by spec:logic_bench: 427475 (at most 0) at tt_3v3_27C; fast_leg_on_fastb_model: caught by spec:model_slew_fast: 1.43588 V/us (at least 5) at ss_3v0_85C; 5 values from 1.4359 to 1.5588, 5 outside |
 | core: lock | pass | files: 0 of 1 locked files are missing or changed |
 | core: drc | pass | core: no violation |
 | core: lvs | pass | core: 10 devices and 9 ports match |
@@ -375,19 +375,19 @@ The Verilog-A model is fitted at each corner from block runs of the port and com
 
 *Source: model against extracted. Run: signoff/daymux.toml (SIGNOFF PASS), bench model, tt_3v3_27C, fast mode.*
 
-Fitted parameters (source: model). p2 and q2 are the natural frequency and Q of the pole pair above f_u, two real poles where q2 is below 0.5, and z1 is the left-half-plane zero. All three are fitted with f_u to the loop gain that the closed-loop response gives, within bounds that none of them reaches:
+Fitted parameters (source: model). p2 and q2 are the natural frequency and Q of the pole pair above f_u, two real poles where q2 is below 0.5, and z1 is the left-half-plane zero. All three are fitted with f_u to the loop gain that the closed-loop response gives, within bounds that none of them reaches. cfit is the tester's capacitance that the fit ran with. The model needs every parameter of the table, because its built-in defaults are not a fit:
 
-| corner | mode | a0 (dB) | p1 (kHz) | p2 (MHz) | q2 | z1 (MHz) | slew up (V/us) | slew down (V/us) | swing low (V) | swing high (V) | vos (mV) | tau_wake (ns) | tau_off (ns) | rsil (ohm) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_3v3_27C | fast | 66.3 | 9.26 | 142 | 0.71 | 118 | 14.5 | 42.3 | 0.091 | 3.285 | 2.38 | 13.8 | 4.95 | 100.4 |
-| tt_3v3_27C | slow | 62.7 | 4.1 | 22.1 | 0.99 | 18.4 | 1.49 | 5.6 | 0.042 | 2.711 | 0.88 | 44.7 | 5.95 | 100.4 |
-| ss_3v0_m40C | fast | 66.9 | 8.62 | 137 | 0.66 | 82.9 | 14.1 | 38.5 | 0.077 | 2.988 | 2.25 | 14.4 | 5.91 | 90.5 |
-| ss_3v0_m40C | slow | 62.7 | 4.16 | 25.2 | 1.06 | 18.6 | 1.45 | 4.9 | 0.032 | 2.281 | 0.96 | 48.9 | 7.49 | 90.5 |
-| ss_3v0_85C | fast | 64.9 | 8.62 | 127 | 0.68 | 83.3 | 14.1 | 36.5 | 0.122 | 2.984 | 3.20 | 11.4 | 5.98 | 134.6 |
-| ss_3v0_85C | slow | 63.2 | 3.02 | 18.9 | 0.95 | 13.1 | 1.43 | 5.08 | 0.070 | 2.495 | 1.18 | 42 | 6.65 | 134.6 |
-| ff_3v6_m40C | fast | 67.4 | 10.7 | 153 | 0.72 | 163 | 15 | 48.4 | 0.065 | 3.587 | 1.61 | 13.8 | 4.07 | 68.8 |
-| ff_3v6_m40C | slow | 61.1 | 6.5 | 27 | 1.02 | 28.7 | 1.55 | 6.22 | 0.023 | 2.932 | 0.67 | 45 | 6.27 | 68.8 |
-| ff_3v6_85C | fast | 65.6 | 10.2 | 196 | 0.81 | 587 | 14.8 | 46.2 | 0.106 | 3.583 | 2.54 | 13.2 | 4.25 | 102.4 |
-| ff_3v6_85C | slow | 63.0 | 4.03 | 19.9 | 0.93 | 19.6 | 1.52 | 6.33 | 0.052 | 3.130 | 0.83 | 35.1 | 5 | 102.4 |
+| corner | mode | a0 (dB) | p1 (kHz) | p2 (MHz) | q2 | z1 (MHz) | slew up (V/us) | slew down (V/us) | swing low (V) | swing high (V) | vos (mV) | tau_wake (ns) | tau_off (ns) | vwind (mV) | rsil (ohm) | rpd (ohm) | tsel (ns) | cout (pF) | cfit (pF) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt_3v3_27C | fast | 66.3 | 9.26 | 142 | 0.71 | 118 | 14.5 | 42.3 | 0.091 | 3.285 | 2.38 | 13.8 | 4.95 | 114.6 | 100.4 | 226.4 | 55.3 | 2.407 | 20 |
+| tt_3v3_27C | slow | 62.7 | 4.1 | 22.1 | 0.99 | 18.4 | 1.49 | 5.6 | 0.042 | 2.711 | 0.88 | 44.7 | 5.95 | 25.5 | 100.4 | 226.4 | 55.3 | 2.407 | 20 |
+| ss_3v0_m40C | fast | 66.9 | 8.62 | 137 | 0.66 | 82.9 | 14.1 | 38.5 | 0.077 | 2.988 | 2.25 | 14.4 | 5.91 | 119.2 | 90.5 | 202.1 | 60.0 | 2.582 | 20 |
+| ss_3v0_m40C | slow | 62.7 | 4.16 | 25.2 | 1.06 | 18.6 | 1.45 | 4.9 | 0.032 | 2.281 | 0.96 | 48.9 | 7.49 | 20.2 | 90.5 | 202.1 | 60.0 | 2.582 | 20 |
+| ss_3v0_85C | fast | 64.9 | 8.62 | 127 | 0.68 | 83.3 | 14.1 | 36.5 | 0.122 | 2.984 | 3.20 | 11.4 | 5.98 | 105.7 | 134.6 | 319.0 | 76.8 | 2.584 | 20 |
+| ss_3v0_85C | slow | 63.2 | 3.02 | 18.9 | 0.95 | 13.1 | 1.43 | 5.08 | 0.070 | 2.495 | 1.18 | 42 | 6.65 | 28.5 | 134.6 | 319.0 | 76.8 | 2.584 | 20 |
+| ff_3v6_m40C | fast | 67.4 | 10.7 | 153 | 0.72 | 163 | 15 | 48.4 | 0.065 | 3.587 | 1.61 | 13.8 | 4.07 | 118.8 | 68.8 | 157.0 | 41.0 | 2.230 | 20 |
+| ff_3v6_m40C | slow | 61.1 | 6.5 | 27 | 1.02 | 28.7 | 1.55 | 6.22 | 0.023 | 2.932 | 0.67 | 45 | 6.27 | 19.9 | 68.8 | 157.0 | 41.0 | 2.230 | 20 |
+| ff_3v6_85C | fast | 65.6 | 10.2 | 196 | 0.81 | 587 | 14.8 | 46.2 | 0.106 | 3.583 | 2.54 | 13.2 | 4.25 | 104.8 | 102.4 | 238.9 | 52.9 | 2.231 | 20 |
+| ff_3v6_85C | slow | 63.0 | 4.03 | 19.9 | 0.93 | 19.6 | 1.52 | 6.33 | 0.052 | 3.130 | 0.83 | 35.1 | 5 | 28.4 | 102.4 | 238.9 | 52.9 | 2.231 | 20 |
 
 *Run: signoff/daymux.toml (SIGNOFF PASS), bench model, every corner.*
