@@ -17,8 +17,8 @@ sys.path.insert(0, str(ROOT / "model"))
 import loopgain  # noqa: E402
 import port  # noqa: E402
 import settling  # noqa: E402
+import params  # noqa: E402
 import wrdata  # noqa: E402
-from params import MODEL_PARAMETERS  # noqa: E402
 from wrdata import MeasureError  # noqa: E402
 
 BLOCKS = ("core", "mux4", "bias", "padnet")  # the drawn blocks, each with a configuration of its own
@@ -39,11 +39,10 @@ FLOW_CORNER = re.compile(rf"^# (\w+) setup ({NUMBER}) ns, hold ({NUMBER}) ns$")
 FLOW_WORST = re.compile(r"^# worst setup at (\w+), worst hold at (\w+)$")
 LIMIT_TEXT = re.compile(r"\((at least (?P<min>[-+0-9.eE]+))?(, )?(at most (?P<max>[-+0-9.eE]+))?\)")
 
-MODE_PARAMETERS = (
-    "a0", "p1", "p2", "q2", "z1", "sr_up", "sr_down", "swing_low", "swing_high", "vos", "tau_wake", "tau_off",
-    "vwind", "gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc",
-)
-SHARED_PARAMETERS = ("rsil", "rpd", "tsel", "cout", "cfit")
+SMALL_SIGNAL = ("gm1", "gm2", "gmp", "r1", "r2", "c1", "ca", "cl", "cc")  # of the core, each mode
+MODE_PARAMETERS = params.MODE_PARAMETERS + SMALL_SIGNAL
+SHARED_PARAMETERS = params.SHARED_PARAMETERS
+FITTED_PARAMETERS = params.MODE_PARAMETERS + params.SHARED_PARAMETERS  # a model card's, without the mode
 FITTED_COLUMNS = (  # the fitted-parameter table: parameter, heading, value as printed
     ("a0", "a0 (dB)", lambda value: f"{20 * math.log10(value):.1f}"),
     ("p1", "p1 (kHz)", lambda value: scaled(value, 1e-3)),
@@ -1294,9 +1293,8 @@ def model_values(sheet, image):
     rows = [(corner, *(f"{model[corner]['printed'][name]:.3g} %" for name in MODEL_FIGURES), model[corner]["source"])
             for corner in corners]
     # a model card needs every parameter that the fit sets
-    printed = {f"{name}_{mode}" for name, _, _ in FITTED_COLUMNS for mode, _ in MODES} | {
-        name for name, _, _ in FITTED_COLUMNS}
-    left_out = [name for name in MODEL_PARAMETERS if name not in printed]
+    printed = {name for name, _, _ in FITTED_COLUMNS}
+    left_out = [name for name in FITTED_PARAMETERS if name not in printed]
     if left_out:
         raise Refusal(f"the fitted-parameter table leaves out {', '.join(left_out)}")
 

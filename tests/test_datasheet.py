@@ -513,8 +513,8 @@ def test_refuses_configuration_without_row(record, tmp_path):
 
 def test_refuses_table_without_model_parameter(record, tmp_path, monkeypatch):
     module = load_datasheet()
-    monkeypatch.setattr(module, "MODEL_PARAMETERS", module.MODEL_PARAMETERS + ("gwind",))
     sheet = module.collect(record, SHEET)
+    monkeypatch.setattr(module, "FITTED_PARAMETERS", module.FITTED_PARAMETERS + ("gwind",))
     with pytest.raises(module.Refusal, match="the fitted-parameter table leaves out gwind"):
         module.render(sheet, tmp_path / "out")
     assert not (tmp_path / "out" / "datasheet.md").exists()
